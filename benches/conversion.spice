@@ -1,0 +1,45 @@
+* Conversion bench body
+.option method=gear reltol=1e-4
+
+* supplies, ramped from zero
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+
+* gamma references through 1 kOhm
+Vh vh_source 0 {vh_level}
+Rh vh_source vh 1k
+Vl vl_source 0 {vl_level}
+Rl vl_source vl 1k
+
+* logic inputs through 200 Ohm
+Rclk clk_source clk 200
+Rrst rst_n_source rst_n 200
+Rstart start_source start 200
+Rdin din_source din 200
+
+* channel and panel line
+Xchannel vh vl clk rst_n start din out cal_done vdd dvdd 0 sabuf_channel
+Rline out far 3k
+Cline far 0 10p
+
+.control
+save v(far) v(xchannel.vin) v(xchannel.fo) v(xchannel.p2_hv) v(xchannel.half_hv) v(cal_done) v(rst_n)
++ vdd#branch v(xchannel.trim4) v(xchannel.trim3) v(xchannel.trim2) v(xchannel.trim1) v(xchannel.trim0)
+tran 2n $&tstop
+let far = v(far)
+let vin = v(xchannel.vin)
+let fo = v(xchannel.fo)
+let p2 = v(xchannel.p2_hv)
+let half = v(xchannel.half_hv)
+let cal_done = v(cal_done)
+let rst_n = v(rst_n)
+let ivdd = vdd#branch
+let trim4 = v(xchannel.trim4)
+let trim3 = v(xchannel.trim3)
+let trim2 = v(xchannel.trim2)
+let trim1 = v(xchannel.trim1)
+let trim0 = v(xchannel.trim0)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.dat far vin fo p2 half cal_done rst_n ivdd trim4 trim3 trim2 trim1 trim0
+.endc

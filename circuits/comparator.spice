@@ -1,0 +1,75 @@
+* Clocked comparator
+.subckt comparator inp inn clk en out vbn vdd dvdd vss
+
+* Enable complement
+XPenable enb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate, light load
+XNenable enb en vss vss sg13_hv_nmos w=0.5u l=0.45u ; logic gate, light load
+
+* Input gates
+XNgatep inp en gatep vss sg13_hv_nmos w=1u l=0.45u ; small, so little leakage reaches the hold node while open
+XPgatep inp enb gatep vdd sg13_hv_pmos w=1u l=0.4u ; small, so little leakage reaches the hold node while open
+XNgaten inn en gaten vss sg13_hv_nmos w=1u l=0.45u ; same as the inp side
+XPgaten inn enb gaten vdd sg13_hv_pmos w=1u l=0.4u ; same as the inp side
+XNparkp gatep enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, minimum size
+XNparkn gaten enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, minimum size
+
+* Tail bias from vbn
+XNsink sink vbn vss vss sg13_hv_nmos w=24u l=12u ; 10 uA from vbn, as the bias line is specified
+XNswitch pbias en sink vss sg13_hv_nmos w=2u l=0.45u ; switches the bias branch, wide for a small drop
+XPdiode pbias pbias vdd vdd sg13_hv_pmos w=16u l=4u ; 10 uA with about 0.2 V of saturation voltage
+XPtaila tail pbias vdd vdd sg13_hv_pmos w=16u l=4u ; two copies of the diode, 20 uA tail
+XPtailb tail pbias vdd vdd sg13_hv_pmos w=16u l=4u ; second copy
+XPparkbias pbias en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ; holds the tail off while disabled
+XNparktail tail enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair sources
+
+* Preamplifier
+* The pair well sits at vdd, so its bulk capacitance loads the hold node instead of coupling inp into it.
+XPpairp outp gatep tail vdd sg13_hv_pmos w=80u l=2u ng=8 ; 160 um2 for 0.5 mV of pair offset sigma
+XPpairn outn gaten tail vdd sg13_hv_pmos w=80u l=2u ng=8 ; matches the inp side
+XRloadp outp vss vss rppd w=0.5u l=270u b=0 ; 140 kOhm, 1.4 V drop at 10 uA and a gain near 20
+XRloadn outn vss vss rppd w=0.5u l=270u b=0 ; matches the inp side
+
+* Clock gating
+XPnandc clockb clk vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XPnande clockb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XNnandc clockb clk stack vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XNnande stack en vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+
+* Latch
+XPclock latchtail clockb vdd vdd sg13_hv_pmos w=4u l=0.4u ; feeds both sides in evaluation
+XPinputp sidep outp latchtail vdd sg13_hv_pmos w=8u l=1u ; 2.3 mV sigma, divided by the preamplifier gain
+XPinputn siden outn latchtail vdd sg13_hv_pmos w=8u l=1u ; matches the p side
+XPcrossp decidep deciden sidep vdd sg13_hv_pmos w=2u l=0.4u ; regenerative pair
+XPcrossn deciden decidep siden vdd sg13_hv_pmos w=2u l=0.4u ; matches the p side
+XNcrossp decidep deciden vss vss sg13_hv_nmos w=1u l=0.45u ; regenerative pair
+XNcrossn deciden decidep vss vss sg13_hv_nmos w=1u l=0.45u ; matches the p side
+
+* Latch reset while the clock is low
+XNresetsp sidep clockb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
+XNresetsn siden clockb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
+XNresetdp decidep clockb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
+XNresetdn deciden clockb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
+XNparklatch latchtail enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the latch tail
+
+* Equal loads on the latch outputs
+XPsetinvert setb decidep vdd vdd sg13_hv_pmos w=1u l=0.4u ; same on both sides, so the latch sees no load imbalance
+XNsetinvert setb decidep vss vss sg13_hv_nmos w=0.5u l=0.45u ; same on both sides
+XPresetinvert resetb deciden vdd vdd sg13_hv_pmos w=1u l=0.4u ; same on both sides
+XNresetinvert resetb deciden vss vss sg13_hv_nmos w=0.5u l=0.45u ; same on both sides
+
+* Set-reset latch, cleared by en
+XPholda1 result setb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XPholda2 result resultb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XNholda1 result setb holda vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XNholda2 holda resultb vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XPholdb1 resultb resetb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XPholdb2 resultb result vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XPholdb3 resultb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
+XNholdb1 resultb resetb holdb1 vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
+XNholdb2 holdb1 result holdb2 vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
+XNholdb3 holdb2 en vss vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
+
+* Output on dvdd
+XPout out resultb dvdd dvdd sg13_hv_pmos w=4u l=0.4u ; only 1.08 V of drive at ss_cold
+XNout out resultb vss vss sg13_hv_nmos w=1u l=0.45u ; full vdd drive
+.ends

@@ -1,0 +1,112 @@
+// Channel controller
+
+`timescale 1ns / 1ps
+
+module sabuf_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       din,
+    input  logic       cmp_out,
+    output logic       dac_reset,
+    output logic       p1_high,
+    output logic       p1_low,
+    output logic       p2,
+    output logic       drive,
+    output logic [4:0] trim,
+    output logic       half,
+    output logic       cmp_en,
+    output logic       cmp_clk,
+    output logic       cal_done
+);
+
+  localparam logic [4:0] CalibrationLast = 5'd30;
+  localparam logic [4:0] ConversionLast = 5'd22;
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  logic [4:0] calibration_cycle;
+  logic [4:0] trial;
+
+  logic       converting;
+  logic [4:0] conversion_cycle;
+  logic       accept;
+  logic       converting_next;
+  logic [4:0] conversion_next;
+  logic [4:0] bit_offset;
+  logic       bit_cycle;
+
+  // Synchronise reset release
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // Next conversion cycle
+  // A start is taken only while idle or in the closing gap, so it can't cut a conversion short.
+  assign accept = cal_done && start && (!converting || conversion_cycle == ConversionLast);
+  assign converting_next = accept || (converting && conversion_cycle != ConversionLast);
+  assign conversion_next = accept ? 5'd0 : converting ? conversion_cycle + 5'd1 : conversion_cycle;
+
+  // Bit phase: p1, gap, p2, gap
+  assign bit_offset = conversion_next - 5'd3;
+  assign bit_cycle = converting_next && conversion_next >= 5'd3;
+
+  // Sequence
+  // Every output is decoded ahead and registered, so no phase can glitch.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      calibration_cycle <= 5'd0;
+      trial <= 5'b10000;
+      converting <= 1'b0;
+      conversion_cycle <= 5'd0;
+      dac_reset <= 1'b1;
+      p1_high <= 1'b0;
+      p1_low <= 1'b0;
+      p2 <= 1'b0;
+      drive <= 1'b0;
+      trim <= 5'b10000;
+      half <= 1'b0;
+      cmp_en <= 1'b0;
+      cmp_clk <= 1'b0;
+      cal_done <= 1'b0;
+    end else if (!cal_done) begin
+      // Bias wait and mid-scale load
+      calibration_cycle <= calibration_cycle + 5'd1;
+      dac_reset <= calibration_cycle < 5'd8;
+      p1_high <= calibration_cycle == 5'd9;
+      p1_low <= 1'b0;
+      p2 <= calibration_cycle == 5'd11;
+      cmp_en <= calibration_cycle < CalibrationLast;
+      cal_done <= calibration_cycle == CalibrationLast;
+
+      // Search MSB first
+      half <= calibration_cycle >= 5'd15 && calibration_cycle < CalibrationLast;
+      cmp_clk <= 1'b0;
+      case (calibration_cycle)
+        5'd17, 5'd20, 5'd23, 5'd26, 5'd29: cmp_clk <= 1'b1;
+        5'd18, 5'd21, 5'd24, 5'd27, 5'd30: begin
+          trim <= (cmp_out ? trim & ~trial : trim) | (trial >> 1);
+          trial <= trial >> 1;
+        end
+        default: ;
+      endcase
+    end else begin
+      // Convert LSB first
+      converting <= converting_next;
+      conversion_cycle <= conversion_next;
+      dac_reset <= converting_next && conversion_next == 5'd1;
+      p1_high <= bit_cycle && bit_offset[1:0] == 2'd0 && din;
+      p1_low <= bit_cycle && bit_offset[1:0] == 2'd0 && !din;
+      p2 <= bit_cycle && bit_offset[1:0] == 2'd2;
+
+      // Hold the line until the last transfer
+      if (converting_next && conversion_next == 5'd1) drive <= 1'b0;
+      else if (converting_next && conversion_next == 5'd21) drive <= 1'b1;
+    end
+  end
+
+endmodule

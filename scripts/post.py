@@ -1,0 +1,132 @@
+# Channel bench figures
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import schedule  # noqa: E402
+from measure import (MeasureError, crossings, mean_between, read_table,  # noqa: E402
+                     settle_time, value_at, worst)
+
+COLUMNS = ["time", "far", "vin", "fo", "p2", "half", "cal_done", "rst_n", "ivdd",
+           "trim4", "trim3", "trim2", "trim1", "trim0"]
+
+
+def logic_level(signal):
+    return 0.5 * float(signal.max())
+
+
+def conversions(table, count):
+    """Last transfer time of each conversion after calibration."""
+    time = table["time"]
+    done = crossings(time, table["cal_done"], logic_level(table["cal_done"]))
+    if not done:
+        raise MeasureError("calibration never finished (cal_done stays low)")
+    edges = [t for t in crossings(time, table["p2"], logic_level(table["p2"])) if t > done[0]]
+    if len(edges) != 5 * count:
+        raise MeasureError(f"found {len(edges)} transfer phases after calibration, expected {5 * count}")
+    return done[0], [edges[5 * n + 4] for n in range(count)]
+
+
+def trim_code(table, when):
+    code = 0
+    for bit in range(5):
+        signal = table[f"trim{bit}"]
+        if value_at(table["time"], signal, when) > logic_level(signal):
+            code |= 1 << bit
+    return code
+
+
+def channel(table, plan):
+    time, far = table["time"], table["far"]
+    codes = plan["codes"]
+    _, last = conversions(table, len(codes))
+    reads = [t + schedule.READ_DELAY for t in last]
+    errors = []
+    for code, read in zip(codes, reads):
+        ideal = schedule.dac_level(code, plan["vl"], plan["vh"])
+        errors.append(value_at(time, far, read) - ideal)
+        print(f"channel: code {code:2d} far end {value_at(time, far, read):.5f} V, error {errors[-1] * 1e3:+.2f} mV")
+    figures = {"err_max_mv": abs(worst(errors)) * 1e3}
+    for n in range(1, len(codes)):
+        before, after = codes[n - 1], codes[n]
+        if {before, after} != {0, 31}:
+            continue
+        name = "rise" if after > before else "fall"
+        final = value_at(time, far, reads[n])
+        settle = settle_time(time, far, last[n], reads[n], final, schedule.SETTLE_BAND)
+        step = final - value_at(time, far, last[n])
+        figures[f"{name}_us"] = settle * 1e6
+        figures[f"{name}_step_mv"] = step * 1e3
+    for needed in ("rise_us", "fall_us"):
+        if needed not in figures:
+            raise MeasureError(f"the code list gives no {needed.split('_')[0]} from 0 to 31")
+    if 16 in codes:
+        read = reads[codes.index(16)]
+        vin = value_at(time, table["vin"], read)
+        figures["ratio"] = (vin - plan["vl"]) / (plan["vh"] - plan["vl"])
+    figures["iq_ua"] = -mean_between(time, table["ivdd"], reads[-1] - 1e-6, reads[-1]) * 1e6
+    return figures
+
+
+def static(table, plan):
+    time = table["time"]
+    codes = plan["codes"]
+    done, last = conversions(table, len(codes))
+    release = crossings(time, table["rst_n"], logic_level(table["rst_n"]))
+    if not release:
+        raise MeasureError("rst_n is never released")
+    reads = [t + schedule.READ_DELAY for t in last]
+    errors = []
+    for code, read in zip(codes, reads):
+        errors.append(value_at(time, table["far"], read) - value_at(time, table["vin"], read))
+        print(f"static: code {code:2d} far end minus vin {errors[-1] * 1e3:+.2f} mV")
+    search = crossings(time, table["half"], logic_level(table["half"]))
+    if not search:
+        raise MeasureError("the half unit never turns on, so the search never ran")
+    before = search[0] - 10e-9
+    raw = value_at(time, table["fo"], before) - value_at(time, table["vin"], before)
+    code = trim_code(table, reads[-1])
+    figures = {
+        "err_max_mv": abs(worst(errors)) * 1e3,
+        "cal_time_us": (done - release[0]) * 1e6,
+        "offset_raw_mv": raw * 1e3,
+        "trim_code": code,
+        "search_pinned": int(code in (0, 31)),
+    }
+    if 16 in codes:
+        figures["offset_trim_mv"] = errors[codes.index(16)] * 1e3
+    return figures
+
+
+def codes(table, plan):
+    time = table["time"]
+    _, last = conversions(table, len(plan["codes"]))
+    errors = []
+    for code, t in zip(plan["codes"], last):
+        ideal = schedule.dac_level(code, plan["vl"], plan["vh"])
+        errors.append(value_at(time, table["far"], t + schedule.READ_DELAY) - ideal)
+        print(f"codes: code {code:2d} error {errors[-1] * 1e3:+.2f} mV")
+    return {"err_max_mv": abs(worst(errors)) * 1e3}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in schedule.BENCHES:
+        print(f"usage: post.py {'|'.join(schedule.BENCHES)} [data file]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    try:
+        table = read_table(path, COLUMNS)
+        figures = {"channel": channel, "static": static, "codes": codes}[bench](table, schedule.BENCHES[bench])
+    except MeasureError as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

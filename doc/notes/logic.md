@@ -1,0 +1,68 @@
+# Controller logic
+
+The controller (logic/sabuf_ctrl.sv) sequences the DAC phases, the output switch and the power-up trim search of one channel. Every output is a flip-flop output, and a whole cycle with all four DAC phases low lies between any two of them, so the phases stay non-overlapping after the level shifters. In ngspice the logic runs in Icarus through d_cosim (circuits/controller.spice), and each output reaches its port through a kit buffer on dvdd.
+
+## Building and testing
+
+You build the compiled design with `make -C logic logic` (or `make -f logic/Makefile logic` from the root), which writes build/logic/sabuf_ctrl.vvp. Every deck that instantiates the controller must hold this model line, because only decks get $ROOT replaced:
+
+    .model sabuf_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sabuf_ctrl.vvp"]
+
+`make -C logic logic-test` runs the Icarus testbench logic/sabuf_ctrl_tb.sv, which ends with a line 'N passed, N failed' and fails the target on any failed check.
+
+## Conversion timing
+
+A conversion starts when start is high at a rising clock edge E0 while cal_done is high and no conversion is running. Edges are counted from E0.
+
+| Edge | Event |
+|---|---|
+| E0 | start sampled |
+| E1 | dac_reset rises, drive falls (the line holds its level) |
+| E2 | dac_reset falls |
+| E3, E7, E11, E15, E19 | din sampled as bit 0 to bit 4 (LSB first), p1_high = din and p1_low = not din for one cycle |
+| E5, E9, E13, E17, E21 | p2 of bit 0 to bit 4 |
+| E21 | drive rises with the last p2 |
+| E22 | closing gap |
+| E23 | earliest edge at which the next start is sampled |
+
+A start sampled between E1 and E22 is ignored. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
+
+## Calibration timing
+
+rst_n asserts asynchronously, and its release passes two synchronising flops. Cycle 0 starts at the third rising edge after the release.
+
+| Cycles | Outputs |
+|---|---|
+| under reset | dac_reset high, trim 10000, all else low |
+| 0 to 7 | cmp_en and dac_reset high (bias wait) |
+| 8, 9, 10, 11 | gap, p1_high, gap, p2 (mid-scale load) |
+| 12 to 14 | gaps, trim 10000 and half low (offset before trim is read here) |
+| 15 to 29 | five steps of three cycles, MSB first, half high, cmp_clk high in the third cycle |
+| 30 on | trim kept, half and cmp_en low, cal_done high |
+
+At the edge that ends each step, cmp_out high clears the trial bit and cmp_out low keeps it, and the next trial bit is set. cal_done rises 33 edges after the release, which is 16.25 us at 2 MHz against the specification's 20 us.
+
+## Results
+
+The Icarus testbench passes 42 of 42 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step, the din capture edges for codes 0, 1, 16 and 31, a start repeated during a conversion, phase overlap and gaps, and known outputs under reset with unknown inputs.
+
+benches/controller_check.spice runs the controller schematic alone, its outputs loaded by two hv NMOS gates each, with the clock at 2 MHz for calibration and 8 MHz for two conversions.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cal_time_us | 16.25 | 16.25 | 16.25 |
+| trim_before_code | 16 | 16 | 16 |
+| trim_code (22 expected) | 22 | 22 | 22 |
+| p2_pulses (11 expected) | 11 | 11 | 11 |
+| code_first, code_second | 16, 31 | 16, 31 | 16, 31 |
+| phase_overlap_max | 1 | 1 | 1 |
+| clock_to_p2_ns | 2.93 | 3.28 | 2.78 |
+| p2_rise_ns (10 to 90%) | 0.093 | 0.099 | 0.083 |
+
+## Design failures
+
+**Logic frozen in d_cosim.** With the wrapper compiled without a timescale, no output left zero in a trial deck, not even the reset value of trim, and every measure failed. d_cosim advances Icarus in whole time units, and the default unit is 1 s. The wrapper, the design and the testbench each set `timescale 1ns / 1ps`.
+
+**Figure printed twice.** The first smoke run showed half_before with two values. A control-section meas prints its own "name = value" line, and one meas had the name of an echoed figure. Intermediate measures now have names of their own.
+
+**Drive fall timed from the wrong reset.** drive_fall_skew_ns read 3000 ns. The output bridge brings dac_reset from 0 to its reset level at time zero, and that counted as the first rising edge. Edges are now counted from the start of each conversion (td).
