@@ -18,6 +18,7 @@ Rstart start_source start 200
 Rdin din_source din 200
 
 * channel and panel line
+.include circuits/sabuf_channel.spice
 Xchannel vh vl clk rst_n start din out cal_done vdd dvdd 0 sabuf_channel
 Rline out far 3k
 Cline far 0 10p

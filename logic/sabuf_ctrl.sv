@@ -105,7 +105,7 @@ module sabuf_ctrl (
 
       // Hold the line until the last transfer
       if (converting_next && conversion_next == 5'd1) drive <= 1'b0;
-      else if (converting_next && conversion_next == 5'd21) drive <= 1'b1;
+      else if (converting_next && conversion_next == 5'd22) drive <= 1'b1;
     end
   end
 

@@ -152,7 +152,7 @@ module sabuf_ctrl_tb;
       @(negedge clk);
       if (p1_cycle) captured[j] = p1_high;
 
-      want = {4'b0, cycle >= 21, held_trim, 4'b0001};
+      want = {4'b0, cycle >= 22, held_trim, 4'b0001};
       want[13] = cycle == 1;
       want[12] = p1_cycle && code[j];
       want[11] = p1_cycle && !code[j];

@@ -116,7 +116,7 @@ def main(argv):
         print(f"usage: post.py {'|'.join(schedule.BENCHES)} [data file]", file=sys.stderr)
         return 2
     bench = argv[1]
-    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     try:
         table = read_table(path, COLUMNS)
         figures = {"channel": channel, "static": static, "codes": codes}[bench](table, schedule.BENCHES[bench])

@@ -21,8 +21,7 @@ A conversion starts when start is high at a rising clock edge E0 while cal_done 
 | E2 | dac_reset falls |
 | E3, E7, E11, E15, E19 | din sampled as bit 0 to bit 4 (LSB first), p1_high = din and p1_low = not din for one cycle |
 | E5, E9, E13, E17, E21 | p2 of bit 0 to bit 4 |
-| E21 | drive rises with the last p2 |
-| E22 | closing gap |
+| E22 | last p2 falls and drive rises, so vin is isolated before the line loads the follower |
 | E23 | earliest edge at which the next start is sampled |
 
 A start sampled between E1 and E22 is ignored. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
