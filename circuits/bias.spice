@@ -57,7 +57,7 @@ Xkick core_cascode sense vdd vdd sg13_hv_pmos w=2u l=1u $ tens of uA into the pa
 * Filter bypass timer
 Xtimer_reset timer armed vss vss sg13_hv_nmos w=1u l=1u $ holds the timer until the core runs
 Xtimer_charge timer core_pmos_gate vdd vdd sg13_hv_pmos w=2u l=4u $ about 0.8 uA
-Xtimer_plate timer vss cap_cmim w=30u l=30u $ about 1.5 us to the inverter threshold
+Xtimer_plate timer vss cap_cmim w=30u l=30u $ about 1.35 pF, near 2.8 us to the inverter threshold at 0.8 uA
 Xbypass_p1 bypass timer vdd vdd sg13_hv_pmos w=1u l=1u $ small inverter
 Xbypass_n1 bypass timer vss vss sg13_hv_nmos w=1u l=1u $ small inverter
 Xbypass_p2 bypass_n bypass vdd vdd sg13_hv_pmos w=1u l=1u $ small inverter

@@ -30,7 +30,7 @@ The plan of sabuf was reviewed before design work by reviewers who had no part i
    * - DR4
      - The line followed vin through the conversion, so the settling rows could not fail.
      - minor
-     - A transmission gate holds the line from the reset to the rising edge of the fifth p2.
+     - A transmission gate holds the line from the reset to the edge on which the fifth p2 falls, so the line kick cannot reach vin through the closed p2 switch.
      - settle_rise and settle_fall; the channel bench prints ``rise_step_mv`` and ``fall_step_mv``
    * - DR5
      - The raw offset (systematic plus 3 sigma) could exceed the trim reach at ss_cold.

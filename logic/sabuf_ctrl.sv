@@ -103,7 +103,7 @@ module sabuf_ctrl (
       p1_low <= bit_cycle && bit_offset[1:0] == 2'd0 && !din;
       p2 <= bit_cycle && bit_offset[1:0] == 2'd2;
 
-      // Hold the line until the last transfer
+      // Hold the line until the last transfer ends
       if (converting_next && conversion_next == 5'd1) drive <= 1'b0;
       else if (converting_next && conversion_next == 5'd22) drive <= 1'b1;
     end

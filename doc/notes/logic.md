@@ -45,7 +45,7 @@ At the edge that ends each step, cmp_out high clears the trial bit and cmp_out l
 
 The Icarus testbench passes 42 of 42 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step, the din capture edges for codes 0, 1, 16 and 31, a start repeated during a conversion, phase overlap and gaps, and known outputs under reset with unknown inputs.
 
-benches/controller_check.spice runs the controller schematic alone, its outputs loaded by two hv NMOS gates each, with the clock at 2 MHz for calibration and 8 MHz for two conversions.
+benches/controller_check.spice runs the controller schematic alone, its outputs loaded by two hv NMOS gates each, with the clock at 2 MHz for calibration and 8 MHz for two conversions. The figures below come from the schematic, one run of that bench at each corner, made while drive still rose at E21. drive is not among them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
