@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile
 
-.PHONY: all venv stimulus test demo check signoff clean
+.PHONY: all venv stimulus test demo check signoff crossings clean
 
 all: venv logic
 
@@ -44,6 +44,19 @@ signoff: venv logic
 	echo "check: open items in signoff/pending"; \
 	grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$$/d'; \
 	exit $$status
+
+# Each block's shortest bench and the channel, once at each crossing of the ranges (outside CI)
+CROSSING_BENCHES := trim comparator startup powerup level_shift switch channel
+CROSSING_CORNERS := ss_cold_typ ff_hot_low ss_hot_bcs ff_cold_wcs
+
+crossings: venv logic
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	  grep -E "^$$bench |^row " build/crossings/$$bench-$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

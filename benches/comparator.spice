@@ -1,83 +1,120 @@
 Comparator offset, kickback and idle current
 
-* Trapezoidal integration avoids a timestep failure at the clock edges that gear meets, and KLU halves the run time.
-.option method=trap reltol=1e-4 abstol=1e-13 klu
+* Trapezoidal integration stopped one run in six with 'timestep too small' 0.6 ns into a rising clock
+* edge, and gear still four in 90. A current tolerance of 100 pA lets all four finish (doc/notes/comparator.md).
+.option method=gear reltol=1e-4 abstol=1e-10
 
 * Supplies, the comparator on its own meter
 Vsupply vdd 0 {vdd}
 Vlogic dvdd 0 {dvdd}
 Vmeter vdd vddcomparator 0
 
-* Bias line through the bias block's filter
-Ibias vdd vbias 10u
-XNbias vbias vbias 0 0 sg13_hv_nmos w=24u l=12u
-XRfilter vbias vbn 0 rppd w=0.5u l=200u b=0
-XCfilter vbn 0 cap_cmim w=20u l=20u
+* Bias block, loaded by the comparator alone
+Xbias vbp vbn vdd 0 bias
 
-* Clock at 2 MHz and enable at 1 us, level-shifter output impedance and 2 ns edges
+* Clock at 2 MHz, enable from 0.35 us to 11.8 us, level-shifter output impedance and 2 ns edges
 Vclock clocksource 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 Rclock clocksource clk 1k
-Venable enablesource 0 pwl(0 0 1u 0 1.002u {vdd})
+Venable enablesource 0 pwl(0 0 0.35u 0 0.352u {vdd} 11.8u {vdd} 11.802u 0)
 Renable enablesource en 1k
 
-* Hold node, loaded from 1.6 V until 2.1 us
-Vhold hold 0 pwl(0 {vdd} 2.1u {vdd} 2.102u 0)
-Vholdb holdb 0 pwl(0 0 2.1u 0 2.102u {vdd})
-Vreference reference 0 1.6
-XNload reference hold inn 0 sg13_hv_nmos w=1u l=0.45u
-XPload reference holdb inn vdd sg13_hv_pmos w=1u l=0.4u
-XChold inn 0 cap_cmim w=36.5u l=36.5u
+* Hold node, loaded from 1.6 V until 1.85 us
+* The load ends 1.5 us after enable, once vbn and the preamplifier outputs have settled; the controller waits 4 us.
+* The ac value of the reference only serves the load measurement at the operating point, en low.
+Vhold hold 0 pwl(0 {vdd} 1.85u {vdd} 1.852u 0)
+Vholdb holdb 0 pwl(0 0 1.85u 0 1.852u {vdd})
+Vreference reference 0 dc 1.6 ac 1
+XNload reference hold vin 0 sg13_hv_nmos w=1u l=0.45u
+XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
+XChold vin 0 cap_cmim w=36.5u l=36.5u
 
-* Ramp on inp, -3 mV to +3 mV around the reference from 4.9 us to 34.9 us, 0.1 mV a cycle
-Vramp ramp 0 pwl(0 1.597 4.9u 1.597 34.9u 1.603)
-Rsource ramp inp 2k
+* Ramp on fo, -3.2 mV to +2.4 mV around the reference from 3.65 us to 11.65 us, 0.35 mV a cycle
+* It starts lower, since the hold switch leaves vin up to 1 mV under the reference.
+* 2 kOhm stands for the follower's output resistance.
+Vramp ramp 0 pwl(0 1.5968 3.65u 1.5968 11.65u 1.6024)
+Rsource ramp fo 2k
 
 * Comparator and its load
-Xcomparator inp inn clk en out vbn vddcomparator dvdd 0 comparator
+Vprobe vin vinport 0
+Xcomparator fo vinport clk en out vbn vddcomparator dvdd 0 comparator
 Xload loaded out dvdd 0 sg13g2_buf_1
 
 .control
-save inp inn out clk vdd dvdd i(Vmeter)
-echo "comparator: transient, 35 us"
-tran 50n 35u
-let half = v(dvdd)[1] / 2
-let clockhalf = v(vdd)[1] / 2
+save fo vin out clk vdd dvdd vbn i(Vmeter) i(Vprobe)
+save xcomparator.outp xcomparator.outn xcomparator.tail xcomparator.pbias xcomparator.gatep xcomparator.gaten
+save xcomparator.latchtail xcomparator.sidep xcomparator.decidep xcomparator.result
 
-* Idle current with en low
-meas tran supply_off avg i(Vmeter) from=0.4u to=1u
+* Load and leakage on vin, en low
+echo "comparator: operating point and load on vin, en low"
+op
+let leakage = i(Vprobe) * 1e12
+set leakage = "$&leakage"
+ac lin 1 1meg 1meg
+let load = imag(i(Vprobe)) / (2 * pi * 1e6 * real(v(vin))) * 1e15
+set load = "$&load"
 
-* Kickback over five decisions with the ramp still flat
-meas tran hold_before find v(inn) at=2.24u
-meas tran hold_after find v(inn) at=4.74u
-meas tran low_before find v(out) at=4.9u
+echo "comparator: transient, 12.75 us"
+tran 50n 12.75u
+let half = v(dvdd)[0] / 2
+let clockhalf = v(vdd)[0] / 2
 
-* First decision that flips, and the input at its clock edge
-meas tran flip when v(out)=half rise=1 td=4.9u
-meas tran inp_start find v(inp) at=4.9u
-meas tran inp_end find v(inp) at=34.9u
-meas tran inn_start find v(inn) at=4.9u
-meas tran inn_end find v(inn) at=34.9u
+* Sentinels, since a failed meas keeps its old value
+let flip = 0
+let edge_crossing = 0
+let low_before = 1e3
+let high_after = -1e3
+let low_after_flip = -1e3
+
+* Kickback over three decisions with the ramp still flat
+meas tran hold_before find v(vin) at=1.99u
+meas tran hold_after find v(vin) at=3.49u
+
+* Output low before the ramp, high at its end
+meas tran low_before find v(out) at=3.65u
+meas tran high_after find v(out) at=11.65u
+
+* First decision that flips, and the inputs at its clock edge
+meas tran flip when v(out)=half rise=1 td=3.65u
+let settled = flip + 20n
+meas tran low_after_flip min v(out) from=$&settled to=11.65u
+let edge = 250n + 500n * floor((flip - 250n) / 500n)
+meas tran fo_edge find v(fo) at=$&edge
+meas tran vin_edge find v(vin) at=$&edge
+meas tran edge_crossing when v(clk)=clockhalf rise=1 td=$&edge
+
+* Idle current over a whole clock cycle, 0.65 us after en falls
+meas tran supply_off avg i(Vmeter) from=12.25u to=12.75u
+
+* Parking with en low, worst distance from a rail
+let top = v(vdd)[length(v(vdd)) - 1]
+let parked = 0
+foreach node xcomparator.outp xcomparator.outn xcomparator.tail xcomparator.pbias xcomparator.gatep xcomparator.gaten xcomparator.latchtail xcomparator.sidep xcomparator.decidep xcomparator.result
+  let level = v($node)[length(v($node)) - 1]
+  let distance = level
+  if ( top - level < distance )
+    let distance = top - level
+  end
+  if ( distance > parked )
+    let parked = distance
+  end
+end
 
 * Check every event was found
-if ( flip > 4.9u & low_before < half )
-  let edge = 250n + 500n * floor((flip - 250n) / 500n)
-  meas tran inp_edge find v(inp) at=$&edge
-  meas tran inn_edge find v(inn) at=$&edge
-  meas tran edge_crossing when v(clk)=clockhalf rise=1 td=$&edge
-  let offset = (inp_edge - inn_edge) * 1e3
+if ( flip > 3.65u & flip < 11.65u & low_before < half & high_after > half & low_after_flip > half & edge_crossing > edge & edge_crossing < flip )
+  let offset = (fo_edge - vin_edge) * 1e3
   let decision = (flip - edge_crossing) * 1e9
-  let kickback = (hold_after - hold_before) * 1e3 / 5
-  let kickback_five = (hold_after - hold_before) * 1e3
-  let tracking = (inn_end - inn_start) / (inp_end - inp_start)
+  let kickback = abs(hold_after - hold_before) * 1e3 / 3
   let idle = supply_off * 1e9
+  let parked_mv = parked * 1e3
   echo "offset_mv = $&offset"
   echo "kickback_mv = $&kickback"
-  echo "kickback_five_mv = $&kickback_five"
   echo "supply_off_na = $&idle"
   echo "decision_ns = $&decision"
-  echo "inn_tracking = $&tracking"
+  echo "vin_load_ff = $load"
+  echo "vin_leakage_pa = $leakage"
+  echo "parked_mv = $&parked_mv"
 else
-  echo "comparator: no flip inside the ramp, or out was high before it"
+  echo "comparator: no clean crossing inside the ramp, or out was not low before it and high after it"
 end
 .endc
 .end

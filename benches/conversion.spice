@@ -1,5 +1,8 @@
 * Conversion bench body
-.option method=gear reltol=1e-4
+* reltol 1e-3 halves the run and moved the static figures of a tt sample by 2 uV. With it, one ss_cold
+* sample stopped with 'timestep too small' at a comparator decision; a 100 pA current tolerance lets it finish
+* (doc/notes/run_cost.md).
+.option klu method=gear reltol=1e-3 abstol=1e-10
 
 * supplies, ramped from zero
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -24,13 +27,17 @@ Rline out far 3k
 Cline far 0 10p
 
 .control
-save v(far) v(xchannel.vin) v(xchannel.fo) v(xchannel.p2_hv) v(xchannel.half_hv) v(cal_done) v(rst_n)
+save v(far) v(xchannel.vin) v(xchannel.fo) v(xchannel.p2_hv) v(xchannel.drive_hv) v(xchannel.half_hv) v(cal_done) v(rst_n)
 + vdd#branch v(xchannel.trim4) v(xchannel.trim3) v(xchannel.trim2) v(xchannel.trim1) v(xchannel.trim0)
-tran 2n $&tstop
+* The controller's A devices make ngspice cut trtol from 7 to 1 for the whole circuit. Restore the
+* analog default, which takes a third of the time points (doc/notes/run_cost.md).
+set xtrtol=7
+tran 2n $&tstop 0 20n
 let far = v(far)
 let vin = v(xchannel.vin)
 let fo = v(xchannel.fo)
 let p2 = v(xchannel.p2_hv)
+let drive = v(xchannel.drive_hv)
 let half = v(xchannel.half_hv)
 let cal_done = v(cal_done)
 let rst_n = v(rst_n)
@@ -42,5 +49,5 @@ let trim1 = v(xchannel.trim1)
 let trim0 = v(xchannel.trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.dat far vin fo p2 half cal_done rst_n ivdd trim4 trim3 trim2 trim1 trim0
+wrdata wave.dat far vin fo p2 drive half cal_done rst_n ivdd trim4 trim3 trim2 trim1 trim0
 .endc

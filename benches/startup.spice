@@ -22,7 +22,7 @@ Cwire_p vbp rail 100f
 
 * Loads on vbn
 Vnc_meter node_c nc_drain 0
-Xnc nc_drain vbn 0 0 sg13_hv_nmos w=120u l=12u
+Xnc nc_drain vbn 0 0 sg13_hv_nmos w=120u l=12u ng=4
 Vtrim_meter node_b trim_out 0
 Xtrim trim_high trim_high trim_high trim_high trim_high trim_high trim_out vbn rail 0 trim_dac
 Vtail_meter node_tail tail_drain 0
@@ -30,14 +30,15 @@ Xtail tail_drain vbn 0 0 sg13_hv_nmos w=24u l=12u
 
 * Loads on vbp
 Vpa_meter pa_drain node_a 0
-Xpa pa_drain vbp rail rail sg13_hv_pmos w=270u l=4u ng=10
+Xpa pa_drain vbp rail rail sg13_hv_pmos w=270u l=4u ng=9
 Vpo_meter po_drain node_fo 0
 Xpo po_drain vbp rail rail sg13_hv_pmos w=120u l=4u ng=4
 
 * Ramp end as a node for the control section
 Vmark ramp_end 0 {tramp}
 
-.tran 5n {tramp+12u}
+* Cap the step at 5 ns on the fast ramp and 50 ns on the slow one. Without TMAX the 1 ms run takes 5 ns steps throughout.
+.tran 5n {tramp+12u} 0 {max(5n, tramp/20000)}
 .save v(ramp_end) v(vbn) v(vbp) v(rail) i(vbias_meter) i(vnc_meter) i(vtrim_meter) i(vtail_meter) i(vpa_meter) i(vpo_meter)
 
 .control

@@ -14,7 +14,7 @@ XNparkp gatep enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, min
 XNparkn gaten enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, minimum size
 
 * Tail bias from vbn
-XNsink sink vbn vss vss sg13_hv_nmos w=24u l=12u ; 10 uA from vbn, as the bias line is specified
+XNsink sink vbn vss vss sg13_hv_nmos w=24u l=12u ; one vbn unit, 10 uA
 XNswitch pbias en sink vss sg13_hv_nmos w=2u l=0.45u ; switches the bias branch, wide for a small drop
 XPdiode pbias pbias vdd vdd sg13_hv_pmos w=16u l=4u ; 10 uA with about 0.2 V of saturation voltage
 XPtaila tail pbias vdd vdd sg13_hv_pmos w=16u l=4u ; two copies of the diode, 20 uA tail
@@ -24,25 +24,25 @@ XNparktail tail enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair sources
 
 * Preamplifier
 * The pair well sits at vdd, so its bulk capacitance loads the hold node instead of coupling inp into it.
-XPpairp outp gatep tail vdd sg13_hv_pmos w=80u l=2u ng=8 ; 160 um2 for 0.5 mV of pair offset sigma
-XPpairn outn gaten tail vdd sg13_hv_pmos w=80u l=2u ng=8 ; matches the inp side
-XRloadp outp vss vss rppd w=0.5u l=270u b=0 ; 140 kOhm, 1.4 V drop at 10 uA and a gain near 20
-XRloadn outn vss vss rppd w=0.5u l=270u b=0 ; matches the inp side
+XPpairp outp gatep tail vdd sg13_hv_pmos w=300u l=1.5u ng=30 ; 450 um2 for 0.3 mV of pair offset sigma, W/L 200 near weak inversion for gain
+XPpairn outn gaten tail vdd sg13_hv_pmos w=300u l=1.5u ng=30 ; matches the inp side
+XRloadp outp vss vss rppd w=1u l=540u b=0 ; 140 kOhm, 1.4 V at 10 uA; twice the area of a 0.5 um bar halves its mismatch
+XRloadn outn vss vss rppd w=1u l=540u b=0 ; matches the inp side
 
 * Clock gating
 XPnandc clockb clk vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
 XPnande clockb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNnandc clockb clk stack vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
-XNnande stack en vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XNnande clockb en stack vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack, on top so the stack node parks low
+XNnandc stack clk vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 
 * Latch
-XPclock latchtail clockb vdd vdd sg13_hv_pmos w=4u l=0.4u ; feeds both sides in evaluation
-XPinputp sidep outp latchtail vdd sg13_hv_pmos w=8u l=1u ; 2.3 mV sigma, divided by the preamplifier gain
-XPinputn siden outn latchtail vdd sg13_hv_pmos w=8u l=1u ; matches the p side
-XPcrossp decidep deciden sidep vdd sg13_hv_pmos w=2u l=0.4u ; regenerative pair
-XPcrossn deciden decidep siden vdd sg13_hv_pmos w=2u l=0.4u ; matches the p side
-XNcrossp decidep deciden vss vss sg13_hv_nmos w=1u l=0.45u ; regenerative pair
-XNcrossn deciden decidep vss vss sg13_hv_nmos w=1u l=0.45u ; matches the p side
+XPclock latchtail clockb vdd vdd sg13_hv_pmos w=8u l=0.4u ; feeds both sides in evaluation
+XPinputp sidep outp latchtail vdd sg13_hv_pmos w=16u l=1u ng=2 ; 1.6 mV sigma, divided by the preamplifier gain
+XPinputn siden outn latchtail vdd sg13_hv_pmos w=16u l=1u ng=2 ; matches the p side
+XPcrossp decidep deciden sidep vdd sg13_hv_pmos w=4u l=0.8u ; regenerative pair, 3.6 mV sigma
+XPcrossn deciden decidep siden vdd sg13_hv_pmos w=4u l=0.8u ; matches the p side
+XNcrossp decidep deciden vss vss sg13_hv_nmos w=2u l=1u ; regenerative pair, 7 mV sigma, acts late
+XNcrossn deciden decidep vss vss sg13_hv_nmos w=2u l=1u ; matches the p side
 
 * Latch reset while the clock is low
 XNresetsp sidep clockb vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
@@ -58,16 +58,16 @@ XPresetinvert resetb deciden vdd vdd sg13_hv_pmos w=1u l=0.4u ; same on both sid
 XNresetinvert resetb deciden vss vss sg13_hv_nmos w=0.5u l=0.45u ; same on both sides
 
 * Set-reset latch, cleared by en
+* The device that is on while disabled sits at the bottom of each stack, so no node between two off devices floats.
 XPholda1 result setb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
 XPholda2 result resultb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
 XNholda1 result setb holda vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 XNholda2 holda resultb vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XNclear result enb vss vss sg13_hv_nmos w=2u l=0.45u ; clears result, several times stronger than the PMOS it overrides
 XPholdb1 resultb resetb vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
 XPholdb2 resultb result vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
-XPholdb3 resultb en vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNholdb1 resultb resetb holdb1 vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
-XNholdb2 holdb1 result holdb2 vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
-XNholdb3 holdb2 en vss vss sg13_hv_nmos w=1.5u l=0.45u ; three in series
+XNholdb2 resultb result holdb vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
+XNholdb1 holdb resetb vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series stack
 
 * Output on dvdd
 XPout out resultb dvdd dvdd sg13_hv_pmos w=4u l=0.4u ; only 1.08 V of drive at ss_cold

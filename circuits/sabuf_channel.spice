@@ -16,21 +16,52 @@ Xtrim trim4_hvb trim3_hvb trim2_hvb trim1_hvb trim0_hvb half_hv b vbn vdd vss tr
 Xcomparator fo vin cmp_clk_hv cmp_en_hv cmp_out vbn vdd dvdd vss comparator
 
 * controller
-Xcontroller clk rst_n start din cmp_out dac_reset p1_high p1_low p2 drive trim4 trim3 trim2 trim1 trim0
-+ half cmp_en cmp_clk cal_done dvdd vss controller
+Xcontroller clk rst_n start din cmp_out
++ dac_reset p1_high p1_low p2 drive trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk
++ dac_reset_b p1_high_b p1_low_b p2_b drive_b trim4_b trim3_b trim2_b trim1_b trim0_b half_b cmp_en_b cmp_clk_b
++ cal_done dvdd vss controller
 
 * level shifters
-Xshift_reset dac_reset dac_reset_hv dac_reset_hvb vdd dvdd vss level_shift
-Xshift_p1_high p1_high p1_high_hv p1_high_hvb vdd dvdd vss level_shift
-Xshift_p1_low p1_low p1_low_hv p1_low_hvb vdd dvdd vss level_shift
-Xshift_p2 p2 p2_hv p2_hvb vdd dvdd vss level_shift
-Xshift_drive drive drive_hv drive_hvb vdd dvdd vss level_shift
-Xshift_trim4 trim4 trim4_hv trim4_hvb vdd dvdd vss level_shift
-Xshift_trim3 trim3 trim3_hv trim3_hvb vdd dvdd vss level_shift
-Xshift_trim2 trim2 trim2_hv trim2_hvb vdd dvdd vss level_shift
-Xshift_trim1 trim1 trim1_hv trim1_hvb vdd dvdd vss level_shift
-Xshift_trim0 trim0 trim0_hv trim0_hvb vdd dvdd vss level_shift
-Xshift_half half half_hv half_hvb vdd dvdd vss level_shift
-Xshift_cmp_en cmp_en cmp_en_hv cmp_en_hvb vdd dvdd vss level_shift
-Xshift_cmp_clk cmp_clk cmp_clk_hv cmp_clk_hvb vdd dvdd vss level_shift
+Xshift_reset dac_reset dac_reset_b dac_reset_hv dac_reset_hvb vdd dvdd vss level_shift
+Xshift_p1_high p1_high p1_high_b p1_high_hv p1_high_hvb vdd dvdd vss level_shift
+Xshift_p1_low p1_low p1_low_b p1_low_hv p1_low_hvb vdd dvdd vss level_shift
+Xshift_p2 p2 p2_b p2_hv p2_hvb vdd dvdd vss level_shift
+Xshift_drive drive drive_b drive_hv drive_hvb vdd dvdd vss level_shift
+Xshift_trim4 trim4 trim4_b trim4_hv trim4_hvb vdd dvdd vss level_shift
+Xshift_trim3 trim3 trim3_b trim3_hv trim3_hvb vdd dvdd vss level_shift
+Xshift_trim2 trim2 trim2_b trim2_hv trim2_hvb vdd dvdd vss level_shift
+Xshift_trim1 trim1 trim1_b trim1_hv trim1_hvb vdd dvdd vss level_shift
+Xshift_trim0 trim0 trim0_b trim0_hv trim0_hvb vdd dvdd vss level_shift
+Xshift_half half half_b half_hv half_hvb vdd dvdd vss level_shift
+Xshift_cmp_en cmp_en cmp_en_b cmp_en_hv cmp_en_hvb vdd dvdd vss level_shift
+Xshift_cmp_clk cmp_clk cmp_clk_b cmp_clk_hv cmp_clk_hvb vdd dvdd vss level_shift
+
+* estimated wire loads
+* Until the channel is drawn, every net between blocks carries 0.1 fF per um of Metal2 over field, with
+* lengths from a column floor plan 60 um wide: the DAC and comparator sit beside the follower, the
+* shifters in a row above the DAC, and the bias lines run the column's height.
+Cwire_vin vin vss 8f $ DAC to M1 and the comparator gates, 80 um
+Cwire_b b vss 6f $ follower to the trim DAC, 60 um
+Cwire_fo fo vss 10f $ M3 to the line switch and the comparator, 100 um
+Cwire_vbp vbp vss 30f $ bias to Pa, Po, 300 um
+Cwire_vbn vbn vss 30f $ bias to Nc, the trim units and the comparator tail, 300 um
+Cwire_reset dac_reset_hv vss 5f $ shifter to DAC switch, 50 um, each phase and complement
+Cwire_resetb dac_reset_hvb vss 5f
+Cwire_p1_high p1_high_hv vss 5f
+Cwire_p1_highb p1_high_hvb vss 5f
+Cwire_p1_low p1_low_hv vss 5f
+Cwire_p1_lowb p1_low_hvb vss 5f
+Cwire_p2 p2_hv vss 5f
+Cwire_p2b p2_hvb vss 5f
+Cwire_drive drive_hv vss 10f $ shifter to the line switch, 100 um
+Cwire_driveb drive_hvb vss 10f
+Cwire_trim4 trim4_hvb vss 8f $ shifter to the trim switches, 80 um
+Cwire_trim3 trim3_hvb vss 8f
+Cwire_trim2 trim2_hvb vss 8f
+Cwire_trim1 trim1_hvb vss 8f
+Cwire_trim0 trim0_hvb vss 8f
+Cwire_half half_hv vss 8f
+Cwire_cmp_en cmp_en_hv vss 8f $ shifter to the comparator, 80 um
+Cwire_cmp_clk cmp_clk_hv vss 8f
+Cwire_cmp_out cmp_out vss 8f $ comparator to the controller input, 80 um
 .ends sabuf_channel

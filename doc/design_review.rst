@@ -30,7 +30,7 @@ The plan of sabuf was reviewed before design work by reviewers who had no part i
    * - DR4
      - The line followed vin through the conversion, so the settling rows could not fail.
      - minor
-     - A transmission gate holds the line from the reset to the edge on which the fifth p2 falls, so the line kick cannot reach vin through the closed p2 switch.
+     - A transmission gate holds the line from the reset until two cycles after the fifth p2 begins. The fifth p2 stays on until the next start, so a kick that reaches vin decays with C1 still attached and is not stored.
      - settle_rise and settle_fall; the channel bench prints ``rise_step_mv`` and ``fall_step_mv``
    * - DR5
      - The raw offset (systematic plus 3 sigma) could exceed the trim reach at ss_cold.
@@ -65,10 +65,72 @@ The plan of sabuf was reviewed before design work by reviewers who had no part i
    * - Floating hold node
      - After a conversion vin floats on the DAC capacitors, so noise at node a moves vin through M1's gate-source capacitance. A noise bench that fixes vin with a DC source reads low.
      - blocks output_noise
-     - The noise bench holds vin with the real DAC in its hold state and sets its DC level through a 1 GH inductor, which makes no noise.
+     - The noise bench holds vin with the real DAC in its hold state (the fifth p2 still on) and sets its DC level through a 1 GH inductor, which makes no noise. Floating, vin lifted the noise to 195 uV at tt and 238 uV at ff_hot with C2 of 2 pF. C1 and C2 are now 3 pF each and C1 stays on vin after the conversion.
      - output_noise
    * - din capture edge
      - din was "sampled at each p1" with no edge given, so a user could shift every bit by one.
      - blocks function for a user
      - din is captured on the rising clock edge that launches each p1: E3, E7, E11, E15 and E19 counted from the edge E0 that captures start. The benches change din on the falling edge before.
      - the controller testbench (din driven unknown outside its capture cycle); codes_typical
+
+The first whole channel, simulated at every corner, was reviewed from its sign-off run and its waveforms. Its findings and their fixes:
+
+.. list-table:: Faults found in the first channel
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - drive rose as the last p2 fell, and the line's kick was stored on vin (7.3 mV at code 31, tt).
+     - blocks function_corners
+     - drive rises two cycles after the fifth p2 begins, and the fifth p2 stays on until the next start, so a kick decays with C1 on vin. What is left is vin settling back as the transfer's kick on vbp and vbn decays (hold_node.md, three attempts).
+     - hold_node_shift (listed in signoff/pending); function_typical, function_corners
+   * - R2
+     - DAC ratio 0.5106 at tt, because C1 assumed a 150 fF vin load.
+     - blocks function_corners
+     - C1 and C2 at 3 pF, C1 sized on the load measured in the channel.
+     - dac_ratio (0.5 plus or minus 0.004)
+   * - R3
+     - A static run took 620 s of CPU at tt, and the sign-off 783 CPU-minutes.
+     - blocks CI on 2 cores
+     - Controller flops as bridges with a flop's output resistance and both polarities, no kit buffers or shifter inverters, trim groups as one device each, KLU, reltol 1e-3, trtol restored to 7, the clock parked between conversions in the static and codes benches (run_cost.md).
+     - the CPU table in the README
+   * - R4
+     - During the supply ramp the shifted phases followed vdd, so p1_high, p1_low, p2 and dac_reset were on together and VH shorted to VL.
+     - blocks a product
+     - Each level shifter holds out low by a weak pull-up on its complement node and small capacitors for fast ramps, until one input is high (powerup.md).
+     - powerup_overlap, powerup_switch at 1 us and 1 ms ramps
+   * - R5
+     - The offset before trim was read at the first edge of half, the power-up glitch at ss_cold.
+     - wrong figure
+     - It is read just before the first rise of half between the release of rst_n and cal_done.
+     - calibration_offset_raw; tests/test_post.py with a glitch before the release (tests/cases/post)
+   * - R6
+     - The comparator bench biased the comparator from an ideal source and a diode.
+     - wrong figure
+     - The bench biases it from the bias block.
+     - comparator_offset
+   * - R7
+     - No schematic carried wire loads.
+     - erodes margin
+     - Estimated wire capacitance on every net between blocks (circuits/sabuf_channel.spice, circuits/controller.spice, the block benches), 0.1 fF per um of Metal2 on a column floor plan.
+     - every channel bench
+   * - R8
+     - Two decks ran in no configuration.
+     - minor
+     - controller_check and switch_check are removed; the level shifter and the line switch have benches of their own.
+     - level_shift_delay, level_shift_swing, level_shift_idle, switch_ron, switch_leak
+   * - R9
+     - The noise bench never gave a figure: its operating point failed and vh had no AC value.
+     - blocks output_noise
+     - The hold level comes through a 1 GH inductor with the DAC in its hold state, and the hold source is the noise input.
+     - output_noise
+   * - R10
+     - Comparator offset sigma 0.70 to 0.91 mV, 43 of 90 runs failed with timestep too small.
+     - blocks comparator_offset
+     - See comparator.md.
+     - comparator_offset

@@ -21,7 +21,7 @@ module sabuf_ctrl (
 );
 
   localparam logic [4:0] CalibrationLast = 5'd30;
-  localparam logic [4:0] ConversionLast = 5'd22;
+  localparam logic [4:0] ConversionLast = 5'd23;
 
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -36,6 +36,7 @@ module sabuf_ctrl (
   logic [4:0] conversion_next;
   logic [4:0] bit_offset;
   logic       bit_cycle;
+  logic       last_transfer;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,7 +54,12 @@ module sabuf_ctrl (
 
   // Bit phase: p1, gap, p2, gap
   assign bit_offset = conversion_next - 5'd3;
-  assign bit_cycle = converting_next && conversion_next >= 5'd3;
+  assign bit_cycle = converting_next && conversion_next >= 5'd3 && conversion_next <= 5'd22;
+
+  // Fifth p2 held to the next start
+  // M1's gate-source capacitance is several times C2, so a bias-line kick that decays after p2 opens
+  // would move vin. With C1 still attached, vin returns once the kick has decayed.
+  assign last_transfer = converting_next && conversion_next >= 5'd21;
 
   // Sequence
   // Every output is decoded ahead and registered, so no phase can glitch.
@@ -101,11 +107,11 @@ module sabuf_ctrl (
       dac_reset <= converting_next && conversion_next == 5'd1;
       p1_high <= bit_cycle && bit_offset[1:0] == 2'd0 && din;
       p1_low <= bit_cycle && bit_offset[1:0] == 2'd0 && !din;
-      p2 <= bit_cycle && bit_offset[1:0] == 2'd2;
+      p2 <= (bit_cycle && bit_offset[1:0] == 2'd2) || last_transfer || (p2 && !converting_next);
 
-      // Hold the line until the last transfer ends
+      // Hold the line until a cycle after the last transfer has opened
       if (converting_next && conversion_next == 5'd1) drive <= 1'b0;
-      else if (converting_next && conversion_next == 5'd22) drive <= 1'b1;
+      else if (converting_next && conversion_next == 5'd23) drive <= 1'b1;
     end
   end
 

@@ -35,11 +35,13 @@ module sabuf_ctrl_tb;
   always @(posedge cmp_clk) cmp_out <= offset_mv(trim, half) > 0.0;
 
   // Watch phase overlap and gaps
+  // An asynchronous reset may turn the held p2 straight into dac_reset; both only tie vin and C1 to VL.
   always @(negedge clk) begin : watch_phases
     logic [3:0] phases;
     phases = {dac_reset, p1_high, p1_low, p2};
     if ((phases & (phases - 4'd1)) != 4'd0) overlap_errors++;
-    if (phases != 4'd0 && previous_phases != 4'd0 && phases != previous_phases) gap_errors++;
+    if (phases != 4'd0 && previous_phases != 4'd0 && phases != previous_phases
+        && !(previous_phases == 4'b0001 && phases == 4'b1000 && !rst_n)) gap_errors++;
     previous_phases = phases;
   end
 
@@ -140,7 +142,7 @@ module sabuf_ctrl_tb;
     din = 1'bx;
     @(negedge clk);
     start = 1'b0;
-    for (int cycle = 1; cycle <= 25; cycle++) begin
+    for (int cycle = 1; cycle <= 26; cycle++) begin
       int j;
       bit p1_cycle;
       j = (cycle - 3) / 4;
@@ -152,11 +154,11 @@ module sabuf_ctrl_tb;
       @(negedge clk);
       if (p1_cycle) captured[j] = p1_high;
 
-      want = {4'b0, cycle >= 22, held_trim, 4'b0001};
+      want = {4'b0, cycle >= 23, held_trim, 4'b0001};
       want[13] = cycle == 1;
       want[12] = p1_cycle && code[j];
       want[11] = p1_cycle && !code[j];
-      want[10] = cycle >= 5 && cycle <= 21 && (cycle - 5) % 4 == 0;
+      want[10] = (cycle >= 5 && cycle <= 21 && (cycle - 5) % 4 == 0) || cycle >= 21;
       if (outputs() !== want) errors++;
     end
     start = 1'b0;

@@ -9,7 +9,7 @@ import schedule  # noqa: E402
 from measure import (MeasureError, crossings, mean_between, read_table,  # noqa: E402
                      settle_time, value_at, worst)
 
-COLUMNS = ["time", "far", "vin", "fo", "p2", "half", "cal_done", "rst_n", "ivdd",
+COLUMNS = ["time", "far", "vin", "fo", "p2", "drive", "half", "cal_done", "rst_n", "ivdd",
            "trim4", "trim3", "trim2", "trim1", "trim0"]
 
 
@@ -18,15 +18,30 @@ def logic_level(signal):
 
 
 def conversions(table, count):
-    """Last transfer time of each conversion after calibration."""
+    """Calibration end, the start of each last transfer, and each line connection."""
     time = table["time"]
     done = crossings(time, table["cal_done"], logic_level(table["cal_done"]))
     if not done:
         raise MeasureError("calibration never finished (cal_done stays low)")
-    edges = [t for t in crossings(time, table["p2"], logic_level(table["p2"])) if t > done[0]]
-    if len(edges) != 5 * count:
-        raise MeasureError(f"found {len(edges)} transfer phases after calibration, expected {5 * count}")
-    return done[0], [edges[5 * n + 4] for n in range(count)]
+    rises = [t for t in crossings(time, table["p2"], logic_level(table["p2"])) if t > done[0]]
+    if len(rises) != 5 * count:
+        raise MeasureError(f"found {len(rises)} transfer phases after calibration, expected {5 * count}")
+    last = [rises[5 * n + 4] for n in range(count)]
+    connects = []
+    for start in last:
+        found = [t for t in crossings(time, table["drive"], logic_level(table["drive"])) if t > start]
+        if not found or found[0] > start + schedule.READ_DELAY:
+            raise MeasureError(f"the line is not connected within the read delay of the transfer at {start:.4g} s")
+        connects.append(found[0])
+    return done[0], last, connects
+
+
+def vin_shift(table, connects, reads):
+    """Largest move of the hold node from just before each line connection to its read."""
+    time, vin = table["time"], table["vin"]
+    moves = [value_at(time, vin, read) - value_at(time, vin, connect - schedule.HOLD_DELAY)
+             for connect, read in zip(connects, reads)]
+    return abs(worst(moves))
 
 
 def trim_code(table, when):
@@ -41,7 +56,7 @@ def trim_code(table, when):
 def channel(table, plan):
     time, far = table["time"], table["far"]
     codes = plan["codes"]
-    _, last = conversions(table, len(codes))
+    _, last, ends = conversions(table, len(codes))
     reads = [t + schedule.READ_DELAY for t in last]
     errors = []
     for code, read in zip(codes, reads):
@@ -66,6 +81,7 @@ def channel(table, plan):
         read = reads[codes.index(16)]
         vin = value_at(time, table["vin"], read)
         figures["ratio"] = (vin - plan["vl"]) / (plan["vh"] - plan["vl"])
+    figures["vin_shift_mv"] = vin_shift(table, ends, reads) * 1e3
     figures["iq_ua"] = -mean_between(time, table["ivdd"], reads[-1] - 1e-6, reads[-1]) * 1e6
     return figures
 
@@ -73,7 +89,7 @@ def channel(table, plan):
 def static(table, plan):
     time = table["time"]
     codes = plan["codes"]
-    done, last = conversions(table, len(codes))
+    done, last, _ = conversions(table, len(codes))
     release = crossings(time, table["rst_n"], logic_level(table["rst_n"]))
     if not release:
         raise MeasureError("rst_n is never released")
@@ -82,9 +98,11 @@ def static(table, plan):
     for code, read in zip(codes, reads):
         errors.append(value_at(time, table["far"], read) - value_at(time, table["vin"], read))
         print(f"static: code {code:2d} far end minus vin {errors[-1] * 1e3:+.2f} mV")
-    search = crossings(time, table["half"], logic_level(table["half"]))
+    # Read the offset before trim in the cycles before the search, after the release, so a supply-ramp
+    # glitch on half can't be taken for the search.
+    search = [t for t in crossings(time, table["half"], logic_level(table["half"])) if release[0] < t < done]
     if not search:
-        raise MeasureError("the half unit never turns on, so the search never ran")
+        raise MeasureError("the half unit never turns on between the release and cal_done, so the search never ran")
     before = search[0] - 10e-9
     raw = value_at(time, table["fo"], before) - value_at(time, table["vin"], before)
     code = trim_code(table, reads[-1])
@@ -102,7 +120,7 @@ def static(table, plan):
 
 def codes(table, plan):
     time = table["time"]
-    _, last = conversions(table, len(plan["codes"]))
+    _, last, _ = conversions(table, len(plan["codes"]))
     errors = []
     for code, t in zip(plan["codes"], last):
         ideal = schedule.dac_level(code, plan["vl"], plan["vh"])

@@ -8,12 +8,18 @@ SWITCH = 21e-6
 SLOT_CYCLES = 46
 LAST_TRANSFER_CYCLE = 21
 READ_DELAY = 3e-6
+HOLD_DELAY = 10e-9
 SETTLE_BAND = 6e-3
 
+CONVERSION_CYCLES = 24
+
+# The channel bench keeps its clock running through the read windows, so clock feedthrough onto
+# the held line is still judged there. The static and codes benches park the clock between
+# conversions, which halves their time points.
 BENCHES = {
-    "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9},
-    "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9},
-    "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5},
+    "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True},
+    "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False},
+    "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5, "idle_clock": False},
 }
 
 
@@ -34,6 +40,16 @@ def start_edges(codes):
     """Edge E0 of each conversion, the one that captures start."""
     return [SWITCH + CONVERT_PERIOD / 2 + (1 + n * SLOT_CYCLES) * CONVERT_PERIOD
             for n in range(len(codes))]
+
+
+def clock_parked(codes, when):
+    """True between the end of one conversion and the cycle before the next start."""
+    for e0 in start_edges(codes):
+        end = e0 + CONVERSION_CYCLES * CONVERT_PERIOD
+        resume = e0 + (SLOT_CYCLES - 2) * CONVERT_PERIOD
+        if end < when < resume:
+            return True
+    return False
 
 
 def stop_time(codes):

@@ -16,8 +16,8 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def clock_points(stop):
-    """2 MHz until the switch, then 8 MHz; low at the switch so no pulse is cut."""
+def clock_points(stop, codes=(), idle_clock=True):
+    """2 MHz until the switch, then 8 MHz; low at the switch so no pulse is cut, and low while parked."""
     points = [(0.0, "0")]
     edge = schedule.EDGE
     t = schedule.CAL_PERIOD / 2
@@ -27,8 +27,9 @@ def clock_points(stop):
         t += schedule.CAL_PERIOD
     t = schedule.SWITCH + schedule.CONVERT_PERIOD / 2
     while t < stop:
-        points += [(t, "0"), (t + edge, "{dvdd}"),
-                   (t + schedule.CONVERT_PERIOD / 2, "{dvdd}"), (t + schedule.CONVERT_PERIOD / 2 + edge, "0")]
+        if idle_clock or not schedule.clock_parked(codes, t):
+            points += [(t, "0"), (t + edge, "{dvdd}"),
+                       (t + schedule.CONVERT_PERIOD / 2, "{dvdd}"), (t + schedule.CONVERT_PERIOD / 2 + edge, "0")]
         t += schedule.CONVERT_PERIOD
     return points
 
@@ -66,7 +67,7 @@ def write(name, folder):
         HEADER.format(name=name),
         f".param vl_level={plan['vl']} vh_level={plan['vh']}\n",
         f".csparam tstop={stop:.6e}\n",
-        f"Vclk clk_source 0 {pwl(clock_points(stop))}\n",
+        f"Vclk clk_source 0 {pwl(clock_points(stop, codes, plan['idle_clock']))}\n",
         f"Vrst rst_n_source 0 {pwl(step_points([(schedule.RELEASE, True)]))}\n",
         f"Vstart start_source 0 {pwl(step_points(start))}\n",
         f"Vdin din_source 0 {pwl(step_points(din))}\n",

@@ -1,0 +1,194 @@
+# Channel bench figure tests
+
+import math
+
+import numpy as np
+import pytest
+
+import post
+import schedule
+from measure import MeasureError
+
+STEP = 5e-9
+RELEASE = 2e-6
+SEARCH = 9e-6
+DONE = 16e-6
+FIRST = 20e-6
+SLOT = 6e-6
+TRANSFER = 0.5e-6
+DRIVE = 0.25e-6
+TAU = 0.1e-6
+
+
+def plan_of(codes, vl=1.3, vh=1.9):
+    return {"codes": list(codes), "vl": vl, "vh": vh}
+
+
+def last_transfer(n):
+    return FIRST + n * SLOT + 4 * TRANSFER
+
+
+def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.5, raw=0.004,
+              glitch=True, trim=21, current=200e-6):
+    """A channel record with every event at a known time and known levels."""
+    stop = last_transfer(len(codes) - 1) + schedule.READ_DELAY + 0.5e-6
+    time = np.arange(0.0, stop, STEP)
+    high = 3.3
+    rst_n = np.where(time > RELEASE, 1.2, 0.0)
+    cal_done = np.where(time > DONE, 1.2, 0.0)
+    half = np.where((time > SEARCH) & (time < DONE), high, 0.0)
+    if glitch:
+        half = np.where((time > 0.3e-6) & (time < 0.6e-6), high, half)
+    p2 = np.zeros_like(time)
+    drive = np.zeros_like(time)
+    for n in range(len(codes)):
+        for k in range(4):
+            begin = FIRST + n * SLOT + k * TRANSFER
+            p2 = np.where((time > begin) & (time < begin + 0.125e-6), high, p2)
+        p2 = np.where((time > last_transfer(n)) & (time < FIRST + (n + 1) * SLOT - 0.5e-6), high, p2)
+        drive = np.where((time > last_transfer(n) + DRIVE) & (time < FIRST + (n + 1) * SLOT - 0.4e-6), high, drive)
+    vin = np.full_like(time, vl)
+    far = np.full_like(time, vl)
+    previous = vl
+    for n, code in enumerate(codes):
+        end = last_transfer(n) + 0.125e-6
+        level = vl + ratio * 2 * code * (vh - vl) / 32
+        vin = np.where(time > end, level, vin)
+        vin = np.where(time > last_transfer(n) + DRIVE + 1e-6, level + hold_move, vin)
+        start = last_transfer(n) + DRIVE
+        final = level + hold_move + follower_error
+        settling = final + (previous - final) * np.exp(-(time - start) / TAU)
+        far = np.where(time > start, settling, far)
+        previous = final
+    fo = np.where(time < SEARCH + 0.2e-6, vin + raw, vin + follower_error)
+    fo = np.where(time < 1e-6, vin - 1.4, fo)
+    table = {"time": time, "far": far, "vin": vin, "fo": fo, "p2": p2, "drive": drive, "half": half,
+             "cal_done": cal_done, "rst_n": rst_n, "ivdd": np.full_like(time, -current)}
+    for bit in range(5):
+        table[f"trim{bit}"] = np.full_like(time, 1.2 if trim >> bit & 1 else 0.0)
+    return table
+
+
+def settle_expected(step):
+    return DRIVE + TAU * math.log(abs(step) / schedule.SETTLE_BAND)
+
+
+def test_channel_errors_and_settling():
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, follower_error=2e-3), plan_of(codes))
+    assert figures["err_max_mv"] == pytest.approx(2.0, abs=0.01)
+    step = 31 * 0.6 / 32
+    assert figures["rise_us"] == pytest.approx(settle_expected(step) * 1e6, rel=0.01)
+    assert figures["fall_us"] == pytest.approx(settle_expected(step) * 1e6, rel=0.01)
+    assert figures["rise_step_mv"] == pytest.approx(step * 1e3, abs=0.5)
+    assert figures["fall_step_mv"] == pytest.approx(-step * 1e3, abs=0.5)
+    assert figures["iq_ua"] == pytest.approx(200.0)
+
+
+def test_channel_error_keeps_the_larger_of_unequal_codes():
+    codes = [0, 31, 0, 16]
+    low = post.channel(synthetic(codes, follower_error=-3e-3), plan_of(codes))
+    assert low["err_max_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_ratio_off_half_is_seen():
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, ratio=0.51), plan_of(codes))
+    assert figures["ratio"] == pytest.approx(0.51, abs=1e-4)
+    assert figures["err_max_mv"] == pytest.approx(0.02 * 31 * 0.6 / 32 * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("move", [0.8e-3, -0.8e-3])
+def test_hold_node_move_in_either_direction(move):
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, hold_move=move), plan_of(codes))
+    assert figures["vin_shift_mv"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_still_hold_node_gives_zero_shift():
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes), plan_of(codes))
+    assert figures["vin_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_channel_without_a_full_step_fails():
+    codes = [0, 16, 8]
+    with pytest.raises(MeasureError):
+        post.channel(synthetic(codes), plan_of(codes))
+
+
+def test_line_never_connected_fails():
+    codes = [0, 31, 0, 16]
+    table = synthetic(codes)
+    table["drive"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="connected"):
+        post.channel(table, plan_of(codes))
+
+
+def test_missing_transfer_fails():
+    codes = [0, 31, 0, 16]
+    table = synthetic(codes)
+    table["p2"] = np.where(table["time"] > last_transfer(3) - 0.1e-6, 0.0, table["p2"])
+    with pytest.raises(MeasureError, match="transfer"):
+        post.channel(table, plan_of(codes))
+
+
+def test_static_reads_raw_offset_after_the_release_past_a_glitch():
+    codes = [0, 8, 16, 24, 31]
+    figures = post.static(synthetic(codes, raw=0.004, follower_error=1e-3), plan_of(codes))
+    assert figures["offset_raw_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["offset_trim_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["err_max_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["cal_time_us"] == pytest.approx((DONE - RELEASE) * 1e6, abs=0.01)
+    assert figures["trim_code"] == 21
+    assert figures["search_pinned"] == 0
+
+
+@pytest.mark.parametrize("raw", [0.006, -0.006])
+def test_static_raw_offset_keeps_its_sign(raw):
+    codes = [0, 8, 16, 24, 31]
+    figures = post.static(synthetic(codes, raw=raw), plan_of(codes))
+    assert figures["offset_raw_mv"] == pytest.approx(raw * 1e3, abs=0.01)
+
+
+def test_search_pinned_at_an_end_is_flagged():
+    codes = [0, 8, 16, 24, 31]
+    figures = post.static(synthetic(codes, trim=31), plan_of(codes))
+    assert figures["search_pinned"] == 1
+
+
+def test_static_without_a_search_after_the_release_fails():
+    codes = [0, 8, 16, 24, 31]
+    table = synthetic(codes)
+    table["half"] = np.where(table["time"] > RELEASE, 0.0, table["half"])
+    with pytest.raises(MeasureError, match="half"):
+        post.static(table, plan_of(codes))
+
+
+def test_codes_against_the_equation():
+    codes = [0, 1, 15, 16, 30, 31]
+    figures = post.codes(synthetic(codes, vh=1.5, follower_error=-1.5e-3), plan_of(codes, vh=1.5))
+    assert figures["err_max_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_recorded_case_from_tests_cases(capsys):
+    path = "tests/cases/post/static_glitch.dat"
+    assert post.main(["post.py", "static", path]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_raw_mv = 4" in printed
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert post.main(["post.py", "channel", str(tmp_path / "absent.dat")]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "wave.dat"
+    path.write_text(" ".join(post.COLUMNS) + "\n0 1 2\nnot numbers\n")
+    assert post.main(["post.py", "static", str(path)]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_unknown_bench_fails():
+    assert post.main(["post.py", "nokit"]) == 2

@@ -1,4 +1,4 @@
-# Hold node disturbed at the line connection
+# Hold node disturbed after the last transfer
 
 ## What was seen
 
@@ -6,8 +6,22 @@ In the channel bench at tt (schematic), the far end missed the DAC equation by u
 
 ## Cause
 
-M1 has about 10 pF from gate to source against the 2 pF of C2. When drive rose together with the fifth p2, the line pulled fo, and the kick passed back through M3, M4 and M2 to node a and from there through M1 onto vin while C1 was still connected. p2 then opened during the disturbance, so the disturbed charge stayed on C2.
+After a transfer vin floats on the DAC capacitors, and M1's gate-source capacitance (near 8 pF) ties it to node a. With the gate floating, the charge on vin is fixed, so a change of M1's source-gate voltage moves vin by that voltage times Cgs over the hold capacitance, about four times with C2 alone at 2 pF. Two things change M1's current after a transfer:
 
-## Fix
+- the line connection, which pulls fo and kicks back through M3, M4 and M2 to node a;
+- the transfer itself, whose step on nodes a, b, c and fo couples through the drain capacitance of Pa, Po, Nc and the trim units onto vbp and vbn. The bias filters (near 350 kHz) let that kick decay over about 2 us. In one tt run a 0.295 V step on vin lifted vbp by 2.2 mV and vbn by 1.0 mV.
 
-drive now rises one clock edge later (E22), as the last p2 falls. The channel bench at tt then read 7.88 mV worst (codes 0, 31, 0, 16: -0.21, +7.88, -1.30, +6.22 mV). vin still moves by a few mV, because drive and the falling p2 share one edge and the line connects a few ns before p2 opens. Raising drive one cycle after p2 falls removes that race and is the next attempt.
+Whatever the kick is when p2 opens is stored. With C1 still attached the charge is not split, and vin returns to its settled level once the kick decays.
+
+## Attempts
+
+Each is one run of `signoff sim signoff/sabuf.toml channel --corner tt` on the schematic. vin_shift_mv is the hold_node_shift row of the project's own (at most 0.5 mV).
+
+| Attempt | Change | vin_shift_mv | err_max_mv | ratio |
+|---|---|---|---|---|
+| 0 | drive rises as the last p2 falls (E22) | not measured | 7.88 | 0.5106 |
+| 1 | drive one cycle later (E23), the trial decks of run_cost.md in place | 9.42 | 4.35 | 0.5075 |
+| 2 | the fifth p2 stays on until the next start | 4.11 | 1.54 | 0.4989 |
+| 3 | C1 and C2 raised from 2 to 3 pF, switches 1.5 times wider, C1 sized on the measured load | 2.81 | 0.84 | 0.4999 |
+
+Attempt 2 removed the stored error: what vin_shift_mv still reads is vin returning to its settled level while the transfer's kick on the bias lines decays, with C1 attached. The function error fell from 4.35 to 0.84 mV over the three attempts. Meeting 0.5 mV would need the kick, or Cgs over the 6 pF hold, about six times smaller: Pa's drain capacitance and the filter capacitance on vbp set the first, and M1's size is set by its gm/Id and channel length. The row stays in signoff/pending with its best figure.

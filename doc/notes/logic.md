@@ -1,6 +1,6 @@
 # Controller logic
 
-The controller (logic/sabuf_ctrl.sv) sequences the DAC phases, the output switch and the power-up trim search of one channel. Every output is a flip-flop output, and a whole cycle with all four DAC phases low lies between any two of them, so the phases stay non-overlapping after the level shifters. In ngspice the logic runs in Icarus through d_cosim (circuits/controller.spice), and each output reaches its port through a kit buffer on dvdd.
+The controller (logic/sabuf_ctrl.sv) sequences the DAC phases, the output switch and the power-up trim search of one channel. Every output is a flip-flop output, and a whole cycle with all four DAC phases low lies between any two of them, so the phases stay non-overlapping after the level shifters. In ngspice the logic runs in Icarus through d_cosim (circuits/controller.spice). Each output flop is modelled as a bridge with a 1 ns edge and a 2 kOhm output resistance into a 10 fF wire, with both Q and QN, because the level shifters take both polarities. Each input carries 8 fF of gate and wire load.
 
 ## Building and testing
 
@@ -20,11 +20,11 @@ A conversion starts when start is high at a rising clock edge E0 while cal_done 
 | E1 | dac_reset rises, drive falls (the line holds its level) |
 | E2 | dac_reset falls |
 | E3, E7, E11, E15, E19 | din sampled as bit 0 to bit 4 (LSB first), p1_high = din and p1_low = not din for one cycle |
-| E5, E9, E13, E17, E21 | p2 of bit 0 to bit 4 |
-| E22 | last p2 falls and drive rises, so vin is isolated before the line loads the follower |
-| E23 | earliest edge at which the next start is sampled |
+| E5, E9, E13, E17, E21 | p2 of bit 0 to bit 4; the fifth p2 stays on until the next start |
+| E23 | drive rises, two cycles after the fifth p2 begins |
+| E24 | earliest edge at which the next start is sampled; p2 falls on that edge |
 
-A start sampled between E1 and E22 is ignored. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
+A start sampled between E1 and E23 is ignored. The fifth p2 stays on after the conversion, so C1 stays on vin and a kick from the line or the bias lines decays instead of being stored (hold_node.md). It falls on the edge that samples the next start, a whole cycle before dac_reset rises. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
 
 ## Calibration timing
 
@@ -43,20 +43,9 @@ At the edge that ends each step, cmp_out high clears the trial bit and cmp_out l
 
 ## Results
 
-The Icarus testbench passes 42 of 42 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step, the din capture edges for codes 0, 1, 16 and 31, a start repeated during a conversion, phase overlap and gaps, and known outputs under reset with unknown inputs.
+The Icarus testbench (`make -C logic logic-test`) passes 42 of 42 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step, the din capture edges for codes 0, 1, 16 and 31, the fifth p2 held until the next start, a start repeated during a conversion, phase overlap and gaps, and known outputs under reset with unknown inputs.
 
-benches/controller_check.spice runs the controller schematic alone, its outputs loaded by two hv NMOS gates each, with the clock at 2 MHz for calibration and 8 MHz for two conversions. The figures below come from the schematic, one run of that bench at each corner, made while drive still rose at E21. drive is not among them.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cal_time_us | 16.25 | 16.25 | 16.25 |
-| trim_before_code | 16 | 16 | 16 |
-| trim_code (22 expected) | 22 | 22 | 22 |
-| p2_pulses (11 expected) | 11 | 11 | 11 |
-| code_first, code_second | 16, 31 | 16, 31 | 16, 31 |
-| phase_overlap_max | 1 | 1 | 1 |
-| clock_to_p2_ns | 2.93 | 3.28 | 2.78 |
-| p2_rise_ns (10 to 90%) | 0.093 | 0.099 | 0.083 |
+The controller is simulated on transistors only inside the channel, static and codes benches, whose figures are in the README. The power-up bench holds the output flops in reset with the kit's flip-flop (powerup.md).
 
 ## Design failures
 

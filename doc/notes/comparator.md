@@ -1,0 +1,62 @@
+# Comparator offset and its bench
+
+## Design
+
+The comparator is a PMOS preamplifier with rppd loads and a clocked PMOS-input latch behind it, with a set-reset latch and an output stage on dvdd. It reaches fo and vin through hv transmission gates that close only while en is high. Its tail is mirrored from one vbn unit of the bias block, so the tail current tracks the bias and the load drop (I times R, both set by rppd) moves only with absolute temperature.
+
+| Part | Size | Why |
+|---|---|---|
+| Input pair | 300 um by 1.5 um, 30 fingers | 450 um2 gives 0.30 mV of pair offset sigma; W/L 200 near weak inversion for gain |
+| Loads | rppd 1 um by 540 um, 140 kOhm | 1.4 V at 10 uA; twice the area of the 0.5 um bar halves the load mismatch |
+| Latch inputs | 16 um by 1 um | 1.6 mV sigma, divided by the preamplifier gain |
+| Latch cross pairs | PMOS 4 um by 0.8 um, NMOS 2 um by 1 um | 3.6 and 7 mV sigma, reduced by the latch input gain |
+| Tail | one vbn unit (24 um by 12 um) into a PMOS mirror of gain 2 | 20 uA while enabled |
+
+With en low every internal node sits at a rail, the tail and latch draw no current, and the input gates are open.
+
+## Bench
+
+benches/comparator.spice runs the comparator from the bias block (`Xbias vbp vbn vdd 0 bias`, loaded by the comparator alone). clk (2 MHz) and en have 2 ns edges through 1 kOhm. The sequence:
+
+| Time | Step |
+|---|---|
+| 0 | operating point and 1 MHz ac with en low: load and leakage on vin |
+| 0.35 us | en rises |
+| 1.85 us | hold switch opens, vin floats on 2 pF |
+| 1.99 to 3.49 us | three decisions with fo flat: kickback |
+| 3.65 to 11.65 us | fo ramps through 2 kOhm from -3.2 to +2.4 mV about 1.6 V, 0.35 mV a cycle |
+| 11.8 us | en falls; idle current and parking over one clock cycle from 12.25 us |
+
+The offset is fo minus vin at the clock edge of the first decision that sets out. The bench prints figures only if out was low before the ramp, stays high from that decision to the ramp's end, and the clock edge was found.
+
+| Figure | Meaning |
+|---|---|
+| offset_mv | input-referred offset of the sample |
+| kickback_mv | drift of vin a decision, with fo flat |
+| supply_off_na | comparator supply current with en low, from the transient |
+| decision_ns | clock edge to out at dvdd/2, at the smallest overdrive |
+| vin_load_ff | capacitance the comparator adds to vin with en low |
+| vin_leakage_pa | current into the comparator from vin with en low |
+| parked_mv | worst distance from a rail of ten internal nodes with en low |
+
+## Results
+
+Schematic, 30 mismatch samples a corner, `signoff sim signoff/sabuf.toml comparator --corner CORNER --samples 30 -j 2`:
+
+| Corner | Offset sigma | Samples with a figure | Kickback a decision | decision_ns | vin_load_ff | vin_leakage_pa |
+|---|---|---|---|---|---|---|
+| tt | 0.474 mV | 29 of 30 | 0.011 mV | 1.54 to 1.88 | 1.04 | 0.03 to 0.11 |
+| ss_cold | 0.478 mV | 28 of 30 | 0.017 mV | 1.60 to 1.96 | 1.07 | 0.003 |
+| ff_hot | 0.463 mV | 29 of 30 | 0.009 mV | 1.48 to 1.88 | 1.01 | 7.8 to 23 |
+
+The limit is 1 mV; each corner is more than 25% under it. supply_off_na reads -0.2 to 1.8 nA; the negative values are the clock's charge through the gated NAND, which a one-cycle average does not fully cancel. parked_mv is at most 0.011 mV. A run costs 8.2 s of ngspice CPU at ff_hot and about 8.5 to 8.8 s with signoff's own work.
+
+Four of the 90 runs stopped with 'timestep too small' (below), so the row still has no figure at any corner. That stays open.
+
+## Failures met
+
+**Timestep too small at the bias.** With trapezoidal integration and KLU, runs stopped 0.6 ns into a rising clock edge, reported at a bias block cascode node (xbias.core_upper_a, sink_cascode), 5 of 30 at tt. Damping (xmu=0.3), a 0.1 fF shunt on every node (cshunt) and a larger abstol each moved the failure to another sample. Gear integration without KLU passed those samples and 30 of 30 at tt once, but the final runs still lost 4 of 90 (tt 1, ss_cold 2, ff_hot 1), each at the third step after a rising clock breakpoint. The bias block cannot see the clock except through vbn, so the node named is probably not the cause; the next step is to find which comparator device stops converging at that point.
+
+**vin still settling when the ramp started.** With the hold node released 0.5 us after enable, vin drifted by about 0.2 mV a cycle for 1.5 us while vbn recovered from the enable step and the preamplifier outputs settled, coupled through the pair's gate-drain capacitance. At ff_hot vin had fallen so far that out was already high at the ramp's start in 4 of 30 samples. The hold node is now released 1.5 us after enable, as the controller's own wait does, and the ramp starts 0.8 mV lower to cover the hold switch's injection.
+
+**Nodes between two off devices.** In the first cut the set-reset latch had a three-high NMOS stack with en at the bottom, so two of its nodes floated (one near 2.8 V) while disabled, and the operating point reported a singular matrix. result is now cleared by its own NMOS on enb, the device that is on while disabled sits at the bottom of each stack, and the clock gate has en on top.

@@ -1,0 +1,42 @@
+# Channel run cost
+
+A whole-channel transient sets the sign-off's time, because the static bench runs it 60 times (20 mismatch samples at three corners). At the first channel a static run took about 620 s of CPU at tt and 900 s at ss_cold, and the whole sign-off took 783 CPU-minutes.
+
+## What set the cost
+
+The cost is in the time points around each logic edge, not in the device count. Each 8 MHz clock edge passed through a kit input buffer, the co-simulated controller, a kit output buffer, the level shifter's own kit inverter and the shifter, and took about 100 time points. The kit cells switch in tens of picoseconds. In addition, ngspice cuts trtol from 7 to 1 for the whole circuit as soon as any XSPICE 'A' device is present, which tightens the truncation error limit on every analog node sevenfold.
+
+## Trials
+
+Each trial is the channel deck at tt (schematic, codes 0, 31, 0 and 16), changed one step at a time and run once on one thread. CPU time is ngspice's user time.
+
+| Deck | CPU s | err_max_mv |
+|---|---|---|
+| as it was (kit buffers both sides, shifter inverters, 31 trim units, `tran 2n` without a step limit) | 520 | 7.88 |
+| plus KLU and a 20 ns step limit | 411 | 7.83 |
+| plus controller outputs as a bridge with a flop's 2 kOhm and a 10 fF wire | 364 | 6.67 |
+| plus Q and QN from the controller, no inverter in each shifter | 305 | 7.56 |
+| plus the trim groups as one device each and the controller inputs as their gate and wire load | 140 | 7.95 |
+| the same without KLU | 153 | 7.96 |
+| the same with reltol 1e-3 | 83 | 7.88 |
+| the same with trtol restored to 7 (`set xtrtol=7`) | 91 | 7.92 |
+
+The figures moved by up to 1.2 mV between trials because the phase edges moved, which is the hold-node fault described in hold_node.md, not a loss of accuracy.
+
+After the hold-node fixes, one static sample (tt, seed 1, schematic) was run twice with everything above in place:
+
+| reltol | CPU s | err_max_mv | offset_trim_mv | offset_raw_mv |
+|---|---|---|---|---|
+| 1e-4 | 110 | 1.0645 | -0.0576 | -0.0775 |
+| 1e-3 | 56 | 1.0631 | -0.0574 | -0.0769 |
+
+The figures agree within 2 uV, so the conversion benches run at reltol 1e-3.
+
+## What the design now uses
+
+- The controller's flops are a bridge with a 2 kOhm output resistance and a wire load, with both polarities, and the level shifter takes both (circuits/controller.spice, circuits/level_shift.spice).
+- The trim DAC's binary groups are one device each, of the group's total width, so each group keeps its mismatch.
+- The conversion benches run with KLU, reltol 1e-3, a 20 ns step limit and `set xtrtol=7`.
+- The static and codes benches park the clock between conversions. The channel bench keeps it running through its read windows, so clock feedthrough onto the held line is still judged.
+
+The README's table gives the CPU time of every bench and corner in the last sign-off run.
