@@ -1,8 +1,10 @@
 Comparator offset, kickback and idle current
 
-* Trapezoidal integration stopped one run in six with 'timestep too small' 0.6 ns into a rising clock
-* edge, and gear still four in 90. A current tolerance of 100 pA lets all four finish (doc/notes/comparator.md).
-.option method=gear reltol=1e-4 abstol=1e-10
+* Runs stopped with 'timestep too small' 0.6 ns into a rising clock edge, one in six with trapezoidal
+* integration and a few in 90 with gear, whatever the current tolerance or node shunts. A 2 ns step limit
+* (the tran line) lets every one finish (doc/notes/comparator.md). The 1 TOhm shunts draw under 2 pA
+* from the hold node, 10 uV over the run.
+.option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12
 
 * Supplies, the comparator on its own meter
 Vsupply vdd 0 {vdd}
@@ -26,7 +28,7 @@ Vholdb holdb 0 pwl(0 0 1.85u 0 1.852u {vdd})
 Vreference reference 0 dc 1.6 ac 1
 XNload reference hold vin 0 sg13_hv_nmos w=1u l=0.45u
 XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
-XChold vin 0 cap_cmim w=36.5u l=36.5u
+XChold vin 0 cap_cmim w=44.65u l=44.65u
 
 * Ramp on fo, -3.2 mV to +2.4 mV around the reference from 3.65 us to 11.65 us, 0.35 mV a cycle
 * It starts lower, since the hold switch leaves vin up to 1 mV under the reference.
@@ -54,7 +56,7 @@ let load = imag(i(Vprobe)) / (2 * pi * 1e6 * real(v(vin))) * 1e15
 set load = "$&load"
 
 echo "comparator: transient, 12.75 us"
-tran 50n 12.75u
+tran 50n 12.75u 0 2n
 let half = v(dvdd)[0] / 2
 let clockhalf = v(vdd)[0] / 2
 

@@ -132,5 +132,5 @@ The first whole channel, simulated at every corner, was reviewed from its sign-o
    * - R10
      - Comparator offset sigma 0.70 to 0.91 mV, 43 of 90 runs failed with timestep too small.
      - blocks comparator_offset
-     - See comparator.md.
+     - A 450 um2 input pair with rppd loads of twice the area and a larger latch, biased from the bias block in its bench, and a 2 ns step limit on the bench's transient, with which all 90 runs finish (comparator.md). Sigma reads 0.42 to 0.47 mV.
      - comparator_offset

@@ -5,7 +5,7 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 ```
  din,start,clk,rst_n (dvdd)         VH  VL
         |                            |   |
-   [sabuf_ctrl.sv] --phases--> [level_shift] --> [dac] --vin--+--> [follower] --fo--[line_switch]--out-- line
+   [sabuf_ctrl.sv] --Q,QN--> [level_shift] --> [dac] --vin--+--> [follower] --fo--[line_switch]--out-- line
         ^      +--trim, half--> [level_shift] --> [trim_dac] -----+
         |      +--cmp_en, cmp_clk--> [level_shift] --> [comparator] <-- vin, fo
         +------------------------------- cmp_out (dvdd)
@@ -14,18 +14,55 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Rows not listed here, and every row that is still open, stand in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet), one `signoff sim signoff/sabuf.toml BENCH --corner CORNER` run of each bench at each corner, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical | 8 mV | 7.88 mV | tt | `signoff sim signoff/sabuf.toml channel --corner tt` |
-| settle_rise | 2 us | 0.46 us | tt | same run |
-| settle_fall | 2 us | 0.43 us | tt | same run |
-| quiescent_current | 260 uA | 199 uA | tt | same run |
-| DAC ratio with the follower and comparator attached | 0.5 | 0.511 | tt | same run (figure ratio) |
-| calibration done after the supply ramp starts | | 18.25 us | tt | same run |
+| function_typical, function_corners (mV) | 8 | 0.47 | 0.61 | 1.48 |
+| settle_rise (us) | 2 | 0.54 | 0.56 | 0.53 |
+| settle_fall (us) | 2 | 0.50 | 0.51 | 0.50 |
+| quiescent_current (uA) | 260 at tt | 199.7 | 155.9 | 261.3 (not judged) |
+| static_error (mV, worst of 20 samples) | 8 | 2.35 | 2.14 | 2.33 |
+| calibration_time (us) | 20 | 16.25 | 16.25 | 16.25 |
+| calibration_offset (mV, 3 sigma) | 5 | 1.93 | 1.68 | 2.23 |
+| calibration_offset_raw (mV, 3 sigma, reported) | | -3.07 | -2.88 | -3.03 |
+| codes_typical (mV) | 6 at tt | 1.16 | | |
+| output_noise (uV, estimate from .noise) | 150 | 100.2 | 86.2 | 118.1 |
+| trim_step (mV) | 0.5 to 1.5 | 1.107 to 1.114 | 0.903 to 0.909 | 1.387 to 1.397 |
+| trim_reach_down, trim_reach_up (mV) | 12 | 17.8, 16.7 | 14.5, 13.6 | 22.2, 20.9 |
+| comparator_offset (mV, sigma of 30 samples) | 1 | 0.460 | 0.422 | 0.471 |
+| bias_startup (us, 1 us ramp; 1 ms ramp reads 0) | 3 | 1.25 | 1.66 | 0.91 |
 
-One channel run at tt took 7 min 45 s of CPU time. The static bench needs 20 such runs at each of three corners, about 4 hours on this 2-core machine, and has not been run.
+Rows of the project's own:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| dac_ratio | 0.496 to 0.504 | 0.4994 | 0.5009 | 0.4976 |
+| hold_node_shift (mV), missed | 0.5 | 2.55 | 2.15 | 3.05 |
+| powerup_overlap, powerup_switch (ns, 1 us and 1 ms ramps) | 0 | 0 | 0 | 0 |
+| level_shift_delay (ns) | 5 | 2.80 | 4.02 | 2.51 |
+| level_shift_swing (V) | 3.25 | 3.30 | 3.30 | 3.60 |
+| level_shift_idle (nA) | 200 | 74 | 95 | 82 |
+| switch_ron (Ohm) | 500 | 213 | 229 | 166 |
+| switch_leak (pA) | 1000 | 0.03 | 0.003 | 25.9 |
+
+hold_node_shift is missed after three recorded attempts (doc/notes/hold_node.md). The model, the logic benches, the flow, the drawn follower and three of the four planted faults are not built yet.
+
+## Run cost
+
+CPU time of the same runs (user time of `signoff sim`, one thread a run, signoff's own work included). The static bench's runs are 20 samples at each corner, the comparator's 30.
+
+| Bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
+|---|---|---|---|---|
+| static | 1174 s | 1140 s | 1115 s | 57.1 |
+| comparator | 430 s | 406 s | 434 s | 21.2 |
+| channel | 53 s | 57 s | 54 s | 2.7 |
+| codes | 66 s | | | 1.1 |
+| startup, powerup (two ramps each) | 31 s | 35 s | 30 s | 1.6 |
+| noise, trim, level_shift, switch | 13 s | 16 s | 14 s | 0.7 |
+| total | | | | 84.5 |
+
+A whole sign-off is then about 85 CPU-minutes, about 43 minutes on 2 cores, against 783 CPU-minutes before the cost was cut. One static run takes about 59 s at tt. doc/notes/run_cost.md gives what was changed and the trials behind it.
 
 ## Set-up and use
 
@@ -35,6 +72,7 @@ You need ngspice 45, Icarus Verilog, Python 3.11 and the IHP SG13G2 kit under PD
 |---|---|
 | `make demo` | builds the controller and runs the whole channel at tt, printing each conversion |
 | `make check` | runs the tests (controller testbench, measurement scripts) and `signoff run` on each configuration in signoff/ |
+| `make crossings` | runs each block's shortest bench and the channel once at four crossings of the specification's ranges (outside CI, doc/crossings.md) |
 
 ## Conversion timing
 
@@ -44,7 +82,8 @@ din is sampled on rising clk edges counted from the edge E0 that samples start. 
 |---|---|
 | E0 | start sampled |
 | E3, E7, E11, E15, E19 | din captured as bit 0 to bit 4 (LSB first) |
-| E21 | fifth p2, settling is timed from here |
-| E22 | drive rises, the line follows the new level |
+| E21 | fifth p2, settling is timed from here; it stays on until the next start |
+| E23 | drive rises, the line follows the new level |
+| E24 | earliest edge that samples the next start |
 
 doc/notes/logic.md gives the full timing and the calibration sequence.

@@ -41,22 +41,22 @@ The offset is fo minus vin at the clock edge of the first decision that sets out
 
 ## Results
 
-Schematic, 30 mismatch samples a corner, `signoff sim signoff/sabuf.toml comparator --corner CORNER --samples 30 -j 2`:
+Schematic, 30 mismatch samples a corner, `signoff sim signoff/sabuf.toml comparator --corner CORNER` (the row's 30 samples), with the bench's hold node at the channel's 3 pF:
 
 | Corner | Offset sigma | Samples with a figure | Kickback a decision | decision_ns | vin_load_ff | vin_leakage_pa |
 |---|---|---|---|---|---|---|
-| tt | 0.474 mV | 29 of 30 | 0.011 mV | 1.54 to 1.88 | 1.04 | 0.03 to 0.11 |
-| ss_cold | 0.478 mV | 28 of 30 | 0.017 mV | 1.60 to 1.96 | 1.07 | 0.003 |
-| ff_hot | 0.463 mV | 29 of 30 | 0.009 mV | 1.48 to 1.88 | 1.01 | 7.8 to 23 |
+| tt | 0.460 mV | 30 of 30 | 0.011 mV | 1.53 to 2.13 | 1.04 | 1.6 to 1.7 |
+| ss_cold | 0.422 mV | 30 of 30 | 0.015 mV | 1.59 to 1.84 | 1.07 | 1.6 |
+| ff_hot | 0.471 mV | 30 of 30 | 0.008 mV | 1.48 to 1.96 | 1.01 | 9.4 to 24.9 |
 
-The limit is 1 mV; each corner is more than 25% under it. supply_off_na reads -0.2 to 1.8 nA; the negative values are the clock's charge through the gated NAND, which a one-cycle average does not fully cancel. parked_mv is at most 0.011 mV. A run costs 8.2 s of ngspice CPU at ff_hot and about 8.5 to 8.8 s with signoff's own work.
-
-Four of the 90 runs stopped with 'timestep too small' (below), so the row still has no figure at any corner. That stays open.
+The limit is 1 mV, and each corner is more than 50% under it. vin_leakage_pa includes the 1.6 pA that the simulator's 1 TOhm node shunts draw at 1.6 V. supply_off_na reads 0.2 to 2.1 nA. A run costs about 14 s of CPU with signoff's own work.
 
 ## Failures met
 
-**Timestep too small at the bias.** With trapezoidal integration and KLU, runs stopped 0.6 ns into a rising clock edge, reported at a bias block cascode node (xbias.core_upper_a, sink_cascode), 5 of 30 at tt. Damping (xmu=0.3), a 0.1 fF shunt on every node (cshunt) and a larger abstol each moved the failure to another sample. Gear integration without KLU passed those samples and 30 of 30 at tt once, but the final runs still lost 4 of 90 (tt 1, ss_cold 2, ff_hot 1), each at the third step after a rising clock breakpoint. The bias block cannot see the clock except through vbn, so the node named is probably not the cause; the next step is to find which comparator device stops converging at that point.
+**Timestep too small at the bias.** With trapezoidal integration and KLU, runs stopped 0.6 ns into a rising clock edge, reported at a bias block cascode node (xbias.core_upper_a, sink_cascode), 5 of 30 at tt. Damping (xmu=0.3), a 0.1 fF shunt on every node (cshunt) and a larger abstol each moved the failure to another sample. Gear integration without KLU cut it to 4 of 90. The bias block sees the clock only through vbn, so the node named is probably not the cause.
 
 **vin still settling when the ramp started.** With the hold node released 0.5 us after enable, vin drifted by about 0.2 mV a cycle for 1.5 us while vbn recovered from the enable step and the preamplifier outputs settled, coupled through the pair's gate-drain capacitance. At ff_hot vin had fallen so far that out was already high at the ramp's start in 4 of 30 samples. The hold node is now released 1.5 us after enable, as the controller's own wait does, and the ramp starts 0.8 mV lower to cover the hold switch's injection.
 
 **Nodes between two off devices.** In the first cut the set-reset latch had a three-high NMOS stack with en at the bottom, so two of its nodes floated (one near 2.8 V) while disabled, and the operating point reported a singular matrix. result is now cleared by its own NMOS on enb, the device that is on while disabled sits at the bottom of each stack, and the clock gate has en on top.
+
+**Timestep failures moved, not cured.** A 100 pA current tolerance (abstol) let the four failing samples finish, and the next sweep lost three others. A 1 TOhm shunt on every node (rshunt) let those finish, and the next sweep lost two more, once at the level shifter when a trial drove clk through one. Each failure sat right after a clock breakpoint. A 2 ns step limit on the transient let all 90 runs finish, at about 14 s a run against 9 s before. The cause inside ngspice's step control at the breakpoint is not found.

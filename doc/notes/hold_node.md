@@ -24,4 +24,6 @@ Each is one run of `signoff sim signoff/sabuf.toml channel --corner tt` on the s
 | 2 | the fifth p2 stays on until the next start | 4.11 | 1.54 | 0.4989 |
 | 3 | C1 and C2 raised from 2 to 3 pF, switches 1.5 times wider, C1 sized on the measured load | 2.81 | 0.84 | 0.4999 |
 
+With the sign-off's simulator settings (reltol 1e-3 and a 100 pA current tolerance, run_cost.md) attempt 3 reads 2.55 mV at tt, 2.15 at ss_cold and 3.05 at ff_hot, with err_max_mv 0.47, 0.61 and 1.48.
+
 Attempt 2 removed the stored error: what vin_shift_mv still reads is vin returning to its settled level while the transfer's kick on the bias lines decays, with C1 attached. The function error fell from 4.35 to 0.84 mV over the three attempts. Meeting 0.5 mV would need the kick, or Cgs over the 6 pF hold, about six times smaller: Pa's drain capacitance and the filter capacitance on vbp set the first, and M1's size is set by its gm/Id and channel length. The row stays in signoff/pending with its best figure.

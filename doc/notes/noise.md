@@ -1,19 +1,18 @@
 # Output noise
 
-The noise bench (benches/noise.spice) estimates the noise at the far end of the line with `.noise` on the schematic, from 1 kHz to 10 MHz. The channel sits in its state after a conversion: the DAC holds vin at mid-scale on its capacitors with every switch open, the trim is at code 16 with the half unit off, the comparator is parked, and the line switch is on. Sampled kT/C noise of the hold capacitor is left out, because `.noise` has no sampling. The figure is an estimate, since ngspice has no periodic noise analysis.
+The noise bench (benches/noise.spice) estimates the noise at the far end of the line with `.noise` on the schematic, from 1 kHz to 10 MHz. The channel sits in its state after a conversion: the DAC holds vin at mid-scale on C1 and C2 with the fifth p2 still on and every other switch open, the trim is at code 16 with the half unit off, the comparator is parked, and the line switch is on. Sampled kT/C noise of the hold capacitor is left out, because `.noise` has no sampling. The figure is an estimate, since ngspice has no periodic noise analysis.
 
 ## How the bench holds vin
 
-In the channel vin floats on C2 after the last transfer, and M1's gate-source capacitance (near 10 pF) sits on it against the 2 pF of C2. The bench keeps that state and gives each floating node only a DC level.
+In the channel vin floats on C1 and C2 (3 pF each) after the last transfer, and M1's gate-source capacitance (near 8 pF) sits on it. The bench keeps that state and gives the floating node only a DC level.
 
 | Element | Purpose |
 |---|---|
 | Vhold, 1.6 V | hold level, and the noise input source (ac 1) |
 | Lhold, 1 GH, Vhold to vin | sets vin at DC, makes no noise, and is 6.3 TOhm at 1 kHz against the 80 MOhm of the hold node |
-| Lshare, 1 GH, Vhold to the DAC's inner node | the same for C1's node, which holds vin's level after the last transfer |
 | Xprobe, rppd 0.5 um by 115 um at 1 uA | the bias filters' resistor, to show that rppd makes thermal noise |
 
-The input-referred figure that `.noise` gives is not used, because the gain from Vhold through the inductor is near zero in the band. With both inductors at 100 GH instead, out_uv at tt stays at 194.70 uV, so the inductors do not load the hold node in the band.
+The input-referred figure that `.noise` gives is not used, because the gain from Vhold through the inductor is near zero in the band. With the inductors at 100 GH instead, out_uv at tt stayed at 194.70 uV (with the 2 pF C2 of the first DAC), so the inductor does not load the hold node in the band.
 
 ## Running it
 
@@ -31,41 +30,28 @@ The bench also prints the eight largest contributors as progress lines (`noise: 
 
 ## Results
 
-Schematic, one run at each corner with `signoff sim signoff/sabuf.toml noise --corner CORNER`.
+Schematic, one run at each corner with `signoff sim signoff/sabuf.toml noise --corner CORNER`, with C1 and C2 at 3 pF and the fifth p2 on.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| out_uv (limit 150 uV) | 194.7 | 162.5 | 237.6 |
+| out_uv (limit 150 uV) | 100.2 | 86.2 | 118.1 |
 | out_fixed_uv | 56.0 | 51.0 | 61.4 |
-| bias_filter_noise_uv | 128.9 | 108.2 | 154.8 |
-| follower_noise_uv | 77.8 | 67.1 | 91.7 |
+| bias_filter_noise_uv | 70.3 | 60.5 | 82.1 |
+| follower_noise_uv | 45.7 | 40.7 | 52.2 |
 | rppd_noise_nv | 31.15 | 29.90 | 32.46 |
 | rppd_thermal_nv | 31.15 | 29.90 | 32.46 |
 
-The output_noise row is missed at every corner, by 44.7 uV at tt, 12.5 uV at ss_cold and 87.6 uV at ff_hot.
-
-| Contributor (uV) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| xbias.xfilter_p (rppd, vbp filter) | 107.4 | 90.8 | 128.4 |
-| xbias.xfilter_n (rppd, vbn filter) | 71.4 | 58.8 | 86.5 |
-| xbias.xdegeneration (rppd) | 59.8 | 48.5 | 76.0 |
-| xbias.xcore_mirror_b | 53.5 | 43.7 | 67.4 |
-| xbias.xsource_diode | 52.0 | 43.0 | 64.1 |
-| xbias.xsource_feed | 48.0 | 39.0 | 60.0 |
-| xfollower.xpa | 44.7 | 38.2 | 53.3 |
-| xfollower.xm1 | 42.5 | 36.3 | 50.7 |
-
-The rppd probe matches 4kTR within 0.1%, so the kit's rppd makes thermal noise in `.noise`, and the filter resistors are the largest single contributors.
+The rppd probe matches 4kTR within 0.1%, so the kit's rppd makes thermal noise in `.noise`. The filter resistors of vbp and vbn stay the largest contributors.
 
 ## Design failures
 
-**Operating point failed.** With the DAC in place, gmin stepping and source stepping both failed. The DAC's inner node (C1) is reached only through open switches. The bench now gives that node its own 1 GH inductor to the hold level, and the operating point converges by gmin stepping at every corner.
+**Operating point failed.** With the DAC in place, gmin stepping and source stepping both failed. The DAC's inner node (C1) is reached only through open switches. The bench then gave that node its own 1 GH inductor to the hold level. Now the fifth p2 stays on in the hold state, so C1's node joins vin, and the operating point converges by gmin stepping at every corner.
 
 **`noise` aborted.** The noise input was Vh, which had no ac value, so `noise` stopped and out_uv and rppd_noise_nv printed empty. Vhold now carries ac 1 and is the input. The probe's noise now runs over 100 to 101 kHz, and its resistance is kept in a string variable, because a vector of the operating-point plot cannot be read after the noise plots.
 
 **Noise over the limit.** The floating hold node raises the output noise from 56 uV (vin held) to 195 uV at tt. M1's gate-source capacitance against C2 makes vin follow node a, so M1 no longer holds node a, and current noise from Pa and from the bias lines reaches node b and the line three to four times more strongly (xbias.xfilter_p gives 28 uV with vin held and 107 uV with vin floating). The bias lines then dominate: each filter resistor adds about kT/C of its line (the plates and the Pa, Po or sink gates), and below the filter corner the reference's own devices pass unfiltered.
 
-The fix lies in the bias block and the DAC, and is not made yet. Trial runs on modified copies of the schematic (not kept in the project) gave:
+Trial runs on modified copies of the schematic with the 2 pF DAC (not kept in the project) gave:
 
 | Trial | tt | ff_hot |
 |---|---|---|
@@ -76,4 +62,4 @@ The fix lies in the bias block and the DAC, and is not made yet. Trial runs on m
 | 2 pF more on vin and four times the filter plates | 100.3 | 117.9 |
 | 8 pF more on vin | 82.3 | not run |
 
-Only a larger hold capacitance meets the row at ff_hot, and with larger filter plates it leaves 32 uV of margin there. A larger C2 needs C1 resized with it (the DAC ratio row), and larger filter plates slow the bias lines, so the start-up row must be rerun.
+Only a larger hold capacitance met the row at ff_hot. The fix keeps the fifth p2 on after the conversion, so C1 joins C2 on vin (hold_node.md), and raises both to 3 pF, a 6 pF hold, with C1 sized on the measured load. The bias filters are unchanged. The first noise runs, with the 2 pF DAC and both switches open, read 194.7, 162.5 and 237.6 uV.

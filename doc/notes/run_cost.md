@@ -30,7 +30,9 @@ After the hold-node fixes, one static sample (tt, seed 1, schematic) was run twi
 | 1e-4 | 110 | 1.0645 | -0.0576 | -0.0775 |
 | 1e-3 | 56 | 1.0631 | -0.0574 | -0.0769 |
 
-The figures agree within 2 uV, so the conversion benches run at reltol 1e-3.
+The figures agree within 2 uV, so the conversion benches run at reltol 1e-3. The channel bench at tt, which reads vin and the far end against the DAC equation, moved more: err_max_mv 0.84 at reltol 1e-4 against 0.47 at reltol 1e-3, and vin_shift_mv 2.81 against 2.55, because the held charge on vin is integrated less tightly. Both are far inside their limits, and the static rows, which read the far end against vin, do not move.
+
+At reltol 1e-3 one ss_cold static sample stopped with 'timestep too small' at a comparator decision. It finished at reltol 1e-4 (117 s) and, at reltol 1e-3, with a 100 pA current tolerance (abstol=1e-10, 61 s), a 10 uV voltage tolerance (65 s) or trtol 3 (77 s), and still failed without KLU. The conversion benches use abstol=1e-10, and all 60 static runs then finished.
 
 ## What the design now uses
 
