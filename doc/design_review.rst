@@ -51,7 +51,7 @@ The plan of sabuf was reviewed before design work by reviewers who had no part i
      - At slow transistors, 85 C and rppd bcs, Nc and Pa can leave saturation.
      - blocks a row at a crossing
      - Weak-inversion reference, Pa and Nc sized for saturation margin.
-     - ``make crossings``, not built yet (listed in signoff/pending)
+     - ``make crossings`` (doc/crossings.md): function error 1.14 mV at ss, 85 C, rppd bcs
    * - DR9
      - Bias-line noise reaches the output about four times.
      - blocks output_noise
