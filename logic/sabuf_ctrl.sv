@@ -109,7 +109,7 @@ module sabuf_ctrl (
       p1_low <= bit_cycle && bit_offset[1:0] == 2'd0 && !din;
       p2 <= (bit_cycle && bit_offset[1:0] == 2'd2) || last_transfer || (p2 && !converting_next);
 
-      // Hold the line until a cycle after the last transfer has opened
+      // Connect the line two cycles after the last transfer begins
       if (converting_next && conversion_next == 5'd1) drive <= 1'b0;
       else if (converting_next && conversion_next == 5'd23) drive <= 1'b1;
     end

@@ -15,7 +15,7 @@ CONVERSION_CYCLES = 24
 
 # The channel bench keeps its clock running through the read windows, so clock feedthrough onto
 # the held line is still judged there. The static and codes benches park the clock between
-# conversions, which halves their time points.
+# conversions to save time points.
 BENCHES = {
     "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True},
     "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False},
