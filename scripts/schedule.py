@@ -45,8 +45,8 @@ def start_edges(codes):
 def clock_parked(codes, when):
     """True between the end of one conversion and the cycle before the next start."""
     for e0 in start_edges(codes):
-        end = e0 + CONVERSION_CYCLES * CONVERT_PERIOD
-        resume = e0 + (SLOT_CYCLES - 2) * CONVERT_PERIOD
+        end = e0 + (CONVERSION_CYCLES + 0.5) * CONVERT_PERIOD
+        resume = e0 + (SLOT_CYCLES - 2.5) * CONVERT_PERIOD
         if end < when < resume:
             return True
     return False

@@ -35,33 +35,34 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 23502.0000n 0 23562.5000n 0 23564.5000n {dvdd} 23625.0000n {dvdd} 23627.0000n 0 23687.5000n 0 23689.5000n {dvdd} 23750.0000n {dvdd}
 + 23752.0000n 0 23812.5000n 0 23814.5000n {dvdd} 23875.0000n {dvdd} 23877.0000n 0 23937.5000n 0 23939.5000n {dvdd} 24000.0000n {dvdd}
 + 24002.0000n 0 24062.5000n 0 24064.5000n {dvdd} 24125.0000n {dvdd} 24127.0000n 0 24187.5000n 0 24189.5000n {dvdd} 24250.0000n {dvdd}
-+ 24252.0000n 0 26812.5000n 0 26814.5000n {dvdd} 26875.0000n {dvdd} 26877.0000n 0 26937.5000n 0 26939.5000n {dvdd} 27000.0000n {dvdd}
-+ 27002.0000n 0 27062.5000n 0 27064.5000n {dvdd} 27125.0000n {dvdd} 27127.0000n 0 27187.5000n 0 27189.5000n {dvdd} 27250.0000n {dvdd}
-+ 27252.0000n 0 27312.5000n 0 27314.5000n {dvdd} 27375.0000n {dvdd} 27377.0000n 0 27437.5000n 0 27439.5000n {dvdd} 27500.0000n {dvdd}
-+ 27502.0000n 0 27562.5000n 0 27564.5000n {dvdd} 27625.0000n {dvdd} 27627.0000n 0 27687.5000n 0 27689.5000n {dvdd} 27750.0000n {dvdd}
-+ 27752.0000n 0 27812.5000n 0 27814.5000n {dvdd} 27875.0000n {dvdd} 27877.0000n 0 27937.5000n 0 27939.5000n {dvdd} 28000.0000n {dvdd}
-+ 28002.0000n 0 28062.5000n 0 28064.5000n {dvdd} 28125.0000n {dvdd} 28127.0000n 0 28187.5000n 0 28189.5000n {dvdd} 28250.0000n {dvdd}
-+ 28252.0000n 0 28312.5000n 0 28314.5000n {dvdd} 28375.0000n {dvdd} 28377.0000n 0 28437.5000n 0 28439.5000n {dvdd} 28500.0000n {dvdd}
-+ 28502.0000n 0 28562.5000n 0 28564.5000n {dvdd} 28625.0000n {dvdd} 28627.0000n 0 28687.5000n 0 28689.5000n {dvdd} 28750.0000n {dvdd}
-+ 28752.0000n 0 28812.5000n 0 28814.5000n {dvdd} 28875.0000n {dvdd} 28877.0000n 0 28937.5000n 0 28939.5000n {dvdd} 29000.0000n {dvdd}
-+ 29002.0000n 0 29062.5000n 0 29064.5000n {dvdd} 29125.0000n {dvdd} 29127.0000n 0 29187.5000n 0 29189.5000n {dvdd} 29250.0000n {dvdd}
-+ 29252.0000n 0 29312.5000n 0 29314.5000n {dvdd} 29375.0000n {dvdd} 29377.0000n 0 29437.5000n 0 29439.5000n {dvdd} 29500.0000n {dvdd}
-+ 29502.0000n 0 29562.5000n 0 29564.5000n {dvdd} 29625.0000n {dvdd} 29627.0000n 0 29687.5000n 0 29689.5000n {dvdd} 29750.0000n {dvdd}
-+ 29752.0000n 0 29812.5000n 0 29814.5000n {dvdd} 29875.0000n {dvdd} 29877.0000n 0 29937.5000n 0 29939.5000n {dvdd} 30000.0000n {dvdd}
-+ 30002.0000n 0 32437.5000n 0 32439.5000n {dvdd} 32500.0000n {dvdd} 32502.0000n 0 32562.5000n 0 32564.5000n {dvdd} 32625.0000n {dvdd}
-+ 32627.0000n 0 32687.5000n 0 32689.5000n {dvdd} 32750.0000n {dvdd} 32752.0000n 0 32812.5000n 0 32814.5000n {dvdd} 32875.0000n {dvdd}
-+ 32877.0000n 0 32937.5000n 0 32939.5000n {dvdd} 33000.0000n {dvdd} 33002.0000n 0 33062.5000n 0 33064.5000n {dvdd} 33125.0000n {dvdd}
-+ 33127.0000n 0 33187.5000n 0 33189.5000n {dvdd} 33250.0000n {dvdd} 33252.0000n 0 33312.5000n 0 33314.5000n {dvdd} 33375.0000n {dvdd}
-+ 33377.0000n 0 33437.5000n 0 33439.5000n {dvdd} 33500.0000n {dvdd} 33502.0000n 0 33562.5000n 0 33564.5000n {dvdd} 33625.0000n {dvdd}
-+ 33627.0000n 0 33687.5000n 0 33689.5000n {dvdd} 33750.0000n {dvdd} 33752.0000n 0 33812.5000n 0 33814.5000n {dvdd} 33875.0000n {dvdd}
-+ 33877.0000n 0 33937.5000n 0 33939.5000n {dvdd} 34000.0000n {dvdd} 34002.0000n 0 34062.5000n 0 34064.5000n {dvdd} 34125.0000n {dvdd}
-+ 34127.0000n 0 34187.5000n 0 34189.5000n {dvdd} 34250.0000n {dvdd} 34252.0000n 0 34312.5000n 0 34314.5000n {dvdd} 34375.0000n {dvdd}
-+ 34377.0000n 0 34437.5000n 0 34439.5000n {dvdd} 34500.0000n {dvdd} 34502.0000n 0 34562.5000n 0 34564.5000n {dvdd} 34625.0000n {dvdd}
-+ 34627.0000n 0 34687.5000n 0 34689.5000n {dvdd} 34750.0000n {dvdd} 34752.0000n 0 34812.5000n 0 34814.5000n {dvdd} 34875.0000n {dvdd}
-+ 34877.0000n 0 34937.5000n 0 34939.5000n {dvdd} 35000.0000n {dvdd} 35002.0000n 0 35062.5000n 0 35064.5000n {dvdd} 35125.0000n {dvdd}
-+ 35127.0000n 0 35187.5000n 0 35189.5000n {dvdd} 35250.0000n {dvdd} 35252.0000n 0 35312.5000n 0 35314.5000n {dvdd} 35375.0000n {dvdd}
-+ 35377.0000n 0 35437.5000n 0 35439.5000n {dvdd} 35500.0000n {dvdd} 35502.0000n 0 35562.5000n 0 35564.5000n {dvdd} 35625.0000n {dvdd}
-+ 35627.0000n 0 38187.5000n 0 38189.5000n {dvdd} 38250.0000n {dvdd} 38252.0000n 0 38312.5000n 0 38314.5000n {dvdd} 38375.0000n {dvdd}
++ 24252.0000n 0 26687.5000n 0 26689.5000n {dvdd} 26750.0000n {dvdd} 26752.0000n 0 26812.5000n 0 26814.5000n {dvdd} 26875.0000n {dvdd}
++ 26877.0000n 0 26937.5000n 0 26939.5000n {dvdd} 27000.0000n {dvdd} 27002.0000n 0 27062.5000n 0 27064.5000n {dvdd} 27125.0000n {dvdd}
++ 27127.0000n 0 27187.5000n 0 27189.5000n {dvdd} 27250.0000n {dvdd} 27252.0000n 0 27312.5000n 0 27314.5000n {dvdd} 27375.0000n {dvdd}
++ 27377.0000n 0 27437.5000n 0 27439.5000n {dvdd} 27500.0000n {dvdd} 27502.0000n 0 27562.5000n 0 27564.5000n {dvdd} 27625.0000n {dvdd}
++ 27627.0000n 0 27687.5000n 0 27689.5000n {dvdd} 27750.0000n {dvdd} 27752.0000n 0 27812.5000n 0 27814.5000n {dvdd} 27875.0000n {dvdd}
++ 27877.0000n 0 27937.5000n 0 27939.5000n {dvdd} 28000.0000n {dvdd} 28002.0000n 0 28062.5000n 0 28064.5000n {dvdd} 28125.0000n {dvdd}
++ 28127.0000n 0 28187.5000n 0 28189.5000n {dvdd} 28250.0000n {dvdd} 28252.0000n 0 28312.5000n 0 28314.5000n {dvdd} 28375.0000n {dvdd}
++ 28377.0000n 0 28437.5000n 0 28439.5000n {dvdd} 28500.0000n {dvdd} 28502.0000n 0 28562.5000n 0 28564.5000n {dvdd} 28625.0000n {dvdd}
++ 28627.0000n 0 28687.5000n 0 28689.5000n {dvdd} 28750.0000n {dvdd} 28752.0000n 0 28812.5000n 0 28814.5000n {dvdd} 28875.0000n {dvdd}
++ 28877.0000n 0 28937.5000n 0 28939.5000n {dvdd} 29000.0000n {dvdd} 29002.0000n 0 29062.5000n 0 29064.5000n {dvdd} 29125.0000n {dvdd}
++ 29127.0000n 0 29187.5000n 0 29189.5000n {dvdd} 29250.0000n {dvdd} 29252.0000n 0 29312.5000n 0 29314.5000n {dvdd} 29375.0000n {dvdd}
++ 29377.0000n 0 29437.5000n 0 29439.5000n {dvdd} 29500.0000n {dvdd} 29502.0000n 0 29562.5000n 0 29564.5000n {dvdd} 29625.0000n {dvdd}
++ 29627.0000n 0 29687.5000n 0 29689.5000n {dvdd} 29750.0000n {dvdd} 29752.0000n 0 29812.5000n 0 29814.5000n {dvdd} 29875.0000n {dvdd}
++ 29877.0000n 0 29937.5000n 0 29939.5000n {dvdd} 30000.0000n {dvdd} 30002.0000n 0 32437.5000n 0 32439.5000n {dvdd} 32500.0000n {dvdd}
++ 32502.0000n 0 32562.5000n 0 32564.5000n {dvdd} 32625.0000n {dvdd} 32627.0000n 0 32687.5000n 0 32689.5000n {dvdd} 32750.0000n {dvdd}
++ 32752.0000n 0 32812.5000n 0 32814.5000n {dvdd} 32875.0000n {dvdd} 32877.0000n 0 32937.5000n 0 32939.5000n {dvdd} 33000.0000n {dvdd}
++ 33002.0000n 0 33062.5000n 0 33064.5000n {dvdd} 33125.0000n {dvdd} 33127.0000n 0 33187.5000n 0 33189.5000n {dvdd} 33250.0000n {dvdd}
++ 33252.0000n 0 33312.5000n 0 33314.5000n {dvdd} 33375.0000n {dvdd} 33377.0000n 0 33437.5000n 0 33439.5000n {dvdd} 33500.0000n {dvdd}
++ 33502.0000n 0 33562.5000n 0 33564.5000n {dvdd} 33625.0000n {dvdd} 33627.0000n 0 33687.5000n 0 33689.5000n {dvdd} 33750.0000n {dvdd}
++ 33752.0000n 0 33812.5000n 0 33814.5000n {dvdd} 33875.0000n {dvdd} 33877.0000n 0 33937.5000n 0 33939.5000n {dvdd} 34000.0000n {dvdd}
++ 34002.0000n 0 34062.5000n 0 34064.5000n {dvdd} 34125.0000n {dvdd} 34127.0000n 0 34187.5000n 0 34189.5000n {dvdd} 34250.0000n {dvdd}
++ 34252.0000n 0 34312.5000n 0 34314.5000n {dvdd} 34375.0000n {dvdd} 34377.0000n 0 34437.5000n 0 34439.5000n {dvdd} 34500.0000n {dvdd}
++ 34502.0000n 0 34562.5000n 0 34564.5000n {dvdd} 34625.0000n {dvdd} 34627.0000n 0 34687.5000n 0 34689.5000n {dvdd} 34750.0000n {dvdd}
++ 34752.0000n 0 34812.5000n 0 34814.5000n {dvdd} 34875.0000n {dvdd} 34877.0000n 0 34937.5000n 0 34939.5000n {dvdd} 35000.0000n {dvdd}
++ 35002.0000n 0 35062.5000n 0 35064.5000n {dvdd} 35125.0000n {dvdd} 35127.0000n 0 35187.5000n 0 35189.5000n {dvdd} 35250.0000n {dvdd}
++ 35252.0000n 0 35312.5000n 0 35314.5000n {dvdd} 35375.0000n {dvdd} 35377.0000n 0 35437.5000n 0 35439.5000n {dvdd} 35500.0000n {dvdd}
++ 35502.0000n 0 35562.5000n 0 35564.5000n {dvdd} 35625.0000n {dvdd} 35627.0000n 0 35687.5000n 0 35689.5000n {dvdd} 35750.0000n {dvdd}
++ 35752.0000n 0 38187.5000n 0 38189.5000n {dvdd} 38250.0000n {dvdd} 38252.0000n 0 38312.5000n 0 38314.5000n {dvdd} 38375.0000n {dvdd}
 + 38377.0000n 0 38437.5000n 0 38439.5000n {dvdd} 38500.0000n {dvdd} 38502.0000n 0 38562.5000n 0 38564.5000n {dvdd} 38625.0000n {dvdd}
 + 38627.0000n 0 38687.5000n 0 38689.5000n {dvdd} 38750.0000n {dvdd} 38752.0000n 0 38812.5000n 0 38814.5000n {dvdd} 38875.0000n {dvdd}
 + 38877.0000n 0 38937.5000n 0 38939.5000n {dvdd} 39000.0000n {dvdd} 39002.0000n 0 39062.5000n 0 39064.5000n {dvdd} 39125.0000n {dvdd}
@@ -74,20 +75,21 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 40627.0000n 0 40687.5000n 0 40689.5000n {dvdd} 40750.0000n {dvdd} 40752.0000n 0 40812.5000n 0 40814.5000n {dvdd} 40875.0000n {dvdd}
 + 40877.0000n 0 40937.5000n 0 40939.5000n {dvdd} 41000.0000n {dvdd} 41002.0000n 0 41062.5000n 0 41064.5000n {dvdd} 41125.0000n {dvdd}
 + 41127.0000n 0 41187.5000n 0 41189.5000n {dvdd} 41250.0000n {dvdd} 41252.0000n 0 41312.5000n 0 41314.5000n {dvdd} 41375.0000n {dvdd}
-+ 41377.0000n 0 43937.5000n 0 43939.5000n {dvdd} 44000.0000n {dvdd} 44002.0000n 0 44062.5000n 0 44064.5000n {dvdd} 44125.0000n {dvdd}
-+ 44127.0000n 0 44187.5000n 0 44189.5000n {dvdd} 44250.0000n {dvdd} 44252.0000n 0 44312.5000n 0 44314.5000n {dvdd} 44375.0000n {dvdd}
-+ 44377.0000n 0 44437.5000n 0 44439.5000n {dvdd} 44500.0000n {dvdd} 44502.0000n 0 44562.5000n 0 44564.5000n {dvdd} 44625.0000n {dvdd}
-+ 44627.0000n 0 44687.5000n 0 44689.5000n {dvdd} 44750.0000n {dvdd} 44752.0000n 0 44812.5000n 0 44814.5000n {dvdd} 44875.0000n {dvdd}
-+ 44877.0000n 0 44937.5000n 0 44939.5000n {dvdd} 45000.0000n {dvdd} 45002.0000n 0 45062.5000n 0 45064.5000n {dvdd} 45125.0000n {dvdd}
-+ 45127.0000n 0 45187.5000n 0 45189.5000n {dvdd} 45250.0000n {dvdd} 45252.0000n 0 45312.5000n 0 45314.5000n {dvdd} 45375.0000n {dvdd}
-+ 45377.0000n 0 45437.5000n 0 45439.5000n {dvdd} 45500.0000n {dvdd} 45502.0000n 0 45562.5000n 0 45564.5000n {dvdd} 45625.0000n {dvdd}
-+ 45627.0000n 0 45687.5000n 0 45689.5000n {dvdd} 45750.0000n {dvdd} 45752.0000n 0 45812.5000n 0 45814.5000n {dvdd} 45875.0000n {dvdd}
-+ 45877.0000n 0 45937.5000n 0 45939.5000n {dvdd} 46000.0000n {dvdd} 46002.0000n 0 46062.5000n 0 46064.5000n {dvdd} 46125.0000n {dvdd}
-+ 46127.0000n 0 46187.5000n 0 46189.5000n {dvdd} 46250.0000n {dvdd} 46252.0000n 0 46312.5000n 0 46314.5000n {dvdd} 46375.0000n {dvdd}
-+ 46377.0000n 0 46437.5000n 0 46439.5000n {dvdd} 46500.0000n {dvdd} 46502.0000n 0 46562.5000n 0 46564.5000n {dvdd} 46625.0000n {dvdd}
-+ 46627.0000n 0 46687.5000n 0 46689.5000n {dvdd} 46750.0000n {dvdd} 46752.0000n 0 46812.5000n 0 46814.5000n {dvdd} 46875.0000n {dvdd}
-+ 46877.0000n 0 46937.5000n 0 46939.5000n {dvdd} 47000.0000n {dvdd} 47002.0000n 0 47062.5000n 0 47064.5000n {dvdd} 47125.0000n {dvdd}
-+ 47127.0000n 0 49687.5000n 0 49689.5000n {dvdd} 49750.0000n {dvdd} 49752.0000n 0 49812.5000n 0 49814.5000n {dvdd} 49875.0000n {dvdd}
++ 41377.0000n 0 41437.5000n 0 41439.5000n {dvdd} 41500.0000n {dvdd} 41502.0000n 0 43937.5000n 0 43939.5000n {dvdd} 44000.0000n {dvdd}
++ 44002.0000n 0 44062.5000n 0 44064.5000n {dvdd} 44125.0000n {dvdd} 44127.0000n 0 44187.5000n 0 44189.5000n {dvdd} 44250.0000n {dvdd}
++ 44252.0000n 0 44312.5000n 0 44314.5000n {dvdd} 44375.0000n {dvdd} 44377.0000n 0 44437.5000n 0 44439.5000n {dvdd} 44500.0000n {dvdd}
++ 44502.0000n 0 44562.5000n 0 44564.5000n {dvdd} 44625.0000n {dvdd} 44627.0000n 0 44687.5000n 0 44689.5000n {dvdd} 44750.0000n {dvdd}
++ 44752.0000n 0 44812.5000n 0 44814.5000n {dvdd} 44875.0000n {dvdd} 44877.0000n 0 44937.5000n 0 44939.5000n {dvdd} 45000.0000n {dvdd}
++ 45002.0000n 0 45062.5000n 0 45064.5000n {dvdd} 45125.0000n {dvdd} 45127.0000n 0 45187.5000n 0 45189.5000n {dvdd} 45250.0000n {dvdd}
++ 45252.0000n 0 45312.5000n 0 45314.5000n {dvdd} 45375.0000n {dvdd} 45377.0000n 0 45437.5000n 0 45439.5000n {dvdd} 45500.0000n {dvdd}
++ 45502.0000n 0 45562.5000n 0 45564.5000n {dvdd} 45625.0000n {dvdd} 45627.0000n 0 45687.5000n 0 45689.5000n {dvdd} 45750.0000n {dvdd}
++ 45752.0000n 0 45812.5000n 0 45814.5000n {dvdd} 45875.0000n {dvdd} 45877.0000n 0 45937.5000n 0 45939.5000n {dvdd} 46000.0000n {dvdd}
++ 46002.0000n 0 46062.5000n 0 46064.5000n {dvdd} 46125.0000n {dvdd} 46127.0000n 0 46187.5000n 0 46189.5000n {dvdd} 46250.0000n {dvdd}
++ 46252.0000n 0 46312.5000n 0 46314.5000n {dvdd} 46375.0000n {dvdd} 46377.0000n 0 46437.5000n 0 46439.5000n {dvdd} 46500.0000n {dvdd}
++ 46502.0000n 0 46562.5000n 0 46564.5000n {dvdd} 46625.0000n {dvdd} 46627.0000n 0 46687.5000n 0 46689.5000n {dvdd} 46750.0000n {dvdd}
++ 46752.0000n 0 46812.5000n 0 46814.5000n {dvdd} 46875.0000n {dvdd} 46877.0000n 0 46937.5000n 0 46939.5000n {dvdd} 47000.0000n {dvdd}
++ 47002.0000n 0 47062.5000n 0 47064.5000n {dvdd} 47125.0000n {dvdd} 47127.0000n 0 47187.5000n 0 47189.5000n {dvdd} 47250.0000n {dvdd}
++ 47252.0000n 0 49687.5000n 0 49689.5000n {dvdd} 49750.0000n {dvdd} 49752.0000n 0 49812.5000n 0 49814.5000n {dvdd} 49875.0000n {dvdd}
 + 49877.0000n 0 49937.5000n 0 49939.5000n {dvdd} 50000.0000n {dvdd} 50002.0000n 0 50062.5000n 0 50064.5000n {dvdd} 50125.0000n {dvdd}
 + 50127.0000n 0 50187.5000n 0 50189.5000n {dvdd} 50250.0000n {dvdd} 50252.0000n 0 50312.5000n 0 50314.5000n {dvdd} 50375.0000n {dvdd}
 + 50377.0000n 0 50437.5000n 0 50439.5000n {dvdd} 50500.0000n {dvdd} 50502.0000n 0 50562.5000n 0 50564.5000n {dvdd} 50625.0000n {dvdd}
@@ -100,8 +102,9 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 52127.0000n 0 52187.5000n 0 52189.5000n {dvdd} 52250.0000n {dvdd} 52252.0000n 0 52312.5000n 0 52314.5000n {dvdd} 52375.0000n {dvdd}
 + 52377.0000n 0 52437.5000n 0 52439.5000n {dvdd} 52500.0000n {dvdd} 52502.0000n 0 52562.5000n 0 52564.5000n {dvdd} 52625.0000n {dvdd}
 + 52627.0000n 0 52687.5000n 0 52689.5000n {dvdd} 52750.0000n {dvdd} 52752.0000n 0 52812.5000n 0 52814.5000n {dvdd} 52875.0000n {dvdd}
-+ 52877.0000n 0 55437.5000n 0 55439.5000n {dvdd} 55500.0000n {dvdd} 55502.0000n 0 55562.5000n 0 55564.5000n {dvdd} 55625.0000n {dvdd}
-+ 55627.0000n 0 55687.5000n 0 55689.5000n {dvdd} 55750.0000n {dvdd} 55752.0000n 0)
++ 52877.0000n 0 52937.5000n 0 52939.5000n {dvdd} 53000.0000n {dvdd} 53002.0000n 0 55437.5000n 0 55439.5000n {dvdd} 55500.0000n {dvdd}
++ 55502.0000n 0 55562.5000n 0 55564.5000n {dvdd} 55625.0000n {dvdd} 55627.0000n 0 55687.5000n 0 55689.5000n {dvdd} 55750.0000n {dvdd}
++ 55752.0000n 0)
 Vrst rst_n_source 0 pwl(0.0000n 0 2000.0000n 0 2002.0000n {dvdd})
 Vstart start_source 0 pwl(0.0000n 0 21125.0000n 0 21127.0000n {dvdd} 21250.0000n {dvdd} 21252.0000n 0 26875.0000n 0 26877.0000n {dvdd} 27000.0000n {dvdd}
 + 27002.0000n 0 32625.0000n 0 32627.0000n {dvdd} 32750.0000n {dvdd} 32752.0000n 0 38375.0000n 0 38377.0000n {dvdd} 38500.0000n {dvdd}
