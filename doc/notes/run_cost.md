@@ -42,3 +42,5 @@ At reltol 1e-3 one ss_cold static sample stopped with 'timestep too small' at a 
 - The static and codes benches park the clock between conversions. The channel bench keeps it running through its read windows, so clock feedthrough onto the held line is still judged.
 
 The README's table gives the CPU time of every bench and corner in the last sign-off run.
+
+The whole .ci/run on a clean clone of commit 00a7219 took 11 min 40 s on 8 cores and 89 CPU-minutes of user time, so about 45 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
