@@ -8,7 +8,8 @@ sabuf power-up, reset held, no clock
 
 * supplies, ramped from zero
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Vdvdd dvdd 0 pwl(0 0 {lagging*tramp} 0 {lagging*tramp+tramp} {dvdd})
+* dvdd leaves zero 1 ns late, so the PWL times still rise when the two ramps start together.
+Vdvdd dvdd 0 pwl(0 0 {lagging*tramp+1n} 0 {lagging*tramp+tramp+1n} {dvdd})
 
 * gamma references through 1 kOhm, ramped with vdd
 Vh vh_source 0 pwl(0 0 {tramp} 1.9)

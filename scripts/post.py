@@ -27,9 +27,10 @@ def conversions(table, count):
     if len(rises) != 5 * count:
         raise MeasureError(f"found {len(rises)} transfer phases after calibration, expected {5 * count}")
     last = [rises[5 * n + 4] for n in range(count)]
+    drive_rises = crossings(time, table["drive"], logic_level(table["drive"]))
     connects = []
     for start in last:
-        found = [t for t in crossings(time, table["drive"], logic_level(table["drive"])) if t > start]
+        found = [t for t in drive_rises if t > start]
         if not found or found[0] > start + schedule.READ_DELAY:
             raise MeasureError(f"the line is not connected within the read delay of the transfer at {start:.4g} s")
         connects.append(found[0])

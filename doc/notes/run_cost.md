@@ -41,6 +41,8 @@ At reltol 1e-3 one ss_cold static sample stopped with 'timestep too small' at a 
 - The conversion benches run with KLU, reltol 1e-3, a 20 ns step limit and `set xtrtol=7`.
 - The static and codes benches park the clock between conversions. The channel bench keeps it running through its read windows, so clock feedthrough onto the held line is still judged.
 
+**Parked clock lost an edge.** In the first parked stimulus the edge E24 of the third to fifth conversions fell on the parking window's boundary and was dropped by rounding, while the first two kept it. Its new test (tests/test_stimulus.py) found it; the window now starts half a period after E24 and ends half a period before E44.
+
 The README's table gives the CPU time of every bench and corner in the last sign-off run.
 
 The whole .ci/run on a clean clone of commit 00a7219 took 11 min 40 s on 8 cores and 89 CPU-minutes of user time, so about 45 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
