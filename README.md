@@ -62,7 +62,7 @@ CPU time of the same runs (user time of `signoff sim`, one thread a run, signoff
 | noise, trim, level_shift, switch | 13 s | 16 s | 14 s | 0.7 |
 | total | | | | 84.5 |
 
-A whole sign-off is then about 85 CPU-minutes, about 43 minutes on 2 cores, against 783 CPU-minutes before the cost was cut. The whole .ci/run on a clean clone of commit 00a7219 (build, tests and `signoff run`, ending SIGNOFF OPEN with only the rows of signoff/pending open) took 11 min 40 s on 8 cores and 89 CPU-minutes. One static run takes about 59 s at tt. doc/notes/run_cost.md gives what was changed and the trials behind it.
+A whole sign-off is then about 85 CPU-minutes, about 43 minutes on 2 cores, against 783 CPU-minutes before the cost was cut. The whole .ci/run on a clean clone (build, tests and `signoff run`, ending SIGNOFF OPEN with only the rows of signoff/pending open) took 11 min 40 s on 8 cores and 89 CPU-minutes at commit 00a7219, and 12 min 27 s and 95 CPU-minutes at commit 1d5bd49. One static run takes about 59 s at tt. doc/notes/run_cost.md gives what was changed and the trials behind it.
 
 ## Set-up and use
 

@@ -45,4 +45,4 @@ At reltol 1e-3 one ss_cold static sample stopped with 'timestep too small' at a 
 
 The README's table gives the CPU time of every bench and corner in the last sign-off run.
 
-The whole .ci/run on a clean clone of commit 00a7219 took 11 min 40 s on 8 cores and 89 CPU-minutes of user time, so about 45 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
+The whole .ci/run on a clean clone took 11 min 40 s on 8 cores and 89 CPU-minutes of user time at commit 00a7219, and 12 min 27 s and 95 CPU-minutes at commit 1d5bd49, so 45 to 48 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
