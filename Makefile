@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile
 
-.PHONY: all venv stimulus test demo check signoff crossings clean
+.PHONY: all venv stimulus layout plots test demo check signoff crossings clean
 
-all: venv logic
+all: venv logic layout
 
 # Python tools for the measurement scripts and tests
 venv: $(VENV)/.done
@@ -24,19 +24,35 @@ $(VENV)/.done: requirements.txt
 stimulus: venv
 	$(PYTHON) scripts/stimulus.py benches/stimulus
 
+# Follower core layout, its GDS and extracted netlist under build/
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/follower.gds build/extracted/follower.spice
+
+build/layout/follower.gds: layout/follower.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/follower.tcl < /dev/null
+
+build/extracted/follower.spice: build/layout/follower.gds circuits/follower.spice
+	signoff extract signoff/core.toml follower
+
+# Layout plot and area for doc/, committed with scripts/layout_plot.py
+plots: venv layout
+	$(PYTHON) scripts/layout_plot.py build/layout/follower.gds --png doc/follower_layout.png \
+	  --title "sabuf follower core (scripts/layout_plot.py from layout/follower.tcl)"
+
 # Unit tests of the scripts and the controller
 test: venv logic
 	$(MAKE) logic-test
 	$(PYTHON) -m pytest -q tests
 
 # Whole channel at the typical corner
-demo: venv logic
+demo: venv logic layout
 	signoff sim signoff/sabuf.toml channel --corner tt
 
 # Tests, then every sign-off configuration
 check: test signoff
 
-signoff: venv logic
+signoff: venv logic layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; \
 	  signoff run $$config || status=1; \

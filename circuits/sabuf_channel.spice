@@ -40,9 +40,7 @@ Xshift_cmp_clk cmp_clk cmp_clk_b cmp_clk_hv cmp_clk_hvb vdd dvdd vss level_shift
 * Until the channel is drawn, every net between blocks carries 0.1 fF per um of Metal2 over field, with
 * lengths from a column floor plan 60 um wide: the DAC and comparator sit beside the follower, the
 * shifters in a row above the DAC, and the bias lines run the column's height.
-Cwire_vin vin vss 8f $ DAC to M1 and the comparator gates, 80 um
-Cwire_b b vss 6f $ follower to the trim DAC, 60 um
-Cwire_fo fo vss 10f $ M3 to the line switch and the comparator, 100 um
+* The follower is drawn, so vin, b and fo carry its extracted wiring instead of an estimate.
 Cwire_vbp vbp vss 30f $ bias to Pa, Po, 300 um
 Cwire_vbn vbn vss 30f $ bias to Nc, the trim units and the comparator tail, 300 um
 Cwire_reset dac_reset_hv vss 5f $ shifter to DAC switch, 50 um, each phase and complement

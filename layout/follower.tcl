@@ -1,0 +1,354 @@
+# Follower core layout
+#
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/follower.tcl
+# It writes build/layout/follower.gds (LAYOUT_DIR overrides the folder).
+#
+# Floorplan, bottom to top, with the cross-row nets on Metal3 spines at the left:
+#   row 1  dummy M1 M2 M2 M1 dummy   (ABBA, each half ng=16 in its own n-well on node a)
+#   row 2  dummy M3 M4 M4 M3 dummy   (ABBA, M4 wells on b, M3 wells on fo)
+#   row 3  Pa Po (one VDD well)  Nc
+# Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1.
+
+set layout_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set layout_dir $env(LAYOUT_DIR)}
+file mkdir $layout_dir
+
+# Generator geometry
+# Measured on the kit's generator for hv devices with the guard ring 0.47 um from the core
+# (set_y_to_guard), relative to the origin where the device is placed, which is the ring's
+# lower-left centre line: column centres at 0.51 + k (l + 0.38), column ends, gate strip and
+# ring edges above the finger width w, and the n-well edges.
+# The generator's own ring distance (0.22 um) leaves the hv gate 0.25 um from the tap, short
+# of the 0.40 um pSD enclosure, and KLayout flags it at some origins; 0.47 um clears it.
+set guard_distance 0.47
+set first_column 0.51
+set column_extra 0.38
+set column_half 0.13
+set column_low 0.72
+set column_high 0.58
+set gate_m1_low 0.765
+set gate_m2_low 0.725
+set gate_m2_high 1.015
+set ring_inner 0.08
+set ring_inner_top 1.41
+set well_grow 0.77
+set well_right 1.28
+set well_top 2.26
+
+# Track sizes
+set track_height 1.0
+set via_width 0.2
+set spine_width 1.0
+
+load follower -silent
+cellname rename follower follower
+box values 0 0 0 0
+
+proc um {value} {return [format "%.3fum" $value]}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Device placement
+# Returns a dict with the origin and sizes, from which columns and edges follow.
+proc place_device {name type w l nf x y {viagate 100}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    global guard_distance
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 \
+        conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate $viagate set_y_to_guard $guard_distance
+    return [dict create x $x y $y w $w l $l nf $nf]
+}
+
+proc column_x {device k} {
+    global first_column column_extra
+    return [expr {[dict get $device x] + $first_column + $k * ([dict get $device l] + $column_extra)}]
+}
+
+proc device_right {device} {
+    global well_right
+    return [expr {[column_x $device [dict get $device nf]] + $well_right}]
+}
+
+proc device_left {device} {
+    global well_grow
+    return [expr {[dict get $device x] - $well_grow}]
+}
+
+proc device_top {device} {
+    global well_top
+    return [expr {[dict get $device y] + [dict get $device w] + $well_top}]
+}
+
+# Via1 from a column to a track
+proc column_via {device k track_y} {
+    global via_width track_height
+    set cx [column_x $device $k]
+    set half [expr {$via_width / 2.0}]
+    paint_box via1 [expr {$cx - $half}] [expr {$track_y + 0.1}] [expr {$cx + $half}] [expr {$track_y + $track_height - 0.1}]
+}
+
+# Columns of one parity to a track
+# parity 0 takes columns 0, 2, 4 ..., parity 1 takes 1, 3, 5 ...
+proc columns_to_track {device parity track_y} {
+    for {set k $parity} {$k <= [dict get $device nf]} {incr k 2} {
+        column_via $device $k $track_y
+    }
+}
+
+# Horizontal Metal2 track
+proc track {x1 x2 track_y} {
+    global track_height
+    paint_box metal2 $x1 $track_y $x2 [expr {$track_y + $track_height}]
+}
+
+# Via2 where a track meets a spine
+proc spine_via {spine_x track_y} {
+    global spine_width track_height
+    paint_box via2 [expr {$spine_x + 0.2}] [expr {$track_y + 0.2}] \
+        [expr {$spine_x + $spine_width - 0.2}] [expr {$track_y + $track_height - 0.2}]
+}
+
+# Well tie to column 0
+# Metal1 across the gap between the guard ring and the first source column.
+proc tie_well_left {device} {
+    global ring_inner first_column column_half column_low column_high
+    set x [dict get $device x]
+    set y [dict get $device y]
+    paint_box metal1 [expr {$x + $ring_inner}] [expr {$y + $column_low}] \
+        [expr {$x + $first_column - $column_half}] [expr {$y + [dict get $device w] + $column_high}]
+}
+
+# Well tie to the last column
+proc tie_well_right {device} {
+    global column_half column_low column_high
+    set cx [column_x $device [dict get $device nf]]
+    set y [dict get $device y]
+    paint_box metal1 [expr {$cx + $column_half}] [expr {$y + $column_low}] \
+        [expr {$cx + 0.43}] [expr {$y + [dict get $device w] + $column_high}]
+}
+
+# Dummy, every terminal on its ring
+# The gate strip is joined to the ring above it, and both columns to the ring at the sides.
+proc dummy {name w l x y} {
+    set device [place_device $name sg13_hv_pmos $w $l 1 $x $y 0]
+    global gate_m1_low ring_inner_top
+    tie_well_left $device
+    tie_well_right $device
+    paint_box metal1 [expr {[column_x $device 0] - 0.08}] [expr {$y + $w + $gate_m1_low}] \
+        [expr {[column_x $device 1] + 0.08}] [expr {$y + $w + $ring_inner_top}]
+    return $device
+}
+
+# Gate strip (Metal2) of a device
+proc gate_low {device} {
+    global gate_m2_low
+    return [expr {[dict get $device y] + [dict get $device w] + $gate_m2_low}]
+}
+proc gate_high {device} {
+    global gate_m2_high
+    return [expr {[dict get $device y] + [dict get $device w] + $gate_m2_high}]
+}
+
+# Metal3 jumper from a gate strip down to a track
+proc gate_to_track {device track_y} {
+    global track_height
+    set cx [expr {([column_x $device 0] + [column_x $device 1]) / 2.0}]
+    set low [gate_low $device]
+    set high [gate_high $device]
+    paint_box via2 [expr {$cx - 0.3}] [expr {$low + 0.045}] [expr {$cx + 0.3}] [expr {$high - 0.045}]
+    paint_box metal3 [expr {$cx - 0.3}] $track_y [expr {$cx + 0.3}] $high
+    paint_box via2 [expr {$cx - 0.3}] [expr {$track_y + 0.2}] [expr {$cx + 0.3}] [expr {$track_y + $track_height - 0.2}]
+}
+
+# Sizes (circuits/follower.spice)
+# Each pair device is two halves of ng=16 with 25 um fingers, so no point of its diffusion lies
+# more than 20 um from its well tie (LU.a); Pa, Po and Nc keep their 30 um fingers.
+set pair_w 25
+set pair_l 4
+set half_nf 16
+set well_gap 2.0
+
+# Spines
+# x of each Metal3 spine, left of the rows; tracks run left to them.
+set spine_pitch 2.0
+set spine(a) 0.0
+set spine(b) [expr {$spine(a) + $spine_pitch}]
+set spine(c) [expr {$spine(b) + $spine_pitch}]
+set spine(fo) [expr {$spine(c) + $spine_pitch}]
+set spine(vss) [expr {$spine(fo) + $spine_pitch}]
+set rows_left [expr {$spine(vss) + $spine_width + 3.0}]
+
+# Row 1: M1 and M2, ABBA
+set y1 0.0
+set x [expr {$rows_left + $well_grow}]
+set row1_dummy_left [dummy dummy_m1_left $pair_w $pair_l $x $y1]
+set x [expr {[device_right $row1_dummy_left] + $well_gap + $well_grow}]
+set m1_left [place_device m1_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
+set x [expr {[device_right $m1_left] + $well_gap + $well_grow}]
+set m2_left [place_device m2_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
+set x [expr {[device_right $m2_left] + $well_gap + $well_grow}]
+set m2_right [place_device m2_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
+set x [expr {[device_right $m2_right] + $well_gap + $well_grow}]
+set m1_right [place_device m1_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
+set x [expr {[device_right $m1_right] + $well_gap + $well_grow}]
+set row1_dummy_right [dummy dummy_m1_right $pair_w $pair_l $x $y1]
+set row_right [device_right $row1_dummy_right]
+
+# Row 1 tracks: a, vss, b
+set track1(a) [expr {$y1 + 4.0}]
+set track1(vss) [expr {$y1 + 8.0}]
+set track1(b) [expr {$y1 + 12.0}]
+foreach net {a vss b} {
+    track $spine(a) $row_right $track1($net)
+    spine_via $spine($net) $track1($net)
+}
+
+# Row 1 sources and wells on a
+foreach device [list $m1_left $m2_left $m2_right $m1_right] {
+    columns_to_track $device 0 $track1(a)
+    tie_well_left $device
+    tie_well_right $device
+}
+foreach device [list $row1_dummy_left $row1_dummy_right] {
+    columns_to_track $device 0 $track1(a)
+}
+
+# Row 1 drains: M1 to vss, M2 to b
+foreach device [list $m1_left $m1_right] {columns_to_track $device 1 $track1(vss)}
+foreach device [list $m2_left $m2_right] {columns_to_track $device 1 $track1(b)}
+
+# Row 1 gates: M2 diode to b, M1 to the vin bus
+foreach device [list $m2_left $m2_right] {gate_to_track $device $track1(b)}
+set vin_bus [expr {$y1 + $pair_w + 3.0}]
+track $spine(a) $row_right $vin_bus
+foreach device [list $m1_left $m1_right] {
+    set cx [column_x $device 1]
+    paint_box metal2 [expr {$cx - 0.3}] [gate_low $device] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
+}
+
+# Row 2: M3 and M4, ABBA
+set y2 [expr {$vin_bus + $track_height + $well_gap + $well_grow + 0.5}]
+set x [expr {$rows_left + $well_grow}]
+set row2_dummy_left [dummy dummy_m3_left $pair_w $pair_l $x $y2]
+set x [expr {[device_right $row2_dummy_left] + $well_gap + $well_grow}]
+set m3_left [place_device m3_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
+set x [expr {[device_right $m3_left] + $well_gap + $well_grow}]
+set m4_left [place_device m4_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
+set x [expr {[device_right $m4_left] + $well_gap + $well_grow}]
+set m4_right [place_device m4_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
+set x [expr {[device_right $m4_right] + $well_gap + $well_grow}]
+set m3_right [place_device m3_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
+set x [expr {[device_right $m3_right] + $well_gap + $well_grow}]
+set row2_dummy_right [dummy dummy_m3_right $pair_w $pair_l $x $y2]
+
+# Row 2 tracks: fo, b, c, vss
+set track2(fo) [expr {$y2 + 4.0}]
+set track2(b) [expr {$y2 + 8.0}]
+set track2(c) [expr {$y2 + 12.0}]
+set track2(vss) [expr {$y2 + 16.0}]
+foreach net {fo b c vss} {
+    track $spine(a) $row_right $track2($net)
+    spine_via $spine($net) $track2($net)
+}
+
+# Row 2 sources and wells: M3 on fo, M4 on b
+foreach device [list $m3_left $m3_right] {
+    columns_to_track $device 0 $track2(fo)
+    tie_well_left $device
+    tie_well_right $device
+}
+foreach device [list $m4_left $m4_right] {
+    columns_to_track $device 0 $track2(b)
+    tie_well_left $device
+    tie_well_right $device
+}
+foreach device [list $row2_dummy_left $row2_dummy_right] {
+    columns_to_track $device 0 $track2(fo)
+}
+
+# Row 2 drains: M3 to vss, M4 to c
+foreach device [list $m3_left $m3_right] {columns_to_track $device 1 $track2(vss)}
+foreach device [list $m4_left $m4_right] {columns_to_track $device 1 $track2(c)}
+
+# Row 2 gates, all on c
+set low [gate_low $m3_left]
+set high [gate_high $m3_left]
+paint_box metal2 $spine(a) $low [column_x $m3_right $half_nf] $high
+paint_box via2 [expr {$spine(c) + 0.2}] [expr {$low + 0.045}] [expr {$spine(c) + $spine_width - 0.2}] [expr {$high - 0.045}]
+
+# Row 3: Pa and Po in one VDD well, then Nc
+set y3 [expr {$high + 2.0 + $well_gap + $well_grow}]
+set x [expr {$rows_left + $well_grow}]
+set pa [place_device pa sg13_hv_pmos 30 4 9 $x $y3]
+set x [expr {[device_right $pa] + $well_grow + 0.5}]
+set po [place_device po sg13_hv_pmos 30 4 4 $x $y3]
+paint_box nwell [device_left $pa] [expr {$y3 - $well_grow}] [device_right $po] [device_top $po]
+set x [expr {[device_right $po] + $well_gap + $well_grow}]
+set nc [place_device nc sg13_hv_nmos 30 12 4 $x $y3]
+
+# Row 3 tracks: vdd, a, fo, vss, c
+set track3(vdd) [expr {$y3 + 4.0}]
+set track3(a) [expr {$y3 + 8.0}]
+set track3(fo) [expr {$y3 + 12.0}]
+set track3(vss) [expr {$y3 + 16.0}]
+set track3(c) [expr {$y3 + 20.0}]
+set row3_right [expr {[column_x $nc 4] + 0.5}]
+track [expr {$rows_left}] $row3_right $track3(vdd)
+foreach net {a fo vss c} {
+    track $spine(a) $row3_right $track3($net)
+    spine_via $spine($net) $track3($net)
+}
+
+# Row 3 sources, wells and drains
+foreach device [list $pa $po] {
+    columns_to_track $device 0 $track3(vdd)
+    tie_well_left $device
+}
+tie_well_right $po
+columns_to_track $pa 1 $track3(a)
+columns_to_track $po 1 $track3(fo)
+columns_to_track $nc 0 $track3(vss)
+tie_well_left $nc
+columns_to_track $nc 1 $track3(c)
+
+# Row 3 gates: vbp across Pa and Po, vbn on Nc
+paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po 4] [gate_high $pa]
+paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc 4] + 0.1}] [gate_high $nc]
+
+# Spines
+set top [expr {$y3 + 30.0 + 1.0}]
+foreach net {a b c fo vss} {
+    paint_box metal3 $spine($net) $y1 [expr {$spine($net) + $spine_width}] $top
+}
+
+# Port labels on metal
+proc port_label {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+set half [expr {$track_height / 2.0}]
+port_label vin metal2 [expr {$spine(a) + 1.0}] [expr {$vin_bus + $half}]
+port_label fo metal3 [expr {$spine(fo) + 0.5}] [expr {$top - 1.0}]
+port_label b metal3 [expr {$spine(b) + 0.5}] [expr {$top - 1.0}]
+port_label vbp metal2 [expr {[column_x $pa 0] + 1.0}] [expr {([gate_low $pa] + [gate_high $pa]) / 2.0}]
+port_label vbn metal2 [expr {[column_x $nc 0] + 1.0}] [expr {([gate_low $nc] + [gate_high $nc]) / 2.0}]
+port_label vdd metal2 [expr {$rows_left + 0.5}] [expr {$track3(vdd) + $half}]
+port_label vss metal3 [expr {$spine(vss) + 0.5}] [expr {$top - 1.0}]
+
+# Port order as in circuits/follower.spice
+set index 1
+foreach name {vin fo b vbp vbn vdd vss} {
+    port $name index $index
+    incr index
+}
+
+# Output
+select top cell
+puts "follower: box [box values]"
+gds write $layout_dir/follower.gds
+puts "follower: wrote $layout_dir/follower.gds"
+quit -noprompt
