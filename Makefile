@@ -27,13 +27,18 @@ stimulus: venv
 # Follower core layout, its GDS and extracted netlist under build/
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/follower.gds build/extracted/follower.spice
+layout: venv build/layout/follower.gds build/extracted/follower.spice build/extracted/follower_merged.spice
 
 build/layout/follower.gds: layout/follower.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/follower.tcl < /dev/null
 
 build/extracted/follower.spice: build/layout/follower.gds circuits/follower.spice
 	signoff extract signoff/core.toml follower
+
+# The channel benches simulate the follower with its fingers merged, the same circuit at a
+# twentieth of the devices
+build/extracted/follower_merged.spice: build/extracted/follower.spice scripts/merge_fingers.py venv
+	$(PYTHON) scripts/merge_fingers.py build/extracted/follower.spice $@
 
 # Layout plot and area for doc/, committed with scripts/layout_plot.py
 plots: venv layout

@@ -65,8 +65,9 @@ let total = onoise_total*1e6
 echo "out_uv = $&total"
 
 * Sum each device's generators. The PSP103 vector named after the device alone holds one generator only.
-set mos_devices = ( xfollower.xpa xfollower.xm1 xfollower.xm2 xfollower.xm4 xfollower.xnc xfollower.xpo xfollower.xm3 xbias.xsource_diode xbias.xsource_feed xbias.xpair_a xbias.xcore_mirror_a xbias.xcore_mirror_b xbias.xsink_feed xbias.xsink_diode xbias.xsource_pcascode xbias.xsink_ncascode xswitch.xnpass )
-set mos_models = ( nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos )
+* The follower is extracted finger by finger under names that the layout sets, so it is not listed here.
+set mos_devices = ( xbias.xsource_diode xbias.xsource_feed xbias.xpair_a xbias.xcore_mirror_a xbias.xcore_mirror_b xbias.xsink_feed xbias.xsink_diode xbias.xsource_pcascode xbias.xsink_ncascode xswitch.xnpass )
+set mos_models = ( nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos )
 set rppd_devices = ( xbias.xfilter_p xbias.xfilter_n xbias.xdegeneration xbias.xcore_nmos_shift xbias.xcore_pmos_shift xbias.xsink_shift xbias.xsource_shift )
 set generators = ( _flicker _idid _igig _rbulk _rgate _rwell _ibd _ibs _igs _igd _ididedge _rdrain _rsource _rjund _rjuns )
 let share = vector(25)
@@ -117,10 +118,11 @@ while rank <= 8
   let left[$&found] = -1
   let rank = rank + 1
 end
-let squares = share[0,6]^2
-let follower = sqrt(mean(squares)*length(squares))
-let filters = sqrt(share[17]^2 + share[18]^2)
-echo "follower_noise_uv = $&follower"
+
+* the rest: the follower's fingers, the DAC, trim and comparator devices
+let rest = sqrt(max(total^2 - listed^2, 0))
+let filters = sqrt(share[10]^2 + share[11]^2)
+echo "rest_noise_uv = $&rest"
 echo "bias_filter_noise_uv = $&filters"
 
 * the same with vin held by the source, for comparison

@@ -1,15 +1,6 @@
 # Follower core layout
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/follower.tcl
-# It writes build/layout/follower.gds (LAYOUT_DIR overrides the folder).
-#
-# Floorplan, bottom to top, with the cross-row nets on Metal3 spines at the left:
-#   row 1  dummy M1 M2 M2 M1 dummy   (ABBA, each half ng=16 in its own n-well on node a)
-#   row 2  dummy M3 M4 M4 M3 dummy   (ABBA, M4 wells on b, M3 wells on fo)
-#   row 3  Pa Po (one VDD well)  Nc
-# Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1.
 
+# Output folder, build/layout unless LAYOUT_DIR names another
 set layout_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set layout_dir $env(LAYOUT_DIR)}
 file mkdir $layout_dir
@@ -42,7 +33,6 @@ set via_width 0.2
 set spine_width 1.0
 
 load follower -silent
-cellname rename follower follower
 box values 0 0 0 0
 
 proc um {value} {return [format "%.3fum" $value]}
@@ -55,8 +45,8 @@ proc paint_box {layer x1 y1 x2 y2} {
 # Device placement
 # Returns a dict with the origin and sizes, from which columns and edges follow.
 proc place_device {name type w l nf x y {viagate 100}} {
-    box [um $x] [um $y] [um $x] [um $y]
     global guard_distance
+    box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 1 topc 1 botc 0 \
         conn_gates 1 full_metal 1 viasrc 0 viadrn 0 viagate $viagate set_y_to_guard $guard_distance
     return [dict create x $x y $y w $w l $l nf $nf]
@@ -133,8 +123,8 @@ proc tie_well_right {device} {
 # Dummy, every terminal on its ring
 # The gate strip is joined to the ring above it, and both columns to the ring at the sides.
 proc dummy {name w l x y} {
-    set device [place_device $name sg13_hv_pmos $w $l 1 $x $y 0]
     global gate_m1_low ring_inner_top
+    set device [place_device $name sg13_hv_pmos $w $l 1 $x $y 0]
     tie_well_left $device
     tie_well_right $device
     paint_box metal1 [expr {[column_x $device 0] - 0.08}] [expr {$y + $w + $gate_m1_low}] \
@@ -162,6 +152,12 @@ proc gate_to_track {device track_y} {
     paint_box metal3 [expr {$cx - 0.3}] $track_y [expr {$cx + 0.3}] $high
     paint_box via2 [expr {$cx - 0.3}] [expr {$track_y + 0.2}] [expr {$cx + 0.3}] [expr {$track_y + $track_height - 0.2}]
 }
+
+# Floor plan, bottom to top, with the nets that leave a row on Metal3 spines at the left:
+#   row 1  dummy M1 M2 M2 M1 dummy   (ABBA, each half in its own n-well on node a)
+#   row 2  dummy M3 M4 M4 M3 dummy   (ABBA, M4 wells on b, M3 wells on fo)
+#   row 3  Pa Po (one VDD well), Nc
+# Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1.
 
 # Sizes (circuits/follower.spice)
 # Each pair device is two halves of ng=16 with 25 um fingers, so no point of its diffusion lies

@@ -40,6 +40,10 @@ The extracted follower carries 2090 fF of wiring capacitance. The largest parts 
 | lvs and pex: port vbn has no label on a drawn shape of the top cell | the label sat on the generator's gate strip, which is in the device's own cell | a Metal2 line over Nc's gate strip drawn in the top cell |
 | The planted fault's build failed instead of being caught | `make layout` also ran the extraction, which refuses the mismatch itself | the fault remakes only build/layout/follower.gds; `make layout` still makes both |
 
+## The netlist that the channel benches simulate
+
+Magic's netlist has one device a finger, 149 in all, which made every channel run nearly twice as long and stopped one ff_hot static sample with 'timestep too small' (run_cost.md). `make layout` therefore also writes build/extracted/follower_merged.spice with scripts/merge_fingers.py: the parallel fingers of each device merged into one device of the summed width and finger count, the shorted dummies dropped and every wiring capacitor kept. signoff/sabuf.toml gives it as the follower's extracted view; signoff/core.toml judges Magic's netlist as it is.
+
 ## C1 on the extracted load
 
-With the follower extracted and its estimated wire loads gone, the channel bench read dac_ratio 0.50237 at tt with C1 at 45.83 um square: the load on vin had fallen from about 160 fF to about 130 fF (in C2's area units, C1/ratio - C1 - C2 = 87 um2). C1 is now 45.61 um square, C2 plus that load, and the same bench reads 0.49998 (signoff sim signoff/sabuf.toml channel --corner tt, extracted follower).
+With the follower extracted and its estimated wire loads gone, the channel bench read dac_ratio 0.50237 at tt with C1 at 45.83 um square: the load on vin had fallen from about 160 fF to about 130 fF (in C2's area units, C1/ratio - C1 - C2 = 87 um2). C1 is now 45.61 um square, C2 plus that load, and the same bench reads 0.49998 on Magic's netlist and 0.5001 on the merged one (signoff sim signoff/sabuf.toml channel --corner tt, extracted follower).

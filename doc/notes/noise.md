@@ -21,12 +21,12 @@ You run it at one corner with `signoff sim signoff/sabuf.toml noise --corner tt`
 | Figure | Meaning |
 |---|---|
 | out_uv | output noise, vin floating (the output_noise row) |
-| follower_noise_uv | the follower's seven devices together |
+| rest_noise_uv | every generator not listed, in quadrature: the follower's extracted devices, the DAC, trim and comparator devices |
 | bias_filter_noise_uv | the two rppd filter resistors of the bias block together |
 | out_fixed_uv | output noise with vin held by Vhold (Lhold set to 1 nH), for comparison |
 | rppd_ohm, rppd_noise_nv, rppd_thermal_nv | the probe resistance, its noise density from 100 to 101 kHz, and sqrt(4kTR) |
 
-The bench also prints the eight largest contributors as progress lines (`noise: contributor N device uV`), from the listed bias, follower and switch devices and the line resistor. Each device's share is the sum of its generators. The PSP103 vector named after the device alone holds only one of them.
+The bench also prints the eight largest contributors as progress lines (`noise: contributor N device uV`), from the listed bias and switch devices, the bias resistors and the line resistor. The follower is simulated extracted, finger groups under names that the layout sets, so its devices are not listed and fall in rest_noise_uv. Each device's share is the sum of its generators. The PSP103 vector named after the device alone holds only one of them.
 
 ## Results
 
@@ -37,9 +37,11 @@ Schematic, one run at each corner with `signoff sim signoff/sabuf.toml noise --c
 | out_uv (limit 150 uV) | 100.2 | 86.2 | 118.1 |
 | out_fixed_uv | 56.0 | 51.0 | 61.4 |
 | bias_filter_noise_uv | 70.3 | 60.5 | 82.1 |
-| follower_noise_uv | 45.7 | 40.7 | 52.2 |
+| follower_noise_uv (the follower's seven devices, a figure the bench no longer prints) | 45.7 | 40.7 | 52.2 |
 | rppd_noise_nv | 31.15 | 29.90 | 32.46 |
 | rppd_thermal_nv | 31.15 | 29.90 | 32.46 |
+
+With the follower drawn and extracted (its fingers merged), one run at tt with `signoff sim signoff/sabuf.toml noise --corner tt` reads out_uv 101.31, out_fixed_uv 56.01, bias_filter_noise_uv 70.81 and rest_noise_uv 48.47 uV. The README gives out_uv at every corner from the last sign-off run.
 
 The rppd probe matches 4kTR within 0.1%, so the kit's rppd makes thermal noise in `.noise`. The filter resistors of vbp and vbn stay the largest contributors.
 

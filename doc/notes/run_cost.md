@@ -34,11 +34,33 @@ The figures agree within 2 uV, so the conversion benches run at reltol 1e-3. The
 
 At reltol 1e-3 one ss_cold static sample stopped with 'timestep too small' at a comparator decision. It finished at reltol 1e-4 (117 s) and, at reltol 1e-3, with a 100 pA current tolerance (abstol=1e-10, 61 s), a 10 uV voltage tolerance (65 s) or trtol 3 (77 s), and still failed without KLU. The conversion benches use abstol=1e-10, and all 60 static runs then finished.
 
+## The drawn follower
+
+Magic extracts each finger of the follower as a device of its own: 149 PSP devices where the schematic has 7. With that netlist in the channel the whole .ci/run took 15 min 59 s on 8 cores and 119 CPU-minutes at commit 2490bc2, and one static run at ff_hot took about 100 s of CPU instead of 59 s. In the same run one ff_hot static sample (seed 17) stopped with 'timestep too small' at 17.76 us.
+
+scripts/merge_fingers.py now merges the fingers that share gate, bulk, source and drain into one device of the summed width with ng set to their count, sums the junction areas and perimeters on the side each finger faces, drops the four dummies (every terminal on one net) and keeps every wiring capacitor. signoff/sabuf.toml names that netlist as the follower's extracted view, which signoff matches against the schematic before it uses it. The core configuration still judges Magic's own netlist.
+
+The failing sample, rerun from its run folder with its seed:
+
+| Follower netlist | Options | CPU s | err_max_mv | offset_raw_mv |
+|---|---|---|---|---|
+| fingers | as committed | 26, stopped | | |
+| fingers | rshunt=1e12 | 100 | 1.396 | -1.100 |
+| fingers | reltol 5e-4 | 118 | 1.392 | -1.103 |
+| fingers | 10 ns step limit | 106 | 1.392 | -1.103 |
+| fingers | gmin 1e-11 | 24, stopped | | |
+| fingers | `set xtrtol=5` | 108 | 1.392 | -1.103 |
+| merged | as committed | 58 | 1.443 | -1.057 |
+| merged | rshunt=1e12 | 58 | 1.446 | -1.054 |
+
+The merged netlist finishes with the options unchanged. Its figures differ from the finger netlist's by about 50 uV because each finger draws its own mismatch there; the channel bench at tt reads err_max_mv 0.440 against 0.454 and dac_ratio 0.5001 against 0.49998, and takes 56 s of CPU against 96 s.
+
 ## What the design now uses
 
 - The controller's flops are a bridge with a 2 kOhm output resistance and a wire load, with both polarities, and the level shifter takes both (circuits/controller.spice, circuits/level_shift.spice).
 - The trim DAC's binary groups are one device each, of the group's total width, so each group keeps its mismatch.
 - The conversion benches run with KLU, reltol 1e-3, a 20 ns step limit and `set xtrtol=7`.
+- The channel benches simulate the extracted follower with its parallel fingers merged.
 - The static and codes benches park the clock between conversions. The channel bench keeps it running through its read windows, so clock feedthrough onto the held line is still judged.
 
 **Parked clock lost an edge.** In the first parked stimulus the edge E24 of the third to fifth conversions fell on the parking window's boundary and was dropped by rounding, while the first two kept it. Its new test (tests/test_stimulus.py) found it; the window now starts half a period after E24 and ends half a period before E44.
