@@ -153,6 +153,24 @@ proc gate_to_track {device track_y} {
     paint_box via2 [expr {$cx - 0.3}] [expr {$track_y + 0.2}] [expr {$cx + 0.3}] [expr {$track_y + $track_height - 0.2}]
 }
 
+# Pair row, ABBA between dummies
+# Left to right: dummy, outer half, inner half, inner half, outer half, dummy, 2 um of well gap apart.
+proc pair_row {outer inner y} {
+    global rows_left well_grow well_gap pair_w pair_l half_nf
+    set x [expr {$rows_left + $well_grow}]
+    set devices {}
+    foreach name [list dummy_${outer}_left ${outer}_left ${inner}_left ${inner}_right ${outer}_right dummy_${outer}_right] {
+        if {[string match dummy_* $name]} {
+            set device [dummy $name $pair_w $pair_l $x $y]
+        } else {
+            set device [place_device $name sg13_hv_pmos $pair_w $pair_l $half_nf $x $y]
+        }
+        lappend devices $device
+        set x [expr {[device_right $device] + $well_gap + $well_grow}]
+    }
+    return $devices
+}
+
 # Floor plan, bottom to top, with the nets that leave a row on Metal3 spines at the left:
 #   row 1  dummy M1 M2 M2 M1 dummy   (ABBA, each half in its own n-well on node a)
 #   row 2  dummy M3 M4 M4 M3 dummy   (ABBA, M4 wells on b, M3 wells on fo)
@@ -179,18 +197,7 @@ set rows_left [expr {$spine(vss) + $spine_width + 3.0}]
 
 # Row 1: M1 and M2, ABBA
 set y1 0.0
-set x [expr {$rows_left + $well_grow}]
-set row1_dummy_left [dummy dummy_m1_left $pair_w $pair_l $x $y1]
-set x [expr {[device_right $row1_dummy_left] + $well_gap + $well_grow}]
-set m1_left [place_device m1_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
-set x [expr {[device_right $m1_left] + $well_gap + $well_grow}]
-set m2_left [place_device m2_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
-set x [expr {[device_right $m2_left] + $well_gap + $well_grow}]
-set m2_right [place_device m2_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
-set x [expr {[device_right $m2_right] + $well_gap + $well_grow}]
-set m1_right [place_device m1_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y1]
-set x [expr {[device_right $m1_right] + $well_gap + $well_grow}]
-set row1_dummy_right [dummy dummy_m1_right $pair_w $pair_l $x $y1]
+lassign [pair_row m1 m2 $y1] row1_dummy_left m1_left m2_left m2_right m1_right row1_dummy_right
 set row_right [device_right $row1_dummy_right]
 
 # Row 1 tracks: a, vss, b
@@ -227,18 +234,7 @@ foreach device [list $m1_left $m1_right] {
 
 # Row 2: M3 and M4, ABBA
 set y2 [expr {$vin_bus + $track_height + $well_gap + $well_grow + 0.5}]
-set x [expr {$rows_left + $well_grow}]
-set row2_dummy_left [dummy dummy_m3_left $pair_w $pair_l $x $y2]
-set x [expr {[device_right $row2_dummy_left] + $well_gap + $well_grow}]
-set m3_left [place_device m3_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
-set x [expr {[device_right $m3_left] + $well_gap + $well_grow}]
-set m4_left [place_device m4_left sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
-set x [expr {[device_right $m4_left] + $well_gap + $well_grow}]
-set m4_right [place_device m4_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
-set x [expr {[device_right $m4_right] + $well_gap + $well_grow}]
-set m3_right [place_device m3_right sg13_hv_pmos $pair_w $pair_l $half_nf $x $y2]
-set x [expr {[device_right $m3_right] + $well_gap + $well_grow}]
-set row2_dummy_right [dummy dummy_m3_right $pair_w $pair_l $x $y2]
+lassign [pair_row m3 m4 $y2] row2_dummy_left m3_left m4_left m4_right m3_right row2_dummy_right
 
 # Row 2 tracks: fo, b, c, vss
 set track2(fo) [expr {$y2 + 4.0}]

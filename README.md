@@ -14,31 +14,31 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), one `signoff sim signoff/sabuf.toml BENCH --corner CORNER` run of each bench at each corner, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
+The follower core is drawn (layout/follower.tcl) and every bench simulates it extracted; every other block is still simulated from its schematic, so signoff prints these rows as "on the schematic". Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 5979f7e, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical, function_corners (mV) | 8 | 0.47 | 0.61 | 1.48 |
-| settle_rise (us) | 2 | 0.54 | 0.56 | 0.53 |
-| settle_fall (us) | 2 | 0.50 | 0.51 | 0.50 |
-| quiescent_current (uA) | 260 at tt | 199.7 | 155.9 | 261.3 (not judged) |
-| static_error (mV, worst of 20 samples) | 8 | 2.35 | 2.14 | 2.33 |
+| function_typical, function_corners (mV) | 8 | 0.44 | 0.72 | 0.65 |
+| settle_rise (us) | 2 | 0.55 | 0.57 | 0.53 |
+| settle_fall (us) | 2 | 0.51 | 0.51 | 0.51 |
+| quiescent_current (uA) | 260 at tt | 199.7 | | |
+| static_error (mV, worst of 20 samples) | 8 | 2.47 | 2.40 | 2.96 |
 | calibration_time (us) | 20 | 16.25 | 16.25 | 16.25 |
-| calibration_offset (mV, 3 sigma) | 5 | 1.93 | 1.68 | 2.23 |
-| calibration_offset_raw (mV, 3 sigma, reported) | | -3.07 | -2.88 | -3.03 |
-| codes_typical (mV) | 6 at tt | 1.16 | | |
-| output_noise (uV, estimate from .noise) | 150 | 100.2 | 86.2 | 118.1 |
-| trim_step (mV) | 0.5 to 1.5 | 1.107 to 1.114 | 0.903 to 0.909 | 1.387 to 1.397 |
-| trim_reach_down, trim_reach_up (mV) | 12 | 17.8, 16.7 | 14.5, 13.6 | 22.2, 20.9 |
+| calibration_offset (mV, mean minus and plus 3 sigma) | 5 | -1.65, 2.26 | -1.62, 2.06 | -1.91, 2.28 |
+| calibration_offset_raw (mV, mean minus and plus 3 sigma, reported) | | -3.26, 2.34 | -3.03, 2.39 | -3.27, 2.51 |
+| codes_typical (mV) | 6 at tt | 0.98 | | |
+| output_noise (uV, estimate from .noise) | 150 | 101.3 | 87.1 | 119.6 |
+| trim_step (mV) | 0.5 to 1.5 | 1.106 to 1.114 | 0.903 to 0.909 | 1.386 to 1.396 |
+| trim_reach_down, trim_reach_up (mV) | 12 | 17.7, 16.6 | 14.5, 13.6 | 22.2, 20.9 |
 | comparator_offset (mV, sigma of 30 samples) | 1 | 0.460 | 0.422 | 0.471 |
 | bias_startup (us, 1 us ramp; 1 ms ramp reads 0) | 3 | 1.25 | 1.66 | 0.91 |
 
-Rows of the project's own:
+Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dac_ratio | 0.496 to 0.504 | 0.4994 | 0.5009 | 0.4976 |
-| hold_node_shift (mV), missed | 0.5 | 2.55 | 2.15 | 3.05 |
+| dac_ratio | 0.496 to 0.504 | 0.5001 | 0.5011 | 0.4990 |
+| hold_node_shift (mV), missed | 0.5 | 2.17 | 1.82 | 2.57 |
 | powerup_overlap, powerup_switch (ns, 1 us and 1 ms ramps) | 0 | 0 | 0 | 0 |
 | level_shift_delay (ns) | 5 | 2.80 | 4.02 | 2.51 |
 | level_shift_swing (V) | 3.25 | 3.30 | 3.30 | 3.60 |
@@ -46,30 +46,46 @@ Rows of the project's own:
 | switch_ron (Ohm) | 500 | 213 | 229 | 166 |
 | switch_leak (pA) | 1000 | 0.03 | 0.003 | 25.9 |
 
-hold_node_shift is missed after three recorded attempts (doc/notes/hold_node.md). The model, the logic benches, the flow, the drawn follower and three of the four planted faults are not built yet.
+The follower core alone (signoff/core.toml, the extracted layout, same run):
+
+| Check or row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| drc, kit KLayout deck | no violation | none | | |
+| lvs against circuits/follower.spice | match | 7 devices, 7 ports | | |
+| tracking (mV), trim code 16 | 3 | 1.10 | 1.09 | 1.08 |
+| area (um2) | | 31366 (326.4 by 96.1 um) | | |
+| planted fault well_tie_vdd | caught | caught by lvs | | |
+
+![follower layout](doc/follower_layout.png)
+
+hold_node_shift is missed after three recorded attempts (doc/notes/hold_node.md). The model, the logic benches, the flow and two of the four planted faults are not built yet. doc/notes/layout.md describes the drawn core.
 
 ## Run cost
 
-CPU time of the same runs (user time of `signoff sim`, one thread a run, signoff's own work included). The static bench's runs are 20 samples at each corner, the comparator's 30.
+Seconds of each bench's runs in the same sign-off (from each run folder's deck to its log, one thread a run). The static bench's runs are 20 samples at each corner, the comparator's 30. The channel benches simulate the extracted follower with its parallel fingers merged (doc/notes/run_cost.md).
 
-| Bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
+| Configuration and bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
 |---|---|---|---|---|
-| static | 1174 s | 1140 s | 1115 s | 57.1 |
-| comparator | 430 s | 406 s | 434 s | 21.2 |
-| channel | 53 s | 57 s | 54 s | 2.7 |
-| codes | 66 s | | | 1.1 |
-| startup, powerup (two ramps each) | 31 s | 35 s | 30 s | 1.6 |
-| noise, trim, level_shift, switch | 13 s | 16 s | 14 s | 0.7 |
-| total | | | | 84.5 |
+| sabuf static | 1161 s | 1278 s | 1235 s | 61.2 |
+| sabuf comparator | 395 s | 392 s | 405 s | 19.9 |
+| sabuf channel | 54 s | 56 s | 56 s | 2.8 |
+| sabuf codes | 69 s | | | 1.2 |
+| sabuf startup, powerup (two ramps each) | 31 s | 34 s | 30 s | 1.6 |
+| sabuf noise, trim, level_shift, switch | 10 s | 12 s | 9 s | 0.5 |
+| sabuf fault trim_group_short | | | | 0.2 |
+| core, the whole `signoff run signoff/core.toml` with drc, lvs, pex, tracking and its fault (21.8 s of CPU, timed in a run of its own) | | | | 0.4 |
+| total | | | | 87.8 |
 
-A whole sign-off is then about 85 CPU-minutes, about 43 minutes on 2 cores, against 783 CPU-minutes before the cost was cut. The whole .ci/run on a clean clone (build, tests and `signoff run`, ending SIGNOFF OPEN with only the rows of signoff/pending open) took 11 min 40 s on 8 cores and 89 CPU-minutes at commit 00a7219, and 12 min 27 s and 95 CPU-minutes at commit 1d5bd49. One static run takes about 59 s at tt. doc/notes/run_cost.md gives what was changed and the trials behind it.
+`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 51 s on 8 cores and 88 CPU-minutes of user time at commit 5979f7e, so about 44 minutes on 2 cores. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
 
 ## Set-up and use
 
-You need ngspice 45, Icarus Verilog, Python 3.11 and the IHP SG13G2 kit under PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45, Icarus Verilog, Magic, KLayout, Python 3.11 and the IHP SG13G2 kit under PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the follower core with Magic into build/layout/follower.gds and extracts it into build/extracted/ |
+| `make plots` | redraws doc/follower_layout.png from the layout and prints the core's area |
 | `make demo` | builds the controller and runs the whole channel at tt, printing each conversion |
 | `make check` | runs the tests (controller testbench, measurement scripts) and `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs each block's shortest bench and the channel once at four crossings of the specification's ranges (outside CI, doc/crossings.md) |
