@@ -37,7 +37,7 @@ build/extracted/follower.spice: build/layout/follower.gds circuits/follower.spic
 
 # The channel benches simulate the follower with its fingers merged, the same circuit at a
 # twentieth of the devices
-build/extracted/follower_merged.spice: build/extracted/follower.spice scripts/merge_fingers.py venv
+build/extracted/follower_merged.spice: build/extracted/follower.spice scripts/merge_fingers.py $(VENV)/.done
 	$(PYTHON) scripts/merge_fingers.py build/extracted/follower.spice $@
 
 # Layout plot and area for doc/, committed with scripts/layout_plot.py

@@ -40,7 +40,8 @@ Xshift_cmp_clk cmp_clk cmp_clk_b cmp_clk_hv cmp_clk_hvb vdd dvdd vss level_shift
 * Until the channel is drawn, every net between blocks carries 0.1 fF per um of Metal2 over field, with
 * lengths from a column floor plan 60 um wide: the DAC and comparator sit beside the follower, the
 * shifters in a row above the DAC, and the bias lines run the column's height.
-* The follower is drawn, so vin, b and fo carry its extracted wiring instead of an estimate.
+* vin, b and fo carry no estimate: the follower is drawn, and its extraction holds the wiring inside it.
+* Their routes to the DAC, trim DAC, comparator and switch wait for the channel's own drawing.
 Cwire_vbp vbp vss 30f $ bias to Pa, Po, 300 um
 Cwire_vbn vbn vss 30f $ bias to Nc, the trim units and the comparator tail, 300 um
 Cwire_reset dac_reset_hv vss 5f $ shifter to DAC switch, 50 um, each phase and complement

@@ -120,6 +120,13 @@ proc tie_well_right {device} {
         [expr {$cx + 0.43}] [expr {$y + [dict get $device w] + $column_high}]
 }
 
+# Sources to a track, and the well to its source
+proc source_and_well {device track_y} {
+    columns_to_track $device 0 $track_y
+    tie_well_left $device
+    tie_well_right $device
+}
+
 # Dummy, every terminal on its ring
 # The gate strip is joined to the ring above it, and both columns to the ring at the sides.
 proc dummy {name w l x y} {
@@ -210,11 +217,7 @@ foreach net {a vss b} {
 }
 
 # Row 1 sources and wells on a
-foreach device [list $m1_left $m2_left $m2_right $m1_right] {
-    columns_to_track $device 0 $track1(a)
-    tie_well_left $device
-    tie_well_right $device
-}
+foreach device [list $m1_left $m2_left $m2_right $m1_right] {source_and_well $device $track1(a)}
 foreach device [list $row1_dummy_left $row1_dummy_right] {
     columns_to_track $device 0 $track1(a)
 }
@@ -247,16 +250,8 @@ foreach net {fo b c vss} {
 }
 
 # Row 2 sources and wells: M3 on fo, M4 on b
-foreach device [list $m3_left $m3_right] {
-    columns_to_track $device 0 $track2(fo)
-    tie_well_left $device
-    tie_well_right $device
-}
-foreach device [list $m4_left $m4_right] {
-    columns_to_track $device 0 $track2(b)
-    tie_well_left $device
-    tie_well_right $device
-}
+foreach device [list $m3_left $m3_right] {source_and_well $device $track2(fo)}
+foreach device [list $m4_left $m4_right] {source_and_well $device $track2(b)}
 foreach device [list $row2_dummy_left $row2_dummy_right] {
     columns_to_track $device 0 $track2(fo)
 }
