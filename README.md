@@ -76,7 +76,7 @@ Seconds of each bench's runs in the same sign-off (from each run folder's deck t
 | core, the whole `signoff run signoff/core.toml` with drc, lvs, pex, tracking and its fault (21.8 s of CPU, timed in a run of its own) | | | | 0.4 |
 | total | | | | 87.8 |
 
-`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 51 s on 8 cores and 88 CPU-minutes of user time at commit 5979f7e, so about 44 minutes on 2 cores. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
+`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 51 s on 8 cores and 88 CPU-minutes of user time at commit 5979f7e, so about 44 minutes on 2 cores, and 11 min 52 s and 89 CPU-minutes at commit 2913a2b, with every figure above the same. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
 
 ## Set-up and use
 
