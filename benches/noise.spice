@@ -29,10 +29,7 @@ Xtrim 0 vdd vdd vdd vdd 0 b vbn vdd 0 trim_dac
 Xcomparator fo vin 0 0 cmp_out vbn vdd dvdd 0 comparator
 Xswitch fo out vdd 0 vdd 0 line_switch
 
-* estimated wire loads
-Cwire_vin vin 0 8f
-Cwire_b b 0 6f
-Cwire_fo fo 0 10f
+* estimated wire loads, as in the channel; the follower's nets carry its extraction
 Cwire_vbp vbp 0 30f
 Cwire_vbn vbn 0 30f
 
@@ -119,7 +116,7 @@ while rank <= 8
   let rank = rank + 1
 end
 
-* the rest: the follower's fingers, the DAC, trim and comparator devices
+* the rest: the follower's extracted devices, the DAC, trim and comparator devices
 let rest = sqrt(max(total^2 - listed^2, 0))
 let filters = sqrt(share[10]^2 + share[11]^2)
 echo "rest_noise_uv = $&rest"

@@ -67,8 +67,6 @@ Xbias vbp vbn vdd 0 bias
 Xdac vh vl vin dac_reset_hv dac_reset_hvb p1_high_hv p1_high_hvb p1_low_hv p1_low_hvb p2_hv p2_hvb vdd 0 dac
 Xfollower vin fo b vbp vbn vdd 0 follower
 Xtrim vdd vdd vdd vdd vdd 0 b vbn vdd 0 trim_dac
-Cwire_vin vin 0 8f
-Cwire_fo fo 0 10f
 
 * line switch and panel line
 Xswitch fo out drive_hv drive_hvb vdd 0 line_switch

@@ -81,7 +81,6 @@ def merge_netlist(lines):
     """Merged netlist lines, and the counts of fingers read, devices written and dummies dropped."""
     output = []
     groups = {}
-    order = []
     read = dropped = 0
     for line in lines:
         stripped = line.strip()
@@ -96,7 +95,6 @@ def merge_netlist(lines):
             key = group_key(device)
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 output.append(key)
             groups[key].append(device)
         else:
@@ -105,8 +103,9 @@ def merge_netlist(lines):
         raise ValueError("no devices")
     if not any(isinstance(line, str) and line.lower().startswith(".ends") for line in output):
         raise ValueError("no .ends line")
-    text = [device_line(merge(groups[item])) if not isinstance(item, str) else item for item in output]
-    return text, read, len(order), dropped
+    # A group's key stands in its first finger's place.
+    text = [item if isinstance(item, str) else device_line(merge(groups[item])) for item in output]
+    return text, read, len(groups), dropped
 
 
 def main(argv=None):

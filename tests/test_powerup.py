@@ -149,12 +149,16 @@ def test_missing_file_fails():
     assert figures == {}
 
 
+def edit_line(path, index, old, new):
+    """Replace the first old with new in one line of a case file."""
+    lines = path.read_text().splitlines()
+    lines[index] = lines[index].replace(old, new, 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_garbled_file_fails():
     folder = write_case("garbled", record(), record())
-    path = folder / powerup.CASES["together"]
-    lines = path.read_text().splitlines()
-    lines[2] = lines[2].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(folder / powerup.CASES["together"], 2, "e", "x")
     result, figures = run(folder)
     assert result.returncode != 0
     assert figures == {}
@@ -162,10 +166,7 @@ def test_garbled_file_fails():
 
 def test_missing_column_fails():
     folder = write_case("missing_column", record(), record())
-    path = folder / powerup.CASES["lag"]
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("drive_pmos", "drive_gate")
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(folder / powerup.CASES["lag"], 0, "drive_pmos", "drive_gate")
     result, figures = run(folder)
     assert result.returncode != 0
     assert figures == {}

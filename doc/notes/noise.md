@@ -41,7 +41,7 @@ Schematic, one run at each corner with `signoff sim signoff/sabuf.toml noise --c
 | rppd_noise_nv | 31.15 | 29.90 | 32.46 |
 | rppd_thermal_nv | 31.15 | 29.90 | 32.46 |
 
-With the follower drawn and extracted (its fingers merged), one run at tt with `signoff sim signoff/sabuf.toml noise --corner tt` reads out_uv 101.31, out_fixed_uv 56.01, bias_filter_noise_uv 70.81 and rest_noise_uv 48.47 uV. The README gives out_uv at every corner from the last sign-off run.
+With the follower drawn and extracted (its fingers merged), one run at tt with `signoff sim signoff/sabuf.toml noise --corner tt`, without the estimated loads on vin, b and fo, reads out_uv 101.38, out_fixed_uv 56.01, bias_filter_noise_uv 70.85 and rest_noise_uv 48.51 uV. The README gives out_uv at every corner from the last sign-off run.
 
 The rppd probe matches 4kTR within 0.1%, so the kit's rppd makes thermal noise in `.noise`. The filter resistors of vbp and vbn stay the largest contributors.
 
