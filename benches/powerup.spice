@@ -1,5 +1,7 @@
 sabuf power-up, reset held, no clock
-.option klu method=gear reltol=1e-4
+* A 100 pA current tolerance, as in the conversion benches: without it the ss_cold 1 ms ramp stopped
+* with 'timestep too small' on dac_reset_hv once vin and fo lost their estimated wire loads.
+.option klu method=gear reltol=1e-4 abstol=1e-10
 
 * run control
 * The deck runs twice: dvdd ramping with vdd, then dvdd starting only when vdd is up.

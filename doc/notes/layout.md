@@ -28,7 +28,7 @@ The cell is 326.4 um by 96.1 um, 31366 um2 (scripts/layout_plot.py, which also d
 
 `signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/follower.spice, capacitance extraction, and the tracking bench (benches/tracking.spice) at the three corners of the specification on the extracted netlist. The planted fault tests/faults/well_tie_vdd.patch ties the M1 wells to vdd in a copy of the script, and lvs catches it.
 
-The extracted follower carries 2090 fF of wiring capacitance. The largest parts are the gate poly against the source and drain columns inside each pair device: about 360 fF from vin to a, b to a, c to b and c to fo. Node a follows vin, so the first adds little to vin's load. vin also sees 63 fF to vss and 15 fF to b.
+The extracted follower carries 2090 fF of wiring capacitance (pex in `signoff run signoff/core.toml`). The largest parts are the gate poly against the source and drain columns inside each pair device: about 360 fF from vin to a, b to a, c to b and c to fo. Node a follows vin, so the first adds little to vin's load. vin also sees 63 fF to vss and 15 fF to b.
 
 ## Failures on the way
 
@@ -38,6 +38,9 @@ The extracted follower carries 2090 fF of wiring capacitance. The largest parts 
 | LU.a, P+ diffusion more than 20 um from an n-well tie | 40 um fingers put the middle of each pair device 20.4 um from its ring | 25 um fingers, 32 of them (the same 800 um by 4 um); circuits/follower.spice now gives ng=32 |
 | M2.a and M2.b where the M1 gate strip meets its riser to the vin bus | the riser started at the strip's top edge | the riser covers the whole strip height; the errors were gone in the next run, which also had the two changes above |
 | lvs and pex: port vbn has no label on a drawn shape of the top cell | the label sat on the generator's gate strip, which is in the device's own cell | a Metal2 line over Nc's gate strip drawn in the top cell |
+| The noise bench gave no value at any corner in the first sign-off on the extracted follower | its per-device list named the schematic's follower devices (xfollower.xpa and the rest), which the extracted netlist does not have | the follower is left out of the list and rest_noise_uv gives everything not listed, in quadrature |
+| The noise and power-up benches still loaded vin, b and fo with the estimated wires that the channel had dropped | the benches copy the channel's wiring and were not edited with it | the three estimates removed there too; noise at tt moved from 101.31 to 101.38 uV |
+| With those estimates gone, the power-up bench at ss_cold with the 1 ms ramp stopped with 'timestep too small' on dac_reset_hv (sign-off at commit 273f2fd) | a numerical stall, not the circuit: the same run finished with a 100 pA current tolerance (abstol=1e-10), with rshunt=1e12 and without KLU, all reading zero overlap | abstol=1e-10 on the power-up bench, as the conversion benches already have |
 | The planted fault's build failed instead of being caught | `make layout` also ran the extraction, which refuses the mismatch itself | the fault remakes only build/layout/follower.gds; `make layout` still makes both |
 
 ## The netlist that the channel benches simulate

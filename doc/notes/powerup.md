@@ -112,3 +112,5 @@ CPU seconds of each `signoff sim` command (user time, including signoff itself):
 ## Not covered
 
 dvdd leading vdd was not run; the flops are then defined before the latch powers up, and the inputs are a valid pair. One channel run at tt with this shifter (`signoff sim signoff/sabuf.toml channel --corner tt`, schematic) took 93 CPU seconds and read iq_ua 199.7 and err_max_mv 0.84. It was not repeated with the old shifter, so the change in run time is not known.
+
+The bench runs with a 100 pA current tolerance (abstol=1e-10). Without it, once vin and fo lost their estimated wire loads (the follower is drawn), the ss_cold run with the 1 ms ramp stopped with 'timestep too small' on dac_reset_hv at 256 us. Rerun from its run folder it finished with abstol=1e-10 (7.4 s), rshunt=1e12 (8.7 s) or without KLU (9.3 s), and each read overlap_ns and switch_on_ns 0 (doc/notes/layout.md).
