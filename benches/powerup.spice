@@ -1,7 +1,8 @@
 sabuf power-up, reset held, no clock
-* A 100 pA current tolerance, as in the conversion benches: without it the ss_cold 1 ms ramp stopped
-* with 'timestep too small' on dac_reset_hv once vin and fo lost their estimated wire loads.
-.option klu method=gear reltol=1e-4 abstol=1e-10
+* A 100 pA current tolerance and the default solver instead of KLU: once vin and fo lost their estimated
+* wire loads, the 1 ms ramps stopped with 'timestep too small' at ss_cold under KLU, and with the
+* tolerance alone at tt; both changes together finish all three corners (doc/notes/powerup.md).
+.option method=gear reltol=1e-4 abstol=1e-10
 
 * run control
 * The deck runs twice: dvdd ramping with vdd, then dvdd starting only when vdd is up.

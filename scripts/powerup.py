@@ -86,6 +86,14 @@ def figures(table):
     }
 
 
+def check_complete(table, supply_level):
+    """A record whose supply stops short of its full level is from a run that stopped early."""
+    last = float(table["supply"][-1])
+    if last < 0.99 * supply_level:
+        raise MeasureError(f"the record ends at {table['time'][-1]:.4g} s with the supply at {last:.4g} V "
+                           f"of {supply_level:.4g} V, so the run stopped early")
+
+
 def gate_drive(table, name):
     """Largest turn-on drive of a switch's gates: NMOS gate above vss, PMOS gate below vdd."""
     return float(max(np.max(table[f"{name}_nmos"]), np.max(table["supply"] - table[f"{name}_pmos"])))
@@ -95,10 +103,15 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     results = {}
     try:
+        if "SIGNOFF_VDD" not in os.environ:
+            raise MeasureError("SIGNOFF_VDD, the supply's full level, is not set")
+        supply_level = float(os.environ["SIGNOFF_VDD"])
         for case, name in CASES.items():
             path = os.path.join(folder, name)
             print(f"powerup: reading {path}")
-            results[case] = figures(read_table(path, COLUMNS))
+            table = read_table(path, COLUMNS)
+            check_complete(table, supply_level)
+            results[case] = figures(table)
             summary = ", ".join(f"{key} {value:.4g}" for key, value in results[case].items())
             print(f"powerup: {case} ramp: {summary}")
     except MeasureError as error:

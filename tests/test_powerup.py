@@ -1,5 +1,6 @@
 # Power-up figure tests
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -67,9 +68,13 @@ def write_case(case, together, lag):
     return folder
 
 
-def run(folder):
+def run(folder, supply=SUPPLY):
     print(f"test_powerup: running the script on {folder}")
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+    env = dict(os.environ)
+    env.pop("SIGNOFF_VDD", None)
+    if supply is not None:
+        env["SIGNOFF_VDD"] = str(supply)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, env=env)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:
@@ -168,5 +173,29 @@ def test_missing_column_fails():
     folder = write_case("missing_column", record(), record())
     edit_line(folder / powerup.CASES["lag"], 0, "drive_pmos", "drive_gate")
     result, figures = run(folder)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_run_stopped_early_fails():
+    # A record that ends a quarter of the way up a ramp, as a run stopped by the simulator leaves it.
+    folder = write_case("stopped_early", record(), record())
+    path = folder / powerup.CASES["lag"]
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    rows = []
+    for line in lines[1:]:
+        values = dict(zip(names, line.split()))
+        values["supply"] = f"{float(values['time']) / STOP * SUPPLY * 0.25:.6e}"
+        rows.append(" ".join(values[name] for name in names))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    result, figures = run(folder)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_supply_level_unset_fails():
+    folder = write_case("supply_unset", record(), record())
+    result, figures = run(folder, supply=None)
     assert result.returncode != 0
     assert figures == {}

@@ -40,7 +40,7 @@ The extracted follower carries 2090 fF of wiring capacitance (pex in `signoff ru
 | lvs and pex: port vbn has no label on a drawn shape of the top cell | the label sat on the generator's gate strip, which is in the device's own cell | a Metal2 line over Nc's gate strip drawn in the top cell |
 | The noise bench gave no value at any corner in the first sign-off on the extracted follower | its per-device list named the schematic's follower devices (xfollower.xpa and the rest), which the extracted netlist does not have | the follower is left out of the list and rest_noise_uv gives everything not listed, in quadrature |
 | The noise and power-up benches still loaded vin, b and fo with the estimated wires that the channel had dropped | the benches copy the channel's wiring and were not edited with it | the three estimates removed there too; noise at tt moved from 101.31 to 101.38 uV |
-| With those estimates gone, the power-up bench at ss_cold with the 1 ms ramp stopped with 'timestep too small' on dac_reset_hv (sign-off at commit 273f2fd) | a numerical stall, not the circuit: the same run finished with a 100 pA current tolerance (abstol=1e-10), with rshunt=1e12 and without KLU, all reading zero overlap | abstol=1e-10 on the power-up bench, as the conversion benches already have |
+| With those estimates gone, the power-up bench's 1 ms ramps stopped with 'timestep too small', at ss_cold and then, with a tighter current tolerance alone, at tt (sign-offs at commits 273f2fd and 34cd478) | numerical stalls during the ramp, not the circuit: every run that finished read zero overlap | abstol=1e-10 and no KLU on the power-up bench, which finish all three corners (doc/notes/powerup.md) |
 | The planted fault's build failed instead of being caught | `make layout` also ran the extraction, which refuses the mismatch itself | the fault remakes only build/layout/follower.gds; `make layout` still makes both |
 
 ## The netlist that the channel benches simulate

@@ -113,4 +113,13 @@ CPU seconds of each `signoff sim` command (user time, including signoff itself):
 
 dvdd leading vdd was not run; the flops are then defined before the latch powers up, and the inputs are a valid pair. One channel run at tt with this shifter (`signoff sim signoff/sabuf.toml channel --corner tt`, schematic) took 93 CPU seconds and read iq_ua 199.7 and err_max_mv 0.84. It was not repeated with the old shifter, so the change in run time is not known.
 
-The bench runs with a 100 pA current tolerance (abstol=1e-10). Without it, once vin and fo lost their estimated wire loads (the follower is drawn), the ss_cold run with the 1 ms ramp stopped with 'timestep too small' on dac_reset_hv at 256 us. Rerun from its run folder it finished with abstol=1e-10 (7.4 s), rshunt=1e12 (8.7 s) or without KLU (9.3 s), and each read overlap_ns and switch_on_ns 0 (doc/notes/layout.md).
+The bench runs with a 100 pA current tolerance (abstol=1e-10) and without KLU. Once vin and fo lost their estimated wire loads (the follower is drawn), the ss_cold run with the 1 ms ramp stopped with 'timestep too small' on dac_reset_hv at 256 us (sign-off at commit 273f2fd). With abstol=1e-10 alone that run finished, but the tt run with the 1 ms ramp stopped on vh at 242 us (sign-off at commit 34cd478). Rerun from their run folders, the 1 ms ramps at all three corners:
+
+| Options | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| KLU, abstol=1e-10 | stopped at 242 us | 6.8 s | 4.9 s |
+| KLU, abstol=1e-10, rshunt=1e12 | 6.4 s | stopped at 289 us | 5.1 s |
+| no KLU, abstol=1e-10 | 5.9 s | 7.6 s | 5.8 s |
+| KLU, abstol=1e-10, step limit tramp/1000 | 12.7 s | 12.8 s | 13.1 s |
+
+Every run that finished read overlap_ns and switch_on_ns 0. Without KLU the 1 us ramps also finish at all three corners (9 to 10 s) with zero overlap. scripts/powerup.py now refuses a record whose supply ends short of SIGNOFF_VDD: the stopped tt run had left a record up to 242 us, from which it had printed zero overlap (signoff voided that run for its ngspice error, so no figure reached the sign-off).
