@@ -14,7 +14,7 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 
 ## Results
 
-The follower core is drawn (layout/follower.tcl) and every bench simulates it extracted; every other block is still simulated from its schematic, so signoff prints these rows as "on the schematic". Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 5979f7e, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
+The follower core is drawn (layout/follower.tcl) and every bench simulates it extracted; every other block is still simulated from its schematic, so signoff prints these rows as "on the schematic". Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 381386d, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ The follower core is drawn (layout/follower.tcl) and every bench simulates it ex
 | calibration_offset (mV, mean minus and plus 3 sigma) | 5 | -1.65, 2.26 | -1.62, 2.06 | -1.91, 2.28 |
 | calibration_offset_raw (mV, mean minus and plus 3 sigma, reported) | | -3.26, 2.34 | -3.03, 2.39 | -3.27, 2.51 |
 | codes_typical (mV) | 6 at tt | 0.98 | | |
-| output_noise (uV, estimate from .noise) | 150 | 101.3 | 87.1 | 119.6 |
+| output_noise (uV, estimate from .noise) | 150 | 101.4 | 87.1 | 119.7 |
 | trim_step (mV) | 0.5 to 1.5 | 1.106 to 1.114 | 0.903 to 0.909 | 1.386 to 1.396 |
 | trim_reach_down, trim_reach_up (mV) | 12 | 17.7, 16.6 | 14.5, 13.6 | 22.2, 20.9 |
 | comparator_offset (mV, sigma of 30 samples) | 1 | 0.460 | 0.422 | 0.471 |
@@ -66,17 +66,17 @@ Seconds of each bench's runs in the same sign-off (from each run folder's deck t
 
 | Configuration and bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
 |---|---|---|---|---|
-| sabuf static | 1161 s | 1278 s | 1235 s | 61.2 |
-| sabuf comparator | 395 s | 392 s | 405 s | 19.9 |
-| sabuf channel | 54 s | 56 s | 56 s | 2.8 |
-| sabuf codes | 69 s | | | 1.2 |
-| sabuf startup, powerup (two ramps each) | 31 s | 34 s | 30 s | 1.6 |
-| sabuf noise, trim, level_shift, switch | 10 s | 12 s | 9 s | 0.5 |
+| sabuf static | 1099 s | 1220 s | 1228 s | 59.1 |
+| sabuf comparator | 369 s | 372 s | 384 s | 18.8 |
+| sabuf channel | 52 s | 53 s | 51 s | 2.6 |
+| sabuf codes | 63 s | | | 1.1 |
+| sabuf startup, powerup (two ramps each) | 27 s | 31 s | 26 s | 1.4 |
+| sabuf noise, trim, level_shift, switch | 10 s | 13 s | 10 s | 0.6 |
 | sabuf fault trim_group_short | | | | 0.2 |
 | core, the whole `signoff run signoff/core.toml` with drc, lvs, pex, tracking and its fault (21.8 s of CPU, timed in a run of its own) | | | | 0.4 |
-| total | | | | 87.8 |
+| total | | | | 84.2 |
 
-`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 51 s on 8 cores and 88 CPU-minutes of user time at commit 5979f7e, so about 44 minutes on 2 cores, and 11 min 52 s and 89 CPU-minutes at commit 2913a2b, with every figure above the same. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
+`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 16 s on 8 cores and 84 CPU-minutes of user time at commit 381386d, so about 42 minutes on 2 cores. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
 
 ## Set-up and use
 

@@ -28,4 +28,4 @@ With the sign-off's simulator settings (reltol 1e-3 and a 100 pA current toleran
 
 Attempt 2 removed the stored error: what vin_shift_mv still reads is vin returning to its settled level while the transfer's kick on the bias lines decays, with C1 attached. The function error fell from 4.35 to 0.84 mV over the three attempts. Meeting 0.5 mV would need the kick, or Cgs over the 6 pF hold, about six times smaller: Pa's drain capacitance and the filter capacitance on vbp set the first, and M1's size is set by its gm/Id and channel length. The row stays in signoff/pending with its best figure.
 
-With the follower drawn and extracted and C1 re-sized on the extracted load (doc/notes/layout.md), the sign-off in .ci/run at commit 5979f7e reads 2.17 mV at tt, 1.82 at ss_cold and 2.57 at ff_hot, the function error 0.44 to 0.72 mV and dac_ratio 0.4990 to 0.5011. This was not a fourth attempt: nothing in the hold node changed but C1's size.
+With the follower drawn and extracted and C1 re-sized on the extracted load (doc/notes/layout.md), the sign-off in .ci/run at commit 5979f7e (and again at 381386d) reads 2.17 mV at tt, 1.82 at ss_cold and 2.57 at ff_hot, the function error 0.44 to 0.72 mV and dac_ratio 0.4990 to 0.5011. This was not a fourth attempt: nothing in the hold node changed but C1's size.
