@@ -1,0 +1,1 @@
+# sabuf error and noise model
