@@ -11,7 +11,7 @@ VVP ?= vvp
 
 LOGIC_SOURCES := $(ROOT)/logic/sabuf_ctrl.sv
 
-.PHONY: logic logic-test logic-clean
+.PHONY: logic logic-test logic-clean logic-reset logic-bench
 
 # Build the design that ngspice loads through d_cosim
 logic: $(LOGIC_BUILD)/sabuf_ctrl.vvp
@@ -28,6 +28,22 @@ $(LOGIC_BUILD)/sabuf_ctrl_tb.vvp: $(ROOT)/logic/sabuf_ctrl_tb.sv $(LOGIC_SOURCES
 logic-test: $(LOGIC_BUILD)/sabuf_ctrl_tb.vvp
 	$(VVP) -n $< | tee $(LOGIC_BUILD)/sabuf_ctrl_tb.log
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(LOGIC_BUILD)/sabuf_ctrl_tb.log
+
+# Reset test: unknown output bits under reset with unknown inputs
+# The figure is printed, not judged here; the run fails only if Icarus fails or the line is missing.
+logic-reset:
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s sabuf_ctrl_reset_tb -o $(LOGIC_BUILD)/sabuf_ctrl_reset_tb.vvp \
+	  $(ROOT)/logic/sabuf_ctrl_reset_tb.sv $(LOGIC_SOURCES)
+	@$(VVP) -n $(LOGIC_BUILD)/sabuf_ctrl_reset_tb.vvp > $(LOGIC_BUILD)/sabuf_ctrl_reset_tb.log; \
+	  status=$$?; cat $(LOGIC_BUILD)/sabuf_ctrl_reset_tb.log; exit $$status
+	@grep -Eq '^unknown = [0-9]+$$' $(LOGIC_BUILD)/sabuf_ctrl_reset_tb.log
+
+# cocotb calibration bench around the model, ending with 'failed = N'
+LOGIC_PYTHON ?= $(ROOT)/build/venv/bin/python
+
+logic-bench:
+	$(LOGIC_PYTHON) $(ROOT)/logic/cocotb/run.py
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)

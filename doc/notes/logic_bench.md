@@ -1,0 +1,61 @@
+# Controller calibration bench and reset test
+
+Two benches judge the controller's RTL (logic/sabuf_ctrl.sv) in Icarus, beside the plain testbench of logic.md.
+
+- The cocotb bench (logic/cocotb/test_sabuf_ctrl.py) puts the model's search functions (model/calibration.py) around the controller. On each rising cmp_clk it reads trim and half, takes fo - vin from `LinearTrim(raw_mv, step_mv).offset_mv(trim, half)`, and drives cmp_out with `compare(...)` 5 ns later. It holds the decision to the next one, as the comparator's set-reset latch does, and leaves cmp_out unknown before the first one, so a read at the wrong edge makes trim unknown. Every calibration is judged against `crossing_code(...)`, and the codes and decisions of its five steps against `search(..., trace=...)`.
+- The reset test (logic/sabuf_ctrl_reset_tb.sv) holds rst_n low with start, din and cmp_out unknown. It has two controllers, one with clk unknown and one with clk running at 2 MHz, and counts every output bit that is unknown or floating, twelve times, once after each clock level.
+
+## Running them
+
+| Command | What it does | Last line |
+|---|---|---|
+| `build/venv/bin/python logic/cocotb/run.py` | builds the controller with cocotb's Icarus runner in $SIGNOFF_DIR/cocotb (build/cocotb outside signoff), runs every test, prints each result | `failed = N`, the failed cocotb tests |
+| `make -f logic/Makefile logic-reset` | compiles and runs the reset test in build/logic (LOGIC_BUILD= moves it) | `unknown = N`, the unknown output bits |
+| `signoff sim signoff/sabuf.toml logic --corner tt` | the cocotb bench as the command bench of row logic_bench | `row logic_bench, ...` |
+| `signoff sim signoff/sabuf.toml reset --corner tt` | the reset test as the command bench of row logic_reset | `row logic_reset, ...` |
+
+The runner exits 0 whenever the bench ran, failed tests included, since they are the figure. It exits non-zero if Icarus is missing, the build or the simulation fails, or the results file is missing, unreadable, lacks a test, repeats one or reports one skipped. The reset target exits non-zero if compiling or running fails or the figure line is missing; an unknown count above zero is left to the row. Both benches run at the one corner that their rows name, with no_corners in signoff/sabuf.toml, since no process corner bears on the RTL. Neither takes a cell key: with `cell = "controller"`, signoff requires the command to read $SIGNOFF_NETLIST and gives the row no value.
+
+The cocotb bench calibrates at 2 MHz and converts at 8 MHz. The calibration cases use a 1.1 mV step unless the table says otherwise, and the residual is fo - vin with the half unit off, minus the comparator's offset.
+
+| Test | Cases | Judged |
+|---|---|---|
+| test_offset_signs | offsets before trim of +5.0, -7.5, +12.3, -12.3, +0.44, -0.44 mV | trim equal to the crossing code, the five codes and decisions equal to the model's, the residual within half a step, every output in every cycle |
+| test_crossing_fractions | crossings 0.1, 0.5 and 0.9 of a step past codes 5, 10, 21 and 27 | as above |
+| test_range_ends | +25 and -25 mV (search pinned at 0 and 31), crossings half a step past codes 0, 1, 30 and 31 | as above; no residual at codes 0 and 31 |
+| test_comparator_offset | comparator offsets of +-0.8, +-2.0 and +-0.45 mV | as above |
+| test_step_range | steps of 0.5 and 1.5 mV, the specification's range | as above |
+| test_random_offsets | 40 cases from a fixed seed: offsets -15 to +15 mV, comparator -1 to +1 mV, steps 0.5 to 1.5 mV | as above |
+| test_calibration_schedule_and_time | one calibration, released mid-cycle | reset state, every output in every cycle against the calibration table of logic.md, cal_done at the 33rd edge, 16.25 us at 2 MHz against the specification's 20 us |
+| test_din_capture_edges | codes 00000, 11111, 10101, 01010, 00100 | din set on the falling edge before E3, E7, E11, E15, E19 and complemented before every other edge; the captured code and every output against the conversion table |
+| test_codes_both_orders | 00001/10000, 00011/11000, 01011/11010, 00010/01000, 01101/10110 | as above |
+| test_start_during_conversion | start high from E0 to E23, and at E1, E2, E3, E10, E19, E22, E23 | the conversion finishes unchanged and p2 and drive stay high after it |
+| test_start_in_closing_gap | start at E0 and E24, and held high from E0 to E24 | a second conversion starts at E24, with p2 falling there |
+
+## Results
+
+| Run | Where | Figure |
+|---|---|---|
+| cocotb bench, clean controller | `signoff sim signoff/sabuf.toml logic --corner tt --out build/exp/logic/sim_logic` | failed = 0, 11 of 11 passed |
+| reset test, clean controller | `signoff sim signoff/sabuf.toml reset --corner tt --out build/exp/logic/sim_reset` | unknown = 0 (0 with clk unknown, 0 with clk running) |
+| cocotb bench, tests/faults/search_sign.patch on a copy of logic/ and model/ | `run.py` of the copy, build/exp/logic/fault | failed = 11: every calibration ends at code 0 or 31, and the conversion tests stop at their calibration |
+
+Each figure comes from the RTL in Icarus with the model's comparator, not from the schematic. The cocotb run takes about 1.2 s and the reset test well under 1 s.
+
+The bench was also run on copies of the controller with a change that the bench must catch; none of them is in the project:
+
+| Change in the copy | Figure |
+|---|---|
+| din captured one edge early (bit phase from E2) or late (from E4) | failed = 4, the four conversion tests |
+| din passed through an extra flop, so the bit from the edge before is captured | failed = 4, every code captured as its complement |
+| a start taken at any edge of a conversion | failed = 2, both start tests |
+| a start taken only while idle, not in the closing gap | failed = 1, test_start_in_closing_gap |
+| trim left out of the reset (reset test) | unknown = 120, 5 bits in each of 24 checks |
+
+## Planted fault
+
+tests/faults/search_sign.patch keeps the trial bit when the comparator reads fo above vin and clears it when fo is below. Its [[fault]] entry, search_sign, must fail spec:logic_bench. It needs no build key, because the bench compiles the patched controller in its own run folder.
+
+## Failures met
+
+No case failed on the controller as it stands, so no miss is listed. One failure was in the runner: it asked cocotb for the Icarus runner outside its error handling, so with iverilog missing, main() raised SystemExit from cocotb instead of printing its own message and returning 1. The call is now inside it, and tests/test_logic_bench.py runs the runner with an empty PATH.
