@@ -119,6 +119,14 @@ def static(table, plan):
     return figures
 
 
+def static_errors(table, plan):
+    """far - vin at each code's read, in volts, in the order of the plan's codes."""
+    time = table["time"]
+    _, last, _ = conversions(table, len(plan["codes"]))
+    reads = [t + schedule.READ_DELAY for t in last]
+    return [value_at(time, table["far"], read) - value_at(time, table["vin"], read) for read in reads]
+
+
 def codes(table, plan):
     time = table["time"]
     _, last, _ = conversions(table, len(plan["codes"]))
