@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile
 
-.PHONY: all venv stimulus layout plots test demo check signoff crossings clean
+.PHONY: all venv stimulus layout plots datasheet flow test demo check signoff crossings clean
 
 all: venv logic layout
 
@@ -44,6 +44,16 @@ build/extracted/follower_merged.spice: build/extracted/follower.spice scripts/me
 plots: venv layout
 	$(PYTHON) scripts/layout_plot.py build/layout/follower.gds --png doc/follower_layout.png \
 	  --title "sabuf follower core (scripts/layout_plot.py from layout/follower.tcl)"
+
+# Datasheet plots from the last sign-off's run folders, committed with scripts/datasheet_plots.py
+datasheet: venv
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/sabuf --out doc --label "$(RUN_LABEL)"
+
+RUN_LABEL ?= sign-off in build/signoff/sabuf
+
+# Controller through the stock OpenROAD flow, into build/flow
+flow: venv
+	flow/run.sh
 
 # Unit tests of the scripts and the controller
 test: venv logic

@@ -70,6 +70,16 @@ foreach meter vnc_meter vtrim_meter vtail_meter vpa_meter vpo_meter
   end
 end
 
+* Record for the datasheet's start-up plot
+let supply = v(rail)
+let vbn = v(vbn)
+let vbp = v(vbp)
+let nc_ua = abs(i(vnc_meter)) * 1e6
+let pa_ua = abs(i(vpa_meter)) * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat supply vbn vbp nc_ua pa_ua
+
 * Figures
 let iref = abs(i(vnc_meter)[last]) * 24 / 120 * 1e6
 let iref_p = abs(i(vpo_meter)[last]) * 24 / 120 * 1e6

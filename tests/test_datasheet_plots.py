@@ -1,0 +1,87 @@
+# Datasheet plot tests
+
+import numpy as np
+import pytest
+
+import datasheet_plots
+from measure import MeasureError
+from test_post import plan_of, synthetic
+
+STEP_MV = 31 * 0.6 / 32 * 1e3
+
+
+def test_edges_pick_the_rise_and_the_fall():
+    codes = [0, 31, 0, 16]
+    traces = datasheet_plots.edges(synthetic(codes), plan_of(codes))
+    rise_time, rise_far, rise_error = traces["rise"]
+    fall_time, fall_far, fall_error = traces["fall"]
+    assert rise_time[0] == pytest.approx(-datasheet_plots.LEAD, abs=1e-8)
+    assert rise_error[0] == pytest.approx(-STEP_MV, abs=0.5)
+    assert fall_error[0] == pytest.approx(STEP_MV, abs=0.5)
+    assert abs(rise_error[-1]) < 0.1 and abs(fall_error[-1]) < 0.1
+    assert rise_far[-1] > fall_far[-1] + 0.5
+
+
+def test_edges_in_the_other_order():
+    codes = [31, 0, 31, 16]
+    traces = datasheet_plots.edges(synthetic(codes), plan_of(codes))
+    assert traces["fall"][2][0] == pytest.approx(STEP_MV, abs=0.5)
+    assert traces["rise"][2][0] == pytest.approx(-STEP_MV, abs=0.5)
+
+
+def test_edges_without_a_full_step_fail():
+    codes = [0, 16, 8, 24]
+    with pytest.raises(MeasureError):
+        datasheet_plots.edges(synthetic(codes), plan_of(codes))
+
+
+def write_codes(path, rows, header="code,level_v,ideal_v,error_mv"):
+    path.write_text(header + "\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def model_rows(offset_mv=0.0):
+    return [f"{code},{1.3 + code * 0.2 / 32 + offset_mv / 1e3},{1.3 + code * 0.2 / 32},{offset_mv}"
+            for code in range(32)]
+
+
+def test_model_codes_read_back(tmp_path):
+    table = datasheet_plots.read_model_codes(write_codes(tmp_path / "codes.csv", model_rows(1.5)))
+    assert list(table["code"]) == list(range(32))
+    assert table["error_mv"] == pytest.approx(np.full(32, 1.5))
+
+
+def test_model_codes_missing_column_fails(tmp_path):
+    path = write_codes(tmp_path / "codes.csv", [row.rsplit(",", 1)[0] for row in model_rows()],
+                       header="code,level_v,ideal_v")
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_model_codes(path)
+
+
+def test_model_codes_garbled_or_short_fail(tmp_path):
+    rows = model_rows()
+    rows[5] = "5,one,1.33,0"
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_model_codes(write_codes(tmp_path / "garbled.csv", rows))
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_model_codes(write_codes(tmp_path / "short.csv", model_rows()[:31]))
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_model_codes(tmp_path / "missing.csv")
+
+
+def test_plots_are_written(tmp_path):
+    codes = [0, 31, 0, 16]
+    traces = {"tt": datasheet_plots.edges(synthetic(codes), plan_of(codes))}
+    datasheet_plots.plot_settling(traces, tmp_path / "settling.png", "test")
+    models = {"tt": datasheet_plots.read_model_codes(write_codes(tmp_path / "codes.csv", model_rows()))}
+    datasheet_plots.plot_transfer(models, tmp_path / "transfer.png", "test")
+    time = np.linspace(0, 4e-6, 50)
+    startup = {"tt": {"time": time, "supply": np.full(50, 3.3), "vbn": np.full(50, 0.9),
+                      "vbp": np.full(50, 2.3), "nc_ua": np.full(50, 50.0), "pa_ua": np.full(50, 113.0)}}
+    datasheet_plots.plot_startup(startup, tmp_path / "startup.png", "test")
+    for name in ("settling", "transfer", "startup"):
+        assert (tmp_path / f"{name}.png").stat().st_size > 1000
+
+
+def test_missing_run_folder_fails(tmp_path):
+    assert datasheet_plots.main([str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
