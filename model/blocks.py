@@ -35,9 +35,10 @@ SETTLE_WAIT = 1.5e-6
 LAST_WAIT = 2e-6
 READ_SPACING = 0.25e-6
 
+OPTIONS_DC = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+
 # The bias block's vbp filter node carries no DC current, and without a shunt the operating point
 # left vbp 0.18 mV off the level that a transient settles to.
-OPTIONS_DC = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
 OPTIONS_BIAS = ".option rshunt=1e14\n"
 OPTIONS_TRANSIENT = ".option method=gear reltol=1e-4 abstol=1e-12 rshunt=1e14\n"
 

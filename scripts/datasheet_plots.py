@@ -126,6 +126,7 @@ def plot_startup(tables, output, title):
     upper.grid(alpha=0.3)
     lower.set_ylabel("load current (uA)")
     lower.set_xlabel("time from the start of a 1 us supply ramp (us)")
+    lower.set_xlim(0, 6)
     lower.legend(fontsize=7, ncol=2)
     lower.grid(alpha=0.3)
     figure.suptitle(title, fontsize=9)
