@@ -14,7 +14,7 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 
 ## Results
 
-The follower core is drawn (layout/follower.tcl) and every bench simulates it extracted; every other block is still simulated from its schematic, so signoff prints these rows as "on the schematic". Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 381386d, with the row's mismatch samples where it has them. Rows that are not met or not built stand in signoff/pending.
+The follower core is drawn (layout/follower.tcl) and every bench simulates it extracted; every other block is still simulated from its schematic, so signoff prints these rows as "on the schematic". Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 6a58f45, with the row's mismatch samples where it has them. The model rows come from the error and noise model (model/), whose parameters come from block runs at the same corner on the same netlists, the extracted follower included. The logic rows come from the controller's RTL in Icarus, and the flow rows from the controller routed by the kit's stock OpenROAD flow. Rows that are not met stand in signoff/pending. doc/datasheet.md gives the same figures as a datasheet, with plots.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -32,6 +32,15 @@ The follower core is drawn (layout/follower.tcl) and every bench simulates it ex
 | trim_reach_down, trim_reach_up (mV) | 12 | 17.7, 16.6 | 14.5, 13.6 | 22.2, 20.9 |
 | comparator_offset (mV, sigma of 30 samples) | 1 | 0.460 | 0.422 | 0.471 |
 | bias_startup (us, 1 us ramp; 1 ms ramp reads 0) | 3 | 1.25 | 1.66 | 0.91 |
+| model_codes (mV, model, all 32 codes at VH 1.5 V) | 6 | 1.05 | 0.53 | 1.13 |
+| model_monotonic (model) | 1 | 1 | 1 | 1 |
+| model_agreement (mV, model against the extracted follower, code by code) | 1.5 | 0.044 | 0.064 | 0.028 |
+| model_noise (uV, model) | 150 | 103.4 | 88.9 | 121.9 |
+| logic_bench (failed cocotb tests, RTL) | 0 | 0 of 11 | | |
+| logic_reset (unknown outputs under reset, RTL) | 0 | 0 | | |
+| flow_setup_slow, flow_hold_slow (ns, 5% derate) | 0 | 78.96, 0.297 | | |
+| flow_setup_fast, flow_hold_fast (ns, 5% derate) | 0 | 79.56, 0.125 | | |
+| flow_routing (detailed-route violations) | 0 | 0 | | |
 
 Rows of the project's own, from the same run:
 
@@ -58,35 +67,46 @@ The follower core alone (signoff/core.toml, the extracted layout, same run):
 
 ![follower layout](doc/follower_layout.png)
 
-hold_node_shift is missed after three recorded attempts (doc/notes/hold_node.md). The model, the logic benches, the flow and two of the four planted faults are not built yet. doc/notes/layout.md describes the drawn core.
+The planted faults of signoff/sabuf.toml are each caught in the same run: dac_c1_small (C1 drawn at 1.5 pF) fails model_codes at 41.2 to 42.6 mV, trim_group_short fails trim_step, and search_sign (the search keeps the trial bit on the wrong comparator sign) fails logic_bench.
+
+hold_node_shift is missed after three recorded attempts (doc/notes/hold_node.md), and is the only open row. doc/notes/layout.md describes the drawn core, doc/notes/model.md the model, doc/notes/logic_bench.md the controller's benches and doc/notes/flow.md the flow.
 
 ## Run cost
 
-Seconds of each bench's runs in the same sign-off (from each run folder's deck to its log, one thread a run). The static bench's runs are 20 samples at each corner, the comparator's 30. The channel benches simulate the extracted follower with its parallel fingers merged (doc/notes/run_cost.md).
+Seconds of each bench's runs in the same sign-off, one thread a run, from each run folder's deck to its log. The model bench runs its static sequence beside its block runs, so its figure is the CPU time of its simulations as the bench prints it. The static bench's runs are 20 samples at each corner, the comparator's 30. The channel benches simulate the extracted follower with its parallel fingers merged (doc/notes/run_cost.md).
 
 | Configuration and bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
 |---|---|---|---|---|
-| sabuf static | 1099 s | 1220 s | 1228 s | 59.1 |
-| sabuf comparator | 369 s | 372 s | 384 s | 18.8 |
-| sabuf channel | 52 s | 53 s | 51 s | 2.6 |
-| sabuf codes | 63 s | | | 1.1 |
-| sabuf startup, powerup (two ramps each) | 27 s | 31 s | 26 s | 1.4 |
-| sabuf noise, trim, level_shift, switch | 10 s | 13 s | 10 s | 0.6 |
-| sabuf fault trim_group_short | | | | 0.2 |
-| core, the whole `signoff run signoff/core.toml` with drc, lvs, pex, tracking and its fault (21.8 s of CPU, timed in a run of its own) | | | | 0.4 |
-| total | | | | 84.2 |
+| sabuf static | 1425 s | 1630 s | 1461 s | 75.3 |
+| sabuf comparator | 499 s | 500 s | 518 s | 25.3 |
+| sabuf model | 108 s | 119 s | 105 s | 5.5 |
+| sabuf channel | 74 s | 77 s | 83 s | 3.9 |
+| sabuf codes | 89 s | | | 1.5 |
+| sabuf startup, powerup (two ramps each) | 46 s | 50 s | 41 s | 2.3 |
+| sabuf noise, trim, level_shift, switch | 15 s | 25 s | 16 s | 0.9 |
+| sabuf flow (one run, no corners) | 100 s | | | 1.7 |
+| sabuf logic, reset (no corners) | 1 s | | | 0.02 |
+| sabuf fault dac_c1_small (the model bench at each corner) | 96 s | 103 s | 120 s | 5.3 |
+| sabuf fault trim_group_short | 5 s | 8 s | 5 s | 0.3 |
+| sabuf fault search_sign | 1 s | | | 0.02 |
+| core, the whole `signoff run signoff/core.toml` with drc, lvs, pex, tracking and its fault (21.8 s of CPU, timed in a run of its own at commit 381386d) | | | | 0.4 |
+| total | | | | 122.4 |
 
-`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only the rows of signoff/pending open) took 11 min 16 s on 8 cores and 84 CPU-minutes of user time at commit 381386d, so about 42 minutes on 2 cores. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
+`make layout` (Magic, extraction, finger merge) takes about 2 s. The whole .ci/run on a clean clone (build, tests and `signoff run` on both configurations, ending SIGNOFF PASS for core and SIGNOFF OPEN for sabuf with only hold_node_shift open) took 19 min 3 s on 8 cores and 122.6 CPU-minutes of user and system time at commit 6a58f45, so about 61 minutes on 2 cores, within CI's 120 minutes but over the 30 minutes aimed at. The static bench's runs are unchanged since commit 381386d, where they took 1099 to 1228 s a corner and the whole CI 84 CPU-minutes; here they took about 30% longer. This run had more jobs on the machine at once (the model bench runs two simulations, and the flow runs beside them), which is the likely cause; it was not measured. With Magic's netlist of one device a finger it had taken 119 CPU-minutes at commit 2490bc2.
 
 ## Set-up and use
 
-You need ngspice 45, Icarus Verilog, Magic, KLayout, Python 3.11 and the IHP SG13G2 kit under PDK_ROOT. The project also needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+You need ngspice 45, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, Python 3.11 and the IHP SG13G2 kit under PDK_ROOT. `make venv` installs numpy, scipy, matplotlib, pytest, cocotb and klayout into build/venv. The project also needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the follower core with Magic into build/layout/follower.gds and extracts it into build/extracted/ |
 | `make plots` | redraws doc/follower_layout.png from the layout and prints the core's area |
 | `make demo` | builds the controller and runs the whole channel at tt, printing each conversion |
+| `make logic-bench` | runs the controller's cocotb calibration bench in Icarus, ending with `failed = N` |
+| `make logic-reset` | runs the Icarus reset test, ending with `unknown = N` |
+| `make flow` | puts the controller through the kit's stock OpenROAD flow in build/flow and prints its slack and route violations |
+| `make datasheet` | redraws the datasheet's plots (doc/transfer.png, settling.png, startup.png) from the run folders of the last sign-off in build/signoff/sabuf |
 | `make check` | runs the tests (controller testbench, measurement scripts) and `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs each block's shortest bench and the channel once at four crossings of the specification's ranges (outside CI, doc/crossings.md) |
 

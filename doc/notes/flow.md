@@ -54,7 +54,7 @@ The timing reads 6_final.odb, the flow's SPEF 6_final.spef, the committed flow/c
 
 ## Results
 
-From `signoff sim signoff/sabuf.toml flow --corner tt --out build/exp/flow/run1`, the routed layout with the flow's extracted parasitics. A direct run of flow/run.sh into build/flow gave the same five figures.
+From `signoff sim signoff/sabuf.toml flow --corner tt --out build/exp/flow/run1`, the routed layout with the flow's extracted parasitics. A direct run of flow/run.sh into build/flow, and the sign-off at commit 6a58f45 (`.ci/run` on a clean clone), gave the same five figures and the same die and cell area.
 
 | Figure | Value | Worst path |
 |---|---|---|

@@ -8,7 +8,7 @@ You build the compiled design with `make -C logic logic` (or `make -f logic/Make
 
     .model sabuf_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sabuf_ctrl.vvp"]
 
-`make -C logic logic-test` runs the Icarus testbench logic/sabuf_ctrl_tb.sv, which ends with a line 'N passed, N failed' and fails the target on any failed check.
+`make -C logic logic-test` runs the Icarus testbench logic/sabuf_ctrl_tb.sv, which ends with a line 'N passed, N failed' and fails the target on any failed check. The cocotb calibration bench around the model and the reset test of the sign-off are described in logic_bench.md.
 
 ## Conversion timing
 

@@ -39,6 +39,7 @@ The cocotb bench calibrates at 2 MHz and converts at 8 MHz. The calibration case
 | cocotb bench, clean controller | `signoff sim signoff/sabuf.toml logic --corner tt --out build/exp/logic/sim_logic` | failed = 0, 11 of 11 passed |
 | reset test, clean controller | `signoff sim signoff/sabuf.toml reset --corner tt --out build/exp/logic/sim_reset` | unknown = 0 (0 with clk unknown, 0 with clk running) |
 | cocotb bench, tests/faults/search_sign.patch on a copy of logic/ and model/ | `run.py` of the copy, build/exp/logic/fault | failed = 11: every calibration ends at code 0 or 31, and the conversion tests stop at their calibration |
+| the same fault as signoff plants it | the sign-off at commit 6a58f45 (`.ci/run` on a clean clone) | logic_bench fails with 11 |
 
 Each figure comes from the RTL in Icarus with the model's comparator, not from the schematic. The cocotb run takes about 1.2 s and the reset test well under 1 s.
 

@@ -103,7 +103,7 @@ For comparison, the transistor noise bench reads 101.4, 87.1 and 119.7 uV in the
 
 ## Planted fault
 
-tests/faults/dac_c1_small.patch draws C1 at 1.5 pF (a 31.57 um square of cap_cmim, at the kit's 1.5 fF/um2 and 40 aF/um of edge). The [[fault]] entry dac_c1_small expects model_codes to fail. One `signoff sim signoff/sabuf.toml model --corner tt` in a patched copy of the project (build/exp/model/faultcopy) read C1 1.507 pF, code_err_max_mv 41.9 and monotonic 0, with agree_mv 0.033 and both trim codes at 16. The fault was not run at ss_cold or ff_hot, and `signoff run` has not judged it.
+tests/faults/dac_c1_small.patch draws C1 at 1.5 pF (a 31.57 um square of cap_cmim, at the kit's 1.5 fF/um2 and 40 aF/um of edge). The [[fault]] entry dac_c1_small expects model_codes to fail. One `signoff sim signoff/sabuf.toml model --corner tt` in a patched copy of the project (build/exp/model/faultcopy) read C1 1.507 pF, code_err_max_mv 41.9 and monotonic 0, with agree_mv 0.033 and both trim codes at 16. In the sign-off at commit 6a58f45 (`.ci/run` on a clean clone) the fault failed model_codes at all three corners, 41.2 to 42.6 mV, and the model bench on the clean design read 1.05, 0.53 and 1.13 mV, with agree_mv 0.044, 0.064 and 0.028 mV; those figures equal the runs above.
 
 ## Design failures
 

@@ -68,3 +68,5 @@ The merged netlist finishes with the options unchanged. Its figures differ from 
 The README's table gives the CPU time of every bench and corner in the last sign-off run.
 
 The whole .ci/run on a clean clone took 11 min 40 s on 8 cores and 89 CPU-minutes of user time at commit 00a7219, and 12 min 27 s and 95 CPU-minutes at commit 1d5bd49, so 45 to 48 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
+
+With the model bench, its fault, the controller's benches and the flow added, the whole .ci/run took 19 min 3 s on 8 cores and 122.6 CPU-minutes of user and system time at commit 6a58f45, so about 61 minutes on 2 cores. The new parts cost 12.5 CPU-minutes: the model bench 5.5 (most of it the static sequence on transistors that the agreement row needs), its C1 fault 5.3, the flow 1.7 and the logic benches well under 0.1. The static and comparator runs, with decks unchanged since commit 381386d, each took about 30% longer than there, so the sum grew from 84 to 122 CPU-minutes.
