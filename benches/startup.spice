@@ -22,7 +22,7 @@ Cwire_p vbp rail 100f
 
 * Loads on vbn
 Vnc_meter node_c nc_drain 0
-Xnc nc_drain vbn 0 0 sg13_hv_nmos w=120u l=12u ng=4
+Xnc nc_drain vbn 0 0 sg13_hv_nmos w=28.8u l=12u ng=2
 Vtrim_meter node_b trim_out 0
 Xtrim trim_high trim_high trim_high trim_high trim_high trim_high trim_out vbn rail 0 trim_dac
 Vtail_meter node_tail tail_drain 0
@@ -30,9 +30,9 @@ Xtail tail_drain vbn 0 0 sg13_hv_nmos w=24u l=12u
 
 * Loads on vbp
 Vpa_meter pa_drain node_a 0
-Xpa pa_drain vbp rail rail sg13_hv_pmos w=270u l=4u ng=9
+Xpa pa_drain vbp rail rail sg13_hv_pmos w=64u l=4u ng=4
 Vpo_meter po_drain node_fo 0
-Xpo po_drain vbp rail rail sg13_hv_pmos w=120u l=4u ng=4
+Xpo po_drain vbp rail rail sg13_hv_pmos w=28.8u l=4u ng=2
 
 * Ramp end as a node for the control section
 Vmark ramp_end 0 {tramp}
@@ -81,8 +81,8 @@ set wr_vecnames
 wrdata startup.dat supply vbn vbp nc_ua pa_ua
 
 * Figures
-let iref = abs(i(vnc_meter)[last]) * 24 / 120 * 1e6
-let iref_p = abs(i(vpo_meter)[last]) * 24 / 120 * 1e6
+let iref = abs(i(vnc_meter)[last]) * 24 / 28.8 * 1e6
+let iref_p = abs(i(vpo_meter)[last]) * 24 / 28.8 * 1e6
 let ibias = abs(i(vbias_meter)[last]) * 1e6
 if fail = 0
   let settle_n = settle_vnc_meter
