@@ -2,7 +2,7 @@
 .subckt dac vh vl vin dac_reset dac_resetb p1_high p1_highb p1_low p1_lowb p2 p2b vdd vss
 
 * sampling capacitor C1, charged to VH or VL in p1
-XC1 share vss cap_cmim w=45.61u l=45.61u mm_ok=1 $ C2 plus the 130 fF that vin's load adds in the channel with the extracted follower, so sharing halves
+XC1 share vss cap_cmim w=44.84u l=44.84u mm_ok=1 $ C2 plus the 25 fF that vin's load adds in the channel with the extracted follower, so sharing halves
 
 * hold capacitor C2 on vin, 3 pF
 XC2 vin vss cap_cmim w=44.65u l=44.65u mm_ok=1 $ 3 pF; with C1 on vin after the last transfer, the 6 pF hold keeps M1's gate-source capacitance from lifting the bias noise at the line
