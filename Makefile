@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile
 
-.PHONY: all venv stimulus layout plots datasheet flow test demo check signoff crossings clean
+.PHONY: all venv stimulus layout plots datasheet flow test demo check signoff crossings slow-clock clean
 
 all: venv logic layout
 
@@ -88,6 +88,15 @@ crossings: venv logic
 	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
 	  grep -E "^$$bench |^row " build/crossings/$$bench-$$corner.log; \
 	done; done; exit $$status
+
+# The channel once at tt with a 2 MHz conversion clock, the datasheet's slowest (outside CI)
+slow-clock: venv logic layout
+	$(PYTHON) scripts/stimulus.py benches/stimulus channel_2mhz
+	@mkdir -p build/slow_clock
+	@echo "slow-clock: channel_2mhz at tt"
+	@status=0; signoff sim crossings/slow_clock.toml channel_2mhz --corner tt --samples 0 --out build/slow_clock/run \
+	  > build/slow_clock/channel_2mhz-tt.log 2>&1 || status=1; \
+	cat build/slow_clock/channel_2mhz-tt.log; exit $$status
 
 clean:
 	rm -rf build

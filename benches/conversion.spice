@@ -8,6 +8,14 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
+* bias timer at rest for the operating point
+* The operating point is solved with both supplies at 0 V, where the bias's filter bypass timer is a
+* capacitor between two off transistors. In some ss_cold mismatch samples its matrix is singular, and
+* ngspice's transient fallback then leaves the follower's nodes charged. The timer starts at 0 V in every
+* run that converges, and .ic holds it there for the operating point only (see the note Static bench
+* operating point). If the bias block renames the node, ngspice warns and signoff voids the run.
+.ic v(xchannel.xbias.timer)=0
+
 * gamma references through 1 kOhm
 Vh vh_source 0 {vh_level}
 Rh vh_source vh 1k

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
 import schedule  # noqa: E402
 from measure import (MeasureError, crossings, mean_between, read_table,  # noqa: E402
                      settle_time, value_at, worst)
@@ -45,6 +47,19 @@ def vin_shift(table, connects, reads):
     return abs(worst(moves))
 
 
+def vin_kick(table, connects, reads):
+    """Largest excursion of the hold node from just before each line connection up to its read."""
+    time, vin = table["time"], table["vin"]
+    kicks = []
+    for connect, read in zip(connects, reads):
+        before = connect - schedule.HOLD_DELAY
+        reference = value_at(time, vin, before)
+        inside = (time > before) & (time < read)
+        levels = np.concatenate(([value_at(time, vin, read)], vin[inside]))
+        kicks.append(worst(levels - reference))
+    return abs(worst(kicks))
+
+
 def trim_code(table, when):
     code = 0
     for bit in range(5):
@@ -83,6 +98,7 @@ def channel(table, plan):
         vin = value_at(time, table["vin"], read)
         figures["ratio"] = (vin - plan["vl"]) / (plan["vh"] - plan["vl"])
     figures["vin_shift_mv"] = vin_shift(table, ends, reads) * 1e3
+    figures["vin_kick_mv"] = vin_kick(table, ends, reads) * 1e3
     figures["iq_ua"] = -mean_between(time, table["ivdd"], reads[-1] - 1e-6, reads[-1]) * 1e6
     return figures
 
@@ -146,7 +162,8 @@ def main(argv):
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     try:
         table = read_table(path, COLUMNS)
-        figures = {"channel": channel, "static": static, "codes": codes}[bench](table, schedule.BENCHES[bench])
+        figures_of = {"channel": channel, "channel_2mhz": channel, "static": static, "codes": codes}[bench]
+        figures = figures_of(table, schedule.BENCHES[bench])
     except MeasureError as error:
         print(f"{bench}: measurement failed: {error}", file=sys.stderr)
         return 1

@@ -13,13 +13,18 @@ SETTLE_BAND = 6e-3
 
 CONVERSION_CYCLES = 24
 
+SLOW_PERIOD = 500e-9
+
 # The channel bench keeps its clock running through the read windows, so clock feedthrough onto
 # the held line is still judged there. The static and codes benches park the clock between
-# conversions to save time points.
+# conversions to save time points. channel_2mhz is the channel at the slowest conversion clock,
+# where the line connects 1 us after the fifth p2; the read stays 3 us after it, so the settling
+# window still holds the whole 2 us budget.
 BENCHES = {
-    "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True},
-    "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False},
-    "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5, "idle_clock": False},
+    "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": CONVERT_PERIOD},
+    "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False, "period": CONVERT_PERIOD},
+    "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5, "idle_clock": False, "period": CONVERT_PERIOD},
+    "channel_2mhz": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": SLOW_PERIOD},
 }
 
 
@@ -30,29 +35,32 @@ def dac_level(code, vl, vh):
     return vl + code * (vh - vl) / 32
 
 
-def convert_edges(count):
+def convert_edges(count, period=CONVERT_PERIOD):
     """Rising clock edges of the conversion clock, after the switch."""
-    first = SWITCH + CONVERT_PERIOD / 2
-    return [first + k * CONVERT_PERIOD for k in range(count)]
+    first = SWITCH + period / 2
+    return [first + k * period for k in range(count)]
 
 
-def start_edges(codes):
+def start_edges(codes, period=CONVERT_PERIOD):
     """Edge E0 of each conversion, the one that captures start."""
-    return [SWITCH + CONVERT_PERIOD / 2 + (1 + n * SLOT_CYCLES) * CONVERT_PERIOD
-            for n in range(len(codes))]
+    return [SWITCH + period / 2 + (1 + n * SLOT_CYCLES) * period for n in range(len(codes))]
 
 
-def clock_parked(codes, when):
+def clock_parked(codes, when, period=CONVERT_PERIOD):
     """True between the end of one conversion and the cycle before the next start."""
-    for e0 in start_edges(codes):
-        end = e0 + (CONVERSION_CYCLES + 0.5) * CONVERT_PERIOD
-        resume = e0 + (SLOT_CYCLES - 2.5) * CONVERT_PERIOD
+    for e0 in start_edges(codes, period):
+        end = e0 + (CONVERSION_CYCLES + 0.5) * period
+        resume = e0 + (SLOT_CYCLES - 2.5) * period
         if end < when < resume:
             return True
     return False
 
 
-def stop_time(codes):
+def last_transfers(codes, period=CONVERT_PERIOD):
+    """Rising edge of each fifth p2, the start of each last transfer."""
+    return [e0 + LAST_TRANSFER_CYCLE * period for e0 in start_edges(codes, period)]
+
+
+def stop_time(codes, period=CONVERT_PERIOD):
     """End of the run, just after the last read."""
-    last = start_edges(codes)[-1]
-    return last + LAST_TRANSFER_CYCLE * CONVERT_PERIOD + READ_DELAY + 0.2e-6
+    return last_transfers(codes, period)[-1] + READ_DELAY + 0.2e-6

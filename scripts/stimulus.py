@@ -16,8 +16,8 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def clock_points(stop, codes=(), idle_clock=True):
-    """2 MHz until the switch, then 8 MHz; low at the switch so no pulse is cut, and low while parked."""
+def clock_points(stop, codes=(), idle_clock=True, period=schedule.CONVERT_PERIOD):
+    """2 MHz until the switch, then the conversion period; low at the switch so no pulse is cut, and low while parked."""
     points = [(0.0, "0")]
     edge = schedule.EDGE
     t = schedule.CAL_PERIOD / 2
@@ -25,12 +25,11 @@ def clock_points(stop, codes=(), idle_clock=True):
         points += [(t, "0"), (t + edge, "{dvdd}"),
                    (t + schedule.CAL_PERIOD / 2, "{dvdd}"), (t + schedule.CAL_PERIOD / 2 + edge, "0")]
         t += schedule.CAL_PERIOD
-    t = schedule.SWITCH + schedule.CONVERT_PERIOD / 2
+    t = schedule.SWITCH + period / 2
     while t < stop:
-        if idle_clock or not schedule.clock_parked(codes, t):
-            points += [(t, "0"), (t + edge, "{dvdd}"),
-                       (t + schedule.CONVERT_PERIOD / 2, "{dvdd}"), (t + schedule.CONVERT_PERIOD / 2 + edge, "0")]
-        t += schedule.CONVERT_PERIOD
+        if idle_clock or not schedule.clock_parked(codes, t, period):
+            points += [(t, "0"), (t + edge, "{dvdd}"), (t + period / 2, "{dvdd}"), (t + period / 2 + edge, "0")]
+        t += period
     return points
 
 
@@ -46,38 +45,48 @@ def step_points(changes):
     return points
 
 
-def data_changes(codes):
+def data_changes(codes, period=schedule.CONVERT_PERIOD):
     """start and din changes on the falling edges around their capture edges."""
-    half = schedule.CONVERT_PERIOD / 2
+    half = period / 2
     start, din = [], []
-    for e0, code in zip(schedule.start_edges(codes), codes):
+    for e0, code in zip(schedule.start_edges(codes, period), codes):
         start += [(e0 - half, True), (e0 + half, False)]
         for bit in range(5):
-            capture = e0 + (3 + 4 * bit) * schedule.CONVERT_PERIOD
+            capture = e0 + (3 + 4 * bit) * period
             din.append((capture - half, bool(code >> bit & 1)))
     return start, din
 
 
 def write(name, folder):
     plan = schedule.BENCHES[name]
-    codes = plan["codes"]
-    stop = schedule.stop_time(codes)
-    start, din = data_changes(codes)
+    codes, period = plan["codes"], plan["period"]
+    stop = schedule.stop_time(codes, period)
+    start, din = data_changes(codes, period)
     lines = [
         HEADER.format(name=name),
         f".param vl_level={plan['vl']} vh_level={plan['vh']}\n",
         f".csparam tstop={stop:.6e}\n",
-        f"Vclk clk_source 0 {pwl(clock_points(stop, codes, plan['idle_clock']))}\n",
+        f"Vclk clk_source 0 {pwl(clock_points(stop, codes, plan['idle_clock'], period))}\n",
         f"Vrst rst_n_source 0 {pwl(step_points([(schedule.RELEASE, True)]))}\n",
         f"Vstart start_source 0 {pwl(step_points(start))}\n",
         f"Vdin din_source 0 {pwl(step_points(din))}\n",
     ]
     path = Path(folder) / f"{name}.spice"
     path.write_text("".join(lines))
-    print(f"stimulus: wrote {path} ({len(codes)} conversions, stop {stop * 1e6:.2f} us)")
+    print(f"stimulus: wrote {path} ({len(codes)} conversions at {1e-6 / period:g} MHz, stop {stop * 1e6:.2f} us)")
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else "benches/stimulus"
+    names = argv[2:] or list(schedule.BENCHES)
+    unknown = [name for name in names if name not in schedule.BENCHES]
+    if unknown:
+        print(f"stimulus: no plan named {', '.join(unknown)}; plans are {', '.join(schedule.BENCHES)}", file=sys.stderr)
+        return 2
+    for name in names:
+        write(name, folder)
+    return 0
 
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else "benches/stimulus"
-    for bench in schedule.BENCHES:
-        write(bench, folder)
+    sys.exit(main(sys.argv))

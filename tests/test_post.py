@@ -18,6 +18,7 @@ SLOT = 6e-6
 TRANSFER = 0.5e-6
 DRIVE = 0.25e-6
 TAU = 0.1e-6
+KICK_WINDOW = (0.1e-6, 0.3e-6)
 
 
 def plan_of(codes, vl=1.3, vh=1.9):
@@ -29,7 +30,7 @@ def last_transfer(n):
 
 
 def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.5, raw=0.004,
-              glitch=True, trim=21, current=200e-6):
+              glitch=True, trim=21, current=200e-6, kicks=None, kick_window=KICK_WINDOW, connect=DRIVE):
     """A channel record with every event at a known time and known levels."""
     stop = last_transfer(len(codes) - 1) + schedule.READ_DELAY + 0.5e-6
     time = np.arange(0.0, stop, STEP)
@@ -46,7 +47,7 @@ def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.
             begin = FIRST + n * SLOT + k * TRANSFER
             p2 = np.where((time > begin) & (time < begin + 0.125e-6), high, p2)
         p2 = np.where((time > last_transfer(n)) & (time < FIRST + (n + 1) * SLOT - 0.5e-6), high, p2)
-        drive = np.where((time > last_transfer(n) + DRIVE) & (time < FIRST + (n + 1) * SLOT - 0.4e-6), high, drive)
+        drive = np.where((time > last_transfer(n) + connect) & (time < FIRST + (n + 1) * SLOT - 0.4e-6), high, drive)
     vin = np.full_like(time, vl)
     far = np.full_like(time, vl)
     previous = vl
@@ -54,8 +55,11 @@ def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.
         end = last_transfer(n) + 0.125e-6
         level = vl + ratio * 2 * code * (vh - vl) / 32
         vin = np.where(time > end, level, vin)
-        vin = np.where(time > last_transfer(n) + DRIVE + 1e-6, level + hold_move, vin)
-        start = last_transfer(n) + DRIVE
+        vin = np.where(time > last_transfer(n) + connect + 1e-6, level + hold_move, vin)
+        if kicks:
+            begin = last_transfer(n) + connect + kick_window[0]
+            vin = np.where((time > begin) & (time < begin + kick_window[1]), vin + kicks[n], vin)
+        start = last_transfer(n) + connect
         final = level + hold_move + follower_error
         settling = final + (previous - final) * np.exp(-(time - start) / TAU)
         far = np.where(time > start, settling, far)
@@ -69,8 +73,8 @@ def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.
     return table
 
 
-def settle_expected(step):
-    return DRIVE + TAU * math.log(abs(step) / schedule.SETTLE_BAND)
+def settle_expected(step, connect=DRIVE):
+    return connect + TAU * math.log(abs(step) / schedule.SETTLE_BAND)
 
 
 def test_channel_errors_and_settling():
@@ -83,6 +87,16 @@ def test_channel_errors_and_settling():
     assert figures["rise_step_mv"] == pytest.approx(step * 1e3, abs=0.5)
     assert figures["fall_step_mv"] == pytest.approx(-step * 1e3, abs=0.5)
     assert figures["iq_ua"] == pytest.approx(200.0)
+
+
+def test_slow_clock_settling_counts_from_the_last_transfer():
+    codes = [0, 31, 0, 16]
+    connect = 2 * schedule.SLOW_PERIOD
+    figures = post.channel(synthetic(codes, connect=connect), plan_of(codes))
+    step = 31 * 0.6 / 32
+    assert figures["rise_us"] == pytest.approx(settle_expected(step, connect) * 1e6, rel=0.01)
+    assert figures["fall_us"] == pytest.approx(settle_expected(step, connect) * 1e6, rel=0.01)
+    assert figures["rise_us"] > 1.0
 
 
 def test_channel_error_keeps_the_larger_of_unequal_codes():
@@ -109,6 +123,43 @@ def test_still_hold_node_gives_zero_shift():
     codes = [0, 31, 0, 16]
     figures = post.channel(synthetic(codes), plan_of(codes))
     assert figures["vin_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("depth", [-0.03, 0.03])
+def test_hold_node_kick_of_a_known_depth_either_way(depth):
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, kicks=[0.0, depth, 0.0, 0.0]), plan_of(codes))
+    assert figures["vin_kick_mv"] == pytest.approx(30.0, abs=0.01)
+    assert figures["vin_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kicks", [[-0.045, 0.012, 0.0, 0.0], [0.0, 0.012, -0.045, 0.0]])
+def test_kick_keeps_the_larger_of_unequal_conversions(kicks):
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, kicks=kicks), plan_of(codes))
+    assert figures["vin_kick_mv"] == pytest.approx(45.0, abs=0.01)
+
+
+def test_kick_includes_the_move_still_there_at_the_read():
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, hold_move=-0.8e-3), plan_of(codes))
+    assert figures["vin_kick_mv"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_kick_before_the_reference_is_not_counted():
+    codes = [0, 31, 0, 16]
+    table = synthetic(codes, kicks=[0.03] * 4, kick_window=(-0.2e-6, 0.15e-6))
+    assert post.channel(table, plan_of(codes))["vin_kick_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_kick_with_a_read_past_the_record_fails():
+    codes = [0, 31, 0, 16]
+    table = synthetic(codes, kicks=[0.03] * 4)
+    _, last, connects = post.conversions(table, len(codes))
+    reads = [t + schedule.READ_DELAY for t in last]
+    kept = table["time"] < reads[-1] - 1e-6
+    with pytest.raises(MeasureError, match="outside the record"):
+        post.vin_kick({name: column[kept] for name, column in table.items()}, connects, reads)
 
 
 def test_channel_without_a_full_step_fails():
@@ -176,6 +227,31 @@ def test_recorded_case_from_tests_cases(capsys):
     assert post.main(["post.py", "static", path]) == 0
     printed = capsys.readouterr().out
     assert "offset_raw_mv = 4" in printed
+
+
+def test_recorded_kick_is_printed_after_the_shift(capsys):
+    path = "tests/cases/post/channel_kick.dat"
+    assert post.main(["post.py", "channel", path]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in printed if " = " in line]
+    assert names[names.index("vin_shift_mv") + 1] == "vin_kick_mv"
+    assert "vin_kick_mv = 45" in printed
+
+
+@pytest.mark.parametrize("damage", ["no vin column", "vin not a number"])
+def test_damaged_channel_record_fails(tmp_path, capsys, damage):
+    lines = open("tests/cases/post/channel_kick.dat").read().splitlines()
+    header = lines[0].split()
+    column = header.index("vin")
+    rows = [line.split() for line in lines[1:]]
+    if damage == "no vin column":
+        header[column] = "vhold"
+    else:
+        rows[len(rows) // 2][column] = "nan"
+    path = tmp_path / "wave.dat"
+    path.write_text("\n".join([" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
+    assert post.main(["post.py", "channel", str(path)]) == 1
+    assert "vin_kick_mv" not in capsys.readouterr().out
 
 
 def test_missing_file_fails(tmp_path, capsys):

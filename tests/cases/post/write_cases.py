@@ -25,3 +25,5 @@ def write(name, table, stride):
 if __name__ == "__main__":
     # Static record whose half line glitches during the supply ramp, before the release of rst_n
     write("static_glitch.dat", synthetic([0, 8, 16, 24, 31], raw=0.004, glitch=True), stride=10)
+    # Channel record whose hold node is kicked 12 mV up and 45 mV down after two line connections
+    write("channel_kick.dat", synthetic([0, 31, 0, 16], kicks=[0.012, -0.045, 0.0, 0.0]), stride=10)
