@@ -5,7 +5,7 @@
 XPa a vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4 $ vbp density, 2.4 um per uA: 2I + 30 I_lsb = 26.6 uA
 
 * small stage, follower and matched diode
-XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF, so vin follows node a by under 0.2; L of 4 um for low channel-length modulation
+XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF against 6 pF of DAC, so vin follows node a by under 0.2 V/V; L of 4 um for low channel-length modulation
 XM2 b b a a sg13_hv_pmos w=120u l=4u ng=8 $ matches M1, so Vsg cancels at trim code 16
 
 * large stage, diode and matched follower
@@ -15,4 +15,10 @@ XM3 vss c fo fo sg13_hv_pmos w=120u l=4u ng=8 $ matches M4
 * sink and output source, I = 12 uA each
 XNc c vbn vss vss sg13_hv_nmos w=28.8u l=12u ng=2 $ vbn density, 2.4 um per uA; L of 12 um keeps I flat as node c swings with the code
 XPo fo vbp vdd vdd sg13_hv_pmos w=28.8u l=4u ng=2 $ vbp density; 12 uA slews the 10 pF line at 1.2 V/us
+
+* kick divider on node c
+* When the line switch closes, fo jumps toward the line's old level and M3's gate-source capacitance
+* kicks node c, which the diodes carry back through b to node a and so to vin. 1 pF on c about halves
+* that share; node c still follows b within 20 ns (1/gm of M4).
+Xkick c vss cap_cmim w=26u l=26u $ about 1 pF, near M3's gate capacitance
 .ends follower

@@ -101,6 +101,13 @@ proc spine_via {spine_x track_y} {
         [expr {$spine_x + $spine_width - 0.2}] [expr {$track_y + $track_height - 0.2}]
 }
 
+# Via in one 1 um square
+# TopVia1 takes an inset of 0.1 um: Magic draws its 0.42 um cut 0.1 um inside the painted
+# square, so the 0.6 um square of the lower vias would hold no cut at all.
+proc via_square {via x y {inset 0.2}} {
+    paint_box $via [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + 1.0 - $inset}] [expr {$y + 1.0 - $inset}]
+}
+
 # Well tie to column 0
 # Metal1 across the gap between the guard ring and the first source column.
 proc tie_well_left {device} {
@@ -179,18 +186,22 @@ proc pair_row {outer inner y} {
 }
 
 # Floor plan, bottom to top, with the nets that leave a row on Metal3 spines at the left:
-#   row 1  dummy M1 M2 M2 M1 dummy   (ABBA, each half in its own n-well on node a)
-#   row 2  dummy M3 M4 M4 M3 dummy   (ABBA, M4 wells on b, M3 wells on fo)
-#   row 3  Pa Po (one VDD well), Nc
+#   row 1  dummy M1 M2 M2 M1 dummy, then Nc   (ABBA, each half in its own n-well on node a)
+#   row 2  dummy M3 M4 M4 M3 dummy, then Pa Po   (M4 wells on b, M3 wells on fo, Pa and Po in one VDD well)
+#   over Nc, Pa and Po  the kick capacitor on node c (MIM between Metal5 and TopMetal1)
 # Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1.
+# Nc and Pa with Po sit at the ends of the pair rows, so the rows are about equally long.
 
 # Sizes (circuits/follower.spice)
-# Each pair device is two halves of ng=16 with 25 um fingers, so no point of its diffusion lies
-# more than 20 um from its well tie (LU.a); Pa, Po and Nc keep their 30 um fingers.
-set pair_w 25
+# Each pair device is two halves of ng=4 with 15 um fingers; Pa, Po and Nc keep the
+# schematic's fingers (16, 14.4 and 14.4 um).
+set pair_w 15
 set pair_l 4
-set half_nf 16
+set half_nf 4
 set well_gap 2.0
+set pa_w 16
+set po_w 14.4
+set nc_w 14.4
 
 # Spines
 # x of each Metal3 spine, left of the rows; tracks run left to them.
@@ -207,12 +218,22 @@ set y1 0.0
 lassign [pair_row m1 m2 $y1] row1_dummy_left m1_left m2_left m2_right m1_right row1_dummy_right
 set row_right [device_right $row1_dummy_right]
 
-# Row 1 tracks: a, vss, b
-set track1(a) [expr {$y1 + 4.0}]
-set track1(vss) [expr {$y1 + 8.0}]
-set track1(b) [expr {$y1 + 12.0}]
-foreach net {a vss b} {
+# Row 1: Nc in the substrate, its own tap ring
+set x [expr {$row_right + $well_gap + $well_grow}]
+set nc [place_device nc sg13_hv_nmos $nc_w 12 2 $x $y1]
+set nc_right [expr {[column_x $nc 2] + 0.5}]
+
+# Row 1 tracks: a, vss, b, c
+set track1(a) [expr {$y1 + 2.0}]
+set track1(vss) [expr {$y1 + 5.0}]
+set track1(b) [expr {$y1 + 8.0}]
+set track1(c) [expr {$y1 + 11.0}]
+foreach net {a b} {
     track $spine(a) $row_right $track1($net)
+    spine_via $spine($net) $track1($net)
+}
+foreach net {vss c} {
+    track $spine(a) $nc_right $track1($net)
     spine_via $spine($net) $track1($net)
 }
 
@@ -226,28 +247,52 @@ foreach device [list $row1_dummy_left $row1_dummy_right] {
 foreach device [list $m1_left $m1_right] {columns_to_track $device 1 $track1(vss)}
 foreach device [list $m2_left $m2_right] {columns_to_track $device 1 $track1(b)}
 
-# Row 1 gates: M2 diode to b, M1 to the vin bus
+# Nc: source and tap ring on vss, drain on c
+columns_to_track $nc 0 $track1(vss)
+tie_well_left $nc
+tie_well_right $nc
+columns_to_track $nc 1 $track1(c)
+
+# Row 1 gates: M2 diode to b, M1 to the vin bus, vbn on Nc
 foreach device [list $m2_left $m2_right] {gate_to_track $device $track1(b)}
-set vin_bus [expr {$y1 + $pair_w + 3.0}]
-track $spine(a) $row_right $vin_bus
+set vin_bus [expr {$y1 + $pair_w + 2.0}]
+track $spine(a) [expr {[column_x $m1_right 1] + 0.3}] $vin_bus
 foreach device [list $m1_left $m1_right] {
     set cx [column_x $device 1]
     paint_box metal2 [expr {$cx - 0.3}] [gate_low $device] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
 }
+paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc 2] + 0.1}] [gate_high $nc]
 
-# Row 2: M3 and M4, ABBA
-set y2 [expr {$vin_bus + $track_height + $well_gap + $well_grow + 0.5}]
+# Row 2: M3 and M4, ABBA, above the row-1 wells
+set y2 [expr {[device_top $m1_left] + $well_gap + $well_grow}]
 lassign [pair_row m3 m4 $y2] row2_dummy_left m3_left m4_left m4_right m3_right row2_dummy_right
 
-# Row 2 tracks: fo, b, c, vss
-set track2(fo) [expr {$y2 + 4.0}]
-set track2(b) [expr {$y2 + 8.0}]
-set track2(c) [expr {$y2 + 12.0}]
-set track2(vss) [expr {$y2 + 16.0}]
-foreach net {fo b c vss} {
+# Row 2: Pa and Po in one VDD well, their tops level so one line takes both gates
+set x [expr {$row_right + $well_gap + $well_grow}]
+set pa [place_device pa sg13_hv_pmos $pa_w 4 4 $x $y2]
+set x [expr {[device_right $pa] + $well_grow + 0.5}]
+set po [place_device po sg13_hv_pmos $po_w 4 2 $x [expr {$y2 + $pa_w - $po_w}]]
+paint_box nwell [device_left $pa] [expr {$y2 - $well_grow}] [device_right $po] [device_top $po]
+set po_right [expr {[column_x $po 2] + 0.5}]
+
+# Row 2 tracks: a, fo, b, c, vss, vdd
+# Po stands 1.6 um higher than Pa and its columns start 2.3 um up, so track a, which only Pa
+# takes, is the lowest.
+set track2(a) [expr {$y2 + 1.0}]
+set track2(fo) [expr {$y2 + 3.4}]
+set track2(b) [expr {$y2 + 5.8}]
+set track2(c) [expr {$y2 + 8.2}]
+set track2(vss) [expr {$y2 + 10.6}]
+set track2(vdd) [expr {$y2 + 13.0}]
+foreach net {b c vss} {
     track $spine(a) $row_right $track2($net)
     spine_via $spine($net) $track2($net)
 }
+track $spine(a) [expr {[column_x $pa 3] + 0.5}] $track2(a)
+spine_via $spine(a) $track2(a)
+track $spine(a) $po_right $track2(fo)
+spine_via $spine(fo) $track2(fo)
+track [expr {[column_x $pa 0] - 0.5}] $po_right $track2(vdd)
 
 # Row 2 sources and wells: M3 on fo, M4 on b
 foreach device [list $m3_left $m3_right] {source_and_well $device $track2(fo)}
@@ -260,56 +305,63 @@ foreach device [list $row2_dummy_left $row2_dummy_right] {
 foreach device [list $m3_left $m3_right] {columns_to_track $device 1 $track2(vss)}
 foreach device [list $m4_left $m4_right] {columns_to_track $device 1 $track2(c)}
 
-# Row 2 gates, all on c
+# Pa and Po: sources and the well on vdd, drains on a and fo
+foreach device [list $pa $po] {columns_to_track $device 0 $track2(vdd)}
+tie_well_left $pa
+tie_well_right $po
+columns_to_track $pa 1 $track2(a)
+columns_to_track $po 1 $track2(fo)
+
+# Row 2 gates: M3 and M4 on c, vbp across Pa and Po
 set low [gate_low $m3_left]
 set high [gate_high $m3_left]
 paint_box metal2 $spine(a) $low [column_x $m3_right $half_nf] $high
 paint_box via2 [expr {$spine(c) + 0.2}] [expr {$low + 0.045}] [expr {$spine(c) + $spine_width - 0.2}] [expr {$high - 0.045}]
-
-# Row 3: Pa and Po in one VDD well, then Nc
-set y3 [expr {$high + 2.0 + $well_gap + $well_grow}]
-set x [expr {$rows_left + $well_grow}]
-set pa [place_device pa sg13_hv_pmos 30 4 9 $x $y3]
-set x [expr {[device_right $pa] + $well_grow + 0.5}]
-set po [place_device po sg13_hv_pmos 30 4 4 $x $y3]
-paint_box nwell [device_left $pa] [expr {$y3 - $well_grow}] [device_right $po] [device_top $po]
-set x [expr {[device_right $po] + $well_gap + $well_grow}]
-set nc [place_device nc sg13_hv_nmos 30 12 4 $x $y3]
-
-# Row 3 tracks: vdd, a, fo, vss, c
-set track3(vdd) [expr {$y3 + 4.0}]
-set track3(a) [expr {$y3 + 8.0}]
-set track3(fo) [expr {$y3 + 12.0}]
-set track3(vss) [expr {$y3 + 16.0}]
-set track3(c) [expr {$y3 + 20.0}]
-set row3_right [expr {[column_x $nc 4] + 0.5}]
-track [expr {$rows_left}] $row3_right $track3(vdd)
-foreach net {a fo vss c} {
-    track $spine(a) $row3_right $track3($net)
-    spine_via $spine($net) $track3($net)
-}
-
-# Row 3 sources, wells and drains
-foreach device [list $pa $po] {
-    columns_to_track $device 0 $track3(vdd)
-    tie_well_left $device
-}
-tie_well_right $po
-columns_to_track $pa 1 $track3(a)
-columns_to_track $po 1 $track3(fo)
-columns_to_track $nc 0 $track3(vss)
-tie_well_left $nc
-columns_to_track $nc 1 $track3(c)
-
-# Row 3 gates: vbp across Pa and Po, vbn on Nc
-paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po 4] [gate_high $pa]
-paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc 4] + 0.1}] [gate_high $nc]
+paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po 2] [gate_high $pa]
 
 # Spines
-set top [expr {$y3 + 30.0 + 1.0}]
+set top [expr {$high + 0.5}]
 foreach net {a b c fo vss} {
     paint_box metal3 $spine($net) $y1 [expr {$spine($net) + $spine_width}] $top
 }
+
+# Kick capacitor on node c
+# The MIM lies over Nc, Pa and Po, clear of the matched pairs, so it takes no area of its own.
+# Its Metal5 bottom plate is vss and TopMetal1 top plate c, as in the schematic (top plate first).
+# The generator's box is the bottom plate, 0.6 um around the MIM (MIM.c), and lands with its
+# lower-left corner on the box set here. No guard ring: 'guard 1' makes it a cap_rfcmim.
+set kick_w 26
+set plate_margin 0.6
+set plate_left [expr {$row_right + 2.1}]
+set plate_bottom [expr {$track1(vss) - $plate_margin}]
+box [um $plate_left] [um $plate_bottom] [um $plate_left] [um $plate_bottom]
+magic::gencell sg13g2::cap_cmim kick w $kick_w l $kick_w
+set mim_left [expr {$plate_left + $plate_margin}]
+
+# Bottom plate to the vss track over Nc
+set x [expr {([column_x $nc 0] + [column_x $nc 1]) / 2.0}]
+set y $track1(vss)
+paint_box metal3 $x $y [expr {$x + 2.0}] [expr {$y + 1.0}]
+paint_box metal4 [expr {$x + 1.0}] $y [expr {$x + 3.0}] [expr {$y + 1.0}]
+via_square via2 $x $y
+via_square via3 [expr {$x + 1.0}] $y
+via_square via4 [expr {$x + 2.0}] $y
+
+# Top plate to the c track, left of the bottom plate
+# The stack climbs from the row-1 c track in the gap between the pair row and Nc to a Metal5
+# island 0.9 um from the bottom plate, and a TopMetal1 strip runs from there to the top plate.
+set x [expr {$row_right + 0.2}]
+set y $track1(c)
+paint_box metal3 $x $y [expr {$x + 1.0}] [expr {$y + 3.0}]
+paint_box metal4 $x [expr {$y + 2.0}] [expr {$x + 1.0}] [expr {$y + 5.0}]
+paint_box metal5 $x [expr {$y + 4.0}] [expr {$x + 1.0}] [expr {$y + 6.0}]
+via_square via2 $x $y
+via_square via3 $x [expr {$y + 2.0}]
+via_square via4 $x [expr {$y + 4.0}]
+via_square via5 $x [expr {$y + 5.0}] 0.1
+# TopMetal1 is at least 1.64 um wide (TM1.a).
+set centre_y [expr {$y + 5.5}]
+paint_box metal6 [expr {$x + 0.5 - 0.82}] [expr {$centre_y - 0.82}] [expr {$mim_left + 1.0}] [expr {$centre_y + 0.82}]
 
 # Port labels on metal
 proc port_label {name layer x y} {
@@ -323,7 +375,7 @@ port_label fo metal3 [expr {$spine(fo) + 0.5}] [expr {$top - 1.0}]
 port_label b metal3 [expr {$spine(b) + 0.5}] [expr {$top - 1.0}]
 port_label vbp metal2 [expr {[column_x $pa 0] + 1.0}] [expr {([gate_low $pa] + [gate_high $pa]) / 2.0}]
 port_label vbn metal2 [expr {[column_x $nc 0] + 1.0}] [expr {([gate_low $nc] + [gate_high $nc]) / 2.0}]
-port_label vdd metal2 [expr {$rows_left + 0.5}] [expr {$track3(vdd) + $half}]
+port_label vdd metal2 [expr {[column_x $pa 0] + 0.5}] [expr {$track2(vdd) + $half}]
 port_label vss metal3 [expr {$spine(vss) + 0.5}] [expr {$top - 1.0}]
 
 # Port order as in circuits/follower.spice

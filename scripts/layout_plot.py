@@ -5,14 +5,18 @@ import sys
 
 import klayout.db as db
 
-# Drawing layers, bottom to top: name, GDS layer and datatype, colour
+# Drawing layers, bottom to top: name, GDS layer and datatype, colour, filled
+# The MIM and TopMetal1 are drawn as outlines, so the devices under them stay visible.
 LAYERS = [
-    ("NWell", (31, 0), "#d8c8a0"),
-    ("Activ", (1, 0), "#3cb043"),
-    ("GatPoly", (5, 0), "#d03030"),
-    ("Metal1", (8, 0), "#3060d0"),
-    ("Metal2", (10, 0), "#c060c0"),
-    ("Metal3", (30, 0), "#e0a020"),
+    ("NWell", (31, 0), "#d8c8a0", True),
+    ("Activ", (1, 0), "#3cb043", True),
+    ("GatPoly", (5, 0), "#d03030", True),
+    ("Metal1", (8, 0), "#3060d0", True),
+    ("Metal2", (10, 0), "#c060c0", True),
+    ("Metal3", (30, 0), "#e0a020", True),
+    ("Metal4", (50, 0), "#20a0a0", True),
+    ("MIM", (36, 0), "#202020", False),
+    ("TopMetal1", (126, 0), "#a05020", False),
 ]
 
 
@@ -64,14 +68,21 @@ def plot(layout, cell, output, title):
     from matplotlib.collections import PolyCollection
 
     width, height, _ = extent(layout, cell)
-    figure, axes = plt.subplots(figsize=(8, 8 * height / width + 0.8))
+    # The legend takes a fixed margin under the axes, so it clears the x label at any aspect.
+    legend_margin = 0.35
+    figure_height = 8 * height / width + 1.2
+    figure, axes = plt.subplots(figsize=(8, figure_height))
     handles = []
-    for name, layer, colour in LAYERS:
+    for name, layer, colour, filled in LAYERS:
         shapes = layer_polygons(layout, cell, layer)
         if not shapes:
             continue
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
-        handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.55, label=name))
+        if filled:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
+            handles.append(plt.Rectangle((0, 0), 1, 1, color=colour, alpha=0.55, label=name))
+        else:
+            axes.add_collection(PolyCollection(shapes, facecolors="none", edgecolors=colour, linewidths=1.2))
+            handles.append(plt.Rectangle((0, 0), 1, 1, facecolor="none", edgecolor=colour, label=name))
     box = cell.dbbox()
     axes.set_xlim(box.left, box.right)
     axes.set_ylim(box.bottom, box.top)
@@ -79,8 +90,8 @@ def plot(layout, cell, output, title):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(title)
-    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=len(handles), fontsize=8)
-    figure.tight_layout()
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=8)
+    figure.tight_layout(rect=(0, legend_margin / figure_height, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
 

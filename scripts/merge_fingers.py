@@ -4,7 +4,8 @@
 # gate, bulk, source and drain (in either order), model, length and finger width become one
 # device with w the sum, ng the count, and the junction areas and perimeters summed on the
 # side they face. Devices with every terminal on one net (shorted dummies) carry no current
-# and are dropped. Every other line, the wiring capacitors among them, is copied unchanged.
+# and are dropped. Every other line, the wiring capacitors and the X lines of other devices
+# (a cap_cmim, for one) among them, is copied unchanged.
 
 import argparse
 import re
@@ -20,6 +21,12 @@ def spice_number(text):
     if not match:
         raise ValueError(f"not a number: {text}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def is_mos(line):
+    """Whether an X line instantiates a MOS model, named as the kit names them (..._nmos, ..._pmos)."""
+    positional = [field for field in line.split()[1:] if "=" not in field]
+    return bool(positional) and positional[-1].lower().endswith(("nmos", "pmos"))
 
 
 def parse_device(line):
@@ -78,15 +85,18 @@ def device_line(device):
 
 
 def merge_netlist(lines):
-    """Merged netlist lines, and the counts of fingers read, devices written and dummies dropped."""
+    """Merged netlist lines, and the counts of fingers read, devices written, dummies dropped and other devices kept."""
     output = []
     groups = {}
-    read = dropped = 0
+    read = dropped = kept = 0
     for line in lines:
         stripped = line.strip()
         if stripped.startswith("+"):
             raise ValueError("continuation lines are not read: " + stripped)
-        if stripped[:1].upper() == "X":
+        if stripped[:1].upper() == "X" and not is_mos(stripped):
+            kept += 1
+            output.append(line.rstrip("\n"))
+        elif stripped[:1].upper() == "X":
             device = parse_device(stripped)
             read += 1
             if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
@@ -105,7 +115,7 @@ def merge_netlist(lines):
         raise ValueError("no .ends line")
     # A group's key stands in its first finger's place.
     text = [item if isinstance(item, str) else device_line(merge(groups[item])) for item in output]
-    return text, read, len(groups), dropped
+    return text, read, len(groups), dropped, kept
 
 
 def main(argv=None):
@@ -116,14 +126,15 @@ def main(argv=None):
     try:
         with open(arguments.netlist) as handle:
             lines = handle.readlines()
-        text, read, written, dropped = merge_netlist(lines)
+        text, read, written, dropped, kept = merge_netlist(lines)
     except (OSError, ValueError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     with open(arguments.output, "w") as handle:
         handle.write(f"* {arguments.netlist} with parallel fingers merged by scripts/merge_fingers.py\n")
         handle.write("\n".join(text) + "\n")
-    print(f"merge_fingers: {read} fingers, {written} devices, {dropped} shorted dummies dropped")
+    print(f"merge_fingers: {read} fingers, {written} devices, {dropped} shorted dummies dropped, "
+          f"{kept} other X lines kept")
     return 0
 
 

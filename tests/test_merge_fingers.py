@@ -30,8 +30,8 @@ def test_numbers():
 
 
 def test_swapped_finger_sums_on_its_side():
-    text, read, written, dropped = merge_fingers.merge_netlist(NETLIST.splitlines())
-    assert (read, written, dropped) == (5, 3, 1)
+    text, read, written, dropped, kept = merge_fingers.merge_netlist(NETLIST.splitlines())
+    assert (read, written, dropped, kept) == (5, 3, 1, 0)
     merged = devices(text)["X1"]["parameters"]
     # X2 has drain and source the other way round, so its as joins X1's ad
     assert merge_fingers.spice_number(merged["w"]) == pytest.approx(20e-6)
@@ -43,7 +43,7 @@ def test_swapped_finger_sums_on_its_side():
 
 
 def test_other_length_and_model_stay_apart():
-    text, _, _, _ = merge_fingers.merge_netlist(NETLIST.splitlines())
+    text, _, _, _, _ = merge_fingers.merge_netlist(NETLIST.splitlines())
     found = devices(text)
     assert set(found) == {"X1", "X4", "X5"}
     assert found["X4"]["parameters"]["l"] == "2u"
@@ -51,10 +51,19 @@ def test_other_length_and_model_stay_apart():
 
 
 def test_other_lines_kept_in_place():
-    text, _, _, _ = merge_fingers.merge_netlist(NETLIST.splitlines())
+    text, _, _, _, _ = merge_fingers.merge_netlist(NETLIST.splitlines())
     assert text[0] == "* test"
     assert "Cw0 a b 1e-15" in text
     assert text[-1] == ".ends cell"
+
+
+def test_capacitor_kept_in_place():
+    lines = NETLIST.splitlines()
+    lines.insert(3, "X6 c b cap_cmim l=26u w=26u")
+    text, read, written, dropped, kept = merge_fingers.merge_netlist(lines)
+    assert (read, written, dropped, kept) == (5, 3, 1, 1)
+    assert text[3] == "X6 c b cap_cmim l=26u w=26u"
+    assert "X3" not in " ".join(text)
 
 
 def test_garbled_device_fails():
