@@ -1,6 +1,8 @@
 # Trim DAC
 
-The trim DAC (circuits/trim_dac.spice) sinks current from node b of the follower, so that each code moves one unit of current from M2 to M1 and the offset at the line rises with the code. Code k sinks 31 - k units of about 0.42 uA, and the half unit adds half a unit during the calibration search. Each group sinks while its control input is high, so the controller drives the inverted code.
+The trim DAC (circuits/trim_dac.spice) sinks current from node b of the follower, so that each code moves one unit of current from M2 to M1 and the offset at the line rises with the code. Code k sinks 31 - k units of about 0.07 uA, and the half unit adds half a unit during the calibration search. Each group sinks while its control input is high, so the controller drives the inverted code.
+
+The units do not sit on vbn. They mirror a small generator inside the block whose current is a PMOS Vsg over an rppd resistor, and that current falls with temperature. The step is twice the unit current over M1's gm, and M1, in moderate inversion, loses gm as it warms, so units on the PTAT vbn current gave a step that grew by 1.68 times from ss_cold to ff_hot. With the generator the step stays within 0.97 to 1.23 mV over the corners and the four crossings.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -10,38 +12,102 @@ The trim DAC (circuits/trim_dac.spice) sinks current from node b of the follower
 | vbn | input | NMOS bias line from the bias block |
 | vdd, vss | supply | |
 
+## Generator
+
+Xsink, one gate on vbn, draws about 1 uA through Xreference. Xpass closes a loop that holds Xreference at that current, so the voltage across Xresistor is Xreference's Vsg, and Xresistor's current, about 1.1 uA at tt, flows through Xpass into Xdiode. The units mirror Xdiode.
+
+| Device | Size | Reason |
+|---|---|---|
+| Xsink | 2.4 um by 12 um | vbn density, about 1 uA |
+| Xreference | 4 um by 2 um | W/L 2 at 1 uA: its Vsg falls with temperature about as fast as M1's gm (attempts below) |
+| Xpass | 4 um by 1 um | little capacitance on the compensated drain |
+| Xresistor | rppd 0.5 um by 1450 um, 0.75 MOhm | 0.81 V of Vsg gives 1.1 uA at tt |
+| Xcompensation | cmim 15 um by 15 um, about 0.34 pF | dominant pole at Xreference's drain |
+| Xdiode | 16 unit fingers, 8 um by 28 um | a unit carries 1/16 of the generator current |
+
+The generator needs no start-up circuit of its own: once vbn is up, Xsink pulls Xreference's drain down and turns Xpass on. In a trial transient at tt with vdd ramped in 1 us (not kept in the project), the trim current came within 1% of its final value 4.3 us after the ramp started; the calibration's first trial comes 15 cycles (7.5 us) after its cycle 0. The generator draws about 2 uA from vdd: the channel bench at tt (`signoff sim signoff/sabuf.toml channel --corner tt --schematic`) reads iq_ua 54.83 against 52.79 with the units on vbn, the rest of the channel unchanged.
+
+The generator current and the vbn current both scale as 1/R, so the resistor corners move the unit current and the follower's current together. vbn now carries only Xsink's gate from this block, where it used to carry the 31.5 unit gates; if you size the vbn filter on its load, count that.
+
+Loop stability comes from an `.ac` run of the bias block and the generator alone at each corner, with the loop opened at Xpass's gate through 1 GH and driven through 1 F (a trial deck, not kept in the project):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unity-gain frequency (MHz) | 2.8 | 2.4 | 3.3 |
+| phase margin (degrees) | 84 | 85 | 83 |
+
+The four crossings read 83 to 85 degrees. Without Xcompensation the loop crosses at 103 MHz with 6 degrees of margin at tt.
+
 ## Sizing
 
-Every unit is 1 um by 12 um on vbn, 1/24 of the 24 um per 10 uA vbn unit. L of 12 um keeps the current flat as node b moves with the code. Each binary group is one device of the group's total width with one finger per unit (group 4 is 16 um with 16 fingers), so a group has the area, and so the mismatch, of its separate units. Each finger keeps the unit's 1 um width, because a single wide finger carries more current per um than the unit. The half unit is two units in series. The switches are 1 um by 0.45 um for a small channel charge.
+Every unit is 0.5 um by 28 um on the generator's gate line, the geometry of Xdiode's fingers. L of 28 um keeps the current flat as node b moves with the code. Each binary group is one device of the group's total width with one finger per unit (group 4 is 8 um with 16 fingers), so a group has the area, and so the mismatch, of its separate units. Each finger keeps the unit's 0.5 um width, because a single wide finger carries more current per um than the unit. The half unit is two units in series. The switches are 1 um by 0.45 um for a small channel charge.
 
 ## Running the trim bench
 
-The trim bench (benches/trim.spice) holds vin at 1.6 V through 1 kOhm, loads the follower with the line switch and the line, and solves the operating point at all 32 codes with the half unit off. You run it with `signoff sim signoff/sabuf.toml trim --corner tt` (or ss_cold, ff_hot). It prints the offset at every code as it runs, then every step along the trim's overall direction (step_mv), and the reach below and above the code-16 offset.
+The trim bench (benches/trim.spice) holds vin at 1.6 V through 1 kOhm, loads the follower with the line switch and the line, and solves the operating point at all 32 codes with the half unit off. You run it with `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic`, and at the crossings with `signoff sim crossings/crossings.toml trim --corner ss_cold_typ,ff_hot_low,ss_hot_bcs,ff_cold_wcs --samples 0 --schematic`. It prints the offset at every code as it runs, then every step along the trim's overall direction (step_mv), and the reach below and above the code-16 offset.
 
 ## Results
 
-Schematic, one run at each corner with `signoff sim signoff/sabuf.toml trim --corner CORNER`.
+Schematic, one run of each of the two commands above with the generator (attempt 2 below). The aim, beyond the rows, is 10% inside each limit: every step at most 1.35 mV and each reach at least 13.2 mV.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
+| Corner or crossing | step_mv, least | step_mv, largest | reach_down_mv | reach_up_mv |
 |---|---|---|---|---|
-| step_mv, least | 0.5 mV | 1.107 | 0.903 | 1.387 |
-| step_mv, largest | 1.5 mV | 1.114 | 0.909 | 1.397 |
-| reach_down_mv | 12 mV | 17.75 | 14.49 | 22.24 |
-| reach_up_mv | 12 mV | 16.66 | 13.59 | 20.87 |
+| tt | 1.094 | 1.099 | 17.54 | 16.43 |
+| ss_cold | 1.160 | 1.172 | 18.64 | 17.41 |
+| ff_hot | 1.027 | 1.030 | 16.45 | 15.43 |
+| ss_cold_typ | 1.206 | 1.218 | 19.38 | 18.10 |
+| ff_hot_low | 0.975 | 0.977 | 15.60 | 14.64 |
+| ss_hot_bcs | 1.221 | 1.225 | 19.55 | 18.34 |
+| ff_cold_wcs | 0.984 | 0.991 | 15.79 | 14.76 |
+| limit (rows at tt, ss_cold, ff_hot) | 0.5 | 1.5 | 12 | 12 |
 
-The largest step at ff_hot leaves 0.10 mV of margin, and the smaller reach at ss_cold leaves 1.6 mV.
+The largest step over the smallest is 1.14 over the three corners and 1.26 over all seven. The aim holds everywhere: the largest step is 1.225 mV at ss_hot_bcs, and the smallest reach is 14.64 mV at ff_hot_low.
+
+Other benches, schematic, each run once with the units on vbn (in a copy of the project) and once with the generator, the rest of the channel the same:
+
+| Bench and figure | Units on vbn | Generator |
+|---|---|---|
+| noise at ff_hot, out_uv (`signoff sim signoff/sabuf.toml noise --corner ff_hot --schematic`) | 110.58 | 111.35 |
+| channel at tt, iq_ua | 52.79 | 54.83 |
+| channel at tt, err_max_mv | 1.66 | 1.60 |
+
+The model bench at tt (`signoff sim signoff/sabuf.toml model --corner tt --schematic`), which runs each trim group through model/blocks.py, reads code_err_max_mv 0.566, monotonic 1, agree_mv 0.047, noise_uv 100.86 and coupling 0.192, with trim code 21 from both the model and the transistors.
+
+## Attempts
+
+Each attempt is one run of the two trim commands above on the schematic, with the follower at 12 uA branches. The spread is the largest step over the smallest, over the three corners and over all seven conditions.
+
+| Attempt | Units | Spread, corners | Spread, all seven | Largest step (mV) | Smallest reach (mV) |
+|---|---|---|---|---|---|
+| 0 | on vbn, 0.5 um by 28 um | 1.68 | 1.90 | 1.529 at ss_hot_bcs | 12.10 at ff_cold_wcs |
+| 1 | generator, Xreference 2 um by 2 um, Xresistor 1600 um | 1.08 | 1.30 | 1.247 at ss_hot_bcs | 14.45 at ff_cold_wcs |
+| 2 | generator, Xreference 4 um by 2 um, Xresistor 1450 um (kept) | 1.14 | 1.26 | 1.225 at ss_hot_bcs | 14.64 at ff_hot_low |
+
+Steps (least to largest) and reaches (down, up) in mV; attempt 2's are in the Results table:
+
+| Condition | Attempt 0 steps | Attempt 0 reaches | Attempt 1 steps | Attempt 1 reaches |
+|---|---|---|---|---|
+| tt | 1.100 to 1.105 | 17.63, 16.51 | 1.089 to 1.094 | 17.46, 16.35 |
+| ss_cold | 0.860 to 0.863 | 13.78, 12.91 | 1.129 to 1.140 | 18.14, 16.95 |
+| ff_hot | 1.437 to 1.444 | 23.04, 21.58 | 1.057 to 1.060 | 16.92, 15.87 |
+| ss_cold_typ | 0.901 to 0.905 | 14.45, 13.53 | 1.177 to 1.188 | 18.91, 17.66 |
+| ff_hot_low | 1.370 to 1.377 | 21.97, 20.57 | 0.999 to 1.002 | 15.99, 15.01 |
+| ss_hot_bcs | 1.521 to 1.529 | 24.38, 22.84 | 1.244 to 1.247 | 19.91, 18.68 |
+| ff_cold_wcs | 0.806 to 0.809 | 12.91, 12.10 | 0.963 to 0.969 | 15.45, 14.45 |
+
+Attempt 0 missed trim_step at ss_hot_bcs and trim_reach_up at ff_cold_wcs, both crossings. Attempt 1 held the temperature flat, so the remaining spread is the process: at ss the generator's Vsg is higher and M1's gm lower, and both raise the step, while the resistor corners add about 5% each way. Attempt 2's wider Xreference falls a little faster with temperature, which trades the ss_hot_bcs and ff_cold_wcs ends against ss_cold_typ and ff_hot_low. Trial runs of the trim bench's codes with the units on vbn and with Xreference 4 to 20 um wide (not kept in the project), added in proportion, showed that a share of each unit left on vbn lowers the spread over all seven by 1% at most, since ss_hot_bcs and ff_cold_wcs end both ranges; so every unit mirrors the generator. Output noise at ff_hot read 111.40 uV with attempt 1 and 111.35 uV with attempt 2, against 110.58 uV with the units on vbn.
 
 ## Planted fault
 
 tests/faults/trim_group_short.patch makes group 4 one unit short (15 fingers instead of 16). The [[fault]] entry trim_group_short in signoff/sabuf.toml applies it to a copy of the project and expects trim_step to fail. Codes 15 and 16 then sink the same current, so the step between them falls to zero.
 
-Schematic, `signoff sim signoff/sabuf.toml trim --corner CORNER` in a copy of the project with the patch applied:
+Schematic, `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic` in a copy of the project with the patch applied:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| step_mv, code 15 to 16 | -0.0012 | -0.0007 | -0.0013 |
-| step_mv, the other 30 | 1.108 to 1.115 | 0.904 to 0.909 | 1.388 to 1.397 |
-| reach_down_mv | 16.64 | 13.58 | 20.85 |
+| step_mv, code 15 to 16 | -0.0001 | -0.0001 | 0.0005 |
+| step_mv, the other 30 | 1.095 to 1.099 | 1.160 to 1.171 | 1.027 to 1.030 |
+| reach_down_mv | 16.44 | 17.47 | 15.42 |
 
 trim_step fails at every corner. `signoff run signoff/sabuf.toml --only faults` is the narrowest sign-off run that judges the fault, and it has not been run. Besides the patched copy, that check reruns every spec row without the fault as its reference, so it costs about as much as the spec part of a whole run.
 
