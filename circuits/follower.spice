@@ -2,7 +2,7 @@
 .subckt follower vin fo b vbp vbn vdd vss
 
 * top source, node a
-XPa a vbp vdd vdd sg13_hv_pmos w=64u l=4u ng=4 $ vbp density, 2.4 um per uA: 2I + 30 I_lsb = 26.6 uA
+XPa a vbp vdd vdd sg13_hv_pmos w=64.8u l=4u ng=4 $ vbp density, 2.4 um per uA: 2I + 30 I_lsb = 26.2 uA; 16.2 um fingers, set so M1 and M2 carry equal currents at trim code 16 at tt
 
 * small stage, follower and matched diode
 XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF against 6 pF of DAC, so vin follows node a by under 0.2 V/V; L of 4 um for low channel-length modulation
@@ -14,7 +14,7 @@ XM3 vss c fo fo sg13_hv_pmos w=120u l=4u ng=8 $ matches M4
 
 * sink and output source, I = 12 uA each
 XNc c vbn vss vss sg13_hv_nmos w=28.8u l=12u ng=2 $ vbn density, 2.4 um per uA; L of 12 um keeps I flat as node c swings with the code
-XPo fo vbp vdd vdd sg13_hv_pmos w=28.8u l=4u ng=2 $ vbp density; 12 uA slews the 10 pF line at 1.2 V/us
+XPo fo vbp vdd vdd sg13_hv_pmos w=29.7u l=4u ng=2 $ vbp density; 12 uA slews the 10 pF line at 1.2 V/us; 14.85 um fingers, set so M3 matches Nc's current in M4 at tt
 
 * kick divider on node c
 * When the line switch closes, fo jumps toward the line's old level and M3's gate-source capacitance
