@@ -12,6 +12,14 @@ Xresistor vdd reference_gate vss rppd w=0.5u l=1450u b=0 $ 0.75 MOhm: Vsg of 0.8
 Xcompensation reference_drain vdd cap_cmim w=15u l=15u $ dominant pole at the drain, about 84 degrees of phase margin
 Xdiode unit_gate unit_gate vss vss sg13_hv_nmos w=8u l=28u ng=16 $ 16 unit fingers, so a unit carries 1/16 of the generator current
 
+* Balance source, 15 units into iout
+* It returns the 15 units that code 16 sinks, so M1 and M2 carry equal currents at mid-code at every
+* temperature. A share of Pa would follow the bias reference instead, and the mid-code offset would move
+* by about 5 mV each way between ss_cold and ff_hot.
+Xbalance_feed balance_gate unit_gate vss vss sg13_hv_nmos w=7.5u l=28u ng=15 $ 15 unit fingers, as the groups
+Xbalance_diode balance_gate balance_gate vdd vdd sg13_hv_pmos w=4u l=8u $ L of 8 um for low mismatch and noise at 1 uA
+Xbalance_source iout balance_gate vdd vdd sg13_hv_pmos w=4u l=8u $ matches the diode; L of 8 um keeps its current flat as node b moves with the code
+
 * Each group is one device of the group's total width, with one finger per unit.
 * A single wide finger carries more current per um than the narrow unit and breaks the binary ratio.
 

@@ -199,7 +199,7 @@ set pair_w 15
 set pair_l 4
 set half_nf 4
 set well_gap 2.0
-set pa_w 16.2
+set pa_w 14.9
 set po_w 14.85
 set nc_w 14.4
 

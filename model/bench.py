@@ -85,7 +85,15 @@ def build_follower(tables, curves):
         voltage, current, shifted = curves[name]
         return follower.Source(voltage, current, shifted, blocks.GATE_SHIFT, name=name)
 
-    trim = follower.TrimDac({group: source(f"trim_{group}") for group in blocks.TRIM_GROUPS})
+    # Each group was swept with the balance source on, so take the all-off sweep out of it
+    base_voltage, base_current, base_shifted = curves["trim_base"]
+
+    def group(name):
+        voltage, current, shifted = curves[f"trim_{name}"]
+        return follower.Source(voltage, np.asarray(current) - base_current, np.asarray(shifted) - base_shifted,
+                               blocks.GATE_SHIFT, name=f"trim_{name}")
+
+    trim = follower.TrimDac({name: group(name) for name in blocks.TRIM_GROUPS}, source("trim_base"))
     return follower.Follower(follower.PairDevice(*tables["m1"], name="M1"), follower.Diode(*tables["m2"], name="M2"),
                              follower.PairDevice(*tables["m3"], name="M3"), follower.Diode(*tables["m4"], name="M4"),
                              source("pa"), source("po"), source("nc"), trim)

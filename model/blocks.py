@@ -125,7 +125,8 @@ def grid_table(outer, inner, values, name):
 # Sources and sinks at the bias block's lines
 
 def sources_deck(corner, roles, bias):
-    """Pa, Po, Nc and each trim group against their drain voltage, at vbp and vbn and at a small gate shift.
+    """Pa, Po, Nc, the trim DAC with every group off and each trim group against their drain voltage, at vbp
+    and vbn and at a small gate shift.
 
     The lines are held at the bias block's levels, which the gates do not load at DC.
     """
@@ -163,6 +164,9 @@ def sources_deck(corner, roles, bias):
             control.append(f"let voltage = v({node})\nlet current = {current}\nwrdata {name}_{index}.dat voltage current")
             control.append(f"alter {shifts[name]} dc = 0")
         control.append(f"alter Vtrim_shift dc = {shift}")
+        control.append(f"echo \"model-deck: trim groups off, gate shift {shift * 1e3:g} mV\"")
+        control.append("dc Vtrim_out %g %g %g" % sweep(0.3, 2.2, SOURCE_STEP))
+        control.append(f"let voltage = v(trim_out)\nlet current = -i(Vtrim_out)\nwrdata trim_base_{index}.dat voltage current")
         for group in TRIM_GROUPS:
             control.append(f"echo \"model-deck: trim group {group}, gate shift {shift * 1e3:g} mV\"")
             control.append(f"alter Vtrim_{group} dc = {vdd}")
@@ -178,7 +182,7 @@ def read_sources(folder, log):
     folder = Path(folder)
     values = spice.read_values(log, ["switch_ohm"])
     curves = {}
-    for name in ("pa", "po", "nc") + tuple(f"trim_{group}" for group in TRIM_GROUPS):
+    for name in ("pa", "po", "nc", "trim_base") + tuple(f"trim_{group}" for group in TRIM_GROUPS):
         pair = []
         for index in (0, 1):
             columns = spice.read_columns(folder / f"{name}_{index}.dat", ["voltage", "current"])

@@ -103,23 +103,30 @@ class Source:
 
 @dataclass
 class TrimDac:
-    """Trim sinks on node b: group j sinks while bit j of the code is low, the half unit while searching."""
+    """Trim sinks on node b: group j sinks while bit j of the code is low, the half unit while searching.
 
-    groups: dict  # "4" to "0" and "half" -> Source
+    base is the current with every group off (the balance source, negative as it flows out), or None.
+    """
+
+    groups: dict  # "4" to "0" and "half" -> Source, each without the base
+    base: Source = None
 
     def active(self, code, half):
         check_code(code)
         names = [str(bit) for bit in range(5) if not code >> bit & 1]
         return names + (["half"] if half else [])
 
+    def parts(self, code, half):
+        return [self.groups[name] for name in self.active(code, half)] + ([self.base] if self.base else [])
+
     def current(self, code, half, voltage):
-        return sum(self.groups[name].current(voltage) for name in self.active(code, half))
+        return sum(part.current(voltage) for part in self.parts(code, half))
 
     def conductance(self, code, half, voltage):
-        return sum(self.groups[name].conductance(voltage) for name in self.active(code, half))
+        return sum(part.conductance(voltage) for part in self.parts(code, half))
 
     def transconductance(self, code, half, voltage):
-        return sum(self.groups[name].transconductance(voltage) for name in self.active(code, half))
+        return sum(part.transconductance(voltage) for part in self.parts(code, half))
 
 
 @dataclass

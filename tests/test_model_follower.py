@@ -93,6 +93,24 @@ def test_trim_groups_sink_while_their_bit_is_low(code, half, groups):
     assert sinks.current(code, half, 1.6) == pytest.approx(((31 - code) + (0.5 if half else 0)) * UNIT)
 
 
+def test_balance_base_adds_to_every_code():
+    sinks = trim()
+    sinks.base = source(-15 * UNIT, conductance=2e-9, centre=1.6)
+    assert sinks.current(16, False, 1.6) == pytest.approx(0.0, abs=1e-12)
+    assert sinks.current(31, False, 1.6) == pytest.approx(-15 * UNIT, abs=1e-12)
+    assert sinks.current(0, True, 1.6) == pytest.approx(16.5 * UNIT, abs=1e-12)
+    assert sinks.conductance(16, False, 1.6) == pytest.approx(2e-9 * -1)
+
+
+def test_balance_source_centres_the_trim():
+    # Pa at 2I with 15 units returned to node b: M1 carries I + (k - 16) units and M2 I + (16 - k) units
+    balanced = Follower(pair(), diode(), pair(), diode(), source(2 * BIAS), source(BIAS), source(BIAS),
+                        TrimDac(trim().groups, source(-15 * UNIT)))
+    for code in (0, 9, 16, 31):
+        expected = vsg_of(BIAS + (code - 16) * UNIT) - vsg_of(BIAS + (16 - code) * UNIT)
+        assert balanced.offset(1.6, code) == pytest.approx(expected, abs=1e-8)
+
+
 def test_equal_pairs_give_zero_offset_at_mid_code():
     model = follower()
     for vin in (1.3, 1.6, 1.9):
