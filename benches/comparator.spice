@@ -28,7 +28,7 @@ Vholdb holdb 0 pwl(0 0 1.85u 0 1.852u {vdd})
 Vreference reference 0 dc 1.6 ac 1
 XNload reference hold vin 0 sg13_hv_nmos w=1u l=0.45u
 XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
-XChold vin 0 cap_cmim w=44.65u l=44.65u
+XChold vin 0 cap_cmim w=50u l=50u
 
 * Ramp on fo, -3.2 mV to +2.4 mV around the reference from 3.65 us to 11.65 us, 0.35 mV a cycle
 * It starts lower, since the hold switch leaves vin up to 1 mV under the reference.
