@@ -40,7 +40,7 @@ save v(far) v(xchannel.vin) v(xchannel.fo) v(xchannel.p2_hv) v(xchannel.drive_hv
 * The controller's A devices make ngspice cut trtol from 7 to 1 for the whole circuit. Restore the
 * analog default, which takes a third of the time points (doc/notes/run_cost.md).
 set xtrtol=7
-tran 2n $&tstop 0 20n
+tran 2n $&tstop 0 $&tmax
 let far = v(far)
 let vin = v(xchannel.vin)
 let fo = v(xchannel.fo)

@@ -66,6 +66,7 @@ def write(name, folder):
         HEADER.format(name=name),
         f".param vl_level={plan['vl']} vh_level={plan['vh']}\n",
         f".csparam tstop={stop:.6e}\n",
+        f".csparam tmax={plan['step_limit']:.6e}\n",
         f"Vclk clk_source 0 {pwl(clock_points(stop, codes, plan['idle_clock'], period))}\n",
         f"Vrst rst_n_source 0 {pwl(step_points([(schedule.RELEASE, True)]))}\n",
         f"Vstart start_source 0 {pwl(step_points(start))}\n",

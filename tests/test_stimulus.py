@@ -87,3 +87,12 @@ def test_committed_stimulus_matches_its_generator(tmp_path):
 def test_unknown_plan_fails(tmp_path):
     assert stimulus.main(["stimulus.py", str(tmp_path), "channel_1mhz"]) == 2
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name", sorted(schedule.BENCHES))
+def test_each_stimulus_names_its_step_limit(name):
+    text = (COMMITTED / f"{name}.spice").read_text()
+    limit = schedule.BENCHES[name]["step_limit"]
+    assert f".csparam tmax={limit:.6e}\n" in text
+    # Only the benches whose clock is parked take the longer steps
+    assert (limit > 20e-9) == (not schedule.BENCHES[name]["idle_clock"])
