@@ -134,3 +134,82 @@ The first whole channel, simulated at every corner, was reviewed from its sign-o
      - blocks comparator_offset
      - A 450 um2 input pair with rppd loads of twice the area and a larger latch, biased from the bias block in its bench, and a 2 ns step limit on the bench's transient, with which all 90 runs finish (comparator.md). Sigma reads 0.42 to 0.47 mV.
      - comparator_offset
+
+The channel that met its specification with the first follower (sign-off at commit aef126b) was reviewed from a clean-clone sign-off run, its waveforms and the model's printed parts. Its findings and their fixes, which are the low-current follower:
+
+.. list-table:: Faults found in the channel that met its specification
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - M1's gate (9.2 pF) was 60% of vin's 15.5 pF, so vin followed node a by 0.60. The line connection kicked vin by 177 mV (first conversion, tt), hold_node_shift read 1.82 to 2.57 mV, and vbp and vbn reached the line with gains of -2.80 and -2.26.
+     - blocks a row of the project's own
+     - Branches of 12 uA with M1 to M4 at 120 um by 4 um (1.44 pF of gate on M1), C1 and C2 raised to 3.75 pF, and 1 pF on node c that divides the kick M3's gate-source capacitance passes to node c when the line connects (hold_node.md, attempt 4).
+     - hold_coupling (model coupling), vin_kick and hold_node_shift at every corner
+   * - R12
+     - The quiescent current read 261.3 uA at ff_hot, and the datasheet showed tt only.
+     - wrong figure for a user
+     - The low-current follower and a 15 uA bias reference; the README and the datasheet give the current at every corner.
+     - quiescent_low (at most 60 uA at tt); channel ``iq_ua`` at every corner
+   * - R13
+     - trim_step read 1.396 of 1.5 mV at ff_hot and trim_reach_up 13.6 of 12 mV at ss_cold, 12.9 mV at the crossing ff, -20 C, wcs. The step spread by 1.55 with temperature.
+     - erodes margin
+     - The trim units mirror a Vsg-over-R generator inside the trim DAC, whose current falls with temperature as M1's gm does, and the generator's balance source returns the 15 mid-code units, so the mid-code offset no longer drifts with the ratio of two references (trim.md).
+     - trim_step, trim_reach_down, trim_reach_up at every corner; the trim bench in ``make crossings`` (crossings.md)
+   * - R14
+     - The 60 static samples picked trim codes 15 to 19 only: the pairs were several times larger than matching needs.
+     - cost
+     - The pairs are sized for the coupling and the noise: 480 um2 each instead of 3200 um2.
+     - calibration_offset_raw; the static bench's ``trim_code`` and ``search_pinned``
+   * - R15
+     - A clean-clone CI took 234 CPU-minutes on a machine where one static run took 112.6 s of CPU, near CI's 120 minutes on 2 cores.
+     - blocks CI on a slow machine
+     - The static and codes benches step up to 50 ns where their clock is parked (7% of a static run); the smaller follower and bias change nothing else in the run cost. The sum is in the README's CPU table.
+     - the README's CPU table
+   * - R16
+     - The static bench's operating point converged only through ngspice's transient fallback.
+     - wrong start state
+     - With the supplies at 0 V, the bias block's filter-bypass timer is a capacitor between two off transistors, and some ss_cold samples left its node singular. The conversion benches hold that node at 0 V for the operating point (static_op.md).
+     - every static run (no fallback in its log)
+
+The plan of the low-current follower, the charge-sharing mode and the drawn blocks was reviewed before the work. Its findings:
+
+.. list-table:: Faults found in the plan of the low-current follower and the mode
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Po split
+     - Halving Po in the charge-sharing mode moves Vsg3 - Vsg4 by about -23 mV, since M3 carries Po's current and M4 Nc's.
+     - blocks the mode
+     - The mode keeps the normal bias; a lower current would scale every branch through the bias reference.
+     - open: the mode is not built yet
+   * - Same-direction sharing
+     - Sharing halves a step only where neighbours move in opposite directions; lines that all rise keep the full step.
+     - blocks the mode's claim
+     - The share bench is to run opposite steps, both rising, and one channel alone, mode off and on.
+     - open: the mode is not built yet
+   * - One d_cosim a run
+     - Icarus's vvp engine runs once in a process, so two channels cannot each carry a controller.
+     - blocks the two-channel bench
+     - One d_cosim is to hold both controllers in the two-channel bench.
+     - open: the two-channel bench is not built yet
+   * - Moderate inversion and the LSB
+     - At a coupling of 0.2, M1 sits in moderate inversion, so an LSB sized by 2 n Ut I_lsb / I would give steps of about 2.5 mV.
+     - blocks trim_step
+     - The LSB is sized from the simulated gm: M1 reads 131 uS at 13.9 uA (gm/Id 9.5) at tt, so a 1.1 mV step takes about 0.07 uA a unit, 1/16 of the trim generator's current.
+     - trim_step at every corner
+   * - Kick at a coupling of 0.2
+     - A coupling of 0.2 still leaves a kick of about 65 mV on vin, since node a falls about 0.33 V when the line connects.
+     - erodes margin
+     - The aim is 70 mV; 1 pF on node c halves what reaches node a, and the coupling is 0.17 to 0.18.
+     - vin_kick at every corner

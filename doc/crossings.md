@@ -11,25 +11,28 @@ The sign-off judges three corners. The specification's ranges also allow crossin
 
 ## Results
 
-Schematic, one `make crossings` run on the circuits of commit 0bac630. Limits are the specification's, or the project's own for the power-up, shifter, switch and hold-node rows.
+One `make crossings` run on the circuits of commit 194b575, the low-current follower extracted (its merged netlist, as in the sign-off) and every other block from its schematic. Limits are the specification's, or the project's own for the power-up, shifter, switch, hold-node and low-current rows.
 
 | Figure | Limit | ss_cold_typ | ff_hot_low | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|
-| channel err_max_mv | 8 | 0.67 | 0.96 | 1.14 | 0.36 |
-| channel rise_us, fall_us | 2 | 0.55, 0.50 | 0.55, 0.52 | 0.53, 0.50 | 0.57, 0.51 |
-| channel ratio | 0.496 to 0.504 | 0.4998 | 0.4990 | 0.4983 | 0.5000 |
-| channel vin_shift_mv | 0.5 | 2.38, missed | 2.79, missed | 2.83, missed | 2.28, missed |
-| channel iq_ua | 260 at tt only | 173.9 | 231.9 | 263.8 | 154.4 |
-| trim step_mv | 0.5 to 1.5 | 0.941 to 0.948 | 1.328 to 1.338 | 1.457 to 1.468 | 0.857 to 0.862 |
-| trim reach_down_mv, reach_up_mv | 12 | 15.1, 14.2 | 21.3, 20.0 | 23.4, 21.9 | 13.7, 12.9 |
-| comparator offset_mv (one sample) | | 0.150 | 0.174 | 0.094 | 0.332 |
-| startup settle_us, 1 us ramp (1 ms reads 0) | 3 | 1.45 | 1.10 | 1.22 | 2.74 |
+| channel err_max_mv | 8 | 1.53 | 1.47 | 1.86 | 1.25 |
+| channel rise_us, fall_us | 2 | 0.98, 0.58 | 0.85, 0.58 | 0.81, 0.59 | 1.04, 0.57 |
+| channel ratio | 0.496 to 0.504 | 0.5001 | 0.5001 | 0.5000 | 0.5000 |
+| channel vin_shift_mv | 0.5 | 0.17 | 0.20 | 0.20 | 0.18 |
+| channel vin_kick_mv | 70 | 29.2 | 34.6 | 36.6 | 27.0 |
+| channel iq_ua | 260, and 60 at tt only | 49.0 | 63.6 | 73.0 | 43.2 |
+| trim step_mv | 0.5 to 1.5 | 1.268 to 1.277 | 1.027 to 1.030 | 1.282 to 1.288 | 1.038 to 1.043 |
+| trim reach_down_mv, reach_up_mv | 12 | 20.3, 19.1 | 16.4, 15.4 | 20.5, 19.3 | 16.6, 15.6 |
+| comparator offset_mv (one sample) | | 0.227 | 0.269 | 0.173 | 0.116 |
+| startup settle_us, 1 us ramp (1 ms reads 0) | 3 | 1.81 | 1.43 | 1.36 | 1.81 |
 | powerup overlap_ns, switch_on_ns, both ramps | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | level_shift delay_ns (rise, fall) | 5 | 3.72, 1.02 | 3.19, 0.76 | 4.67, 1.23 | 1.78, 0.44 |
 | level_shift idle_na | 200 | 95 | 76 | 63 | 125 |
 | switch ron_max_ohm | 500 | 229 | 207 | 302 | 116 |
 | switch leak_pa | 1000 | 0.003 | 13.0 | 4.1 | 2.0 |
 
-No block stopped working at a crossing. The channel's function error stays under 1.2 mV, so Nc and Pa keep their saturation at ss_hot_bcs, the case of the design review's DR8. The only missed figure is vin_shift_mv, which misses at every corner and stands in signoff/pending (hold_node.md). The quiescent current exceeds 260 uA at ss_hot_bcs, where the weak-inversion reference's current rises with temperature and falls with rppd, but the specification sets that limit at 3.3 V and typical only.
+No block stopped working at a crossing, and every row of the specification is met at each. The channel's function error stays under 1.9 mV, so Nc and Pa keep their saturation at ss_hot_bcs, the case of the design review's DR8. `make crossings` exits non-zero because it judges every row at every crossing: the quiescent current is over the low-current follower's 60 uA at ff_hot_low (63.6 uA) and ss_hot_bcs (73.0 uA), where the weak-inversion reference's current rises with temperature and falls with rppd, but that row, like the specification's 260 uA, is set at tt only; and the stretch row of 1 us on the rise is missed at ff_cold_wcs (1.04 us).
 
-Three figures come close to their limits and are the first to watch after any change: the bias start-up at ff_cold_wcs (2.74 us against 3 us, the vbp filter with wcs rppd and cmim), the trim reach up at ff_cold_wcs (12.9 mV against 12 mV) and the level shifter's rise delay at ss_hot_bcs (4.67 ns against 5 ns).
+The trim step stays within 1.03 to 1.29 mV, and its largest over its smallest is 1.25 over the four crossings and the three corners together (trim.md). Figures that come closest to their limits are the level shifter's rise delay at ss_hot_bcs (4.67 ns against 5 ns), unchanged since these blocks were not changed, and the rise at ff_cold_wcs (1.04 us against 2 us).
+
+With the first follower (commit 0bac630, schematic) the same run read a vin_shift_mv of 2.28 to 2.83 mV (missed at every crossing), quiescent currents of 154 to 264 uA, trim steps of 0.857 to 1.468 mV with a reach up of 12.9 mV at ff_cold_wcs, and a bias start-up of 2.74 us at ff_cold_wcs.

@@ -15,15 +15,16 @@ Both plans calibrate at 2 MHz, keep the clock running through the read windows a
 
 ## Result
 
-One run at commit aef126b on the circuits as committed, with this bench, its plan and the conversion body's operating-point `.ic` as uncommitted changes (114 s, deck to log).
+`make slow-clock` at tt, then `signoff sim crossings/slow_clock.toml channel_2mhz --corner ss_cold,ff_hot --samples 0` once, both at commit 194b575, with the low-current follower extracted and every other block from its schematic.
 
-| Figure | Limit | 2 MHz, tt | 8 MHz, tt |
-|---|---|---|---|
-| rise_us | 2 | 1.307 | 0.548 |
-| fall_us | 2 | 1.265 | 0.507 |
-| err_max_mv | 8 | 1.86 | 0.44 |
-| vin_shift_mv | | 1.36 | 2.17 |
-| vin_kick_mv | | 177.0 | 177.0 |
-| iq_ua | | 199.7 | 199.7 |
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rise_us | 2 | 1.657 | 1.791 | 1.545 |
+| fall_us | 2 | 1.324 | 1.330 | 1.316 |
+| err_max_mv | 8 | 1.80 | 1.48 | 1.66 |
+| vin_kick_mv | 70 | 31.8 | 26.3 | 37.7 |
+| vin_shift_mv | 0.5 | 0.13 | 0.14 | 0.12 |
 
-The line settles about 0.3 us after it is connected at either clock (0.31 and 0.30 us on the rise), so the 2 MHz clock adds the 0.75 us of the later connection and little else. The largest error comes at code 31, -1.86 mV against -0.35 mV at 8 MHz; the other codes read within 0.7 mV.
+The 12 uA branch slews the line at about 1.2 V/us, so the rise takes about 0.8 us after the line connects, and at 2 MHz the line connects 1 us after the fifth p2. The rise at ss_cold is the closest to the limit, 0.21 us inside it. The datasheet's clock range of 2 to 10 MHz stands.
+
+With the first follower (50 uA branches, commit aef126b), one run at tt read rise_us 1.307, fall_us 1.265 and err_max_mv 1.86: its line settled about 0.3 us after connecting.

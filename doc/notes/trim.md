@@ -1,14 +1,14 @@
 # Trim DAC
 
-The trim DAC (circuits/trim_dac.spice) sinks current from node b of the follower, so that each code moves one unit of current from M2 to M1 and the offset at the line rises with the code. Code k sinks 31 - k units of about 0.07 uA, and the half unit adds half a unit during the calibration search. Each group sinks while its control input is high, so the controller drives the inverted code.
+The trim DAC (circuits/trim_dac.spice) sinks current from node b of the follower, so that each code moves one unit of current from M2 to M1 and the offset at the line rises with the code. Code k sinks 31 - k units of about 0.07 uA, and the half unit adds half a unit during the calibration search. A balance source returns 15 units to node b at every code, so the net current is zero at code 16 and Pa carries exactly 2I. Each group sinks while its control input is high, so the controller drives the inverted code.
 
-The units do not sit on vbn. They mirror a small generator inside the block whose current is a PMOS Vsg over an rppd resistor, and that current falls with temperature. The step is twice the unit current over M1's gm, and M1, in moderate inversion, loses gm as it warms, so units on the PTAT vbn current gave a step that grew by 1.68 times from ss_cold to ff_hot. With the generator the step stays within 0.97 to 1.23 mV over the corners and the four crossings.
+The units do not sit on vbn. They mirror a small generator inside the block whose current is a PMOS Vsg over an rppd resistor, and that current falls with temperature. The step is twice the unit current over M1's gm, and M1, in moderate inversion, loses gm as it warms, so units on the PTAT vbn current gave a step that grew by 1.68 times from ss_cold to ff_hot. With the generator the step stays within 1.03 to 1.29 mV over the corners and the four crossings.
 
 | Port | Direction | Function |
 |---|---|---|
 | sink4 to sink0 | input | group 4 (16 units) to group 0 (1 unit) on while high |
 | half | input | half unit on while high |
-| iout | output | sunk current, node b |
+| iout | output | net sunk current, node b: 16 - k units, from +16 to -15 |
 | vbn | input | NMOS bias line from the bias block |
 | vdd, vss | supply | |
 
@@ -23,9 +23,9 @@ Xsink, one gate on vbn, draws about 1 uA through Xreference. Xpass closes a loop
 | Xpass | 4 um by 1 um | little capacitance on the compensated drain |
 | Xresistor | rppd 0.5 um by 1450 um, 0.75 MOhm | 0.81 V of Vsg gives 1.1 uA at tt |
 | Xcompensation | cmim 15 um by 15 um, about 0.34 pF | dominant pole at Xreference's drain |
-| Xdiode | 16 unit fingers, 8 um by 28 um | a unit carries 1/16 of the generator current |
+| Xdiode | 16 unit fingers, 8 um by 12 um | a unit carries 1/16 of the generator current |
 
-The generator needs no start-up circuit of its own: once vbn is up, Xsink pulls Xreference's drain down and turns Xpass on. In a trial transient at tt with vdd ramped in 1 us (not kept in the project), the trim current came within 1% of its final value 4.3 us after the ramp started; the calibration's first trial comes 15 cycles (7.5 us) after its cycle 0. The generator draws about 2 uA from vdd: the channel bench at tt (`signoff sim signoff/sabuf.toml channel --corner tt --schematic`) reads iq_ua 54.83 against 52.79 with the units on vbn, the rest of the channel unchanged.
+The generator needs no start-up circuit of its own: once vbn is up, Xsink pulls Xreference's drain down and turns Xpass on. The start-up bench loads vbn with the trim DAC and times its current with the others: with units of 0.5 um by 28 um the gate capacitance on the units' line held the trim current 1% off until 3.5 to 4.3 us after a 1 us ramp, against the 3 us row, and units of 0.5 um by 12 um bring it to 1.2 to 2.1 us (`signoff sim signoff/sabuf.toml startup --corner tt,ss_cold,ff_hot --at tramp=1u`). The generator draws about 2 uA from vdd: the channel bench at tt (`signoff sim signoff/sabuf.toml channel --corner tt --schematic`) reads iq_ua 54.83 against 52.79 with the units on vbn, the rest of the channel unchanged.
 
 The generator current and the vbn current both scale as 1/R, so the resistor corners move the unit current and the follower's current together. vbn now carries only Xsink's gate from this block, where it used to carry the 31.5 unit gates; if you size the vbn filter on its load, count that.
 
@@ -38,9 +38,13 @@ Loop stability comes from an `.ac` run of the bias block and the generator alone
 
 The four crossings read 83 to 85 degrees. Without Xcompensation the loop crosses at 103 MHz with 6 degrees of margin at tt.
 
+## Balance source
+
+The first follower took the 15 mid-code units from a share of Pa (2I + 30 units). With units that follow the generator and a Pa that follows the bias reference, the mid-code offset then moved with temperature: -4.8 mV at ss_cold and +5.6 mV at ff_hot, -0.5 mV at tt (trim bench, code 16). Xbalance_feed, 15 unit fingers on the units' line, draws 15 units through the PMOS diode Xbalance_diode, and Xbalance_source returns them to iout, so Pa is 2I and the mid-code offset reads -1.17, -0.61 and +0.64 mV at ss_cold, tt and ff_hot. Both PMOS are 4 um by 8 um: L of 8 um keeps the returned current flat as node b moves with the code, and the pair's mismatch is one more term that the calibration trims. The model sweeps the trim DAC with every group off and takes that base current out of each group's sweep (model/bench.py).
+
 ## Sizing
 
-Every unit is 0.5 um by 28 um on the generator's gate line, the geometry of Xdiode's fingers. L of 28 um keeps the current flat as node b moves with the code. Each binary group is one device of the group's total width with one finger per unit (group 4 is 8 um with 16 fingers), so a group has the area, and so the mismatch, of its separate units. Each finger keeps the unit's 0.5 um width, because a single wide finger carries more current per um than the unit. The half unit is two units in series. The switches are 1 um by 0.45 um for a small channel charge.
+Every unit is 0.5 um by 12 um on the generator's gate line, the geometry of Xdiode's fingers. L of 12 um, the least the plan allows for the units' output resistance, keeps the current flat as node b moves with the code and keeps the gate line's capacitance small enough for the bias start-up. Each binary group is one device of the group's total width with one finger per unit (group 4 is 8 um with 16 fingers), so a group has the area, and so the mismatch, of its separate units. Each finger keeps the unit's 0.5 um width, because a single wide finger carries more current per um than the unit. The half unit is two units in series. The switches are 1 um by 0.45 um for a small channel charge.
 
 ## Running the trim bench
 
@@ -48,20 +52,22 @@ The trim bench (benches/trim.spice) holds vin at 1.6 V through 1 kOhm, loads the
 
 ## Results
 
-Schematic, one run of each of the two commands above with the generator (attempt 2 below). The aim, beyond the rows, is 10% inside each limit: every step at most 1.35 mV and each reach at least 13.2 mV.
+One run of each of the two commands above on the final trim DAC (units of 0.5 um by 12 um, the balance source), with the follower extracted: the corners at commit 7dae994 and the crossings in `make crossings` at commit 194b575 (crossings.md). The aim, beyond the rows, is 10% inside each limit: every step at most 1.35 mV and each reach at least 13.2 mV.
 
 | Corner or crossing | step_mv, least | step_mv, largest | reach_down_mv | reach_up_mv |
 |---|---|---|---|---|
-| tt | 1.094 | 1.099 | 17.54 | 16.43 |
-| ss_cold | 1.160 | 1.172 | 18.64 | 17.41 |
-| ff_hot | 1.027 | 1.030 | 16.45 | 15.43 |
-| ss_cold_typ | 1.206 | 1.218 | 19.38 | 18.10 |
-| ff_hot_low | 0.975 | 0.977 | 15.60 | 14.64 |
-| ss_hot_bcs | 1.221 | 1.225 | 19.55 | 18.34 |
-| ff_cold_wcs | 0.984 | 0.991 | 15.79 | 14.76 |
+| tt | 1.152 | 1.157 | 18.46 | 17.32 |
+| ss_cold | 1.221 | 1.229 | 19.58 | 18.36 |
+| ff_hot | 1.082 | 1.085 | 17.32 | 16.25 |
+| ss_cold_typ | 1.268 | 1.277 | 20.34 | 19.07 |
+| ff_hot_low | 1.027 | 1.030 | 16.45 | 15.43 |
+| ss_hot_bcs | 1.282 | 1.288 | 20.54 | 19.28 |
+| ff_cold_wcs | 1.038 | 1.043 | 16.64 | 15.60 |
 | limit (rows at tt, ss_cold, ff_hot) | 0.5 | 1.5 | 12 | 12 |
 
-The largest step over the smallest is 1.14 over the three corners and 1.26 over all seven. The aim holds everywhere: the largest step is 1.225 mV at ss_hot_bcs, and the smallest reach is 14.64 mV at ff_hot_low.
+The largest step over the smallest is 1.14 over the three corners and 1.25 over all seven. The aim holds everywhere: the largest step is 1.288 mV at ss_hot_bcs, and the smallest reach is 15.43 mV at ff_hot_low. The balance source and the shorter units raised every step by about 5%, since M1 and M2 now carry I at mid-code instead of I + 15 units.
+
+The figures below are from attempt 2, before the balance source and the shorter units.
 
 Other benches, schematic, each run once with the units on vbn (in a copy of the project) and once with the generator, the rest of the channel the same:
 
@@ -101,7 +107,7 @@ Attempt 0 missed trim_step at ss_hot_bcs and trim_reach_up at ff_cold_wcs, both 
 
 tests/faults/trim_group_short.patch makes group 4 one unit short (15 fingers instead of 16). The [[fault]] entry trim_group_short in signoff/sabuf.toml applies it to a copy of the project and expects trim_step to fail. Codes 15 and 16 then sink the same current, so the step between them falls to zero.
 
-Schematic, `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic` in a copy of the project with the patch applied:
+Schematic, `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic` in a copy of the project with the patch applied, on attempt 2's trim DAC (before the balance source and the shorter units; the sign-off reruns the fault on the final one):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
