@@ -1,8 +1,10 @@
 * Conversion bench body
 * reltol 1e-3 halves the run and moved the static figures of a tt sample by 2 uV. With it, one ss_cold
-* sample stopped with 'timestep too small' at a comparator decision; a 100 pA current tolerance lets it finish
+* sample stopped with 'timestep too small' at a comparator decision, which a 100 pA current tolerance let
+* finish; with the low-current follower another stopped as the comparator powered down at the end of the
+* calibration, which a 1 nA tolerance lets finish with its figures within 1 uV of a run at reltol 5e-4
 * (doc/notes/run_cost.md).
-.option klu method=gear reltol=1e-3 abstol=1e-10
+.option klu method=gear reltol=1e-3 abstol=1e-9
 
 * supplies, ramped from zero
 Vdd vdd 0 pwl(0 0 1u {vdd})

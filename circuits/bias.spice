@@ -40,9 +40,9 @@ Xsource_pcascode source_gate source_cascode source_upper vdd sg13_hv_pmos w=18u 
 Xsource_diode source_upper source_gate vdd vdd sg13_hv_pmos w=18u l=4u ng=3 $ vbp density, 2.4 um per uA at L of 4 um
 
 * Output filters
-Xfilter_n sink_gate vbn vss rppd w=0.5u l=230u b=0 $ 120 kOhm, with the load gates and the plates near 350 kHz
-Xplate_n1 vbn vss cap_cmim w=30u l=30u $ one plate, since Nc, the trim units and the comparator tail already hold about 2 pF of gate
-Xfilter_p source_gate vbp vss rppd w=0.5u l=230u b=0 $ 120 kOhm, with the load gates and the plates near 350 kHz
+Xfilter_n sink_gate vbn vss rppd w=0.5u l=230u b=0 $ 120 kOhm; with the plate and the gates of Nc, the comparator tail and the trim generator, 400 kHz at tt
+Xplate_n1 vbn vss cap_cmim w=30u l=30u $ one plate, since the load gates add about 1 pF and every pF more slows vbn at start-up
+Xfilter_p source_gate vbp vss rppd w=0.5u l=230u b=0 $ 120 kOhm; with the plates and the gates of Pa and Po, 350 kHz at tt
 Xplate_p1 vbp vdd cap_cmim w=30u l=30u $ largest cmim plate
 Xplate_p2 vbp vdd cap_cmim w=30u l=30u $ largest cmim plate
 

@@ -5,7 +5,7 @@
 XPa a vbp vdd vdd sg13_hv_pmos w=59.6u l=4u ng=4 $ vbp density, 2.4 um per uA: 2I = 24.2 uA, since the trim DAC returns the mid-code units itself; 14.9 um fingers, set so M1 and M2 carry equal currents at trim code 16 at tt
 
 * small stage, follower and matched diode
-XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF against 6 pF of DAC, so vin follows node a by under 0.2 V/V; L of 4 um for low channel-length modulation
+XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF against 7.5 pF of DAC, so vin follows node a by under 0.2 V/V; L of 4 um for low channel-length modulation
 XM2 b b a a sg13_hv_pmos w=120u l=4u ng=8 $ matches M1, so Vsg cancels at trim code 16
 
 * large stage, diode and matched follower
