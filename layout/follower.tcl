@@ -276,8 +276,7 @@ paint_box nwell [device_left $pa] [expr {$y2 - $well_grow}] [device_right $po] [
 set po_right [expr {[column_x $po 2] + 0.5}]
 
 # Row 2 tracks: a, fo, b, c, vss, vdd
-# Po stands 1.6 um higher than Pa and its columns start 2.3 um up, so track a, which only Pa
-# takes, is the lowest.
+# Track a, which only Pa takes, is the lowest and ends at Pa's last column, short of Po.
 set track2(a) [expr {$y2 + 1.0}]
 set track2(fo) [expr {$y2 + 3.4}]
 set track2(b) [expr {$y2 + 5.8}]

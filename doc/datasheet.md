@@ -6,11 +6,11 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. It
 
 | Block | Function |
 |---|---|
-| dac | serial DAC, reset to VL, V_m = (V_{m-1} + VL + D_m (VH - VL))/2, LSB first, C1 and C2 of about 3 pF (cap_cmim) |
-| follower | two-stage replica-diode PMOS follower, 50 uA branches, drawn in common-centroid (layout/follower.tcl) |
-| trim_dac | 5-bit binary current trim on the follower's diode branch, step near 1.1 mV at tt, plus a half unit during the search |
+| dac | serial DAC, reset to VL, V_m = (V_{m-1} + VL + D_m (VH - VL))/2, LSB first, C1 and C2 of about 3.75 pF (cap_cmim) |
+| follower | two-stage replica-diode PMOS follower, 12 uA branches, 1 pF on node c against the line's kick, drawn in common-centroid (layout/follower.tcl) |
+| trim_dac | 5-bit binary current trim on the follower's diode branch, units of about 0.07 uA from a Vsg-over-R generator whose current falls with temperature, so the step stays near 1.1 to 1.2 mV at every corner; a half unit during the search |
 | comparator | clocked comparator with a preamplifier, reaching vin and fo through its own switches, powered down after calibration |
-| bias | weak-inversion constant-gm reference of 10 uA with a start-up circuit and rppd and cap_cmim filters on vbp and vbn |
+| bias | weak-inversion constant-gm reference, 15 uA in all, with a start-up circuit and rppd and cap_cmim filters near 350 kHz on vbp and vbn |
 | level_shift | 1.2 V to 3.3 V shifters, one for each control line, low while the supplies ramp under reset |
 | line_switch | hv transmission gate between the follower and the line, closed two cycles after the last transfer |
 | controller | logic/sabuf_ctrl.sv: conversion sequencer and calibration search, 32 flops on the 1.2 V supply |
@@ -44,60 +44,86 @@ Once cal_done is high, a start pulse begins a conversion. Drive din from the fal
 | E23 | the line switch closes and the line follows the new level |
 | E24 | earliest edge that samples the next start |
 
-A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 is ignored. The line settles from E21, the start of the last transfer phase.
+A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 is ignored. The line settles from E21, the start of the last transfer phase. At the slowest clock, 2 MHz, the line switch closes 1 us after E21, and the line still settles within 2 us of E21 (Slowest clock, below).
 
 ## Characteristics
 
-Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 6a58f45 (SIGNOFF OPEN, with only hold_node_shift open). The follower core is drawn and simulated extracted; every other block is simulated from its schematic. The source column says which: "extracted" is a transistor bench whose follower is the extracted layout (the whole channel, or for the trim and noise rows the blocks around the follower), "schematic" is a block bench without the follower, from schematics, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
+Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 104b945 (SIGNOFF PASS for both configurations). The follower core is drawn and simulated extracted; every other block is simulated from its schematic. The source column says which: "extracted" is a transistor bench whose follower is the extracted layout (the whole channel, or for the trim and noise rows the blocks around the follower), "schematic" is a block bench without the follower, from schematics, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 0.44 | 0.72 | 0.65 | extracted |
-| Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.55 | 0.57 | 0.53 | extracted |
-| Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.51 | 0.51 | 0.51 | extracted |
-| Quiescent current after calibration (uA) | 260 at tt | 199.7 | | | extracted |
-| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.47 | 2.40 | 2.96 | extracted |
+| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.58 | 1.34 | 1.46 | extracted |
+| Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
+| Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.58 | 0.59 | 0.57 | extracted |
+| Quiescent current after calibration (uA) | 260 at tt | 55.4 | 44.0 | 71.9 | extracted |
+| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.24 | 2.37 | 2.15 | extracted |
 | Calibration time from reset release, 2 MHz (us) | 20 | 16.25 | 16.25 | 16.25 | extracted |
-| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.65, 2.26 | -1.62, 2.06 | -1.91, 2.28 | extracted |
-| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -3.26, 2.34 | -3.03, 2.39 | -3.27, 2.51 | extracted |
-| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.98 | | | extracted |
-| All 32 codes at VH 1.5 V (mV) | 6 | 1.05 | 0.53 | 1.13 | model |
+| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.09, 1.25 | -1.57, 1.52 | -1.26, 1.18 | extracted |
+| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -6.80, 4.74 | -7.34, 4.11 | -5.55, 6.04 | extracted |
+| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.73 | | | extracted |
+| All 32 codes at VH 1.5 V (mV) | 6 | 0.71 | 0.74 | 1.23 | model |
 | Monotonic, all 32 codes | yes | yes | yes | yes | model |
-| Model against transistors, static error code by code (mV) | 1.5 | 0.044 | 0.064 | 0.028 | model and extracted |
-| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 103.4 | 88.9 | 121.9 | model |
-| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 101.4 | 87.1 | 119.7 | extracted |
-| Trim step (mV) | 0.5 to 1.5 | 1.106 to 1.114 | 0.903 to 0.909 | 1.386 to 1.396 | extracted |
-| Trim reach below and above mid-code (mV) | 12 | 17.7, 16.6 | 14.5, 13.6 | 22.2, 20.9 | extracted |
-| Comparator offset, sigma of 30 samples (mV) | 1 | 0.460 | 0.422 | 0.471 | schematic |
-| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.25 | 1.66 | 0.91 | schematic |
-| DAC ratio at code 16 | 0.496 to 0.504 | 0.5001 | 0.5011 | 0.4990 | extracted |
+| Model against transistors, static error code by code (mV) | 1.5 | 0.041 | 0.090 | 0.017 | model and extracted |
+| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 100.3 | 89.7 | 112.3 | model |
+| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.9 | 87.5 | 109.7 | extracted |
+| Trim step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.220 to 1.229 | 1.082 to 1.085 | extracted |
+| Trim reach below and above mid-code (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.2 | extracted |
+| Comparator offset, sigma of 30 samples (mV) | 1 | 0.490 | 0.445 | 0.492 | schematic |
+| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.59 | 2.10 | 1.19 | schematic |
+| DAC ratio at code 16 | 0.496 to 0.504 | 0.5001 | 0.5002 | 0.4999 | extracted |
+| vin's coupling to node a | 0.2 | 0.159 | 0.143 | 0.180 | model |
+| vin kick after the line connects (mV) | 70 | 31.7 | 26.3 | 37.7 | extracted |
+| vin shift from the line connection to the read (mV) | 0.5 | 0.19 | 0.18 | 0.20 | extracted |
 | Calibration bench, failed tests | 0 | 0 of 11 | | | RTL |
 | Unknown outputs under reset | 0 | 0 | | | RTL |
 | Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.96, 0.297 | | | flow |
 | Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.56, 0.125 | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 
-The trim code at mid-scale is 16 at every corner, in the model and on transistors, without mismatch. The model's levels at VH 1.9 V agree with the transistors' static errors (+1.03 to -0.95 mV over codes 0 to 31 at tt) within 0.07 mV. At VH 1.5 V and tt the model picks trim code 15 where the codes bench on transistors picks 16, because the transistors decide before the bias lines have recovered from each trial step (doc/notes/model.md), so the model's errors there sit about one step lower.
+The quiescent current is judged at tt, as the specification sets it, and against the project's own 60 uA there; the other corners are printed. It is highest at ff_hot, where the weak-inversion reference's current rises with temperature and falls with rppd. The trim code at mid-scale is 16, 17 and 15 at tt, ss_cold and ff_hot without mismatch, the same in the model and on transistors; the model's static errors agree with the transistors' within 0.09 mV. The trim step stays within 1.03 to 1.29 mV at the four crossings of the specification's ranges too (`make crossings`, doc/crossings.md).
 
-The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1 drawn at 1.5 pF (model_codes reads 41.2 to 42.6 mV), the trim DAC's largest group one unit short (trim_step), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
+The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1 drawn at 1.5 pF (model_codes), the trim DAC's largest group one unit short (trim_step), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
 
 The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.80 / 4.02 / 2.51 ns (at most 5), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); no two DAC phases and no line-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
 
+## Slowest clock
+
+At 2 MHz the line switch closes 1 us after the last transfer begins, half the settling budget. One run of the channel at each corner with a 2 MHz conversion clock (`make slow-clock` and doc/notes/slow_clock.md, commit 194b575, outside CI, follower extracted):
+
+| Characteristic | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Settling, 0 to 31 (us) | 2 | 1.66 | 1.79 | 1.55 | extracted |
+| Settling, 31 to 0 (us) | 2 | 1.32 | 1.33 | 1.32 | extracted |
+| Function error (mV) | 8 | 1.80 | 1.48 | 1.66 | extracted |
+
+## Low-current follower against the first follower
+
+The first follower (commit aef126b) ran its branches at 50 uA with pair devices of 800 um by 4 um. The low-current follower runs them at 12 uA with pair devices of 120 um by 4 um, C1 and C2 at 3.75 pF instead of 3 pF, 1 pF on node c, a 15 uA bias reference instead of 40 uA, and a trim DAC fed by its own generator. Its figures are from the sign-off above. The first follower's come from one `signoff sim signoff/sabuf.toml channel model --corner tt,ss_cold,ff_hot` in a copy of commit aef126b with the measurement script of commit 611b421, which adds vin_kick_mv, and from the sign-off at commit 6a58f45 for the noise and trim benches; all nominal, the follower extracted.
+
+| Figure | First follower, tt / ss_cold / ff_hot | Low-current follower, tt / ss_cold / ff_hot | Source |
+|---|---|---|---|
+| Quiescent current (uA) | 199.7 / 155.9 / 261.3 | 55.4 / 44.0 / 71.9 | extracted |
+| Follower core area (um2) | 31366 | 5713 | drawn |
+| Output noise, .noise (uV rms) | 101.4 / 87.1 / 119.7 | 97.9 / 87.5 / 109.7 | extracted |
+| Output noise, model (uV rms) | 103.4 / 88.9 / 121.9 | 100.3 / 89.7 / 112.3 | model |
+| Settling, 0 to 31 (us) | 0.55 / 0.57 / 0.53 | 0.91 / 1.04 / 0.80 | extracted |
+| Settling, 31 to 0 (us) | 0.51 / 0.51 / 0.51 | 0.58 / 0.59 / 0.57 | extracted |
+| vin's coupling to node a | 0.596 / 0.565 / 0.630 | 0.159 / 0.143 / 0.180 | model |
+| vin kick after the line connects (mV) | 177.0 / 153.7 / 197.0 | 31.7 / 26.3 / 37.7 | extracted |
+| vin shift from the line connection to the read (mV) | 2.17 / 1.82 / 2.57 | 0.19 / 0.18 / 0.20 | extracted |
+| Trim step (mV) | 1.106 to 1.114 / 0.903 to 0.909 / 1.386 to 1.396 | 1.152 to 1.157 / 1.220 to 1.229 / 1.082 to 1.085 | extracted |
+
+The current falls by 3.6 times and the core's area by 5.5 times. The rise settles later, because Po's 12 uA slews the 10 pF line at about 1.2 V/us, and takes 1.04 us of the 2 us budget at worst at 8 MHz. The noise does not rise although the follower's gm falls by about four times. The model puts the follower's own share at 54.8 uV at tt against 51.5 uV before, and the bias lines' share at 83.4 uV against 88.4 uV: vin follows node a four times less, so the gains from vbp and vbn to the line fall from -2.80 and -2.26 to -1.86 and -1.86.
+
 ## Unmet rows
 
-One row is unmet. It is a row of the project's own, not of the specification, and stands in signoff/pending after three recorded attempts (doc/notes/hold_node.md).
-
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| hold_node_shift, vin's move from just before the line connects to the read (mV) | 0.5 | 2.17 | 1.82 | 2.57 | extracted |
-
-vin returns to its settled level while the transfer's kick on vbp and vbn decays, with C1 still on vin, so the shift does not reach the line: the function error stays at 0.44 to 0.72 mV. The stretch rows are met too: static error 2.96 mV at worst against 5 mV, and settling 0.57 us at worst against 1 us.
+No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.37 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
 
 ## Area
 
 | Part | Size | Source |
 |---|---|---|
-| follower core (M1 to M4, Pa, Nc, Po), layout/follower.tcl | 31366 um2, 326.4 by 96.1 um | drawn, `make plots` |
+| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 5713 um2, 150.1 by 38.06 um | drawn, `make plots` |
 | controller, routed by the flow bench | 133.4 by 133.4 um die, 3217 um2 of cells | flow |
 
 The rest of the channel (DAC, trim DAC, comparator, bias, level shifters, line switch) is not drawn yet, so the channel's own area is not known. The routes between the follower and the other blocks are not drawn either; C1 is sized on the extracted follower's load and will need sizing again once they are.

@@ -29,3 +29,22 @@ With the sign-off's simulator settings (reltol 1e-3 and a 100 pA current toleran
 Attempt 2 removed the stored error: what vin_shift_mv still reads is vin returning to its settled level while the transfer's kick on the bias lines decays, with C1 attached. The function error fell from 4.35 to 0.84 mV over the three attempts. Meeting 0.5 mV would need the kick, or Cgs over the 6 pF hold, about six times smaller: Pa's drain capacitance and the filter capacitance on vbp set the first, and M1's size is set by its gm/Id and channel length. The row stays in signoff/pending with its best figure.
 
 With the follower drawn and extracted and C1 re-sized on the extracted load (doc/notes/layout.md), the sign-off in .ci/run at commit 5979f7e (and again at 381386d) reads 2.17 mV at tt, 1.82 at ss_cold and 2.57 at ff_hot, the function error 0.44 to 0.72 mV and dac_ratio 0.4990 to 0.5011. This was not a fourth attempt: nothing in the hold node changed but C1's size.
+
+## Attempt 4: the low-current follower
+
+The cause is M1's gate-source capacitance over vin's hold capacitance: with the first follower M1's gate was 9.2 pF of vin's 15.5 pF (coupling 0.60 in the model), so every move of node a after a transfer reached vin at 60%, and the line's connection kicked vin by 154 to 197 mV. The low-current follower removes the cause rather than the kick:
+
+- M1 to M4 at 120 um by 4 um instead of 800 um by 4 um, and branches of 12 uA, so M1's gate is about 1.44 pF;
+- C1 and C2 at 3.75 pF instead of 3 pF, so the coupling stays under 0.2 at ff_hot, where the bcs plates are smallest (with 3 pF the model read 0.215 there);
+- 1 pF from node c to vss, which halves what M3's gate-source capacitance passes to node c, and so to node a, when fo jumps toward the line's old level (vin_kick_mv 70.7 mV at ff_hot without it, 44.7 mV with it, schematic, one channel run each).
+
+The channel figure vin_kick_mv (scripts/post.py) is the largest move of vin from 10 ns before the line connects up to the read, over the channel's four conversions; the first, onto a line at 0 V, is the largest.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| hold_node_shift (vin_shift_mv) | 0.5 | 0.19 | 0.18 | 0.20 |
+| vin_kick (vin_kick_mv) | 70 | 31.7 | 26.3 | 37.7 |
+| hold_coupling (model coupling) | 0.2 | 0.159 | 0.143 | 0.180 |
+| function error (mV) | 8 | 1.58 | 1.34 | 1.46 |
+
+These are from the sign-off in .ci/run at commit 104b945, the follower extracted. hold_node_shift is met at every corner and at the four crossings (0.17 to 0.20 mV, crossings.md), and the row has left signoff/pending.

@@ -13,8 +13,8 @@ You build the follower core (M1 to M4, Pa, Nc, Po and the kick capacitor on node
 |---|---|---|
 | M1, M2, M3, M4 | two halves of 4 fingers, 15 um by 4 um, each half in its own n-well | w=120u l=4u ng=8 |
 | dummies | one finger, 15 um by 4 um, every terminal on its ring | not in the schematic |
-| Pa | 4 fingers, 16 um by 4 um | w=64u l=4u ng=4 |
-| Po | 2 fingers, 14.4 um by 4 um, 1.6 um higher than Pa so their gate strips line up | w=28.8u l=4u ng=2 |
+| Pa | 4 fingers, 14.9 um by 4 um | w=59.6u l=4u ng=4 |
+| Po | 2 fingers, 14.85 um by 4 um, its top level with Pa's so their gate strips line up | w=29.7u l=4u ng=2 |
 | Nc | 2 fingers, 14.4 um by 12 um | w=28.8u l=12u ng=2 |
 | kick capacitor | cap_cmim, 26 um by 26 um, over Nc, Pa and Po | Xkick, w=26u l=26u |
 
@@ -39,27 +39,27 @@ The kick capacitor is the kit's cap_cmim generator (without its guard ring, whic
 
 | Figure | Value |
 |---|---|
-| bounding box | 150.1 um by 39.06 um, from (0, -0.77) to (150.1, 38.29) |
-| area | 5863 um2, the same with the kick capacitor as without (the 50 uA follower was 31366 um2) |
+| bounding box | 150.1 um by 38.06 um, from (0, -0.77) to (150.1, 37.29) |
+| area | 5713 um2, the same with the kick capacitor as without (the 50 uA follower was 31366 um2) |
 | kick capacitor | MIM from (118.9, 5.0) to (144.9, 31.0), bottom plate from (118.3, 4.4) to (145.5, 31.6) |
 | free space | about 5 um by 18 um right of Nc |
 
-The area comes from scripts/layout_plot.py (`make plots`), which also draws doc/follower_layout.png, and lvs reports the same 5862.9 um2.
+The area comes from scripts/layout_plot.py (`make plots`), which also draws doc/follower_layout.png, and lvs reports the same 5712.8 um2.
 
 ## Checks
 
 `signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/follower.spice, capacitance extraction, and the tracking bench (benches/tracking.spice) at the three corners of the specification on the extracted netlist. The planted fault tests/faults/well_tie_vdd.patch ties the M1 wells to vdd in a copy of the script, and lvs catches it.
 
-The figures below are from one run of `signoff run signoff/core.toml` on the extracted follower with the kick capacitor, which ended SIGNOFF PASS.
+The figures below are from the sign-off in .ci/run at commit 104b945, on the extracted follower with the kick capacitor and Pa and Po at their final widths; it ended SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc | no violation |
-| lvs | 8 devices and 7 ports match; area 5862.9 um2 |
-| pex | 468.5 fF of wiring (454 fF before the kick capacitor) |
-| tracking, tt | 1.43 mV (limit 3 mV) |
-| tracking, ss_cold | 1.43 mV |
-| tracking, ff_hot | 1.41 mV |
+| lvs | 8 devices and 7 ports match; area 5712.8 um2 |
+| pex | 467.2 fF of wiring (454 fF before the kick capacitor) |
+| tracking, tt | 1.45 mV (limit 3 mV) |
+| tracking, ss_cold | 1.44 mV |
+| tracking, ff_hot | 1.44 mV |
 | fault well_tie_vdd | caught by lvs: M1's body on vdd |
 
 The largest parts of the wiring capacitance are the gate poly against the source and drain columns inside each pair device: 73 fF from b to c, 66 fF from a to b, 65 fF from c to fo and 61 fF from vin to a. Node a follows vin, so the last adds little to vin's load. vin also sees 11 fF to vss, 4 fF to b and 3 fF to c, as before the kick capacitor: its bottom plate covers no vin wire. Node c has 32 fF of wiring to vss besides the capacitor itself.
@@ -98,6 +98,8 @@ With the 12 uA follower extracted and C1 still at 45.61 um square, the channel b
 | ff_hot | 0.49984 | 1.56 |
 
 Each row is one run of `signoff sim signoff/sabuf.toml channel --corner CORNER`, the extracted follower with its fingers merged and every other block from its schematic. The 50 uA follower had needed C1 at 45.61 um square, where the same bench read 0.49998 at tt on Magic's netlist and 0.5001 on the merged one.
+
+C2 was then raised to 3.75 pF (50 um square) to keep vin's coupling to node a under 0.2 at ff_hot (hold_node.md), and C1 to 50.19 um square, again C2 plus about 25 fF, with the DAC's switches widened in proportion. The sign-off in .ci/run at commit 104b945 reads dac_ratio 0.5001, 0.5002 and 0.4999 at tt, ss_cold and ff_hot.
 
 ## The kick capacitor in the channel
 

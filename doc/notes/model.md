@@ -37,7 +37,7 @@ Each run writes its deck and data in the bench's run folder and includes the cor
 |---|---|---|
 | bias.sp | bias block | vbp and vbn |
 | pairs.sp | M1 and M3 over Vsg (2 mV steps) and Vsd (0.1 V steps), M2 and M4 as diodes | I(Vsg, Vsd) and I(Vsg) |
-| sources.sp | Pa, Po, Nc and each trim group at vbp and vbn, and at 1 mV more on the gate; the line switch at 1.6 V | I(V), output conductance, gate transconductance, switch resistance |
+| sources.sp | Pa, Po, Nc, the trim DAC with every group off and each trim group, at vbp and vbn and at 1 mV more on the gate; the line switch at 1.6 V | I(V), output conductance, gate transconductance, switch resistance; the all-off sweep is the balance source's base current, taken out of each group's sweep |
 | dac_capacitance.sp | DAC with C1 held at VL, follower, trim, comparator parked and enabled, line switch, bias | C_vin at 1.3, 1.6 and 1.9 V |
 | dac_charge.sp | DAC through four level shifters, conversions of code 31 at VH 1.9 V and code 7 at VH 1.5 V with waits of 1.5 us | C1 from the charge balance of each transfer, and the reset, select, transfer and last-transfer charges |
 | follower_noise.sp | DAC holding vin through 1 GH, follower, trim at the model's code, comparator parked, line switch open, ideal bias levels, M1 alone at the operating point | S_fo, C_meas, A, C_g |
@@ -59,11 +59,29 @@ It needs build/logic/sabuf_ctrl.vvp (make logic) and the extracted follower (mak
 | code_err_max_mv | largest error of the 32 levels at VL 1.3 V, VH 1.5 V, against VL + code (VH - VL)/32, trimmed at that reference |
 | monotonic | 1 where the 32 levels rise with every code at both VH 1.5 V and VH 1.9 V |
 | noise_uv | far-end noise from 1 kHz to 10 MHz |
-| agree_mv | largest model-minus-transistor difference of far - vin over codes 0, 8, 16, 24 and 31 at VH 1.9 V; printed only when both trim codes are equal |
+| agree_mv | largest model-minus-transistor difference of far - vin over codes 0, 8, 16, 24 and 31 at VH 1.9 V, with the model at the transistors' trim code |
 
 It also prints the trim code of each side, the offset before trim, the trim step, C1, the vin capacitances, k, the gains and each part of the noise. The run folder keeps model_levels.csv (the 32 levels and errors at both references), codes.csv (the 32 levels at VH 1.5 V alone, for the datasheet's transfer plot) and model_noise.csv (the far-end density and its parts).
 
 ## Results
+
+The low-current follower, in the sign-off in .ci/run at commit 104b945 (the transistor side is the extracted follower with every other block on its schematic, nominal):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code_err_max_mv (limit 6) | 0.71 | 0.74 | 1.23 |
+| monotonic | 1 | 1 | 1 |
+| noise_uv (limit 150) | 100.3 | 89.7 | 112.3 |
+| agree_mv (limit 1.5) | 0.041 | 0.090 | 0.017 |
+| trim code, model and transistors | 16, 16 | 17, 17 | 15, 15 |
+| coupling k (limit 0.2, hold_coupling) | 0.159 | 0.143 | 0.180 |
+| G_p, G_n | -1.86, -1.86 | -1.84, -1.79 | -1.88, -1.91 |
+| noise parts: follower, bias lines, line (uV) | 54.8, 83.4, 10.2 | 49.7, 74.1, 9.2 | 60.8, 93.7, 11.4 |
+
+The model's search leaves out the comparator's own offset (below), so where the crossing lies within a few tenths of a mV of a threshold, the two searches can end one code apart. That happened at tt in one run during the design (model 16, transistors 17), and the agreement row then gave no figure, since it was printed only for equal codes. The bench now compares the model's static errors at the transistors' trim code, and prints agree_model_code_mv, the agreement at the model's own code, when the codes differ. The row still compares code by code with signs kept.
+
+The tables below are from the first follower (50 uA branches).
+
 
 Model bench, one `signoff sim` at each corner (run folders build/exp/model/CORNER). The transistor side is the extracted follower with every other block on its schematic, nominal.
 
@@ -103,7 +121,7 @@ For comparison, the transistor noise bench reads 101.4, 87.1 and 119.7 uV in the
 
 ## Planted fault
 
-tests/faults/dac_c1_small.patch draws C1 at 1.5 pF (a 31.57 um square of cap_cmim, at the kit's 1.5 fF/um2 and 40 aF/um of edge). The [[fault]] entry dac_c1_small expects model_codes to fail. One `signoff sim signoff/sabuf.toml model --corner tt` in a patched copy of the project (build/exp/model/faultcopy) read C1 1.507 pF, code_err_max_mv 41.9 and monotonic 0, with agree_mv 0.033 and both trim codes at 16. In the sign-off at commit 6a58f45 (`.ci/run` on a clean clone) the fault failed model_codes at all three corners, 41.2 to 42.6 mV, and the model bench on the clean design read 1.05, 0.53 and 1.13 mV, with agree_mv 0.044, 0.064 and 0.028 mV; those figures equal the runs above.
+tests/faults/dac_c1_small.patch draws C1 at 1.5 pF (a 31.57 um square of cap_cmim, at the kit's 1.5 fF/um2 and 40 aF/um of edge). With the low-current follower C2 is 3.75 pF, so the fault's C1 is two fifths of C2 and the vin load; in the sign-off at commit 104b945 it failed model_codes at 53.5, 52.8 and 53.4 mV at tt, ss_cold and ff_hot. The figures that follow are from the first follower. The [[fault]] entry dac_c1_small expects model_codes to fail. One `signoff sim signoff/sabuf.toml model --corner tt` in a patched copy of the project (build/exp/model/faultcopy) read C1 1.507 pF, code_err_max_mv 41.9 and monotonic 0, with agree_mv 0.033 and both trim codes at 16. In the sign-off at commit 6a58f45 (`.ci/run` on a clean clone) the fault failed model_codes at all three corners, 41.2 to 42.6 mV, and the model bench on the clean design read 1.05, 0.53 and 1.13 mV, with agree_mv 0.044, 0.064 and 0.028 mV; those figures equal the runs above.
 
 ## Design failures
 

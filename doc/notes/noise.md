@@ -4,13 +4,13 @@ The noise bench (benches/noise.spice) estimates the noise at the far end of the 
 
 ## How the bench holds vin
 
-In the channel vin floats on C1 and C2 (3 pF each) after the last transfer, and M1's gate-source capacitance (near 8 pF) sits on it. The bench keeps that state and gives the floating node only a DC level.
+In the channel vin floats on C1 and C2 (3.75 pF each) after the last transfer, and M1's gate-source capacitance (about 1.4 pF with the low-current follower, near 8 pF with the first) sits on it. The bench keeps that state and gives the floating node only a DC level.
 
 | Element | Purpose |
 |---|---|
 | Vhold, 1.6 V | hold level, and the noise input source (ac 1) |
 | Lhold, 1 GH, Vhold to vin | sets vin at DC, makes no noise, and is 6.3 TOhm at 1 kHz against the 80 MOhm of the hold node |
-| Xprobe, rppd 0.5 um by 115 um at 1 uA | the bias filters' resistor, to show that rppd makes thermal noise |
+| Xprobe, rppd 0.5 um by 115 um at 1 uA | an rppd bar, to show that rppd makes thermal noise |
 
 The input-referred figure that `.noise` gives is not used, because the gain from Vhold through the inductor is near zero in the band. With the inductors at 100 GH instead, out_uv at tt stayed at 194.70 uV (with the 2 pF C2 of the first DAC), so the inductor does not load the hold node in the band.
 
@@ -29,6 +29,18 @@ You run it at one corner with `signoff sim signoff/sabuf.toml noise --corner tt`
 The bench also prints the eight largest contributors as progress lines (`noise: contributor N device uV`), from the listed bias and switch devices, the bias resistors and the line resistor. The follower is simulated extracted, finger groups under names that the layout sets, so its devices are not listed and fall in rest_noise_uv. Each device's share is the sum of its generators. The PSP103 vector named after the device alone holds only one of them.
 
 ## Results
+
+The low-current follower, in the sign-off in .ci/run at commit 104b945 (follower extracted, every other block from its schematic):
+
+| Figure | Aim | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| out_uv, .noise | 127 | 150 | 97.9 | 87.5 | 109.7 |
+| noise_uv, model | 127 | 150 | 100.3 | 89.7 | 112.3 |
+
+The aim of 127 uV, 15% inside the limit at every corner, is met with 17 uV to spare at ff_hot. The model splits the total into the follower's own devices (54.8, 49.7 and 60.8 uV), the bias lines through vbp and vbn (83.4, 74.1 and 93.7 uV) and the line resistor with the switch (10.2, 9.2 and 11.4 uV). The follower's share barely rose although its gm fell about four times (51.5 uV at tt before); the bias share fell, since vin follows node a by 0.16 instead of 0.60. Of the bias share, the two filter resistors (120 kOhm each, near 350 and 400 kHz with their plates and load gates) make most: 54.5 uV (vbn) and 50.1 uV (vbp) at tt in the noise bench's list of contributors.
+
+The first follower's figures follow.
+
 
 Schematic, one run at each corner with `signoff sim signoff/sabuf.toml noise --corner CORNER`, with C1 and C2 at 3 pF and the fifth p2 on.
 

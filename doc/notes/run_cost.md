@@ -59,7 +59,7 @@ The merged netlist finishes with the options unchanged. Its figures differ from 
 
 - The controller's flops are a bridge with a 2 kOhm output resistance and a wire load, with both polarities, and the level shifter takes both (circuits/controller.spice, circuits/level_shift.spice).
 - The trim DAC's binary groups are one device each, of the group's total width, so each group keeps its mismatch.
-- The conversion benches run with KLU, reltol 1e-3, a 20 ns step limit and `set xtrtol=7`.
+- The conversion benches run with KLU, reltol 1e-3, a 1 nA current tolerance and `set xtrtol=7`, with a step limit of 20 ns in the channel benches and 50 ns in the static and codes benches.
 - The channel benches simulate the extracted follower with its parallel fingers merged.
 - The static and codes benches park the clock between conversions. The channel bench keeps it running through its read windows, so clock feedthrough onto the held line is still judged.
 
@@ -70,3 +70,20 @@ The README's table gives the CPU time of every bench and corner in the last sign
 The whole .ci/run on a clean clone took 11 min 40 s on 8 cores and 89 CPU-minutes of user time at commit 00a7219, and 12 min 27 s and 95 CPU-minutes at commit 1d5bd49, so 45 to 48 minutes on 2 cores. The static bench is two thirds of it and the comparator's 90 runs a quarter.
 
 With the model bench, its fault, the controller's benches and the flow added, the whole .ci/run took 19 min 3 s on 8 cores and 122.6 CPU-minutes of user and system time at commit 6a58f45, so about 61 minutes on 2 cores. The new parts cost 12.5 CPU-minutes: the model bench 5.5 (most of it the static sequence on transistors that the agreement row needs), its C1 fault 5.3, the flow 1.7 and the logic benches well under 0.1. The static and comparator runs, with decks unchanged since commit 381386d, each took about 30% longer than there, so the sum grew from 84 to 122 CPU-minutes.
+
+## Low-current follower
+
+The aim for the low-current follower was the whole sign-off within 100 CPU-minutes on this machine. The smaller follower and bias changed little in a static run: about 11,500 time points, of which each conversion takes about 1,500 at its clock and phase edges, and about 65 to 75 s of CPU at tt. These trials were made on one static run at tt, from its run folder, four at a time on 8 cores (so each took longer than alone):
+
+| Trial | CPU s | Time points | Figures against the committed options |
+|---|---|---|---|
+| as committed (20 ns step limit) | 115.6 | 11625 | |
+| 50 ns step limit | 107.0 | 10653 | within 1 uV |
+| trapezoidal integration | 77.5 | 9235 | trim code 14 instead of 16, static error 3.99 instead of 1.68 mV: rejected |
+| vntol 10 uV | 110.1 | 11630 | within 1 uV |
+
+On one comparator run at tt, a step limit of 4 or 5 ns instead of 2 ns took as long or longer (26.1 and 20.4 s against 20.4 s), and reltol 1e-3 instead of 1e-4 gave no clear gain (26.6 and 23.8 s against 35.1 and 24.3 s on two samples, with offsets within 0.002 mV). The static and codes benches now take steps of up to 50 ns, where their clock is parked; the channel benches keep 20 ns, since they time the settling.
+
+The first clean-clone sign-off of the low-current follower (commit 1db71e0) stopped at one static sample: ss_cold sample 15 ended with 'timestep too small' at node vh at 18.26 us, as the comparator powered down at the end of the calibration, with a step limit of 50 or 20 ns alike. A 1 nA current tolerance (abstol 1e-9) lets it finish, and so does reltol 5e-4; the two runs' figures agree within 1 uV, and rshunt=1e12 still stopped. With 1 nA, all 60 static samples finish, and the channel and codes figures moved by under 5 uV.
+
+The spec runs of that sign-off added up to 100.6 CPU-minutes (static 68.8, comparator 24.2, channel 3.6, codes 1.5, the rest 2.5) before the model bench, the faults and the flow, and the whole .ci/run to 113 CPU-minutes. The next clean-clone run, at commit 104b945 with the 1 nA tolerance, took 100.5 CPU-minutes for the whole .ci/run, of which the build and tests take 0.5, with the static bench at 62.9 and the comparator at 20.4 (the README's table). The static runs' only change between the two runs is the current tolerance; how much of their 9% gain comes from it and how much from the machine's load was not measured. The aim of 100 CPU-minutes is reached and not beaten: the static bench's 60 runs and the comparator's 90 are four fifths of the sum, both rows with locked sample counts, and no trial above cut either by more than 7% without moving a figure.
