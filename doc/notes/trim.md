@@ -121,4 +121,4 @@ trim_step fails at every corner. On the final trim DAC, the sign-off in .ci/run 
 
 **Single-finger groups broke the binary ratio.** With each group as one finger of the group's width (16 um by 12 um for group 4), the trial at tt gave steps from 1.108 to 2.138 mV, the largest at code 15 to 16, and -22.87 mV at code 0 against -17.80 mV with separate units. The 1 um unit carries less current per um than a wide finger. The groups now have one finger per unit, and the offsets match those of 31 separate units within 0.001 mV at every code at tt.
 
-**Mid-code offset off by 6 mV at tt.** With the 12 uA follower and the trim generator, the trim bench read -6.1 mV at code 16 at tt (schematic). M1 carried 0.29 uA less than M2 and M3 0.37 uA less than M4: Pa and Po, sized on the vbp density, carry a little less per um in their wide fingers than the bias diode's narrow ones. Pa and Po were widened to balance them at tt, and the balance source then replaced Pa's share of the trim units (Balance source, above).
+**Mid-code offset off by 6 mV at tt.** With the 12 uA follower and the trim generator, the trim bench read -6.1 mV at code 16 at tt (schematic). M1 carried 0.29 uA less than M2 and M3 0.37 uA less than M4: Pa and Po, sized on the vbp density, carried a few per cent less against Nc than the densities promise; the bias diodes have narrower fingers and other drain voltages, and which of these it is was not separated. Pa and Po were widened to balance them at tt, and the balance source then replaced Pa's share of the trim units (Balance source, above).
