@@ -90,6 +90,8 @@ def build_follower(tables, curves):
 
     def group(name):
         voltage, current, shifted = curves[f"trim_{name}"]
+        if len(voltage) != len(base_voltage) or not np.allclose(voltage, base_voltage):
+            raise follower.ModelError(f"trim group {name} was swept over other voltages than the all-off sweep")
         return follower.Source(voltage, np.asarray(current) - base_current, np.asarray(shifted) - base_shifted,
                                blocks.GATE_SHIFT, name=f"trim_{name}")
 
