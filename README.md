@@ -87,7 +87,7 @@ The planted faults of signoff/sabuf.toml are each caught in the same run: dac_c1
 
 At the slowest conversion clock that the datasheet allows, 2 MHz, the line connects 1 us after the last transfer. `make slow-clock` and one run at the other corners (doc/notes/slow_clock.md, commit 194b575, outside CI) read a rise of 1.66, 1.79 and 1.55 us and a fall of 1.32, 1.33 and 1.32 us at tt, ss_cold and ff_hot, within 2 us.
 
-doc/notes/layout.md describes the drawn core, doc/notes/trim.md the trim DAC, doc/notes/bias_units.md the bias, doc/notes/hold_node.md the hold node, doc/notes/model.md the model, doc/notes/logic_bench.md the controller's benches and doc/notes/flow.md the flow.
+doc/notes/layout.md describes the drawn core, doc/notes/trim.md the trim DAC, doc/notes/bias_units.md the bias, doc/notes/hold_node.md the hold node, doc/notes/static_op.md the conversion benches' operating point, doc/notes/model.md the model, doc/notes/logic_bench.md the controller's benches and doc/notes/flow.md the flow. doc/design_review.rst keeps the review's findings with their fixes and the runs that cover them.
 
 ## Run cost
 
