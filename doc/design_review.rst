@@ -206,7 +206,7 @@ The plan of the low-current follower, the charge-sharing mode and the drawn bloc
    * - Moderate inversion and the LSB
      - At a coupling of 0.2, M1 sits in moderate inversion, so an LSB sized by 2 n Ut I_lsb / I would give steps of about 2.5 mV.
      - blocks trim_step
-     - The LSB is sized from the simulated gm: M1 reads 131 uS at 13.9 uA (gm/Id 9.5) at tt, so a 1.1 mV step takes about 0.07 uA a unit, 1/16 of the trim generator's current.
+     - The LSB is sized from the simulated gm: an operating point during the sizing read 131 uS at 13.9 uA in M1 (gm/Id 9.5) at tt, so a 1.1 mV step takes about 0.07 uA a unit, 1/16 of the trim generator's current; the trim bench then sets it.
      - trim_step at every corner
    * - Kick at a coupling of 0.2
      - A coupling of 0.2 still leaves a kick of about 65 mV on vin, since node a falls about 0.33 V when the line connects.
