@@ -20,7 +20,7 @@ Rcontrol control trim_high 1k
 Cwire_n vbn 0 100f
 Cwire_p vbp rail 100f
 
-* Loads on vbn
+* Loads on vbn, Nc as drawn in circuits/follower.spice
 Vnc_meter node_c nc_drain 0
 Xnc nc_drain vbn 0 0 sg13_hv_nmos w=28.8u l=12u ng=2
 Vtrim_meter node_b trim_out 0
@@ -28,11 +28,11 @@ Xtrim trim_high trim_high trim_high trim_high trim_high trim_high trim_out vbn r
 Vtail_meter node_tail tail_drain 0
 Xtail tail_drain vbn 0 0 sg13_hv_nmos w=24u l=12u
 
-* Loads on vbp
+* Loads on vbp, Pa and Po as drawn in circuits/follower.spice
 Vpa_meter pa_drain node_a 0
-Xpa pa_drain vbp rail rail sg13_hv_pmos w=64u l=4u ng=4
+Xpa pa_drain vbp rail rail sg13_hv_pmos w=59.6u l=4u ng=4
 Vpo_meter po_drain node_fo 0
-Xpo po_drain vbp rail rail sg13_hv_pmos w=28.8u l=4u ng=2
+Xpo po_drain vbp rail rail sg13_hv_pmos w=29.7u l=4u ng=2
 
 * Ramp end as a node for the control section
 Vmark ramp_end 0 {tramp}
@@ -82,7 +82,7 @@ wrdata startup.dat supply vbn vbp nc_ua pa_ua
 
 * Figures
 let iref = abs(i(vnc_meter)[last]) * 24 / 28.8 * 1e6
-let iref_p = abs(i(vpo_meter)[last]) * 24 / 28.8 * 1e6
+let iref_p = abs(i(vpo_meter)[last]) * 24 / 29.7 * 1e6
 let ibias = abs(i(vbias_meter)[last]) * 1e6
 if fail = 0
   let settle_n = settle_vnc_meter
