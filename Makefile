@@ -24,21 +24,24 @@ $(VENV)/.done: requirements.txt
 stimulus: venv
 	$(PYTHON) scripts/stimulus.py benches/stimulus
 
-# Follower core layout, its GDS and extracted netlist under build/
+# Drawn blocks, their GDS and extracted netlists under build/
+# Each block's configuration in signoff/ extracts it; the follower's is signoff/core.toml.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := follower
+config_of = signoff/$(if $(filter follower,$(1)),core,$(1)).toml
 
-layout: venv build/layout/follower.gds build/extracted/follower.spice build/extracted/follower_merged.spice
+layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/$(block).spice build/extracted/$(block)_merged.spice)
 
-build/layout/follower.gds: layout/follower.tcl
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/follower.tcl < /dev/null
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 
-build/extracted/follower.spice: build/layout/follower.gds circuits/follower.spice
-	signoff extract signoff/core.toml follower
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice
+	signoff extract $(call config_of,$*) $*
 
-# The channel benches simulate the follower with its fingers merged, the same circuit at a
-# twentieth of the devices
-build/extracted/follower_merged.spice: build/extracted/follower.spice scripts/merge_fingers.py $(VENV)/.done
-	$(PYTHON) scripts/merge_fingers.py build/extracted/follower.spice $@
+# The channel benches simulate each drawn block with its fingers merged, the same circuit with
+# far fewer devices
+build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py $(VENV)/.done
+	$(PYTHON) scripts/merge_fingers.py $< $@
 
 # Layout plot and area for doc/, committed with scripts/layout_plot.py
 plots: venv layout
