@@ -27,19 +27,21 @@ stimulus: venv
 # Drawn blocks, their GDS and extracted netlists under build/
 # Each block's configuration in signoff/ extracts it; the follower's is signoff/core.toml.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := follower
+DRAWN := follower dac trim_dac comparator
+MERGED := follower trim_dac comparator
 config_of = signoff/$(if $(filter follower,$(1)),core,$(1)).toml
 
-layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/$(block).spice build/extracted/$(block)_merged.spice)
+layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/$(block).spice) \
+  $(foreach block,$(MERGED),build/extracted/$(block)_merged.spice)
 
-build/layout/%.gds: layout/%.tcl layout/devices.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl $(VENV)/.done
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 
 build/extracted/%.spice: build/layout/%.gds circuits/%.spice
 	signoff extract $(call config_of,$*) $*
 
-# The channel benches simulate each drawn block with its fingers merged, the same circuit with
-# far fewer devices
+# The channel benches simulate a drawn block of many fingers with its fingers merged, the same
+# circuit with far fewer devices
 build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py $(VENV)/.done
 	$(PYTHON) scripts/merge_fingers.py $< $@
 

@@ -2,10 +2,53 @@
 .subckt dac vh vl vin dac_reset dac_resetb p1_high p1_highb p1_low p1_lowb p2 p2b vdd vss
 
 * sampling capacitor C1, charged to VH or VL in p1
-XC1 share vss cap_cmim w=50.19u l=50.19u mm_ok=1 $ C2 plus the 25 fF that vin's load adds in the channel with the extracted follower, so sharing halves
+* 20 unit plates in the common-centroid array of layout/dac.tcl. So that sharing halves, C1 with
+* share's wiring and switches equals C2 with vin's and the 20.5 fF that the extracted follower puts
+* on vin, less twice the 13 fF from share to vin; on the drawn wiring C1 is 6.7 fF under C2.
+XC1_1 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_2 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_3 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_4 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_5 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_6 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_7 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_8 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_9 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_10 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_11 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_12 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_13 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_14 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_15 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_16 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_17 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_18 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_19 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
+XC1_20 share vss cap_cmim w=11.17u l=11.17u mm_ok=1 $ C2's unit less 10 nm, sized on the extracted ratio
 
 * hold capacitor C2 on vin, 3.75 pF
-XC2 vin vss cap_cmim w=50u l=50u mm_ok=1 $ 3.75 pF; with C1 on vin after the last transfer, the 7.5 pF hold keeps vin's coupling to node a through M1's 1.5 pF of gate under 0.2 at ff_hot, where bcs plates are smallest
+* With C1 on vin after the last transfer, the 7.5 pF hold keeps vin's coupling to node a through M1's
+* 1.5 pF of gate under 0.2 at ff_hot, where bcs plates are smallest.
+XC2_1 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_2 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_3 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_4 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_5 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_6 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_7 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_8 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_9 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_10 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_11 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_12 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_13 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_14 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_15 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_16 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_17 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_18 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_19 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
+XC2_20 vin vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ one twentieth of 3.75 pF, 2500 um2 in all
 
 * reset, vin to VL
 XNr vin dac_reset vl vss sg13_hv_nmos w=1.9u l=0.45u $ settles 7.5 pF to VL within the 125 ns reset cycle; width scales with C, so injection over C stays
@@ -23,3 +66,4 @@ XPl share p1_lowb vl vdd sg13_hv_pmos w=3.8u l=0.4u $ as XPr
 XNs vin p2 share vss sg13_hv_nmos w=1.9u l=0.45u $ as XNr
 XPs vin p2b share vdd sg13_hv_pmos w=3.8u l=0.4u $ as XPr
 .ends dac
+
