@@ -4,7 +4,9 @@ CAL_PERIOD = 500e-9
 CONVERT_PERIOD = 125e-9
 EDGE = 2e-9
 RELEASE = 2e-6
-SWITCH = 21e-6
+# Calibration ends 16.25 us after the release, at 18.25 us; the conversion clock takes over 1.5
+# calibration cycles later, since every 2 MHz edge after it costs time points and serves nothing.
+SWITCH = 19e-6
 SLOT_CYCLES = 46
 LAST_TRANSFER_CYCLE = 21
 READ_DELAY = 3e-6

@@ -45,10 +45,10 @@ def test_running_clock_keeps_the_read_window():
     assert all(b - a == pytest.approx(schedule.CONVERT_PERIOD) for a, b in zip(running, running[1:]))
 
 
-@pytest.mark.parametrize("period, first_e0, first_last", [(125e-9, 21.1875e-6, 23.8125e-6), (500e-9, 21.75e-6, 32.25e-6)])
+@pytest.mark.parametrize("period, first_e0, first_last", [(125e-9, 19.1875e-6, 21.8125e-6), (500e-9, 19.75e-6, 30.25e-6)])
 def test_known_period_gives_known_edges(period, first_e0, first_last):
     codes = [0, 31]
-    assert schedule.convert_edges(2, period) == pytest.approx([21e-6 + period / 2, 21e-6 + 1.5 * period], abs=1e-15)
+    assert schedule.convert_edges(2, period) == pytest.approx([19e-6 + period / 2, 19e-6 + 1.5 * period], abs=1e-15)
     assert schedule.start_edges(codes, period) == pytest.approx([first_e0, first_e0 + 46 * period], abs=1e-15)
     assert schedule.last_transfers(codes, period) == pytest.approx([first_last, first_last + 46 * period], abs=1e-15)
     assert schedule.stop_time(codes, period) == pytest.approx(first_last + 46 * period + 3.2e-6, abs=1e-15)
@@ -67,12 +67,12 @@ def test_slow_plan_clock_and_data():
     codes = plan["codes"]
     stop = schedule.stop_time(codes, plan["period"])
     edges = conversion_edges(codes, rising_edges(stimulus.clock_points(stop, codes, plan["idle_clock"], plan["period"])))
-    assert edges[0] == pytest.approx(21.25e-6)
+    assert edges[0] == pytest.approx(19.25e-6)
     assert all(b - a == pytest.approx(500e-9) for a, b in zip(edges, edges[1:]))
     start, din = stimulus.data_changes([1], plan["period"])
-    assert [t for t, _ in start] == pytest.approx([21.5e-6, 22.0e-6])
-    assert din[0] == (pytest.approx(23.0e-6), True)
-    assert din[1] == (pytest.approx(25.0e-6), False)
+    assert [t for t, _ in start] == pytest.approx([19.5e-6, 20.0e-6])
+    assert din[0] == (pytest.approx(21.0e-6), True)
+    assert din[1] == (pytest.approx(23.0e-6), False)
 
 
 def test_committed_stimulus_matches_its_generator(tmp_path):

@@ -1,6 +1,6 @@
 * Stimulus of the channel bench, written by scripts/stimulus.py from scripts/schedule.py; do not edit
 .param vl_level=1.3 vh_level=1.9
-.csparam tstop=4.426250e-05
+.csparam tstop=4.226250e-05
 .csparam tmax=2.000000e-08
 Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 502.0000n 0 750.0000n 0 752.0000n {dvdd} 1000.0000n {dvdd}
 + 1002.0000n 0 1250.0000n 0 1252.0000n {dvdd} 1500.0000n {dvdd} 1502.0000n 0 1750.0000n 0 1752.0000n {dvdd} 2000.0000n {dvdd}
@@ -21,8 +21,14 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 16002.0000n 0 16250.0000n 0 16252.0000n {dvdd} 16500.0000n {dvdd} 16502.0000n 0 16750.0000n 0 16752.0000n {dvdd} 17000.0000n {dvdd}
 + 17002.0000n 0 17250.0000n 0 17252.0000n {dvdd} 17500.0000n {dvdd} 17502.0000n 0 17750.0000n 0 17752.0000n {dvdd} 18000.0000n {dvdd}
 + 18002.0000n 0 18250.0000n 0 18252.0000n {dvdd} 18500.0000n {dvdd} 18502.0000n 0 18750.0000n 0 18752.0000n {dvdd} 19000.0000n {dvdd}
-+ 19002.0000n 0 19250.0000n 0 19252.0000n {dvdd} 19500.0000n {dvdd} 19502.0000n 0 19750.0000n 0 19752.0000n {dvdd} 20000.0000n {dvdd}
-+ 20002.0000n 0 20250.0000n 0 20252.0000n {dvdd} 20500.0000n {dvdd} 20502.0000n 0 20750.0000n 0 20752.0000n {dvdd} 21000.0000n {dvdd}
++ 19002.0000n 0 19062.5000n 0 19064.5000n {dvdd} 19125.0000n {dvdd} 19127.0000n 0 19187.5000n 0 19189.5000n {dvdd} 19250.0000n {dvdd}
++ 19252.0000n 0 19312.5000n 0 19314.5000n {dvdd} 19375.0000n {dvdd} 19377.0000n 0 19437.5000n 0 19439.5000n {dvdd} 19500.0000n {dvdd}
++ 19502.0000n 0 19562.5000n 0 19564.5000n {dvdd} 19625.0000n {dvdd} 19627.0000n 0 19687.5000n 0 19689.5000n {dvdd} 19750.0000n {dvdd}
++ 19752.0000n 0 19812.5000n 0 19814.5000n {dvdd} 19875.0000n {dvdd} 19877.0000n 0 19937.5000n 0 19939.5000n {dvdd} 20000.0000n {dvdd}
++ 20002.0000n 0 20062.5000n 0 20064.5000n {dvdd} 20125.0000n {dvdd} 20127.0000n 0 20187.5000n 0 20189.5000n {dvdd} 20250.0000n {dvdd}
++ 20252.0000n 0 20312.5000n 0 20314.5000n {dvdd} 20375.0000n {dvdd} 20377.0000n 0 20437.5000n 0 20439.5000n {dvdd} 20500.0000n {dvdd}
++ 20502.0000n 0 20562.5000n 0 20564.5000n {dvdd} 20625.0000n {dvdd} 20627.0000n 0 20687.5000n 0 20689.5000n {dvdd} 20750.0000n {dvdd}
++ 20752.0000n 0 20812.5000n 0 20814.5000n {dvdd} 20875.0000n {dvdd} 20877.0000n 0 20937.5000n 0 20939.5000n {dvdd} 21000.0000n {dvdd}
 + 21002.0000n 0 21062.5000n 0 21064.5000n {dvdd} 21125.0000n {dvdd} 21127.0000n 0 21187.5000n 0 21189.5000n {dvdd} 21250.0000n {dvdd}
 + 21252.0000n 0 21312.5000n 0 21314.5000n {dvdd} 21375.0000n {dvdd} 21377.0000n 0 21437.5000n 0 21439.5000n {dvdd} 21500.0000n {dvdd}
 + 21502.0000n 0 21562.5000n 0 21564.5000n {dvdd} 21625.0000n {dvdd} 21627.0000n 0 21687.5000n 0 21689.5000n {dvdd} 21750.0000n {dvdd}
@@ -108,17 +114,9 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 41502.0000n 0 41562.5000n 0 41564.5000n {dvdd} 41625.0000n {dvdd} 41627.0000n 0 41687.5000n 0 41689.5000n {dvdd} 41750.0000n {dvdd}
 + 41752.0000n 0 41812.5000n 0 41814.5000n {dvdd} 41875.0000n {dvdd} 41877.0000n 0 41937.5000n 0 41939.5000n {dvdd} 42000.0000n {dvdd}
 + 42002.0000n 0 42062.5000n 0 42064.5000n {dvdd} 42125.0000n {dvdd} 42127.0000n 0 42187.5000n 0 42189.5000n {dvdd} 42250.0000n {dvdd}
-+ 42252.0000n 0 42312.5000n 0 42314.5000n {dvdd} 42375.0000n {dvdd} 42377.0000n 0 42437.5000n 0 42439.5000n {dvdd} 42500.0000n {dvdd}
-+ 42502.0000n 0 42562.5000n 0 42564.5000n {dvdd} 42625.0000n {dvdd} 42627.0000n 0 42687.5000n 0 42689.5000n {dvdd} 42750.0000n {dvdd}
-+ 42752.0000n 0 42812.5000n 0 42814.5000n {dvdd} 42875.0000n {dvdd} 42877.0000n 0 42937.5000n 0 42939.5000n {dvdd} 43000.0000n {dvdd}
-+ 43002.0000n 0 43062.5000n 0 43064.5000n {dvdd} 43125.0000n {dvdd} 43127.0000n 0 43187.5000n 0 43189.5000n {dvdd} 43250.0000n {dvdd}
-+ 43252.0000n 0 43312.5000n 0 43314.5000n {dvdd} 43375.0000n {dvdd} 43377.0000n 0 43437.5000n 0 43439.5000n {dvdd} 43500.0000n {dvdd}
-+ 43502.0000n 0 43562.5000n 0 43564.5000n {dvdd} 43625.0000n {dvdd} 43627.0000n 0 43687.5000n 0 43689.5000n {dvdd} 43750.0000n {dvdd}
-+ 43752.0000n 0 43812.5000n 0 43814.5000n {dvdd} 43875.0000n {dvdd} 43877.0000n 0 43937.5000n 0 43939.5000n {dvdd} 44000.0000n {dvdd}
-+ 44002.0000n 0 44062.5000n 0 44064.5000n {dvdd} 44125.0000n {dvdd} 44127.0000n 0 44187.5000n 0 44189.5000n {dvdd} 44250.0000n {dvdd}
-+ 44252.0000n 0)
++ 42252.0000n 0)
 Vrst rst_n_source 0 pwl(0.0000n 0 2000.0000n 0 2002.0000n {dvdd})
-Vstart start_source 0 pwl(0.0000n 0 21125.0000n 0 21127.0000n {dvdd} 21250.0000n {dvdd} 21252.0000n 0 26875.0000n 0 26877.0000n {dvdd} 27000.0000n {dvdd}
-+ 27002.0000n 0 32625.0000n 0 32627.0000n {dvdd} 32750.0000n {dvdd} 32752.0000n 0 38375.0000n 0 38377.0000n {dvdd} 38500.0000n {dvdd}
-+ 38502.0000n 0)
-Vdin din_source 0 pwl(0.0000n 0 27250.0000n 0 27252.0000n {dvdd} 33000.0000n {dvdd} 33002.0000n 0 40750.0000n 0 40752.0000n {dvdd})
+Vstart start_source 0 pwl(0.0000n 0 19125.0000n 0 19127.0000n {dvdd} 19250.0000n {dvdd} 19252.0000n 0 24875.0000n 0 24877.0000n {dvdd} 25000.0000n {dvdd}
++ 25002.0000n 0 30625.0000n 0 30627.0000n {dvdd} 30750.0000n {dvdd} 30752.0000n 0 36375.0000n 0 36377.0000n {dvdd} 36500.0000n {dvdd}
++ 36502.0000n 0)
+Vdin din_source 0 pwl(0.0000n 0 25250.0000n 0 25252.0000n {dvdd} 31000.0000n {dvdd} 31002.0000n 0 38750.0000n 0 38752.0000n {dvdd})

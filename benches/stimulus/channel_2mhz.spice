@@ -1,6 +1,6 @@
 * Stimulus of the channel_2mhz bench, written by scripts/stimulus.py from scripts/schedule.py; do not edit
 .param vl_level=1.3 vh_level=1.9
-.csparam tstop=1.044500e-04
+.csparam tstop=1.024500e-04
 .csparam tmax=2.000000e-08
 Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 502.0000n 0 750.0000n 0 752.0000n {dvdd} 1000.0000n {dvdd}
 + 1002.0000n 0 1250.0000n 0 1252.0000n {dvdd} 1500.0000n {dvdd} 1502.0000n 0 1750.0000n 0 1752.0000n {dvdd} 2000.0000n {dvdd}
@@ -104,11 +104,9 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 99002.0000n 0 99250.0000n 0 99252.0000n {dvdd} 99500.0000n {dvdd} 99502.0000n 0 99750.0000n 0 99752.0000n {dvdd} 100000.0000n {dvdd}
 + 100002.0000n 0 100250.0000n 0 100252.0000n {dvdd} 100500.0000n {dvdd} 100502.0000n 0 100750.0000n 0 100752.0000n {dvdd} 101000.0000n {dvdd}
 + 101002.0000n 0 101250.0000n 0 101252.0000n {dvdd} 101500.0000n {dvdd} 101502.0000n 0 101750.0000n 0 101752.0000n {dvdd} 102000.0000n {dvdd}
-+ 102002.0000n 0 102250.0000n 0 102252.0000n {dvdd} 102500.0000n {dvdd} 102502.0000n 0 102750.0000n 0 102752.0000n {dvdd} 103000.0000n {dvdd}
-+ 103002.0000n 0 103250.0000n 0 103252.0000n {dvdd} 103500.0000n {dvdd} 103502.0000n 0 103750.0000n 0 103752.0000n {dvdd} 104000.0000n {dvdd}
-+ 104002.0000n 0 104250.0000n 0 104252.0000n {dvdd} 104500.0000n {dvdd} 104502.0000n 0)
++ 102002.0000n 0 102250.0000n 0 102252.0000n {dvdd} 102500.0000n {dvdd} 102502.0000n 0)
 Vrst rst_n_source 0 pwl(0.0000n 0 2000.0000n 0 2002.0000n {dvdd})
-Vstart start_source 0 pwl(0.0000n 0 21500.0000n 0 21502.0000n {dvdd} 22000.0000n {dvdd} 22002.0000n 0 44500.0000n 0 44502.0000n {dvdd} 45000.0000n {dvdd}
-+ 45002.0000n 0 67500.0000n 0 67502.0000n {dvdd} 68000.0000n {dvdd} 68002.0000n 0 90500.0000n 0 90502.0000n {dvdd} 91000.0000n {dvdd}
-+ 91002.0000n 0)
-Vdin din_source 0 pwl(0.0000n 0 46000.0000n 0 46002.0000n {dvdd} 69000.0000n {dvdd} 69002.0000n 0 100000.0000n 0 100002.0000n {dvdd})
+Vstart start_source 0 pwl(0.0000n 0 19500.0000n 0 19502.0000n {dvdd} 20000.0000n {dvdd} 20002.0000n 0 42500.0000n 0 42502.0000n {dvdd} 43000.0000n {dvdd}
++ 43002.0000n 0 65500.0000n 0 65502.0000n {dvdd} 66000.0000n {dvdd} 66002.0000n 0 88500.0000n 0 88502.0000n {dvdd} 89000.0000n {dvdd}
++ 89002.0000n 0)
+Vdin din_source 0 pwl(0.0000n 0 44000.0000n 0 44002.0000n {dvdd} 67000.0000n {dvdd} 67002.0000n 0 98000.0000n 0 98002.0000n {dvdd})

@@ -1,6 +1,6 @@
 * Stimulus of the codes bench, written by scripts/stimulus.py from scripts/schedule.py; do not edit
 .param vl_level=1.3 vh_level=1.5
-.csparam tstop=5.576250e-05
+.csparam tstop=5.376250e-05
 .csparam tmax=5.000000e-08
 Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 502.0000n 0 750.0000n 0 752.0000n {dvdd} 1000.0000n {dvdd}
 + 1002.0000n 0 1250.0000n 0 1252.0000n {dvdd} 1500.0000n {dvdd} 1502.0000n 0 1750.0000n 0 1752.0000n {dvdd} 2000.0000n {dvdd}
@@ -21,95 +21,93 @@ Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 50
 + 16002.0000n 0 16250.0000n 0 16252.0000n {dvdd} 16500.0000n {dvdd} 16502.0000n 0 16750.0000n 0 16752.0000n {dvdd} 17000.0000n {dvdd}
 + 17002.0000n 0 17250.0000n 0 17252.0000n {dvdd} 17500.0000n {dvdd} 17502.0000n 0 17750.0000n 0 17752.0000n {dvdd} 18000.0000n {dvdd}
 + 18002.0000n 0 18250.0000n 0 18252.0000n {dvdd} 18500.0000n {dvdd} 18502.0000n 0 18750.0000n 0 18752.0000n {dvdd} 19000.0000n {dvdd}
-+ 19002.0000n 0 19250.0000n 0 19252.0000n {dvdd} 19500.0000n {dvdd} 19502.0000n 0 19750.0000n 0 19752.0000n {dvdd} 20000.0000n {dvdd}
-+ 20002.0000n 0 20250.0000n 0 20252.0000n {dvdd} 20500.0000n {dvdd} 20502.0000n 0 20750.0000n 0 20752.0000n {dvdd} 21000.0000n {dvdd}
++ 19002.0000n 0 19062.5000n 0 19064.5000n {dvdd} 19125.0000n {dvdd} 19127.0000n 0 19187.5000n 0 19189.5000n {dvdd} 19250.0000n {dvdd}
++ 19252.0000n 0 19312.5000n 0 19314.5000n {dvdd} 19375.0000n {dvdd} 19377.0000n 0 19437.5000n 0 19439.5000n {dvdd} 19500.0000n {dvdd}
++ 19502.0000n 0 19562.5000n 0 19564.5000n {dvdd} 19625.0000n {dvdd} 19627.0000n 0 19687.5000n 0 19689.5000n {dvdd} 19750.0000n {dvdd}
++ 19752.0000n 0 19812.5000n 0 19814.5000n {dvdd} 19875.0000n {dvdd} 19877.0000n 0 19937.5000n 0 19939.5000n {dvdd} 20000.0000n {dvdd}
++ 20002.0000n 0 20062.5000n 0 20064.5000n {dvdd} 20125.0000n {dvdd} 20127.0000n 0 20187.5000n 0 20189.5000n {dvdd} 20250.0000n {dvdd}
++ 20252.0000n 0 20312.5000n 0 20314.5000n {dvdd} 20375.0000n {dvdd} 20377.0000n 0 20437.5000n 0 20439.5000n {dvdd} 20500.0000n {dvdd}
++ 20502.0000n 0 20562.5000n 0 20564.5000n {dvdd} 20625.0000n {dvdd} 20627.0000n 0 20687.5000n 0 20689.5000n {dvdd} 20750.0000n {dvdd}
++ 20752.0000n 0 20812.5000n 0 20814.5000n {dvdd} 20875.0000n {dvdd} 20877.0000n 0 20937.5000n 0 20939.5000n {dvdd} 21000.0000n {dvdd}
 + 21002.0000n 0 21062.5000n 0 21064.5000n {dvdd} 21125.0000n {dvdd} 21127.0000n 0 21187.5000n 0 21189.5000n {dvdd} 21250.0000n {dvdd}
 + 21252.0000n 0 21312.5000n 0 21314.5000n {dvdd} 21375.0000n {dvdd} 21377.0000n 0 21437.5000n 0 21439.5000n {dvdd} 21500.0000n {dvdd}
 + 21502.0000n 0 21562.5000n 0 21564.5000n {dvdd} 21625.0000n {dvdd} 21627.0000n 0 21687.5000n 0 21689.5000n {dvdd} 21750.0000n {dvdd}
 + 21752.0000n 0 21812.5000n 0 21814.5000n {dvdd} 21875.0000n {dvdd} 21877.0000n 0 21937.5000n 0 21939.5000n {dvdd} 22000.0000n {dvdd}
 + 22002.0000n 0 22062.5000n 0 22064.5000n {dvdd} 22125.0000n {dvdd} 22127.0000n 0 22187.5000n 0 22189.5000n {dvdd} 22250.0000n {dvdd}
-+ 22252.0000n 0 22312.5000n 0 22314.5000n {dvdd} 22375.0000n {dvdd} 22377.0000n 0 22437.5000n 0 22439.5000n {dvdd} 22500.0000n {dvdd}
-+ 22502.0000n 0 22562.5000n 0 22564.5000n {dvdd} 22625.0000n {dvdd} 22627.0000n 0 22687.5000n 0 22689.5000n {dvdd} 22750.0000n {dvdd}
-+ 22752.0000n 0 22812.5000n 0 22814.5000n {dvdd} 22875.0000n {dvdd} 22877.0000n 0 22937.5000n 0 22939.5000n {dvdd} 23000.0000n {dvdd}
-+ 23002.0000n 0 23062.5000n 0 23064.5000n {dvdd} 23125.0000n {dvdd} 23127.0000n 0 23187.5000n 0 23189.5000n {dvdd} 23250.0000n {dvdd}
-+ 23252.0000n 0 23312.5000n 0 23314.5000n {dvdd} 23375.0000n {dvdd} 23377.0000n 0 23437.5000n 0 23439.5000n {dvdd} 23500.0000n {dvdd}
-+ 23502.0000n 0 23562.5000n 0 23564.5000n {dvdd} 23625.0000n {dvdd} 23627.0000n 0 23687.5000n 0 23689.5000n {dvdd} 23750.0000n {dvdd}
-+ 23752.0000n 0 23812.5000n 0 23814.5000n {dvdd} 23875.0000n {dvdd} 23877.0000n 0 23937.5000n 0 23939.5000n {dvdd} 24000.0000n {dvdd}
-+ 24002.0000n 0 24062.5000n 0 24064.5000n {dvdd} 24125.0000n {dvdd} 24127.0000n 0 24187.5000n 0 24189.5000n {dvdd} 24250.0000n {dvdd}
-+ 24252.0000n 0 26687.5000n 0 26689.5000n {dvdd} 26750.0000n {dvdd} 26752.0000n 0 26812.5000n 0 26814.5000n {dvdd} 26875.0000n {dvdd}
++ 22252.0000n 0 24687.5000n 0 24689.5000n {dvdd} 24750.0000n {dvdd} 24752.0000n 0 24812.5000n 0 24814.5000n {dvdd} 24875.0000n {dvdd}
++ 24877.0000n 0 24937.5000n 0 24939.5000n {dvdd} 25000.0000n {dvdd} 25002.0000n 0 25062.5000n 0 25064.5000n {dvdd} 25125.0000n {dvdd}
++ 25127.0000n 0 25187.5000n 0 25189.5000n {dvdd} 25250.0000n {dvdd} 25252.0000n 0 25312.5000n 0 25314.5000n {dvdd} 25375.0000n {dvdd}
++ 25377.0000n 0 25437.5000n 0 25439.5000n {dvdd} 25500.0000n {dvdd} 25502.0000n 0 25562.5000n 0 25564.5000n {dvdd} 25625.0000n {dvdd}
++ 25627.0000n 0 25687.5000n 0 25689.5000n {dvdd} 25750.0000n {dvdd} 25752.0000n 0 25812.5000n 0 25814.5000n {dvdd} 25875.0000n {dvdd}
++ 25877.0000n 0 25937.5000n 0 25939.5000n {dvdd} 26000.0000n {dvdd} 26002.0000n 0 26062.5000n 0 26064.5000n {dvdd} 26125.0000n {dvdd}
++ 26127.0000n 0 26187.5000n 0 26189.5000n {dvdd} 26250.0000n {dvdd} 26252.0000n 0 26312.5000n 0 26314.5000n {dvdd} 26375.0000n {dvdd}
++ 26377.0000n 0 26437.5000n 0 26439.5000n {dvdd} 26500.0000n {dvdd} 26502.0000n 0 26562.5000n 0 26564.5000n {dvdd} 26625.0000n {dvdd}
++ 26627.0000n 0 26687.5000n 0 26689.5000n {dvdd} 26750.0000n {dvdd} 26752.0000n 0 26812.5000n 0 26814.5000n {dvdd} 26875.0000n {dvdd}
 + 26877.0000n 0 26937.5000n 0 26939.5000n {dvdd} 27000.0000n {dvdd} 27002.0000n 0 27062.5000n 0 27064.5000n {dvdd} 27125.0000n {dvdd}
 + 27127.0000n 0 27187.5000n 0 27189.5000n {dvdd} 27250.0000n {dvdd} 27252.0000n 0 27312.5000n 0 27314.5000n {dvdd} 27375.0000n {dvdd}
 + 27377.0000n 0 27437.5000n 0 27439.5000n {dvdd} 27500.0000n {dvdd} 27502.0000n 0 27562.5000n 0 27564.5000n {dvdd} 27625.0000n {dvdd}
 + 27627.0000n 0 27687.5000n 0 27689.5000n {dvdd} 27750.0000n {dvdd} 27752.0000n 0 27812.5000n 0 27814.5000n {dvdd} 27875.0000n {dvdd}
-+ 27877.0000n 0 27937.5000n 0 27939.5000n {dvdd} 28000.0000n {dvdd} 28002.0000n 0 28062.5000n 0 28064.5000n {dvdd} 28125.0000n {dvdd}
-+ 28127.0000n 0 28187.5000n 0 28189.5000n {dvdd} 28250.0000n {dvdd} 28252.0000n 0 28312.5000n 0 28314.5000n {dvdd} 28375.0000n {dvdd}
-+ 28377.0000n 0 28437.5000n 0 28439.5000n {dvdd} 28500.0000n {dvdd} 28502.0000n 0 28562.5000n 0 28564.5000n {dvdd} 28625.0000n {dvdd}
-+ 28627.0000n 0 28687.5000n 0 28689.5000n {dvdd} 28750.0000n {dvdd} 28752.0000n 0 28812.5000n 0 28814.5000n {dvdd} 28875.0000n {dvdd}
-+ 28877.0000n 0 28937.5000n 0 28939.5000n {dvdd} 29000.0000n {dvdd} 29002.0000n 0 29062.5000n 0 29064.5000n {dvdd} 29125.0000n {dvdd}
-+ 29127.0000n 0 29187.5000n 0 29189.5000n {dvdd} 29250.0000n {dvdd} 29252.0000n 0 29312.5000n 0 29314.5000n {dvdd} 29375.0000n {dvdd}
-+ 29377.0000n 0 29437.5000n 0 29439.5000n {dvdd} 29500.0000n {dvdd} 29502.0000n 0 29562.5000n 0 29564.5000n {dvdd} 29625.0000n {dvdd}
-+ 29627.0000n 0 29687.5000n 0 29689.5000n {dvdd} 29750.0000n {dvdd} 29752.0000n 0 29812.5000n 0 29814.5000n {dvdd} 29875.0000n {dvdd}
-+ 29877.0000n 0 29937.5000n 0 29939.5000n {dvdd} 30000.0000n {dvdd} 30002.0000n 0 32437.5000n 0 32439.5000n {dvdd} 32500.0000n {dvdd}
++ 27877.0000n 0 27937.5000n 0 27939.5000n {dvdd} 28000.0000n {dvdd} 28002.0000n 0 30437.5000n 0 30439.5000n {dvdd} 30500.0000n {dvdd}
++ 30502.0000n 0 30562.5000n 0 30564.5000n {dvdd} 30625.0000n {dvdd} 30627.0000n 0 30687.5000n 0 30689.5000n {dvdd} 30750.0000n {dvdd}
++ 30752.0000n 0 30812.5000n 0 30814.5000n {dvdd} 30875.0000n {dvdd} 30877.0000n 0 30937.5000n 0 30939.5000n {dvdd} 31000.0000n {dvdd}
++ 31002.0000n 0 31062.5000n 0 31064.5000n {dvdd} 31125.0000n {dvdd} 31127.0000n 0 31187.5000n 0 31189.5000n {dvdd} 31250.0000n {dvdd}
++ 31252.0000n 0 31312.5000n 0 31314.5000n {dvdd} 31375.0000n {dvdd} 31377.0000n 0 31437.5000n 0 31439.5000n {dvdd} 31500.0000n {dvdd}
++ 31502.0000n 0 31562.5000n 0 31564.5000n {dvdd} 31625.0000n {dvdd} 31627.0000n 0 31687.5000n 0 31689.5000n {dvdd} 31750.0000n {dvdd}
++ 31752.0000n 0 31812.5000n 0 31814.5000n {dvdd} 31875.0000n {dvdd} 31877.0000n 0 31937.5000n 0 31939.5000n {dvdd} 32000.0000n {dvdd}
++ 32002.0000n 0 32062.5000n 0 32064.5000n {dvdd} 32125.0000n {dvdd} 32127.0000n 0 32187.5000n 0 32189.5000n {dvdd} 32250.0000n {dvdd}
++ 32252.0000n 0 32312.5000n 0 32314.5000n {dvdd} 32375.0000n {dvdd} 32377.0000n 0 32437.5000n 0 32439.5000n {dvdd} 32500.0000n {dvdd}
 + 32502.0000n 0 32562.5000n 0 32564.5000n {dvdd} 32625.0000n {dvdd} 32627.0000n 0 32687.5000n 0 32689.5000n {dvdd} 32750.0000n {dvdd}
 + 32752.0000n 0 32812.5000n 0 32814.5000n {dvdd} 32875.0000n {dvdd} 32877.0000n 0 32937.5000n 0 32939.5000n {dvdd} 33000.0000n {dvdd}
 + 33002.0000n 0 33062.5000n 0 33064.5000n {dvdd} 33125.0000n {dvdd} 33127.0000n 0 33187.5000n 0 33189.5000n {dvdd} 33250.0000n {dvdd}
 + 33252.0000n 0 33312.5000n 0 33314.5000n {dvdd} 33375.0000n {dvdd} 33377.0000n 0 33437.5000n 0 33439.5000n {dvdd} 33500.0000n {dvdd}
 + 33502.0000n 0 33562.5000n 0 33564.5000n {dvdd} 33625.0000n {dvdd} 33627.0000n 0 33687.5000n 0 33689.5000n {dvdd} 33750.0000n {dvdd}
-+ 33752.0000n 0 33812.5000n 0 33814.5000n {dvdd} 33875.0000n {dvdd} 33877.0000n 0 33937.5000n 0 33939.5000n {dvdd} 34000.0000n {dvdd}
-+ 34002.0000n 0 34062.5000n 0 34064.5000n {dvdd} 34125.0000n {dvdd} 34127.0000n 0 34187.5000n 0 34189.5000n {dvdd} 34250.0000n {dvdd}
-+ 34252.0000n 0 34312.5000n 0 34314.5000n {dvdd} 34375.0000n {dvdd} 34377.0000n 0 34437.5000n 0 34439.5000n {dvdd} 34500.0000n {dvdd}
-+ 34502.0000n 0 34562.5000n 0 34564.5000n {dvdd} 34625.0000n {dvdd} 34627.0000n 0 34687.5000n 0 34689.5000n {dvdd} 34750.0000n {dvdd}
-+ 34752.0000n 0 34812.5000n 0 34814.5000n {dvdd} 34875.0000n {dvdd} 34877.0000n 0 34937.5000n 0 34939.5000n {dvdd} 35000.0000n {dvdd}
-+ 35002.0000n 0 35062.5000n 0 35064.5000n {dvdd} 35125.0000n {dvdd} 35127.0000n 0 35187.5000n 0 35189.5000n {dvdd} 35250.0000n {dvdd}
-+ 35252.0000n 0 35312.5000n 0 35314.5000n {dvdd} 35375.0000n {dvdd} 35377.0000n 0 35437.5000n 0 35439.5000n {dvdd} 35500.0000n {dvdd}
-+ 35502.0000n 0 35562.5000n 0 35564.5000n {dvdd} 35625.0000n {dvdd} 35627.0000n 0 35687.5000n 0 35689.5000n {dvdd} 35750.0000n {dvdd}
-+ 35752.0000n 0 38187.5000n 0 38189.5000n {dvdd} 38250.0000n {dvdd} 38252.0000n 0 38312.5000n 0 38314.5000n {dvdd} 38375.0000n {dvdd}
++ 33752.0000n 0 36187.5000n 0 36189.5000n {dvdd} 36250.0000n {dvdd} 36252.0000n 0 36312.5000n 0 36314.5000n {dvdd} 36375.0000n {dvdd}
++ 36377.0000n 0 36437.5000n 0 36439.5000n {dvdd} 36500.0000n {dvdd} 36502.0000n 0 36562.5000n 0 36564.5000n {dvdd} 36625.0000n {dvdd}
++ 36627.0000n 0 36687.5000n 0 36689.5000n {dvdd} 36750.0000n {dvdd} 36752.0000n 0 36812.5000n 0 36814.5000n {dvdd} 36875.0000n {dvdd}
++ 36877.0000n 0 36937.5000n 0 36939.5000n {dvdd} 37000.0000n {dvdd} 37002.0000n 0 37062.5000n 0 37064.5000n {dvdd} 37125.0000n {dvdd}
++ 37127.0000n 0 37187.5000n 0 37189.5000n {dvdd} 37250.0000n {dvdd} 37252.0000n 0 37312.5000n 0 37314.5000n {dvdd} 37375.0000n {dvdd}
++ 37377.0000n 0 37437.5000n 0 37439.5000n {dvdd} 37500.0000n {dvdd} 37502.0000n 0 37562.5000n 0 37564.5000n {dvdd} 37625.0000n {dvdd}
++ 37627.0000n 0 37687.5000n 0 37689.5000n {dvdd} 37750.0000n {dvdd} 37752.0000n 0 37812.5000n 0 37814.5000n {dvdd} 37875.0000n {dvdd}
++ 37877.0000n 0 37937.5000n 0 37939.5000n {dvdd} 38000.0000n {dvdd} 38002.0000n 0 38062.5000n 0 38064.5000n {dvdd} 38125.0000n {dvdd}
++ 38127.0000n 0 38187.5000n 0 38189.5000n {dvdd} 38250.0000n {dvdd} 38252.0000n 0 38312.5000n 0 38314.5000n {dvdd} 38375.0000n {dvdd}
 + 38377.0000n 0 38437.5000n 0 38439.5000n {dvdd} 38500.0000n {dvdd} 38502.0000n 0 38562.5000n 0 38564.5000n {dvdd} 38625.0000n {dvdd}
 + 38627.0000n 0 38687.5000n 0 38689.5000n {dvdd} 38750.0000n {dvdd} 38752.0000n 0 38812.5000n 0 38814.5000n {dvdd} 38875.0000n {dvdd}
 + 38877.0000n 0 38937.5000n 0 38939.5000n {dvdd} 39000.0000n {dvdd} 39002.0000n 0 39062.5000n 0 39064.5000n {dvdd} 39125.0000n {dvdd}
 + 39127.0000n 0 39187.5000n 0 39189.5000n {dvdd} 39250.0000n {dvdd} 39252.0000n 0 39312.5000n 0 39314.5000n {dvdd} 39375.0000n {dvdd}
-+ 39377.0000n 0 39437.5000n 0 39439.5000n {dvdd} 39500.0000n {dvdd} 39502.0000n 0 39562.5000n 0 39564.5000n {dvdd} 39625.0000n {dvdd}
-+ 39627.0000n 0 39687.5000n 0 39689.5000n {dvdd} 39750.0000n {dvdd} 39752.0000n 0 39812.5000n 0 39814.5000n {dvdd} 39875.0000n {dvdd}
-+ 39877.0000n 0 39937.5000n 0 39939.5000n {dvdd} 40000.0000n {dvdd} 40002.0000n 0 40062.5000n 0 40064.5000n {dvdd} 40125.0000n {dvdd}
-+ 40127.0000n 0 40187.5000n 0 40189.5000n {dvdd} 40250.0000n {dvdd} 40252.0000n 0 40312.5000n 0 40314.5000n {dvdd} 40375.0000n {dvdd}
-+ 40377.0000n 0 40437.5000n 0 40439.5000n {dvdd} 40500.0000n {dvdd} 40502.0000n 0 40562.5000n 0 40564.5000n {dvdd} 40625.0000n {dvdd}
-+ 40627.0000n 0 40687.5000n 0 40689.5000n {dvdd} 40750.0000n {dvdd} 40752.0000n 0 40812.5000n 0 40814.5000n {dvdd} 40875.0000n {dvdd}
-+ 40877.0000n 0 40937.5000n 0 40939.5000n {dvdd} 41000.0000n {dvdd} 41002.0000n 0 41062.5000n 0 41064.5000n {dvdd} 41125.0000n {dvdd}
-+ 41127.0000n 0 41187.5000n 0 41189.5000n {dvdd} 41250.0000n {dvdd} 41252.0000n 0 41312.5000n 0 41314.5000n {dvdd} 41375.0000n {dvdd}
-+ 41377.0000n 0 41437.5000n 0 41439.5000n {dvdd} 41500.0000n {dvdd} 41502.0000n 0 43937.5000n 0 43939.5000n {dvdd} 44000.0000n {dvdd}
++ 39377.0000n 0 39437.5000n 0 39439.5000n {dvdd} 39500.0000n {dvdd} 39502.0000n 0 41937.5000n 0 41939.5000n {dvdd} 42000.0000n {dvdd}
++ 42002.0000n 0 42062.5000n 0 42064.5000n {dvdd} 42125.0000n {dvdd} 42127.0000n 0 42187.5000n 0 42189.5000n {dvdd} 42250.0000n {dvdd}
++ 42252.0000n 0 42312.5000n 0 42314.5000n {dvdd} 42375.0000n {dvdd} 42377.0000n 0 42437.5000n 0 42439.5000n {dvdd} 42500.0000n {dvdd}
++ 42502.0000n 0 42562.5000n 0 42564.5000n {dvdd} 42625.0000n {dvdd} 42627.0000n 0 42687.5000n 0 42689.5000n {dvdd} 42750.0000n {dvdd}
++ 42752.0000n 0 42812.5000n 0 42814.5000n {dvdd} 42875.0000n {dvdd} 42877.0000n 0 42937.5000n 0 42939.5000n {dvdd} 43000.0000n {dvdd}
++ 43002.0000n 0 43062.5000n 0 43064.5000n {dvdd} 43125.0000n {dvdd} 43127.0000n 0 43187.5000n 0 43189.5000n {dvdd} 43250.0000n {dvdd}
++ 43252.0000n 0 43312.5000n 0 43314.5000n {dvdd} 43375.0000n {dvdd} 43377.0000n 0 43437.5000n 0 43439.5000n {dvdd} 43500.0000n {dvdd}
++ 43502.0000n 0 43562.5000n 0 43564.5000n {dvdd} 43625.0000n {dvdd} 43627.0000n 0 43687.5000n 0 43689.5000n {dvdd} 43750.0000n {dvdd}
++ 43752.0000n 0 43812.5000n 0 43814.5000n {dvdd} 43875.0000n {dvdd} 43877.0000n 0 43937.5000n 0 43939.5000n {dvdd} 44000.0000n {dvdd}
 + 44002.0000n 0 44062.5000n 0 44064.5000n {dvdd} 44125.0000n {dvdd} 44127.0000n 0 44187.5000n 0 44189.5000n {dvdd} 44250.0000n {dvdd}
 + 44252.0000n 0 44312.5000n 0 44314.5000n {dvdd} 44375.0000n {dvdd} 44377.0000n 0 44437.5000n 0 44439.5000n {dvdd} 44500.0000n {dvdd}
 + 44502.0000n 0 44562.5000n 0 44564.5000n {dvdd} 44625.0000n {dvdd} 44627.0000n 0 44687.5000n 0 44689.5000n {dvdd} 44750.0000n {dvdd}
 + 44752.0000n 0 44812.5000n 0 44814.5000n {dvdd} 44875.0000n {dvdd} 44877.0000n 0 44937.5000n 0 44939.5000n {dvdd} 45000.0000n {dvdd}
 + 45002.0000n 0 45062.5000n 0 45064.5000n {dvdd} 45125.0000n {dvdd} 45127.0000n 0 45187.5000n 0 45189.5000n {dvdd} 45250.0000n {dvdd}
-+ 45252.0000n 0 45312.5000n 0 45314.5000n {dvdd} 45375.0000n {dvdd} 45377.0000n 0 45437.5000n 0 45439.5000n {dvdd} 45500.0000n {dvdd}
-+ 45502.0000n 0 45562.5000n 0 45564.5000n {dvdd} 45625.0000n {dvdd} 45627.0000n 0 45687.5000n 0 45689.5000n {dvdd} 45750.0000n {dvdd}
-+ 45752.0000n 0 45812.5000n 0 45814.5000n {dvdd} 45875.0000n {dvdd} 45877.0000n 0 45937.5000n 0 45939.5000n {dvdd} 46000.0000n {dvdd}
-+ 46002.0000n 0 46062.5000n 0 46064.5000n {dvdd} 46125.0000n {dvdd} 46127.0000n 0 46187.5000n 0 46189.5000n {dvdd} 46250.0000n {dvdd}
-+ 46252.0000n 0 46312.5000n 0 46314.5000n {dvdd} 46375.0000n {dvdd} 46377.0000n 0 46437.5000n 0 46439.5000n {dvdd} 46500.0000n {dvdd}
-+ 46502.0000n 0 46562.5000n 0 46564.5000n {dvdd} 46625.0000n {dvdd} 46627.0000n 0 46687.5000n 0 46689.5000n {dvdd} 46750.0000n {dvdd}
-+ 46752.0000n 0 46812.5000n 0 46814.5000n {dvdd} 46875.0000n {dvdd} 46877.0000n 0 46937.5000n 0 46939.5000n {dvdd} 47000.0000n {dvdd}
-+ 47002.0000n 0 47062.5000n 0 47064.5000n {dvdd} 47125.0000n {dvdd} 47127.0000n 0 47187.5000n 0 47189.5000n {dvdd} 47250.0000n {dvdd}
-+ 47252.0000n 0 49687.5000n 0 49689.5000n {dvdd} 49750.0000n {dvdd} 49752.0000n 0 49812.5000n 0 49814.5000n {dvdd} 49875.0000n {dvdd}
++ 45252.0000n 0 47687.5000n 0 47689.5000n {dvdd} 47750.0000n {dvdd} 47752.0000n 0 47812.5000n 0 47814.5000n {dvdd} 47875.0000n {dvdd}
++ 47877.0000n 0 47937.5000n 0 47939.5000n {dvdd} 48000.0000n {dvdd} 48002.0000n 0 48062.5000n 0 48064.5000n {dvdd} 48125.0000n {dvdd}
++ 48127.0000n 0 48187.5000n 0 48189.5000n {dvdd} 48250.0000n {dvdd} 48252.0000n 0 48312.5000n 0 48314.5000n {dvdd} 48375.0000n {dvdd}
++ 48377.0000n 0 48437.5000n 0 48439.5000n {dvdd} 48500.0000n {dvdd} 48502.0000n 0 48562.5000n 0 48564.5000n {dvdd} 48625.0000n {dvdd}
++ 48627.0000n 0 48687.5000n 0 48689.5000n {dvdd} 48750.0000n {dvdd} 48752.0000n 0 48812.5000n 0 48814.5000n {dvdd} 48875.0000n {dvdd}
++ 48877.0000n 0 48937.5000n 0 48939.5000n {dvdd} 49000.0000n {dvdd} 49002.0000n 0 49062.5000n 0 49064.5000n {dvdd} 49125.0000n {dvdd}
++ 49127.0000n 0 49187.5000n 0 49189.5000n {dvdd} 49250.0000n {dvdd} 49252.0000n 0 49312.5000n 0 49314.5000n {dvdd} 49375.0000n {dvdd}
++ 49377.0000n 0 49437.5000n 0 49439.5000n {dvdd} 49500.0000n {dvdd} 49502.0000n 0 49562.5000n 0 49564.5000n {dvdd} 49625.0000n {dvdd}
++ 49627.0000n 0 49687.5000n 0 49689.5000n {dvdd} 49750.0000n {dvdd} 49752.0000n 0 49812.5000n 0 49814.5000n {dvdd} 49875.0000n {dvdd}
 + 49877.0000n 0 49937.5000n 0 49939.5000n {dvdd} 50000.0000n {dvdd} 50002.0000n 0 50062.5000n 0 50064.5000n {dvdd} 50125.0000n {dvdd}
 + 50127.0000n 0 50187.5000n 0 50189.5000n {dvdd} 50250.0000n {dvdd} 50252.0000n 0 50312.5000n 0 50314.5000n {dvdd} 50375.0000n {dvdd}
 + 50377.0000n 0 50437.5000n 0 50439.5000n {dvdd} 50500.0000n {dvdd} 50502.0000n 0 50562.5000n 0 50564.5000n {dvdd} 50625.0000n {dvdd}
 + 50627.0000n 0 50687.5000n 0 50689.5000n {dvdd} 50750.0000n {dvdd} 50752.0000n 0 50812.5000n 0 50814.5000n {dvdd} 50875.0000n {dvdd}
-+ 50877.0000n 0 50937.5000n 0 50939.5000n {dvdd} 51000.0000n {dvdd} 51002.0000n 0 51062.5000n 0 51064.5000n {dvdd} 51125.0000n {dvdd}
-+ 51127.0000n 0 51187.5000n 0 51189.5000n {dvdd} 51250.0000n {dvdd} 51252.0000n 0 51312.5000n 0 51314.5000n {dvdd} 51375.0000n {dvdd}
-+ 51377.0000n 0 51437.5000n 0 51439.5000n {dvdd} 51500.0000n {dvdd} 51502.0000n 0 51562.5000n 0 51564.5000n {dvdd} 51625.0000n {dvdd}
-+ 51627.0000n 0 51687.5000n 0 51689.5000n {dvdd} 51750.0000n {dvdd} 51752.0000n 0 51812.5000n 0 51814.5000n {dvdd} 51875.0000n {dvdd}
-+ 51877.0000n 0 51937.5000n 0 51939.5000n {dvdd} 52000.0000n {dvdd} 52002.0000n 0 52062.5000n 0 52064.5000n {dvdd} 52125.0000n {dvdd}
-+ 52127.0000n 0 52187.5000n 0 52189.5000n {dvdd} 52250.0000n {dvdd} 52252.0000n 0 52312.5000n 0 52314.5000n {dvdd} 52375.0000n {dvdd}
-+ 52377.0000n 0 52437.5000n 0 52439.5000n {dvdd} 52500.0000n {dvdd} 52502.0000n 0 52562.5000n 0 52564.5000n {dvdd} 52625.0000n {dvdd}
-+ 52627.0000n 0 52687.5000n 0 52689.5000n {dvdd} 52750.0000n {dvdd} 52752.0000n 0 52812.5000n 0 52814.5000n {dvdd} 52875.0000n {dvdd}
-+ 52877.0000n 0 52937.5000n 0 52939.5000n {dvdd} 53000.0000n {dvdd} 53002.0000n 0 55437.5000n 0 55439.5000n {dvdd} 55500.0000n {dvdd}
-+ 55502.0000n 0 55562.5000n 0 55564.5000n {dvdd} 55625.0000n {dvdd} 55627.0000n 0 55687.5000n 0 55689.5000n {dvdd} 55750.0000n {dvdd}
-+ 55752.0000n 0)
++ 50877.0000n 0 50937.5000n 0 50939.5000n {dvdd} 51000.0000n {dvdd} 51002.0000n 0 53437.5000n 0 53439.5000n {dvdd} 53500.0000n {dvdd}
++ 53502.0000n 0 53562.5000n 0 53564.5000n {dvdd} 53625.0000n {dvdd} 53627.0000n 0 53687.5000n 0 53689.5000n {dvdd} 53750.0000n {dvdd}
++ 53752.0000n 0)
 Vrst rst_n_source 0 pwl(0.0000n 0 2000.0000n 0 2002.0000n {dvdd})
-Vstart start_source 0 pwl(0.0000n 0 21125.0000n 0 21127.0000n {dvdd} 21250.0000n {dvdd} 21252.0000n 0 26875.0000n 0 26877.0000n {dvdd} 27000.0000n {dvdd}
-+ 27002.0000n 0 32625.0000n 0 32627.0000n {dvdd} 32750.0000n {dvdd} 32752.0000n 0 38375.0000n 0 38377.0000n {dvdd} 38500.0000n {dvdd}
-+ 38502.0000n 0 44125.0000n 0 44127.0000n {dvdd} 44250.0000n {dvdd} 44252.0000n 0 49875.0000n 0 49877.0000n {dvdd} 50000.0000n {dvdd}
-+ 50002.0000n 0)
-Vdin din_source 0 pwl(0.0000n 0 27250.0000n 0 27252.0000n {dvdd} 27750.0000n {dvdd} 27752.0000n 0 33000.0000n 0 33002.0000n {dvdd} 35000.0000n {dvdd}
-+ 35002.0000n 0 40750.0000n 0 40752.0000n {dvdd} 44500.0000n {dvdd} 44502.0000n 0 45000.0000n 0 45002.0000n {dvdd})
+Vstart start_source 0 pwl(0.0000n 0 19125.0000n 0 19127.0000n {dvdd} 19250.0000n {dvdd} 19252.0000n 0 24875.0000n 0 24877.0000n {dvdd} 25000.0000n {dvdd}
++ 25002.0000n 0 30625.0000n 0 30627.0000n {dvdd} 30750.0000n {dvdd} 30752.0000n 0 36375.0000n 0 36377.0000n {dvdd} 36500.0000n {dvdd}
++ 36502.0000n 0 42125.0000n 0 42127.0000n {dvdd} 42250.0000n {dvdd} 42252.0000n 0 47875.0000n 0 47877.0000n {dvdd} 48000.0000n {dvdd}
++ 48002.0000n 0)
+Vdin din_source 0 pwl(0.0000n 0 25250.0000n 0 25252.0000n {dvdd} 25750.0000n {dvdd} 25752.0000n 0 31000.0000n 0 31002.0000n {dvdd} 33000.0000n {dvdd}
++ 33002.0000n 0 38750.0000n 0 38752.0000n {dvdd} 42500.0000n {dvdd} 42502.0000n 0 43000.0000n 0 43002.0000n {dvdd})
