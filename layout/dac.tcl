@@ -29,13 +29,15 @@ box values 0 0 0 0
 # Unit plates
 # 20 plates of 11.18 um square are 2500 um2, the 3.75 pF of C2. For each transfer to halve the
 # distance to the reference, C1 with share's wiring and switches must equal C2 with vin's wiring and
-# switches and the follower's 20.5 fF, less twice the 13 fF from share to vin, which adds its part of
-# each p1 step to vin. Share also has two switches more than vin. On the drawn wiring this leaves C1
-# 6.7 fF under C2, so its plates are drawn 10 nm smaller, 11.17 um, sized on the extracted ratio
-# (benches/dac_ratio.spice). Twenty plates of one size keep the centroid and the same edge per
-# plate, where one small plate taken off or added would not.
+# switches and the loads on vin (the follower's 20.5 fF and the comparator's input), less twice the
+# 13 fF from share to vin, which adds its part of each p1 step to vin. Share also has two switches
+# more than vin. On the drawn wiring these come out nearly even, so C1's plates are C2's: the
+# channel with every block extracted reads a ratio of 0.50005 at tt, and the DAC alone into the
+# follower's load 0.50051 (10 nm on all twenty C1 plates, 6.7 fF, moves either by about 0.0004).
+# Twenty plates of one size keep the centroid and the same edge per plate, where one small plate
+# taken off or added would not.
 set unit_c2 11.18
-set unit_c1 11.17
+set unit_c1 11.18
 set unit_dummy $unit_c2
 set dummy_depth 4.0
 set unit_max [expr {max($unit_c2, $unit_c1)}]
