@@ -1,8 +1,8 @@
 sabuf trim spread, the trim DAC's output current at all 32 codes
 .option method=gear reltol=1e-4 rshunt=1e15
-* Without the 1e15 Ohm shunt on every node, each operating point at ss_cold begins with a singular
-* matrix at the inner nodes of the drawn resistor's 50 segments and spends about 2 s in gmin
-* stepping (78 s a run); the shunt leaves every figure the same to five digits.
+* The 1e15 Ohm shunt gives a DC path to the nodes that only capacitors join in Magic's netlist,
+* the bodies of the drawn resistor's segments among them. With the resistor's 10 segments every
+* code also solves without it at every corner, to the same figures within 0.001 nA.
 
 * supply
 Vdd vdd 0 {vdd}

@@ -8,7 +8,7 @@
 Xsink reference_drain vbn vss vss sg13_hv_nmos w=2.4u l=12u $ vbn density, 2.4 um per uA: about 1 uA through Xreference
 Xreference reference_drain reference_gate vdd vdd sg13_hv_pmos w=4u l=2u $ W/L 2 at 1 uA: its Vsg falls with temperature about as fast as M1's gm; a wider device falls faster
 Xpass unit_gate reference_drain reference_gate vdd sg13_hv_pmos w=4u l=1u $ small, for little capacitance on the drain; passes the resistor current to the diode
-Xresistor vdd reference_gate vss rppd w=0.5u l=1450u b=0 $ 0.75 MOhm: Vsg of 0.81 V gives 1.1 uA at tt; drawn as 50 segments of 28.73 um in series, the same resistance with their contact heads
+Xresistor vdd reference_gate vss rppd w=0.5u l=1450u b=0 $ 0.75 MOhm: Vsg of 0.81 V gives 1.1 uA at tt; drawn as 10 segments of 144.75 um in series, the same resistance with their contact heads
 Xcompensation reference_drain vdd cap_cmim w=15u l=15u $ dominant pole at the drain, about 84 degrees of phase margin
 Xdiode unit_gate unit_gate vss vss sg13_hv_nmos w=8u l=12u ng=16 $ 16 unit fingers, so a unit carries 1/16 of the generator current; L of 12 um, the least for the units' output resistance, keeps the 1 pF of gate on unit_gate small enough to settle within the bias start-up
 

@@ -6,10 +6,12 @@ load trim_dac -silent
 box values 0 0 0 0
 
 # Floor plan, bottom to top:
+#   resistor   10 segments along the array, their top ones under the channel
 #   channel    Metal3 tracks: unit_gate, reference_drain, reference_gate, vdd, iout; Metal1 vss rail
 #   bottom row Xsink, Xreference with Xpass, the balance pair, the six switches
-#   unit array 8 rows of 8 units between dummies, with the resistor to its left
-#   over the resistor  the compensation capacitor (MIM between Metal5 and TopMetal1)
+#   unit array 8 rows of 8 units between dummies
+#   compensation capacitor (MIM between Metal5 and TopMetal1) over the resistor, the channel and
+#   the middle of the bottom row
 #
 # Matching
 # All 64 unit-geometry devices (0.5 um by 12 um) sit in one array of single-finger units, each in
@@ -267,48 +269,85 @@ stub_down [column_x $pass 0] $bottom_y $channel(reference_gate)
 stub_down [column_x $pass 1] $bottom_y $channel(unit_gate)
 gate_stub 22.6 $pass $channel(reference_drain)
 
-# Resistor, 50 straight segments in series
-# The segments stand side by side in one guard ring (vss); Metal1 joins their ends alternately
-# at the top and the bottom, so both terminals are at the bottom: segment 0 on vdd, segment 49
-# on reference_gate.
-# Each segment adds two contact heads of 70 Ohm (rzspec over w in the kit's model), 6.9 kOhm
-# more than the schematic's one resistor, so the segments are 28.73 um, not 29 um: 1436.5 um of
-# body with the heads has the resistance of the schematic's 1450 um.
-set resistor_x -66.0
-set resistor_y -10.75
-set segments 50
-set segment_l 28.73
+# Resistor, 10 straight segments in series, under the channel
+# The segments lie side by side along the array in one guard ring (vss), the kit cell turned a
+# quarter turn; Metal1 joins their ends alternately at the right and the left, so both terminals
+# are at the left end: segment 0 on reference_gate, segment 9 on vdd. The ring's top edge sits
+# 1 um under the bottom row's n-wells, and the channel's Metal3 tracks pass over the top segments.
+set resistor_x -14.0
+set resistor_y -22.42
+set segments 10
+set segment_pitch 0.98
+# Segment length
+# The kit's model gives each segment two contact heads of 70 Ohm (rzspec over w) besides its
+# body of 507.8 Ohm/um at tt. The schematic's one resistor of 1450 um has one pair of heads; ten
+# segments have nine pairs more, 1260 Ohm, the body of 2.48 um. So each segment is
+# (1450 - 2.48) / 10 = 144.75 um long: the same resistance at tt, within 0.03% at ss_cold and ff_hot.
+set segment_l 144.75
 box [um $resistor_x] [um $resistor_y] [um $resistor_x] [um $resistor_y]
 # No vias on the segment ends: the generator's Metal2 pads there are under Metal2's least area.
 magic::gencell sg13g2::rppd resistor w 0.5 l $segment_l nx $segments bar 0 snake 0 guard 1 vias 0
-set body_low [expr {$resistor_y + 0.99}]
-set body_high [expr {$body_low + $segment_l}]
+select cell resistor
+rotate 90
+# Turned about its lower-left corner, which stays put: segment k at resistor_y + 0.81 + 0.98 k.
+set body_left [expr {$resistor_x + 0.99}]
+set body_right [expr {$body_left + $segment_l}]
+proc segment_y {k} {
+    global resistor_y segment_pitch
+    return [expr {$resistor_y + 0.81 + $k * $segment_pitch}]
+}
 for {set k 0} {$k < $segments - 1} {incr k} {
-    set x1 [expr {$resistor_x + 0.81 + $k * 0.98 - 0.23}]
-    set x2 [expr {$x1 + 0.98 + 0.46}]
+    set y1 [expr {[segment_y $k] - 0.23}]
+    set y2 [expr {[segment_y [expr {$k + 1}]] + 0.23}]
     if {$k % 2 == 0} {
-        paint_box metal1 $x1 [expr {$body_high + 0.095}] $x2 [expr {$body_high + 0.385}]
+        paint_box metal1 [expr {$body_right + 0.095}] $y1 [expr {$body_right + 0.385}] $y2
     } else {
-        paint_box metal1 $x1 [expr {$body_low - 0.385}] $x2 [expr {$body_low - 0.095}]
+        paint_box metal1 [expr {$body_left - 0.385}] $y1 [expr {$body_left - 0.095}] $y2
     }
 }
-set resistor_vdd [expr {$resistor_x + 0.81}]
-set resistor_gate [expr {$resistor_x + 0.81 + ($segments - 1) * 0.98}]
-foreach {x net} [list $resistor_vdd vdd $resistor_gate reference_gate] {
-    paint_box metal1 [expr {$x - 0.23}] [expr {$body_low - 0.45}] [expr {$x + 0.23}] [expr {$body_low - 0.05}]
-    via_at via1 $x [expr {$body_low - 0.24}]
-    paint_box metal2 [expr {$x - 0.15}] [expr {$channel($net) - 0.15}] [expr {$x + 0.15}] [expr {$body_low - 0.1}]
-    via_at via2 $x $channel($net)
+
+# Terminals down and up to their channel tracks
+# Segment 9 lies between the reference_gate and vdd tracks and drops straight onto vdd; segment
+# 0's riser starts 1.5 um further right, clear of segment 9's.
+set terminal_x [expr {$body_left - 0.24}]
+set resistor_gate [expr {$terminal_x + 1.5}]
+set resistor_vdd $terminal_x
+foreach k [list 0 [expr {$segments - 1}]] {
+    set y [segment_y $k]
+    paint_box metal1 [expr {$body_left - 0.45}] [expr {$y - 0.23}] [expr {$body_left - 0.05}] [expr {$y + 0.23}]
+    via_at via1 $terminal_x $y
 }
+set y [segment_y 0]
+paint_box metal2 [expr {$terminal_x - 0.15}] [expr {$y - 0.15}] [expr {$resistor_gate + 0.15}] [expr {$y + 0.15}]
+paint_box metal2 [expr {$resistor_gate - 0.15}] [expr {$y - 0.15}] [expr {$resistor_gate + 0.15}] [expr {$channel(reference_gate) + 0.15}]
+via_at via2 $resistor_gate $channel(reference_gate)
+set y [segment_y [expr {$segments - 1}]]
+paint_box metal2 [expr {$resistor_vdd - 0.15}] [expr {$channel(vdd) - 0.15}] [expr {$resistor_vdd + 0.15}] [expr {$y + 0.15}]
+via_at via2 $resistor_vdd $channel(vdd)
 
 # vss rail, Metal1, under the bottom row from the resistor to the switches
-paint_box metal1 $resistor_x $rail_low [expr {$switch_x + 6 * $switch_pitch}] $rail_high
+paint_box metal1 [expr {$resistor_x - 0.08}] $rail_low [expr {$switch_x + 6 * $switch_pitch}] $rail_high
+# Resistor ring up to the rail
+paint_box metal1 [expr {$resistor_x - 0.08}] [expr {$resistor_y + 10.36}] [expr {$resistor_x + 0.52}] $rail_high
+
+# Compensation capacitor, under the array between Xpass and the balance pair
+# Metal5 bottom plate on vdd, TopMetal1 top plate on reference_drain (top plate first in the
+# schematic). No guard ring: 'guard 1' makes it a cap_rfcmim. It lies over the resistor, the
+# channel and the empty middle of the bottom row, and stays off the unit array.
+set cap_w 15
+set plate_margin 0.6
+set plate_left 30.0
+set plate_bottom -18.0
+box [um $plate_left] [um $plate_bottom] [um $plate_left] [um $plate_bottom]
+magic::gencell sg13g2::cap_cmim compensation w $cap_w l $cap_w
+set mim_left [expr {$plate_left + $plate_margin}]
+set plate_island [expr {$plate_left - 1.9}]
 
 # Channel tracks
 set left_of(unit_gate) -7.0
 set right_of(unit_gate) [expr {[column_x $pass 1] + 0.15}]
-set left_of(reference_drain) -62.4
-set right_of(reference_drain) 22.75
+set left_of(reference_drain) [expr {[column_x $sink 1] - 0.15}]
+set right_of(reference_drain) [expr {$plate_island + 1.0}]
 set left_of(reference_gate) [expr {$resistor_gate - 0.15}]
 set right_of(reference_gate) [expr {[column_x $pass 0] + 0.15}]
 set left_of(vdd) [expr {$resistor_vdd - 0.15}]
@@ -319,24 +358,14 @@ foreach net {unit_gate reference_drain reference_gate vdd iout} {
     track3 $left_of($net) $right_of($net) $channel($net) $channel_half
 }
 
-# Compensation capacitor over the resistor
-# Metal5 bottom plate on vdd, TopMetal1 top plate on reference_drain (top plate first in the
-# schematic). No guard ring: 'guard 1' makes it a cap_rfcmim.
-set cap_w 15
-set plate_margin 0.6
-set plate_left -60.0
-set plate_bottom -14.6
-box [um $plate_left] [um $plate_bottom] [um $plate_left] [um $plate_bottom]
-magic::gencell sg13g2::cap_cmim compensation w $cap_w l $cap_w
-set mim_left [expr {$plate_left + $plate_margin}]
-
 # Bottom plate down to the vdd track
-via_square via3 -50.5 [expr {$channel(vdd) - 0.5}]
-via_square via4 -50.5 [expr {$channel(vdd) - 0.5}]
+set x [expr {$plate_left + 9.5}]
+via_square via3 $x [expr {$channel(vdd) - 0.5}]
+via_square via4 $x [expr {$channel(vdd) - 0.5}]
 
 # Top plate to the reference_drain track, left of the bottom plate
 # TopMetal1 is at least 1.64 um wide (TM1.a); TopVia1 takes the 0.1 um inset.
-set x [expr {$plate_left - 1.9}]
+set x $plate_island
 set y [expr {$channel(reference_drain) - 0.5}]
 via_square via3 $x $y
 paint_box metal4 $x $y [expr {$x + 1.0}] [expr {$y + 3.0}]

@@ -9,8 +9,8 @@ You build the trim DAC (circuits/trim_dac.spice, doc/notes/trim.md) with `make b
 | unit array | 8 rows of 8 units between a dummy at each row end, 134 um by 22 um from (-13.4, 0) | the 64 unit-geometry devices: Xdiode's 16 fingers, groups 4 to 0, Xhalf_upper and Xhalf_lower, Xbalance_feed's 15 fingers |
 | bottom row, under the array | from the left: Xsink; Xreference and Xpass; the balance pair; the six switches | Xsink, Xreference, Xpass, Xbalance_source, Xbalance_diode, Xswitch4 to Xswitch0, Xswitch_half |
 | channel, under the bottom row | five Metal3 tracks and the Metal1 vss rail | unit_gate, reference_drain, reference_gate, vdd, iout |
-| left of the array | 50 rppd segments in one guard ring, 50 um by 31 um | Xresistor |
-| over the resistor | MIM between Metal5 and TopMetal1, 15 um square | Xcompensation |
+| under the channel, along the array | 10 horizontal rppd segments in one guard ring, 147.1 um by 10.8 um from (-14.2, -22.6); the top three lie under the channel's tracks | Xresistor |
+| over the resistor, the channel and the middle of the bottom row | MIM between Metal5 and TopMetal1, 15 um square from (30.6, -17.4), between Xpass and the balance pair and off the unit array | Xcompensation |
 
 Each unit is one finger of 0.5 um by 12 um in the kit generator's guard ring. Neighbouring rings overlap exactly (13.4 um pitch), so every unit has the same surroundings, and the rows are 2.8 um apart, where their thick-oxide layers overlap and four Metal3 tracks fit under each row. The array, bottom (row 0) to top, with D the diode, 4 to 0 the groups, B the balance feed, and L and U the half unit's lower and upper device:
 
@@ -48,9 +48,19 @@ The diode's 16 units are spread over all eight rows, two a row, so the reference
 | vss | every unit's source on its ring through Metal1; a Metal1 strip joins the rows' left rings and runs down to the rail under the bottom row, which takes the bottom row's NMOS rings and the resistor's ring |
 | vdd, reference_drain, reference_gate, iout | Metal3 tracks in the channel; a device's gate reaches its track through a Metal4 stub |
 
-The resistor is 50 straight segments side by side, joined in Metal1 alternately at the top and the bottom, so both terminals are at the bottom. Each segment is 28.73 um, not 29 um: each adds two contact heads of 70 Ohm, and 1436.5 um of body with the heads has the resistance of the schematic's 1450 um. LVS merges the series segments and does not compare resistor bodies, so the schematic keeps one resistor of 1450 um.
+The resistor is 10 straight segments of 144.75 um, the kit's rppd cell turned a quarter turn so that the segments lie along the array, one above the other. Metal1 joins their ends alternately at the right and the left, so both terminals are at the left end. Segment 9, the top one, lies between the reference_gate and vdd tracks and drops in Metal2 onto vdd; segment 0, the bottom one, rises in Metal2 1.5 um further right to reference_gate. A Metal1 strip joins the ring's top edge to the vss rail at the left end. The ring's top edge is 1 um under the n-wells of the bottom row's PMOS devices.
 
-The compensation capacitor is the kit's cap_cmim without a guard ring. Its Metal5 bottom plate (vdd) drops through Via4 and Via3 onto the vdd track; its TopMetal1 top plate (reference_drain) reaches a Metal5 island 0.9 um left of the bottom plate and climbs down to the reference_drain track.
+| Resistor figure | Value |
+|---|---|
+| segment length | 144.75 um, 0.5 um wide |
+| resistance of one contact head (kit model, rzspec over w) | 70 Ohm |
+| body at tt | 507.8 Ohm/um |
+| heads beyond the schematic's one pair | 9 pairs, 1260 Ohm, the body of 2.48 um |
+| segment length from that | (1450 - 2.48) / 10 = 144.75 um |
+
+With these lengths the drawn resistor has the schematic's resistance at tt, and within 0.03% at ss_cold and ff_hot, where the corners scale the body and not the heads (ngspice on the kit's rppd alone: 736.46 kOhm at tt against 736.47 kOhm for the schematic's 1450 um and for the former 50 segments of 28.73 um). LVS merges the series segments and does not compare resistor bodies, so the schematic keeps one resistor of 1450 um.
+
+The compensation capacitor is the kit's cap_cmim without a guard ring. It lies over the resistor, the channel and the empty middle of the bottom row, and stays off the unit array, which keeps the same metal above all its units. Its Metal5 bottom plate (vdd) drops through Via4 and Via3 onto the vdd track; its TopMetal1 top plate (reference_drain) reaches a Metal5 island 0.9 um left of the bottom plate and climbs down to the reference_drain track, which runs from Xsink's drain to that island.
 
 ## Ports
 
@@ -60,28 +70,28 @@ The compensation capacitor is the kit's cap_cmim without a guard ring. Its Metal
 | iout | Metal3 | channel track, under the balance pair and the switches |
 | vbn | Metal2 | over Xsink's gate strip |
 | vdd | Metal3 | channel track |
-| vss | Metal1 | rail under the resistor |
+| vss | Metal1 | left end of the rail under the bottom row |
 
 ## Checks
 
-`signoff run signoff/trim_dac.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/trim_dac.spice, capacitance extraction, the trim_spread bench on the extracted netlist at the three corners of the specification, and the planted fault. The figures below are from one such run, which ended SIGNOFF PASS.
+`signoff run signoff/trim_dac.toml -j 2` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/trim_dac.spice, capacitance extraction, the trim_spread bench on the extracted netlist at the three corners of the specification, and the planted fault. The figures below are from one such run with the 10-segment resistor, which ended SIGNOFF PASS; the last column gives the run before it, with the 50-segment resistor to the left of the array.
 
-| Check or figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| drc | no violation | none | | |
-| lvs | match | 22 devices, 10 ports | | |
-| area (trim_dac.area_um2) | | 7077 um2 (191.2 by 37.0 um) | | |
-| pex, wiring | | 905.7 fF | | |
-| spread, largest over smallest step | 1.2 | 1.0005 | 1.0005 | 1.0005 |
-| smallest step (nA) | | 69.859 | 71.185 | 66.637 |
-| largest step (nA) | | 69.894 | 71.221 | 66.673 |
-| planted fault trim_group_short | caught | caught by spread | | |
+| Check or figure | Limit | tt | ss_cold | ff_hot | 50 segments (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|
+| drc | no violation | none | | | none |
+| lvs | match | 22 devices, 10 ports | | | 22 devices, 10 ports |
+| area (trim_dac.area_um2) | | 6562 um2 (147.1 by 44.6 um) | | | 7077 um2 (191.2 by 37.0 um) |
+| pex, wiring | | 892.3 fF | | | 905.7 fF |
+| spread, largest over smallest step | 1.2 | 1.0005 | 1.0005 | 1.0005 | 1.0005 at each |
+| smallest step (nA) | | 69.861 | 71.163 | 66.658 | 69.859, 71.185, 66.637 |
+| largest step (nA) | | 69.895 | 71.200 | 66.693 | 69.894, 71.221, 66.673 |
+| planted fault trim_group_short | caught | caught by spread | | | caught by spread |
 
-The row has no mismatch, so it sees only what the layout does to the ratios: the steps agree within 0.05% everywhere. The schematic gives the same spread, and steps within 0.002 nA at tt (69.860 to 69.895 nA) and within 0.04% at ss_cold and ff_hot (`signoff sim signoff/trim_dac.toml trim_spread --corner tt,ss_cold,ff_hot --schematic`); the resistor's contact heads, which the corners do not scale with the body, make the difference.
+The row has no mismatch, so it sees only what the layout does to the ratios: the steps agree within 0.05% everywhere. The schematic gives the same spread, and steps of 69.860 to 69.895 nA at tt, 71.157 to 71.191 nA at ss_cold and 66.662 to 66.697 nA at ff_hot (`signoff sim signoff/trim_dac.toml trim_spread --corner tt,ss_cold,ff_hot --schematic`). The extracted steps are within 0.001 nA of the schematic's at tt and within 0.01% at ss_cold and ff_hot, against 0.04% with 50 segments: the corners do not scale the contact heads with the body, and 10 segments have 80 heads fewer.
 
-The largest parts of the wiring capacitance are the gate lines on unit_gate against vss (284 fF, a third more than the 1 pF of unit gates on that net), the resistor's segments against its ring (135 fF), and the neighbouring Metal3 tracks of the group nets (balance_gate to group4 75 fF, group3 to group4 48 fF, group2 to group3 39 fF).
+The largest parts of the wiring capacitance are the gate lines on unit_gate against vss (284 fF, a third more than the 1 pF of unit gates on that net), the bodies of the resistor's segments against the substrate and their ring (133 fF), and the neighbouring Metal3 tracks of the group nets (balance_gate to group4 75 fF, group3 to group4 48 fF, group2 to group3 39 fF). Magic's netlist gives each segment's body a node of its own that only capacitors join: 10 such nodes now, 50 before. The channel's tracks over the top segments add 1.1 fF from iout to the bodies and 3.1 fF from vdd (track and capacitor plate).
 
-One trim_spread run takes 4.1 s of CPU at tt, 8.6 s at ss_cold and 4.3 s at ff_hot (ngspice alone on the run folder's deck, one thread).
+One trim_spread run takes 2.7 s of CPU at tt, 4.1 s at ss_cold and 2.6 s at ff_hot, against 4.2, 8.6 and 4.3 s for the 50-segment netlist (ngspice alone on copies of the run folder's deck, one thread, the two netlists side by side).
 
 ### The bench
 
@@ -94,11 +104,20 @@ benches/trim_spread.spice runs the extracted trim DAC alone. iout is held at 1.5
 
 ### Planted fault
 
-tests/faults/trim_group_short.patch draws one unit of group 4 (row 0, column 1) as a dummy, so group 4 has 15 units. The [[fault]] entry in signoff/trim_dac.toml rebuilds the GDS with `make build/layout/trim_dac.gds`, and signoff re-extracts it and runs the spread row. In the run above the step from code 15 to 16 read -0.025 nA at tt and at ss_cold (spread 1e6) and +0.020 nA at ff_hot (spread 3301), and the fault was caught at every corner.
+tests/faults/trim_group_short.patch draws one unit of group 4 (row 0, column 1) as a dummy, so group 4 has 15 units. The [[fault]] entry in signoff/trim_dac.toml rebuilds the GDS with `make build/layout/trim_dac.gds`, and signoff re-extracts it and runs the spread row. In the run above the step from code 15 to 16 read -0.025 nA at tt and at ss_cold (spread 1e6) and +0.020 nA at ff_hot (spread 3302), and the fault was caught at every corner.
 
 ## The netlist that the channel benches simulate
 
-Magic's netlist has one device a unit: 91 MOS fingers with the 16 dummies, the 50 resistor segments and the capacitor. `build/venv/bin/python scripts/merge_fingers.py build/extracted/trim_dac.spice build/extracted/trim_dac_merged.spice` reads 91 fingers and writes 20 MOS devices. It drops the 16 shorted dummies and keeps the 51 other X lines (resistor segments and capacitor) as they are. Each group, the diode and the balance feed become one device of the schematic's width and finger count (group 4: w=8u, ng=16). Xhalf_upper and Xhalf_lower stay two devices, since they share no drain and source.
+Magic's netlist has one device a unit: 91 MOS fingers with the 16 dummies, the 10 resistor segments and the capacitor. `build/venv/bin/python scripts/merge_fingers.py build/extracted/trim_dac.spice build/extracted/trim_dac_merged.spice` reads 91 fingers and writes 20 MOS devices. It drops the 16 shorted dummies and keeps the 11 other X lines (resistor segments and capacitor) as they are; with 50 segments it kept 51. Each group, the diode and the balance feed become one device of the schematic's width and finger count (group 4: w=8u, ng=16). Xhalf_upper and Xhalf_lower stay two devices, since they share no drain and source.
+
+| Channel run at tt, extracted and merged trim DAC | 10 segments | 50 segments |
+|---|---|---|
+| CPU, mean of three runs (s) | 59.8 | 63.7 |
+| err_max_mv | 1.84933 | 1.84932 |
+| ratio | 0.500053 | 0.500053 |
+| vin_kick_mv | 28.810 | 28.816 |
+
+The 10-segment column is `signoff sim signoff/sabuf.toml channel --corner tt`, with every other block as in that configuration; the 50-segment column is the same run folder's deck with the former merged trim DAC in its place. The CPU times are ngspice alone on the two decks, run side by side three times, one thread each; the figures are scripts/post.py's on each deck's waveform.
 
 ## Failures on the way
 
@@ -111,3 +130,4 @@ Magic's netlist has one device a unit: 91 MOS fingers with the 16 dummies, the 5
 | drc: M1.d, V1.c and V1.c1 at the two terminals | with vias 0 the generator draws a smaller Metal1 end, too small for the Via1 | a Metal1 pad of 0.46 um by 0.4 um under each terminal's Via1 |
 | The trim_spread run at ss_cold took 78 s of CPU against 4 s at tt | every operating point at ss_cold began with a singular matrix at the inner nodes of the resistor's segments and spent about 2 s in gmin stepping | `.option rshunt=1e15` in the bench, 1e15 Ohm from every node to ground: 8.6 s, the same figures to five digits |
 | The extracted steps were 0.9% below the schematic's at every corner (69.22 against 69.86 nA at tt) | each of the 50 segments adds two contact heads of 70 Ohm: 6.9 kOhm more than the schematic's one resistor, and 0.9% less generator current | segments of 28.73 um instead of 29 um; the extracted steps then agree with the schematic's within 0.002 nA at tt and 0.04% at the other corners |
+| The 50 resistor segments cost about 5% of every whole-channel transient in the channel benches | Magic's netlist carries one rppd a segment, each a kit subcircuit with a thermal node of its own, and gives each segment's body a further node that only capacitors join; the finger merge keeps them all | the resistor redrawn as 10 horizontal segments of 144.75 um under the channel, the length chosen for the new count of contact heads; the merged netlist keeps 11 other X lines instead of 51; a channel run at tt takes 6% less CPU (above) |
