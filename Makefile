@@ -45,10 +45,10 @@ build/extracted/%.spice: build/layout/%.gds circuits/%.spice
 build/extracted/%_merged.spice: build/extracted/%.spice scripts/merge_fingers.py $(VENV)/.done
 	$(PYTHON) scripts/merge_fingers.py $< $@
 
-# Layout plot and area for doc/, committed with scripts/layout_plot.py
+# Layout plot and areas for doc/, committed with scripts/layout_plot.py
 plots: venv layout
-	$(PYTHON) scripts/layout_plot.py build/layout/follower.gds --png doc/follower_layout.png \
-	  --title "sabuf follower core (scripts/layout_plot.py from layout/follower.tcl)"
+	$(PYTHON) scripts/layout_plot.py $(foreach block,$(DRAWN),build/layout/$(block).gds) --png doc/layout.png \
+	  --title "sabuf drawn blocks (scripts/layout_plot.py from layout/*.tcl)"
 
 # Datasheet plots from the last sign-off's run folders, committed with scripts/datasheet_plots.py
 datasheet: venv

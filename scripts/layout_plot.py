@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 # Drawing layers, bottom to top: name, GDS layer and datatype, colour, filled
-# The MIM and TopMetal1 are drawn as outlines, so the devices under them stay visible.
+# Metal5, the MIM and TopMetal1 are drawn as outlines, so the devices under them stay visible.
 LAYERS = [
     ("NWell", (31, 0), "#d8c8a0", True),
     ("Activ", (1, 0), "#3cb043", True),
@@ -15,6 +15,7 @@ LAYERS = [
     ("Metal2", (10, 0), "#c060c0", True),
     ("Metal3", (30, 0), "#e0a020", True),
     ("Metal4", (50, 0), "#20a0a0", True),
+    ("Metal5", (67, 0), "#808080", False),
     ("MIM", (36, 0), "#202020", False),
     ("TopMetal1", (126, 0), "#a05020", False),
 ]
@@ -59,22 +60,51 @@ def layer_polygons(layout, cell, layer):
     return shapes
 
 
-def plot(layout, cell, output, title):
-    """Draw the drawing layers to a PNG."""
+def placements(sizes, row_width):
+    """Lower-left corner of each block, packed left to right in rows no wider than row_width, 20 um apart."""
+    gap = 20.0
+    corners, x, y, row_height = [], 0.0, 0.0, 0.0
+    for width, height in sizes:
+        if x > 0 and x + width > row_width:
+            x, y, row_height = 0.0, y - row_height - gap, 0.0
+        corners.append((x, y))
+        x += width + gap
+        row_height = max(row_height, height)
+    # Rows go down from the first; shift each block so its top meets its row's top.
+    return [(cx, cy - sizes[k][1]) for k, (cx, cy) in enumerate(corners)]
+
+
+def plot(blocks, output, title):
+    """Draw the drawing layers of one or more cells, side by side at one scale, to a PNG."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    width, height, _ = extent(layout, cell)
-    # The legend takes a fixed margin under the axes, so it clears the x label at any aspect.
-    legend_margin = 0.35
-    figure_height = 8 * height / width + 1.2
+    sizes = [extent(layout, cell)[:2] for layout, cell in blocks]
+    widest = max(width for width, _ in sizes)
+    corners = placements(sizes, max(widest, sum(width for width, _ in sizes) / 2 + widest / 2))
+    offsets = []
+    for (layout, cell), (x, y) in zip(blocks, corners):
+        box = cell.dbbox()
+        offsets.append((x - box.left, y - box.bottom))
+    left = min(x for x, _ in corners)
+    right = max(x + width for (x, _), (width, _) in zip(corners, sizes))
+    bottom = min(y for _, y in corners)
+    top = max(y + height for (_, y), (_, height) in zip(corners, sizes))
+    label_room = 12.0 if len(blocks) > 1 else 0.0
+    width, height = right - left, top - bottom + label_room
+    # The legend takes a fixed margin under the axes, five layers a line, so it clears the x label
+    # at any aspect.
+    legend_margin = 0.6
+    figure_height = 8 * height / width + 1.5
     figure, axes = plt.subplots(figsize=(8, figure_height))
     handles = []
     for name, layer, colour, filled in LAYERS:
-        shapes = layer_polygons(layout, cell, layer)
+        shapes = []
+        for (layout, cell), (dx, dy) in zip(blocks, offsets):
+            shapes += [[(x + dx, y + dy) for x, y in shape] for shape in layer_polygons(layout, cell, layer)]
         if not shapes:
             continue
         if filled:
@@ -83,14 +113,16 @@ def plot(layout, cell, output, title):
         else:
             axes.add_collection(PolyCollection(shapes, facecolors="none", edgecolors=colour, linewidths=1.2))
             handles.append(plt.Rectangle((0, 0), 1, 1, facecolor="none", edgecolor=colour, label=name))
-    box = cell.dbbox()
-    axes.set_xlim(box.left, box.right)
-    axes.set_ylim(box.bottom, box.top)
+    if len(blocks) > 1:
+        for (layout, cell), (x, y), (block_width, block_height) in zip(blocks, corners, sizes):
+            axes.text(x, y + block_height + 2.0, f"{cell.name}, {block_width * block_height:.0f} um2", fontsize=8)
+    axes.set_xlim(left, right)
+    axes.set_ylim(bottom, top + label_room)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(title)
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=8)
+    figure.legend(handles=handles, loc="lower center", ncol=min(len(handles), 5), fontsize=8)
     figure.tight_layout(rect=(0, legend_margin / figure_height, 1, 1))
     figure.savefig(output, dpi=110)
     plt.close(figure)
@@ -98,22 +130,31 @@ def plot(layout, cell, output, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+")
     parser.add_argument("--cell")
     parser.add_argument("--png")
     parser.add_argument("--title", default="")
     arguments = parser.parse_args(argv)
+    if arguments.cell and len(arguments.gds) > 1:
+        print("layout_plot: --cell names the cell of one file only", file=sys.stderr)
+        return 1
+    blocks = []
     try:
-        layout, cell = read_layout(arguments.gds, arguments.cell)
-        width, height, area = extent(layout, cell)
+        for path in arguments.gds:
+            layout, cell = read_layout(path, arguments.cell)
+            width, height, area = extent(layout, cell)
+            print(f"layout_plot: {cell.name} width_um = {width:.2f}")
+            print(f"layout_plot: {cell.name} height_um = {height:.2f}")
+            print(f"layout_plot: {cell.name} area_um2 = {area:.0f}")
+            blocks.append((layout, cell))
     except ValueError as error:
         print(f"layout_plot: {error}", file=sys.stderr)
         return 1
-    print(f"layout_plot: {cell.name} width_um = {width:.2f}")
-    print(f"layout_plot: {cell.name} height_um = {height:.2f}")
-    print(f"layout_plot: {cell.name} area_um2 = {area:.0f}")
+    if len(blocks) > 1:
+        total = sum(extent(layout, cell)[2] for layout, cell in blocks)
+        print(f"layout_plot: all area_um2 = {total:.0f}")
     if arguments.png:
-        plot(layout, cell, arguments.png, arguments.title or cell.name)
+        plot(blocks, arguments.png, arguments.title or blocks[0][1].name)
         print(f"layout_plot: wrote {arguments.png}")
     return 0
 
