@@ -48,41 +48,41 @@ A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 
 
 ## Characteristics
 
-Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 104b945 (SIGNOFF PASS for both configurations). The follower core is drawn and simulated extracted; every other block is simulated from its schematic. The source column says which: "extracted" is a transistor bench whose follower is the extracted layout (the whole channel, or for the trim and noise rows the blocks around the follower), "schematic" is a block bench without the follower, from schematics, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
+Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 01cf638 (SIGNOFF PASS for all five configurations). The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line switch and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.58 | 1.34 | 1.46 | extracted |
+| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.85 | 1.32 | 1.30 | extracted |
 | Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
 | Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.58 | 0.59 | 0.57 | extracted |
-| Quiescent current after calibration (uA) | 260 at tt | 55.4 | 44.0 | 71.9 | extracted |
-| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.24 | 2.37 | 2.15 | extracted |
+| Quiescent current after calibration (uA) | 260 at tt | 55.5 | 44.0 | 71.9 | extracted |
+| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.68 | 2.35 | 2.68 | extracted |
 | Calibration time from reset release, 2 MHz (us) | 20 | 16.25 | 16.25 | 16.25 | extracted |
-| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.09, 1.25 | -1.57, 1.52 | -1.26, 1.18 | extracted |
-| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -6.80, 4.74 | -7.34, 4.11 | -5.55, 6.04 | extracted |
-| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.73 | | | extracted |
-| All 32 codes at VH 1.5 V (mV) | 6 | 0.71 | 0.74 | 1.23 | model |
+| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.78, 1.84 | -1.57, 1.74 | -1.92, 1.65 | extracted |
+| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.87, 4.07 | -6.48, 3.48 | -4.53, 5.30 | extracted |
+| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.79 | | | extracted |
+| All 32 codes at VH 1.5 V (mV) | 6 | 0.75 | 0.82 | 1.29 | model |
 | Monotonic, all 32 codes | yes | yes | yes | yes | model |
-| Model against transistors, static error code by code (mV) | 1.5 | 0.041 | 0.090 | 0.017 | model and extracted |
-| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 100.3 | 89.7 | 112.3 | model |
-| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.9 | 87.5 | 109.7 | extracted |
-| Trim step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.220 to 1.229 | 1.082 to 1.085 | extracted |
-| Trim reach below and above mid-code (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.2 | extracted |
-| Comparator offset, sigma of 30 samples (mV) | 1 | 0.490 | 0.445 | 0.492 | schematic |
-| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.59 | 2.10 | 1.19 | schematic |
-| DAC ratio at code 16 | 0.496 to 0.504 | 0.5001 | 0.5002 | 0.4999 | extracted |
-| vin's coupling to node a | 0.2 | 0.159 | 0.143 | 0.180 | model |
-| vin kick after the line connects (mV) | 70 | 31.7 | 26.3 | 37.7 | extracted |
-| vin shift from the line connection to the read (mV) | 0.5 | 0.19 | 0.18 | 0.20 | extracted |
+| Model against transistors, static error code by code (mV) | 1.5 | 0.042 | 0.092 | 0.017 | model and extracted |
+| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 99.4 | 88.9 | 111.2 | model |
+| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.0 | 86.7 | 108.6 | extracted |
+| Trim step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.221 to 1.229 | 1.082 to 1.085 | extracted |
+| Trim reach below and above mid-code (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.3 | extracted |
+| Comparator offset, sigma of 30 samples (mV) | 1 | 0.358 | 0.335 | 0.372 | extracted |
+| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.72 | 2.22 | 1.30 | extracted (trim DAC), bias from its schematic |
+| DAC ratio at code 16 | 0.496 to 0.504 | 0.5001 | 0.5001 | 0.5000 | extracted |
+| vin's coupling to node a | 0.2 | 0.156 | 0.140 | 0.175 | model |
+| vin kick after the line connects (mV) | 70 | 28.8 | 23.9 | 33.9 | extracted |
+| vin shift from the line connection to the read (mV) | 0.5 | 0.24 | 0.24 | 0.27 | extracted |
 | Calibration bench, failed tests | 0 | 0 of 11 | | | RTL |
 | Unknown outputs under reset | 0 | 0 | | | RTL |
 | Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.96, 0.297 | | | flow |
 | Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.56, 0.125 | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 
-The quiescent current is judged at tt, as the specification sets it, and against the project's own 60 uA there; the other corners are printed. It is highest at ff_hot, where the weak-inversion reference's current rises with temperature and falls with rppd. The trim code at mid-scale is 16, 17 and 15 at tt, ss_cold and ff_hot without mismatch, the same in the model and on transistors; the model's static errors agree with the transistors' within 0.09 mV. The trim step stays within 1.03 to 1.29 mV at the four crossings of the specification's ranges too (`make crossings`, doc/crossings.md).
+The quiescent current is judged at tt, as the specification sets it, and against the project's own 60 uA there; the other corners are printed. It is highest at ff_hot, where the weak-inversion reference's current rises with temperature and falls with rppd. On transistors the trim code at mid-scale is 17, 17 and 15 at tt, ss_cold and ff_hot without mismatch. The model finds 16 at tt, one code lower, since it leaves out the comparator's own offset (0.39 mV at tt in the offset bench on the extracted comparator without mismatch), and it is then compared at the transistors' code; its static errors agree with the transistors' within 0.09 mV. The trim step stayed within 1.03 to 1.29 mV at the four crossings of the specification's ranges too, with the trim DAC from its schematic (`make crossings` at commit 194b575, doc/crossings.md); the crossings have not been run with the drawn blocks.
 
-The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1 drawn at 1.5 pF (model_codes), the trim DAC's largest group one unit short (trim_step), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
+The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1's plates drawn for 1.5 pF in the DAC's layout (model_codes), one C2 plate wired to C1's net (the DAC's ratio row), one unit of the trim DAC's largest group drawn as a dummy (the trim DAC's spread row), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
 
 The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.80 / 4.02 / 2.51 ns (at most 5), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); no two DAC phases and no line-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
 
@@ -98,7 +98,7 @@ At 2 MHz the line switch closes 1 us after the last transfer begins, half the se
 
 ## Low-current follower against the first follower
 
-The first follower (commit aef126b) ran its branches at 50 uA with pair devices of 800 um by 4 um. The low-current follower runs them at 12 uA with pair devices of 120 um by 4 um, C1 and C2 at 3.75 pF instead of 3 pF, 1 pF on node c, a 15 uA bias reference instead of 40 uA, and a trim DAC fed by its own generator. Its figures are from the sign-off above. The first follower's come from one `signoff sim signoff/sabuf.toml channel model --corner tt,ss_cold,ff_hot` in a copy of commit aef126b with the measurement script of commit 611b421, which adds vin_kick_mv, and from the sign-off at commit 6a58f45 for the noise and trim benches; all nominal, the follower extracted.
+The first follower (commit aef126b) ran its branches at 50 uA with pair devices of 800 um by 4 um. The low-current follower runs them at 12 uA with pair devices of 120 um by 4 um, C1 and C2 at 3.75 pF instead of 3 pF, 1 pF on node c, a 15 uA bias reference instead of 40 uA, and a trim DAC fed by its own generator. Its figures are from the sign-off at commit 104b945, before the DAC, trim DAC and comparator were drawn. The first follower's come from one `signoff sim signoff/sabuf.toml channel model --corner tt,ss_cold,ff_hot` in a copy of commit aef126b with the measurement script of commit 611b421, which adds vin_kick_mv, and from the sign-off at commit 6a58f45 for the noise and trim benches; all nominal, the follower extracted.
 
 | Figure | First follower, tt / ss_cold / ff_hot | Low-current follower, tt / ss_cold / ff_hot | Source |
 |---|---|---|---|
@@ -117,20 +117,31 @@ The current falls by 3.6 times and the core's area by 5.5 times. The rise settle
 
 ## Unmet rows
 
-No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.37 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
+No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.68 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
 
 ## Area
 
-| Part | Size | Source |
-|---|---|---|
-| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 5713 um2, 150.1 by 38.06 um | drawn, `make plots` |
-| controller, routed by the flow bench | 133.4 by 133.4 um die, 3217 um2 of cells | flow |
+The follower, DAC, trim DAC and comparator are drawn; their areas are the bounding boxes that lvs reports, the same as `make plots` prints. The controller is routed by the flow bench. The bias block, the 13 level shifters and the line switch are not drawn, and their areas below are estimates, marked so.
 
-The rest of the channel (DAC, trim DAC, comparator, bias, level shifters, line switch) is not drawn yet, so the channel's own area is not known. The routes between the follower and the other blocks are not drawn either; C1 is sized on the extracted follower's load and will need sizing again once they are.
+| Part | Area (um2) | Source |
+|---|---|---|
+| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 5,713 (150.1 by 38.06 um) | drawn |
+| DAC (C1 and C2 as 40 unit plates with a dummy ring, eight switches under them), layout/dac.tcl | 13,970 (130.4 by 107.1 um) | drawn |
+| trim DAC (64 units in one array, generator, resistor, switches), layout/trim_dac.tcl | 6,562 (147.1 by 44.6 um) | drawn |
+| comparator (pair, loads, latch and logic), layout/comparator.tcl | 22,394 (181.7 by 123.3 um) | drawn |
+| controller | 9,253 of core (3,217 of cells) in a 133.4 by 133.4 um die | flow |
+| bias block | 11,800 to 23,300 | estimate: its 2,616 um2 of transistors and resistors times 4.5 to 8.9, the ratio of drawn area to device area of the trim DAC and the comparator, with its 3,649 um2 of MIM over them |
+| 13 level shifters | about 9,100 | estimate: about 700 um2 a shifter, 13 small hv devices at about 40 um2 each with guard ring and wiring and the 80 um long leak device at about 150 um2 |
+| line switch | about 150 | estimate: two 4-finger devices with their rings |
+| channel | about 79,000 to 90,000 | the sum, without the routes between the blocks |
+
+The drawn blocks add up to 48,638 um2. The routes between the blocks are not drawn, and the channel keeps estimated wire loads on them. The comparator is the largest drawn block; its tracks and spines take most of it, and a two-row input pair or NMOS rows turned to face the PMOS rows would be the next saving.
+
+![drawn blocks](layout.png)
 
 ## Plots
 
-Made by `make datasheet` (scripts/datasheet_plots.py) from the run folders of the sign-off named in each title.
+Made by `make datasheet` (scripts/datasheet_plots.py) from the run folders of the sign-off named in each title. The layout figure under Area is made by `make plots` (scripts/layout_plot.py) from the GDS that `make layout` draws.
 
 ![transfer and error against code](transfer.png)
 
@@ -138,4 +149,3 @@ Made by `make datasheet` (scripts/datasheet_plots.py) from the run folders of th
 
 ![bias start-up](startup.png)
 
-![follower layout](follower_layout.png)

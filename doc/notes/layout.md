@@ -1,8 +1,28 @@
-# Follower layout
+# Layout
 
-You build the follower core (M1 to M4, Pa, Nc, Po and the kick capacitor on node c) with `make layout`. layout/follower.tcl places the kit's Magic device generators and draws the wiring between them, with no router and no generators of its own. It writes build/layout/follower.gds, and `signoff extract signoff/core.toml follower` then writes build/extracted/follower.spice. Neither file is committed.
+Four blocks of the channel are drawn, each by a short Magic script in layout/ that places the kit's device generators and wires them by hand, with no router and no generators of its own. The helpers that every script sources (the generator's measured geometry, device placement, tracks and vias) are in layout/devices.tcl. `make layout` writes each block's GDS into build/layout/ and its extracted netlist into build/extracted/; neither is committed. Each block has a sign-off configuration of kind analog that runs the kit's KLayout DRC deck, LVS by Netgen against the block's circuits file, capacitance extraction and one short row on the block alone, and signoff/sabuf.toml simulates every drawn block extracted in every channel bench, mismatch runs included.
 
-## Floor plan
+| Block | Script | Configuration | Area (um2) | Row on the block alone | Note |
+|---|---|---|---|---|---|
+| follower core | layout/follower.tcl | signoff/core.toml | 5713 | tracking, at most 3 mV | this note |
+| DAC | layout/dac.tcl | signoff/dac.toml | 13970 | ratio at code 16 into the follower's vin load, 0.496 to 0.504 | layout_dac.md |
+| trim DAC | layout/trim_dac.tcl | signoff/trim_dac.toml | 6562 | largest over smallest step, at most 1.2 | layout_trim_dac.md |
+| comparator | layout/comparator.tcl | signoff/comparator.toml | 22394 | no wrong decision at plus and minus 2 mV | layout_comparator.md |
+
+The areas are the bounding boxes that lvs reports (CELL.area_um2), the same as `make plots` prints; `make plots` also draws the four blocks at one scale into doc/layout.png. The failures met while drawing each block are at the end of this note.
+
+| Block in the channel | Netlist that signoff/sabuf.toml simulates |
+|---|---|
+| follower, trim DAC, comparator | Magic's netlist with the parallel fingers of each device merged (build/extracted/BLOCK_merged.spice, scripts/merge_fingers.py), signoff's match against the schematic first |
+| DAC | signoff's own extraction of build/layout/dac.gds; its devices have one finger each, and the planted fault dac_c1_small, a patch of layout/dac.tcl, reaches the simulation only this way |
+
+The routes between the blocks are not drawn (the channel is not drawn), so the channel keeps its estimated wire loads on the lines between blocks: bias lines, level shifter outputs and the comparator output (circuits/sabuf_channel.spice).
+
+## Follower
+
+You build the follower core (M1 to M4, Pa, Nc, Po and the kick capacitor on node c) with `make layout`. layout/follower.tcl writes build/layout/follower.gds, and `signoff extract signoff/core.toml follower` then writes build/extracted/follower.spice.
+
+### Floor plan
 
 | Row | Devices, left to right | Wells |
 |---|---|---|
@@ -44,9 +64,9 @@ The kick capacitor is the kit's cap_cmim generator (without its guard ring, whic
 | kick capacitor | MIM from (118.9, 5.0) to (144.9, 31.0), bottom plate from (118.3, 4.4) to (145.5, 31.6) |
 | free space | about 5 um by 18 um right of Nc |
 
-The area comes from scripts/layout_plot.py (`make plots`), which also draws doc/follower_layout.png, and lvs reports the same 5712.8 um2.
+The area comes from scripts/layout_plot.py (`make plots`), and lvs reports the same 5712.8 um2.
 
-## Checks
+### Checks
 
 `signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/follower.spice, capacitance extraction, and the tracking bench (benches/tracking.spice) at the three corners of the specification on the extracted netlist. The planted fault tests/faults/well_tie_vdd.patch ties the M1 wells to vdd in a copy of the script, and lvs catches it.
 
@@ -64,28 +84,23 @@ The figures below are from the sign-off in .ci/run at commit 104b945, on the ext
 
 The largest parts of the wiring capacitance are the gate poly against the source and drain columns inside each pair device: 73 fF from b to c, 66 fF from a to b, 65 fF from c to fo and 61 fF from vin to a. Node a follows vin, so the last adds little to vin's load. vin also sees 11 fF to vss, 4 fF to b and 3 fF to c, as before the kick capacitor: its bottom plate covers no vin wire. Node c has 32 fF of wiring to vss besides the capacitor itself.
 
-## Failures on the way
-
-| Failure | Cause | Fix |
-|---|---|---|
-| pSD.i, pSD.i1 and pSD.j1 at the bottom of the gates in rows 2 and 3 of the 50 uA floor plan, not in row 1 | The generator puts its guard ring 0.22 um from the device core, so the hv gate lies 0.25 um from the ring's nSD, short of the 0.40 um pSD enclosure; where it passes depends on the grid of the origin | set_y_to_guard 0.47 on every device, checked at every origin the script uses |
-| LU.a, P+ diffusion more than 20 um from an n-well tie, at the 50 uA sizes | 40 um fingers put the middle of each pair device 20.4 um from its ring | 25 um fingers, 32 of them (the same 800 um by 4 um), ng=32 in circuits/follower.spice; the 12 uA pair devices have 15 um fingers and pass as drawn |
-| M2.a and M2.b where the M1 gate strip meets its riser to the vin bus | the riser started at the strip's top edge | the riser covers the whole strip height; the errors were gone in the next run, which also had the two changes above |
-| lvs and pex: port vbn has no label on a drawn shape of the top cell | the label sat on the generator's gate strip, which is in the device's own cell | a Metal2 line over Nc's gate strip drawn in the top cell |
-| The noise bench gave no value at any corner in the first sign-off on the extracted follower | its per-device list named the schematic's follower devices (xfollower.xpa and the rest), which the extracted netlist does not have | the follower is left out of the list and rest_noise_uv gives everything not listed, in quadrature |
-| The noise and power-up benches still loaded vin, b and fo with the estimated wires that the channel had dropped | the benches copy the channel's wiring and were not edited with it | the three estimates removed there too; noise at tt moved from 101.31 to 101.38 uV |
-| With those estimates gone, the power-up bench's 1 ms ramps stopped with 'timestep too small', at ss_cold and then, with a tighter current tolerance alone, at tt (sign-offs at commits 273f2fd and 34cd478) | numerical stalls during the ramp, not the circuit: every run that finished read zero overlap | abstol=1e-10 and no KLU on the power-up bench, which finish all three corners (doc/notes/powerup.md) |
-| The planted fault's build failed instead of being caught | `make layout` also ran the extraction, which refuses the mismatch itself | the fault remakes only build/layout/follower.gds; `make layout` still makes both |
-| After the redraw at the 12 uA sizes, the planted fault well_tie_vdd was not caught: no item of lvs went from pass to fail | the patch still applied, with fuzz, but its second hunk read the vdd track of row 3, which is gone; the faulty copy's script stopped at that Tcl error before writing its GDS, and lvs passed on the layout it found | the patch remade: the M1 rings go to a Metal3 riser at the left edge of Pa, up to the vdd track of row 2; lvs then finds M1's body on vdd |
-| In doc/follower_layout.png the legend covered the x label | the legend was placed at a fixed fraction of the axes height, too little for the flatter 12 uA cell | scripts/layout_plot.py puts the legend in a fixed margin under the axes |
-| dac_ratio read 0.5085 at tt with the 12 uA follower extracted, over its 0.504 limit | C1 was still sized for the 130 fF that the 50 uA follower put on vin | C1 sized again, below |
-| With the kick capacitor drawn, `make layout` stopped in scripts/merge_fingers.py: 'not a four-terminal device: X29 c vss cap_cmim' | the script read every X line as a MOS finger | X lines whose model is no MOS are copied unchanged, with a test (tests/test_merge_fingers.py) |
-
-## The netlist that the channel benches simulate
+### The netlist that the channel benches simulate
 
 Magic's netlist has one device a finger, 44 in all with the dummies, for the 12 uA follower, and the kick capacitor. At the 50 uA sizes it had 149, which made every channel run nearly twice as long and stopped one ff_hot static sample with 'timestep too small' (run_cost.md). `make layout` therefore also writes build/extracted/follower_merged.spice with scripts/merge_fingers.py: the parallel fingers of each device merged into one device of the summed width and finger count, the shorted dummies dropped, and every wiring capacitor and the kick capacitor kept as they are. signoff/sabuf.toml gives it as the follower's extracted view; signoff/core.toml judges Magic's netlist as it is.
 
-## C1 on the extracted load
+### The kick capacitor in the channel
+
+| Figure | ff_hot |
+|---|---|
+| ratio (dac_ratio, 0.496 to 0.504) | 0.4998 |
+| err_max_mv (8) | 1.29 |
+| vin_kick_mv (70) | 46.5 |
+| vin_shift_mv (0.5) | 0.26 |
+| rise_us (2) | 0.82 |
+
+This is one run of `signoff sim signoff/sabuf.toml channel --corner ff_hot`, the extracted follower with its fingers merged and the kick capacitor, every other block from its schematic. The first C1 table below was made before the capacitor was added.
+
+## C1 on the extracted loads
 
 C1 (XC1 in circuits/dac.spice) is C2 plus the load that vin carries in the channel, so that each transfer halves the distance to the selected reference. Most of M1's gate capacitance is bootstrapped by node a, so the load is much smaller than M1's gate.
 
@@ -101,14 +116,70 @@ Each row is one run of `signoff sim signoff/sabuf.toml channel --corner CORNER`,
 
 C2 was then raised to 3.75 pF (50 um square) to keep vin's coupling to node a under 0.2 at ff_hot (hold_node.md), and C1 to 50.19 um square, again C2 plus about 25 fF, with the DAC's switches widened in proportion. The sign-off in .ci/run at commit 104b945 reads dac_ratio 0.5001, 0.5002 and 0.4999 at tt, ss_cold and ff_hot.
 
-## The kick capacitor in the channel
+### C1 with every block drawn
 
-| Figure | ff_hot |
-|---|---|
-| ratio (dac_ratio, 0.496 to 0.504) | 0.4998 |
-| err_max_mv (8) | 1.29 |
-| vin_kick_mv (70) | 46.5 |
-| vin_shift_mv (0.5) | 0.26 |
-| rise_us (2) | 0.82 |
+With the DAC drawn, C1 and C2 are 20 unit plates each in one common-centroid array (layout_dac.md), and the condition for halving takes in the DAC's own wiring: C1 with share's wiring and switches must equal C2 with vin's wiring and switches and the loads on vin, less twice the 13 fF that share couples into vin. The follower's extracted vin load is 20.5 fF at tt (a 10 kHz ac run on its merged netlist with the bias block), and the drawn comparator adds 3.7 fF on its inn input (the comparator bench's vin_load_ff, extracted). First drawn 6.7 fF under C2, sized on the DAC alone into the follower's load (ratio 0.50008 at tt), C1 read 0.49962 in the channel at tt with every block extracted. C1's plates are now C2's, 11.18 um square:
 
-This is one run of `signoff sim signoff/sabuf.toml channel --corner ff_hot`, the extracted follower with its fingers merged and the kick capacitor, every other block from its schematic. The C1 table above was made before the capacitor was added.
+| Bench, tt | C1 plates 11.17 um | C1 plates 11.18 um |
+|---|---|---|
+| DAC alone into the follower's 20.5 fF (signoff/dac.toml) | 0.50008 | 0.50051 |
+| channel, every block extracted (dac_ratio) | 0.49962 | 0.50005 |
+
+Each figure is one run of `signoff sim` at tt on the extracted blocks. The sign-off's figures at the three corners are in the README.
+
+## Failures on the way
+
+### Follower
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pSD.i, pSD.i1 and pSD.j1 at the bottom of the gates in rows 2 and 3 of the 50 uA floor plan, not in row 1 | The generator puts its guard ring 0.22 um from the device core, so the hv gate lies 0.25 um from the ring's nSD, short of the 0.40 um pSD enclosure; where it passes depends on the grid of the origin | set_y_to_guard 0.47 on every device, checked at every origin the script uses |
+| LU.a, P+ diffusion more than 20 um from an n-well tie, at the 50 uA sizes | 40 um fingers put the middle of each pair device 20.4 um from its ring | 25 um fingers, 32 of them (the same 800 um by 4 um), ng=32 in circuits/follower.spice; the 12 uA pair devices have 15 um fingers and pass as drawn |
+| M2.a and M2.b where the M1 gate strip meets its riser to the vin bus | the riser started at the strip's top edge | the riser covers the whole strip height; the errors were gone in the next run, which also had the two changes above |
+| lvs and pex: port vbn has no label on a drawn shape of the top cell | the label sat on the generator's gate strip, which is in the device's own cell | a Metal2 line over Nc's gate strip drawn in the top cell |
+| The noise bench gave no value at any corner in the first sign-off on the extracted follower | its per-device list named the schematic's follower devices (xfollower.xpa and the rest), which the extracted netlist does not have | the follower is left out of the list and rest_noise_uv gives everything not listed, in quadrature |
+| The noise and power-up benches still loaded vin, b and fo with the estimated wires that the channel had dropped | the benches copy the channel's wiring and were not edited with it | the three estimates removed there too; noise at tt moved from 101.31 to 101.38 uV |
+| With those estimates gone, the power-up bench's 1 ms ramps stopped with 'timestep too small', at ss_cold and then, with a tighter current tolerance alone, at tt (sign-offs at commits 273f2fd and 34cd478) | numerical stalls during the ramp, not the circuit: every run that finished read zero overlap | abstol=1e-10 and no KLU on the power-up bench, which finish all three corners (doc/notes/powerup.md) |
+| The planted fault's build failed instead of being caught | `make layout` also ran the extraction, which refuses the mismatch itself | the fault remakes only build/layout/follower.gds; `make layout` still makes both |
+| After the redraw at the 12 uA sizes, the planted fault well_tie_vdd was not caught: no item of lvs went from pass to fail | the patch still applied, with fuzz, but its second hunk read the vdd track of row 3, which is gone; the faulty copy's script stopped at that Tcl error before writing its GDS, and lvs passed on the layout it found | the patch remade: the M1 rings go to a Metal3 riser at the left edge of Pa, up to the vdd track of row 2; lvs then finds M1's body on vdd |
+| In the follower's layout plot the legend covered the x label | the legend was placed at a fixed fraction of the axes height, too little for the flatter 12 uA cell | scripts/layout_plot.py puts the legend in a fixed margin under the axes |
+| dac_ratio read 0.5085 at tt with the 12 uA follower extracted, over its 0.504 limit | C1 was still sized for the 130 fF that the 50 uA follower put on vin | C1 sized again, below |
+| With the kick capacitor drawn, `make layout` stopped in scripts/merge_fingers.py: 'not a four-terminal device: X29 c vss cap_cmim' | the script read every X line as a MOS finger | X lines whose model is no MOS are copied unchanged, with a test (tests/test_merge_fingers.py) |
+
+### DAC
+
+| Failure | Cause | Fix |
+|---|---|---|
+| TV1.d, TopMetal1 enclosure of TopVia1 under 0.42 um, at all 30 dummy plates | the TopVia1 square sat 0.2 um from the end of the dummy's stub, and Magic's 0.42 um cut then lay 0.39 um from it | the via moved 0.5 um in from the stub's end |
+| The GDS held 20 C1 plates of one size where two sizes were meant | the Tcl condition compared each plate's column set with its row parity, which is true for every C1 plate in this pattern | seen in a count of the MIM shapes; the size was then chosen by column, and the resizing below made one size enough |
+| share and vin 44 fF apart in the first extraction | the generator's top plate covers the whole MIM, so neighbouring plates of the two nets and the buses faced each other along long TopMetal1 edges | the top plate narrowed to a 2.7 um strip with the generator's ccov; 12 fF, then 13 fF with the final floor plan |
+| ratio 0.5027 at tt with C1 drawn as C2 plus 37 fF | the coupling from share to vin and share's two extra switches act as more C1, more than the 20.5 fF load on vin | C1 sized on the extracted ratio: 11.17 um plates, 6.7 fF under C2 |
+| MIM.h at 14 plates, and lvs found 14 top plates on no net, after the dummies were narrowed to 4 um | at the live plates' coverage of a quarter, a 4 um plate's contact was 0.9 um wide, too narrow for one Vmim cut | the coverage is computed for each plate from its width, so every top plate is a 2.7 um strip |
+
+### Trim DAC
+
+| Failure | Cause | Fix |
+|---|---|---|
+| lvs: the resistor was no device, 'no EXTBlock (111/0)' | Magic writes rppd without its EXTBlock layer | after `gds write`, the script adds EXTBlock to the resistor's cell with KLayout, the resistor's poly grown by 0.18 um with its gaps closed (the kit's Magic rule) |
+| lvs: still no resistor, with an EXTBlock of 77 um2 | the grown poly (5/0) was only the contact heads; the body is on the resistor layer (128/0) | EXTBlock grown from heads and body together (1464 um2) |
+| drc: 107 M2.d (Metal2 area) and 9 M3.d | a row's top track lies 0.2 um under the drain pad, so its stub was 0.43 um long; the Metal3 pads between Via2 and Via3 were 0.3 um square | stubs reach at least 0.5 um below the pad's top; Metal3 pads 0.4 um square |
+| drc: 98 M2.d at the resistor | the generator's Metal2 pads on every segment end (vias 1) are 0.133 um2 | vias 0; Via1 only at the two terminals |
+| drc: M1.d, V1.c and V1.c1 at the two terminals | with vias 0 the generator draws a smaller Metal1 end, too small for the Via1 | a Metal1 pad of 0.46 um by 0.4 um under each terminal's Via1 |
+| The trim_spread run at ss_cold took 78 s of CPU against 4 s at tt | every operating point at ss_cold began with a singular matrix at the inner nodes of the resistor's segments and spent about 2 s in gmin stepping | `.option rshunt=1e15` in the bench, 1e15 Ohm from every node to ground: 8.6 s, the same figures to five digits |
+| The extracted steps were 0.9% below the schematic's at every corner (69.22 against 69.86 nA at tt) | each of the 50 segments adds two contact heads of 70 Ohm: 6.9 kOhm more than the schematic's one resistor, and 0.9% less generator current | segments of 28.73 um instead of 29 um; the extracted steps then agree with the schematic's within 0.002 nA at tt and 0.04% at the other corners |
+| The 50 resistor segments cost about 5% of every whole-channel transient in the channel benches | Magic's netlist carries one rppd a segment, each a kit subcircuit with a thermal node of its own, and gives each segment's body a further node that only capacitors join; the finger merge keeps them all | the resistor redrawn as 10 horizontal segments of 144.75 um under the channel, the length chosen for the new count of contact heads; the merged netlist keeps 11 other X lines instead of 51; a channel run at tt takes 6% less CPU (above) |
+
+### Comparator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| lvs: 'the resistor has no EXTBlock (111/0), so it is no device'; outp and outn unmatched | Magic leaves EXTBlock out of the rppd it writes | the script writes an EXTBlock cell as GDS and reads it read-only over the array |
+| drc: CntB.h1 (Metal1 enclosure of ContBar) at all 52 resistor heads (26 segments then) | the segments were made with 'b 0', not 'bar 0', so the generator drew bar contacts | 'bar 0' on every segment |
+| A mirrored track pair reached 20 um beyond the cell's left edge | setb and resetb also run to the set-reset latch, and the mirror took that reach too | tracks are mirrored only inside the latch |
+| decision, first extracted run at tt: 3 of 6 wrong, out high at -2 mV at all three levels | outn ran beside deciden (4.1 fF, which kicks outn up as deciden rises), decidep was 2.8 fF lighter than deciden, and the axis spines put clockb beside siden but latchtail beside sidep | twin tracks ordered palindromically with vss and vdd shields, clockb moved to the left spines, outp and outn spines between rails; decidep and deciden then differ by 1 fF and every decision is right |
+| inn, the hold node, carried 71 fF of wiring (33 fF of it to gaten) | the input gates sat at the far end of rows 3 and 4, so inn and inp ran across two channels and on two spines beside gatep and gaten | the input gates and their parks moved to row 2, beside the pair gates' channel; inn is one short track with 2.9 fF |
+| The bench judged all six decisions wrong on the schematic, with out right each time | in an ngspice `let`, `>` redirects output instead of comparing | gt, lt and eq in every comparison |
+| The bench found no clock edge | clockhalf reads v(vdd), which the deck did not save | vdd and dvdd saved |
+| The bench reported three decisions 'not read' | its sentinel tested out against 0, and a low out read -2 pV | the sentinel is -1 V, tested against -0.5 V |
+
+With the input gates moved, the cell was 205.65 by 139.28 um (28643 um2). Drawing the tail devices, the sink and the latch inputs with more, shorter fingers lowered rows 2 and 3 by 16 um (25353 um2), and 90 um load segments in place of 45 um ones narrowed the load array from 52 to 28 um (22394 um2).

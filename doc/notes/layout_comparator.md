@@ -88,15 +88,4 @@ scripts/merge_fingers.py, run on build/extracted/comparator.spice, merges Magic'
 
 ## Failures on the way
 
-| Failure | Cause | Fix |
-|---|---|---|
-| lvs: 'the resistor has no EXTBlock (111/0), so it is no device'; outp and outn unmatched | Magic leaves EXTBlock out of the rppd it writes | the script writes an EXTBlock cell as GDS and reads it read-only over the array |
-| drc: CntB.h1 (Metal1 enclosure of ContBar) at all 52 resistor heads (26 segments then) | the segments were made with 'b 0', not 'bar 0', so the generator drew bar contacts | 'bar 0' on every segment |
-| A mirrored track pair reached 20 um beyond the cell's left edge | setb and resetb also run to the set-reset latch, and the mirror took that reach too | tracks are mirrored only inside the latch |
-| decision, first extracted run at tt: 3 of 6 wrong, out high at -2 mV at all three levels | outn ran beside deciden (4.1 fF, which kicks outn up as deciden rises), decidep was 2.8 fF lighter than deciden, and the axis spines put clockb beside siden but latchtail beside sidep | twin tracks ordered palindromically with vss and vdd shields, clockb moved to the left spines, outp and outn spines between rails; decidep and deciden then differ by 1 fF and every decision is right |
-| inn, the hold node, carried 71 fF of wiring (33 fF of it to gaten) | the input gates sat at the far end of rows 3 and 4, so inn and inp ran across two channels and on two spines beside gatep and gaten | the input gates and their parks moved to row 2, beside the pair gates' channel; inn is one short track with 2.9 fF |
-| The bench judged all six decisions wrong on the schematic, with out right each time | in an ngspice `let`, `>` redirects output instead of comparing | gt, lt and eq in every comparison |
-| The bench found no clock edge | clockhalf reads v(vdd), which the deck did not save | vdd and dvdd saved |
-| The bench reported three decisions 'not read' | its sentinel tested out against 0, and a low out read -2 pV | the sentinel is -1 V, tested against -0.5 V |
-
-With the input gates moved, the cell was 205.65 by 139.28 um (28643 um2). Drawing the tail devices, the sink and the latch inputs with more, shorter fingers lowered rows 2 and 3 by 16 um (25353 um2), and 90 um load segments in place of 45 um ones narrowed the load array from 52 to 28 um (22394 um2).
+The failures met while drawing the comparator are in layout.md, with those of the other blocks.

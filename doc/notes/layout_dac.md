@@ -100,10 +100,4 @@ VH (1.9 V) and VL (1.3 V) each come through 1 kOhm. Every phase and its compleme
 
 ## Failures on the way
 
-| Failure | Cause | Fix |
-|---|---|---|
-| TV1.d, TopMetal1 enclosure of TopVia1 under 0.42 um, at all 30 dummy plates | the TopVia1 square sat 0.2 um from the end of the dummy's stub, and Magic's 0.42 um cut then lay 0.39 um from it | the via moved 0.5 um in from the stub's end |
-| The GDS held 20 C1 plates of one size where two sizes were meant | the Tcl condition compared each plate's column set with its row parity, which is true for every C1 plate in this pattern | seen in a count of the MIM shapes; the size was then chosen by column, and the resizing below made one size enough |
-| share and vin 44 fF apart in the first extraction | the generator's top plate covers the whole MIM, so neighbouring plates of the two nets and the buses faced each other along long TopMetal1 edges | the top plate narrowed to a 2.7 um strip with the generator's ccov; 12 fF, then 13 fF with the final floor plan |
-| ratio 0.5027 at tt with C1 drawn as C2 plus 37 fF | the coupling from share to vin and share's two extra switches act as more C1, more than the 20.5 fF load on vin | C1 sized on the extracted ratio: 11.17 um plates, 6.7 fF under C2 |
-| MIM.h at 14 plates, and lvs found 14 top plates on no net, after the dummies were narrowed to 4 um | at the live plates' coverage of a quarter, a 4 um plate's contact was 0.9 um wide, too narrow for one Vmim cut | the coverage is computed for each plate from its width, so every top plate is a 2.7 um strip |
+The failures met while drawing the DAC are in layout.md, with those of the other blocks.

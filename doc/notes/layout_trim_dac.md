@@ -121,13 +121,4 @@ The 10-segment column is `signoff sim signoff/sabuf.toml channel --corner tt`, w
 
 ## Failures on the way
 
-| Failure | Cause | Fix |
-|---|---|---|
-| lvs: the resistor was no device, 'no EXTBlock (111/0)' | Magic writes rppd without its EXTBlock layer | after `gds write`, the script adds EXTBlock to the resistor's cell with KLayout, the resistor's poly grown by 0.18 um with its gaps closed (the kit's Magic rule) |
-| lvs: still no resistor, with an EXTBlock of 77 um2 | the grown poly (5/0) was only the contact heads; the body is on the resistor layer (128/0) | EXTBlock grown from heads and body together (1464 um2) |
-| drc: 107 M2.d (Metal2 area) and 9 M3.d | a row's top track lies 0.2 um under the drain pad, so its stub was 0.43 um long; the Metal3 pads between Via2 and Via3 were 0.3 um square | stubs reach at least 0.5 um below the pad's top; Metal3 pads 0.4 um square |
-| drc: 98 M2.d at the resistor | the generator's Metal2 pads on every segment end (vias 1) are 0.133 um2 | vias 0; Via1 only at the two terminals |
-| drc: M1.d, V1.c and V1.c1 at the two terminals | with vias 0 the generator draws a smaller Metal1 end, too small for the Via1 | a Metal1 pad of 0.46 um by 0.4 um under each terminal's Via1 |
-| The trim_spread run at ss_cold took 78 s of CPU against 4 s at tt | every operating point at ss_cold began with a singular matrix at the inner nodes of the resistor's segments and spent about 2 s in gmin stepping | `.option rshunt=1e15` in the bench, 1e15 Ohm from every node to ground: 8.6 s, the same figures to five digits |
-| The extracted steps were 0.9% below the schematic's at every corner (69.22 against 69.86 nA at tt) | each of the 50 segments adds two contact heads of 70 Ohm: 6.9 kOhm more than the schematic's one resistor, and 0.9% less generator current | segments of 28.73 um instead of 29 um; the extracted steps then agree with the schematic's within 0.002 nA at tt and 0.04% at the other corners |
-| The 50 resistor segments cost about 5% of every whole-channel transient in the channel benches | Magic's netlist carries one rppd a segment, each a kit subcircuit with a thermal node of its own, and gives each segment's body a further node that only capacitors join; the finger merge keeps them all | the resistor redrawn as 10 horizontal segments of 144.75 um under the channel, the length chosen for the new count of contact heads; the merged netlist keeps 11 other X lines instead of 51; a channel run at tt takes 6% less CPU (above) |
+The failures met while drawing the trim DAC are in layout.md, with those of the other blocks.

@@ -87,3 +87,25 @@ On one comparator run at tt, a step limit of 4 or 5 ns instead of 2 ns took as l
 The first clean-clone sign-off of the low-current follower (commit 1db71e0) stopped at one static sample: ss_cold sample 15 ended with 'timestep too small' at node vh at 18.26 us, as the comparator powered down at the end of the calibration, with a step limit of 50 or 20 ns alike. A 1 nA current tolerance (abstol 1e-9) lets it finish, and so does reltol 5e-4; the two runs' figures agree within 1 uV, and rshunt=1e12 still stopped. With 1 nA, all 60 static samples finish, and the channel and codes figures moved by under 5 uV.
 
 The spec runs of that sign-off added up to 100.6 CPU-minutes (static 68.8, comparator 24.2, channel 3.6, codes 1.5, the rest 2.5) before the model bench, the faults and the flow, and the whole .ci/run to 113 CPU-minutes. The next clean-clone run, at commit 104b945 with the 1 nA tolerance, took 100.5 CPU-minutes for the whole .ci/run, of which the build and tests take 0.5, with the static bench at 62.9 and the comparator at 20.4 (the README's table). The static runs' only change between the two runs is the current tolerance; how much of their 9% gain comes from it and how much from the machine's load was not measured. The aim of 100 CPU-minutes is reached and not beaten: the static bench's 60 runs and the comparator's 90 are four fifths of the sum, both rows with locked sample counts, and no trial above cut either by more than 7% without moving a figure.
+
+## Drawn DAC, trim DAC and comparator
+
+With the DAC, trim DAC and comparator simulated extracted in every channel bench, a static run does more work: the comparator's merged netlist carries 330 wiring capacitors and a slower latch, and Magic's netlist of the first trim DAC layout carried its 1450 um resistor as 50 rppd segments, each a kit subcircuit with nodes of its own. These trials are one static run at tt without mismatch, from its run folder, ngspice alone on one thread, three at a time on 8 cores (CPU seconds of user time):
+
+| Static run at tt | CPU s |
+|---|---|
+| drawn blocks extracted, trim resistor in 50 segments, conversion clock from 21 us | 58.2 |
+| the same with the trim DAC and comparator from their schematics | 53.7 |
+| the same as the first with each resistor chain as one device (a trial netlist only) | 55.4 |
+
+| Static run at tt, two at a time | CPU s |
+|---|---|
+| conversion clock from 21 us | 87.8 |
+| conversion clock from 19 us | 82.9 |
+
+The two tables were run at different times, and the machine's load changed their speed by half between them, so only the figures inside one table compare. Two changes came from them:
+
+- The benches switch to the conversion clock 0.75 us after the calibration ends (19 us) instead of 2.75 us (21 us); the 2 MHz edges in between served nothing and cost about 5% of a static run. The static figures at tt moved by under 3 uV.
+- The trim DAC's resistor is drawn as 10 segments of 144.75 um instead of 50 of 28.73 um. The channel bench at tt took 59.8 s against 63.7 s of CPU with the 50 segments (three runs each, one thread, the same err_max_mv within 1 uV and the same dac_ratio).
+
+The first clean-clone sign-off with the drawn blocks (commit 0ce702f, still with 50 resistor segments, while other runs used two of the 8 cores) took 124 CPU-minutes of user time for all of .ci/run. The README's table gives the run at the commit it names.

@@ -105,9 +105,11 @@ Attempt 0 missed trim_step at ss_hot_bcs and trim_reach_up at ff_cold_wcs, both 
 
 ## Planted fault
 
-tests/faults/trim_group_short.patch makes group 4 one unit short (15 fingers instead of 16). The [[fault]] entry trim_group_short in signoff/sabuf.toml applies it to a copy of the project and expects trim_step to fail. Codes 15 and 16 then sink the same current, so the step between them falls to zero.
+tests/faults/trim_group_short.patch makes group 4 one unit short. Since the trim DAC is drawn and simulated extracted, the patch changes layout/trim_dac.tcl, not the schematic: one of group 4's 16 units in the array is drawn as a dummy. The [[fault]] entry trim_group_short in signoff/trim_dac.toml applies it to a copy of the project, rebuilds the GDS and expects the spread row on the trim DAC alone to fail. Codes 15 and 16 then sink the same current, so the step between them falls to zero: -0.025 nA at tt and ss_cold and +0.020 nA at ff_hot against about 70 nA (layout_trim_dac.md, `signoff run signoff/trim_dac.toml`), and the fault is caught at every corner. lvs of the trim DAC would fail on it too.
 
-Schematic, `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic` in a copy of the project with the patch applied, on attempt 2's trim DAC (before the balance source and the shorter units; the sign-off reruns the fault on the final one):
+signoff/sabuf.toml no longer carries this fault. It simulates the trim DAC from the merged netlist that `make layout` writes after signoff's match, and a layout that no longer matches its schematic stops that build, so a layout fault can't reach the trim_step row there.
+
+Before the trim DAC was drawn, the same fault on the schematic failed trim_step in signoff/sabuf.toml at every corner:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -115,7 +117,7 @@ Schematic, `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --sch
 | step_mv, the other 30 | 1.095 to 1.099 | 1.160 to 1.171 | 1.027 to 1.030 |
 | reach_down_mv | 16.44 | 17.47 | 15.42 |
 
-trim_step fails at every corner. On the final trim DAC, the sign-off in .ci/run at commit 104b945 read the step from code 15 to 16 at -0.0004, -0.0004 and +0.0003 mV at tt, ss_cold and ff_hot, and the fault was caught. `signoff run signoff/sabuf.toml --only faults` is the narrowest sign-off run that judges the fault, and it has not been run. Besides the patched copy, that check reruns every spec row without the fault as its reference, so it costs about as much as the spec part of a whole run.
+These figures are from `signoff sim signoff/sabuf.toml trim --corner tt,ss_cold,ff_hot --schematic` in a patched copy, on attempt 2's trim DAC; the sign-off at commit 104b945 read the step from code 15 to 16 at -0.0004, -0.0004 and +0.0003 mV on the final one, before it was drawn.
 
 ## Design failures
 
