@@ -198,6 +198,19 @@ proc put_mirror {name type w l nf twin} {
     return $device
 }
 
+# Next channel and the row above it
+# Lays the channel over the last row, draws the gates waiting for it, and starts the row at the left.
+proc next_row {channel} {
+    global channel_top row_channel row_y row_top cursor rows_left well_grow
+    set channel_top [lay_channel $channel [expr {$row_top + 0.4}]]
+    draw_gates $channel
+    set row_channel $channel
+    set row_y [expr {$channel_top + 1.3}]
+    set row_top $row_y
+    set cursor [expr {$rows_left + $well_grow}]
+    return $row_y
+}
+
 set pending_gates {}
 
 # Channel 1
@@ -377,16 +390,8 @@ load comparator
 box [um $cover_left] [um $cover_bottom] [um $cover_left] [um $cover_bottom]
 getcell load_extblock
 
-# Channel 2
-set channel_top [lay_channel 2 [expr {$row_top + 0.4}]]
-draw_gates 2
-
-# Row 2: tail mirror with the diode between its copies, bias switch, sink, parks
-set row_channel 2
-set row_y [expr {$channel_top + 1.3}]
-set row_top $row_y
-set y2 $row_y
-set cursor [expr {$rows_left + $well_grow}]
+# Channel 2, then row 2: tail mirror with the diode between its copies, bias switch, sink, parks
+set y2 [next_row 2]
 # The tail devices and the sink are drawn as two fingers of half the width, which keeps the row
 # 12 um lower than single fingers would.
 set tail_a [put tail_a sg13_hv_pmos 8 4 2]
@@ -446,16 +451,8 @@ foreach {device input side ring gate} [list $gate_n_p inn gaten vdd enb $gate_n_
     gate_up $device $gate
 }
 
-# Channel 3
-set channel_top [lay_channel 3 [expr {$row_top + 0.4}]]
-draw_gates 3
-
-# Row 3: latch PMOS, p side from the left edge
-set row_channel 3
-set row_y [expr {$channel_top + 1.3}]
-set row_top $row_y
-set y3 $row_y
-set cursor [expr {$rows_left + $well_grow}]
+# Channel 3, then row 3: latch PMOS, p side from the left edge
+set y3 [next_row 3]
 set set_invert_p [put set_invert_p sg13_hv_pmos 1 0.4 1]
 set cross_p [put cross_p sg13_hv_pmos 4 0.8 1]
 set input_p [put input_p sg13_hv_pmos 4 1 4]
@@ -540,16 +537,8 @@ column_down $out_p 0 dvdd
 column_down $out_p 1 out
 gate_up $out_p resultb
 
-# Channel 4
-set channel_top [lay_channel 4 [expr {$row_top + 0.4}]]
-draw_gates 4
-
-# Row 4: latch NMOS, mirrored about the same axis
-set row_channel 4
-set row_y [expr {$channel_top + 1.3}]
-set row_top $row_y
-set y4 $row_y
-set cursor [expr {$rows_left + $well_grow}]
+# Channel 4, then row 4: latch NMOS, mirrored about the same axis
+set y4 [next_row 4]
 set set_invert_n [put set_invert_n sg13_hv_nmos 0.5 0.45 1]
 set reset_decide_p [put reset_decide_p sg13_hv_nmos 0.5 0.45 1]
 set reset_side_p [put reset_side_p sg13_hv_nmos 0.5 0.45 1]

@@ -136,9 +136,9 @@ proc source_and_well {device track_y} {
 
 # Dummy, every terminal on its ring
 # The gate strip is joined to the ring above it, and both columns to the ring at the sides.
-proc dummy {name w l x y} {
+proc dummy {name w l x y {type sg13_hv_pmos}} {
     global gate_m1_low ring_inner_top
-    set device [place_device $name sg13_hv_pmos $w $l 1 $x $y 0]
+    set device [place_device $name $type $w $l 1 $x $y 0]
     tie_well_left $device
     tie_well_right $device
     paint_box metal1 [expr {[column_x $device 0] - 0.08}] [expr {$y + $w + $gate_m1_low}] \

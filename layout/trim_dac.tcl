@@ -104,17 +104,6 @@ proc gate_stub {x device track_y} {
     via_at via3 $x $track_y
 }
 
-# NMOS dummy, every terminal on its ring (vss)
-proc nmos_dummy {name x y} {
-    global unit_w unit_l gate_m1_low ring_inner_top
-    set device [place_device $name sg13_hv_nmos $unit_w $unit_l 1 $x $y 0]
-    tie_well_left $device
-    tie_well_right $device
-    paint_box metal1 [expr {[column_x $device 0] - 0.08}] [expr {$y + $unit_w + $gate_m1_low}] \
-        [expr {[column_x $device 1] + 0.08}] [expr {$y + $unit_w + $ring_inner_top}]
-    return $device
-}
-
 # Bottom row and channel
 set bottom_y -10.0
 set channel(unit_gate) [expr {$bottom_y - 1.2}]
@@ -155,8 +144,8 @@ for {set r 0} {$r < 8} {incr r} {
             incr track_index
         }
     }
-    nmos_dummy dummy_${r}_left [expr {-$unit_pitch}] $y
-    nmos_dummy dummy_${r}_right [expr {8 * $unit_pitch}] $y
+    dummy dummy_${r}_left $unit_w $unit_l [expr {-$unit_pitch}] $y sg13_hv_nmos
+    dummy dummy_${r}_right $unit_w $unit_l [expr {8 * $unit_pitch}] $y sg13_hv_nmos
     for {set c 0} {$c < 8} {incr c} {
         set symbol [lindex $row $c]
         set x [expr {$c * $unit_pitch}]
