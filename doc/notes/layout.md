@@ -168,6 +168,7 @@ Each figure is one run of `signoff sim` at tt on the extracted blocks. The sign-
 | The trim_spread run at ss_cold took 78 s of CPU against 4 s at tt | every operating point at ss_cold began with a singular matrix at the inner nodes of the resistor's segments and spent about 2 s in gmin stepping | `.option rshunt=1e15` in the bench, 1e15 Ohm from every node to ground: 8.6 s, the same figures to five digits |
 | The extracted steps were 0.9% below the schematic's at every corner (69.22 against 69.86 nA at tt) | each of the 50 segments adds two contact heads of 70 Ohm: 6.9 kOhm more than the schematic's one resistor, and 0.9% less generator current | segments of 28.73 um instead of 29 um; the extracted steps then agree with the schematic's within 0.002 nA at tt and 0.04% at the other corners |
 | The 50 resistor segments cost about 5% of every whole-channel transient in the channel benches | Magic's netlist carries one rppd a segment, each a kit subcircuit with a thermal node of its own, and gives each segment's body a further node that only capacitors join; the finger merge keeps them all | the resistor redrawn as 10 horizontal segments of 144.75 um under the channel, the length chosen for the new count of contact heads; the merged netlist keeps 11 other X lines instead of 51; a channel run at tt takes 6% less CPU (above) |
+| After the NMOS dummy became the shared dummy procedure with a device type (commit 57ff125), the clean-clone sign-off there reported trim_group_short not caught | the fault patch still called the removed nmos_dummy; the patched script stopped at that Tcl error, and the spread row passed on the layout it found | the patch calls the shared dummy (commit 4eb0972), and the fault is caught again |
 
 ### Comparator
 
