@@ -13,12 +13,16 @@ LOGIC_SOURCES := $(ROOT)/logic/sabuf_ctrl.sv
 
 .PHONY: logic logic-test logic-clean logic-reset logic-bench
 
-# Build the design that ngspice loads through d_cosim
-logic: $(LOGIC_BUILD)/sabuf_ctrl.vvp
+# Build the designs that ngspice loads through d_cosim: one channel, and two for the share bench
+logic: $(LOGIC_BUILD)/sabuf_ctrl.vvp $(LOGIC_BUILD)/sabuf_ctrl_pair.vvp
 
 $(LOGIC_BUILD)/sabuf_ctrl.vvp: $(ROOT)/logic/sabuf_ctrl_cosim.sv $(LOGIC_SOURCES)
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s sabuf_ctrl_cosim -o $@ $^
+
+$(LOGIC_BUILD)/sabuf_ctrl_pair.vvp: $(ROOT)/logic/sabuf_ctrl_pair_cosim.sv $(ROOT)/logic/sabuf_ctrl_cosim.sv $(LOGIC_SOURCES)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Wall -s sabuf_ctrl_pair_cosim -o $@ $^
 
 $(LOGIC_BUILD)/sabuf_ctrl_tb.vvp: $(ROOT)/logic/sabuf_ctrl_tb.sv $(LOGIC_SOURCES)
 	@mkdir -p $(LOGIC_BUILD)

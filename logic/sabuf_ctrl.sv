@@ -8,11 +8,13 @@ module sabuf_ctrl (
     input  logic       start,
     input  logic       din,
     input  logic       cmp_out,
+    input  logic       share_en,
     output logic       dac_reset,
     output logic       p1_high,
     output logic       p1_low,
     output logic       p2,
     output logic       drive,
+    output logic       share,
     output logic [4:0] trim,
     output logic       half,
     output logic       cmp_en,
@@ -37,6 +39,8 @@ module sabuf_ctrl (
   logic [4:0] bit_offset;
   logic       bit_cycle;
   logic       last_transfer;
+  logic       share_mode;
+  logic       share_next;
 
   // Synchronise reset release
   always_ff @(posedge clk or negedge rst_n) begin
@@ -61,6 +65,11 @@ module sabuf_ctrl (
   // would move vin. With C1 still attached, vin returns once the kick has decayed.
   assign last_transfer = converting_next && conversion_next >= 5'd21;
 
+  // Share phase, E2 to E20
+  // share_en is taken with the start, so a conversion runs in one mode from E1 to E23.
+  // The phase opens one cycle after drive falls and closes three cycles before it rises.
+  assign share_next = share_mode && converting_next && conversion_next >= 5'd2 && conversion_next < 5'd20;
+
   // Sequence
   // Every output is decoded ahead and registered, so no phase can glitch.
   always_ff @(posedge clk or negedge reset_n) begin
@@ -74,6 +83,8 @@ module sabuf_ctrl (
       p1_low <= 1'b0;
       p2 <= 1'b0;
       drive <= 1'b0;
+      share_mode <= 1'b0;
+      share <= 1'b0;
       trim <= 5'b10000;
       half <= 1'b0;
       cmp_en <= 1'b0;
@@ -108,6 +119,8 @@ module sabuf_ctrl (
       p1_high <= bit_cycle && bit_offset[1:0] == 2'd0 && din;
       p1_low <= bit_cycle && bit_offset[1:0] == 2'd0 && !din;
       p2 <= (bit_cycle && bit_offset[1:0] == 2'd2) || last_transfer || (p2 && !converting_next);
+      if (accept) share_mode <= share_en;
+      share <= share_next;
 
       // Connect the line two cycles after the last transfer begins
       if (converting_next && conversion_next == 5'd1) drive <= 1'b0;

@@ -16,9 +16,10 @@ module sabuf_ctrl_reset_tb;
   logic start = 1'bx;
   logic din = 1'bx;
   logic cmp_out = 1'bx;
+  logic share_en = 1'bx;
 
-  logic [13:0] idle_outputs;
-  logic [13:0] clocked_outputs;
+  logic [14:0] idle_outputs;
+  logic [14:0] clocked_outputs;
   int unknown_idle = 0;
   int unknown_clocked = 0;
 
@@ -29,11 +30,13 @@ module sabuf_ctrl_reset_tb;
       .start(start),
       .din(din),
       .cmp_out(cmp_out),
-      .dac_reset(idle_outputs[13]),
-      .p1_high(idle_outputs[12]),
-      .p1_low(idle_outputs[11]),
-      .p2(idle_outputs[10]),
-      .drive(idle_outputs[9]),
+      .share_en(share_en),
+      .dac_reset(idle_outputs[14]),
+      .p1_high(idle_outputs[13]),
+      .p1_low(idle_outputs[12]),
+      .p2(idle_outputs[11]),
+      .drive(idle_outputs[10]),
+      .share(idle_outputs[9]),
       .trim(idle_outputs[8:4]),
       .half(idle_outputs[3]),
       .cmp_en(idle_outputs[2]),
@@ -48,11 +51,13 @@ module sabuf_ctrl_reset_tb;
       .start(start),
       .din(din),
       .cmp_out(cmp_out),
-      .dac_reset(clocked_outputs[13]),
-      .p1_high(clocked_outputs[12]),
-      .p1_low(clocked_outputs[11]),
-      .p2(clocked_outputs[10]),
-      .drive(clocked_outputs[9]),
+      .share_en(share_en),
+      .dac_reset(clocked_outputs[14]),
+      .p1_high(clocked_outputs[13]),
+      .p1_low(clocked_outputs[12]),
+      .p2(clocked_outputs[11]),
+      .drive(clocked_outputs[10]),
+      .share(clocked_outputs[9]),
       .trim(clocked_outputs[8:4]),
       .half(clocked_outputs[3]),
       .cmp_en(clocked_outputs[2]),
@@ -63,10 +68,10 @@ module sabuf_ctrl_reset_tb;
   always #(ClockPeriod / 2) clock_running = !clock_running;
 
   // Count unknown or floating bits
-  function automatic int unknown_bits(input logic [13:0] value);
+  function automatic int unknown_bits(input logic [14:0] value);
     int count;
     count = 0;
-    for (int k = 0; k < 14; k++) if (value[k] === 1'bx || value[k] === 1'bz) count++;
+    for (int k = 0; k < 15; k++) if (value[k] === 1'bx || value[k] === 1'bz) count++;
     return count;
   endfunction
 

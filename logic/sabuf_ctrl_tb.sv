@@ -12,7 +12,8 @@ module sabuf_ctrl_tb;
   logic start;
   logic din;
   logic cmp_out;
-  logic dac_reset, p1_high, p1_low, p2, drive, half, cmp_en, cmp_clk, cal_done;
+  logic share_en;
+  logic dac_reset, p1_high, p1_low, p2, drive, share, half, cmp_en, cmp_clk, cal_done;
   logic [4:0] trim;
 
   real raw_offset = 0.0;
@@ -20,6 +21,8 @@ module sabuf_ctrl_tb;
   int failed = 0;
   int overlap_errors = 0;
   int gap_errors = 0;
+  int share_drive_errors = 0;
+  int share_calibration_errors = 0;
   logic [3:0] previous_phases = 4'b0000;
 
   sabuf_ctrl dut (.*);
@@ -45,6 +48,12 @@ module sabuf_ctrl_tb;
     previous_phases = phases;
   end
 
+  // Watch the share phase against drive and calibration
+  always @(negedge clk) begin : watch_share
+    if (share !== 1'b0 && drive !== 1'b0) share_drive_errors++;
+    if (share !== 1'b0 && cal_done !== 1'b1) share_calibration_errors++;
+  end
+
   // Count a check
   task automatic check(input bit condition, input string name);
     if (condition) begin
@@ -56,8 +65,8 @@ module sabuf_ctrl_tb;
     end
   endtask
 
-  function automatic logic [13:0] outputs();
-    return {dac_reset, p1_high, p1_low, p2, drive, trim, half, cmp_en, cmp_clk, cal_done};
+  function automatic logic [14:0] outputs();
+    return {dac_reset, p1_high, p1_low, p2, drive, share, trim, half, cmp_en, cmp_clk, cal_done};
   endfunction
 
   // Find the code the search should reach
@@ -75,16 +84,17 @@ module sabuf_ctrl_tb;
     int done_cycle;
     int expected;
     real residual;
-    logic [13:0] want;
+    logic [14:0] want;
 
-    $display("calibration, offset before trim %+.2f mV", raw_mv);
+    $display("calibration, offset before trim %+.2f mV, share_en high", raw_mv);
     raw_offset = raw_mv;
     @(negedge clk);
     rst_n = 1'b0;
     start = hold_start;
     din = 1'b0;
+    share_en = 1'b1;
     repeat (3) @(negedge clk);
-    check(outputs() === 14'b1_000_0_10000_0_0_0_0, "reset state");
+    check(outputs() === 15'b1_000_0_0_10000_0_0_0_0, "reset state");
 
     // Release mid-cycle and follow every cycle
     rst_n = 1'b1;
@@ -98,20 +108,21 @@ module sabuf_ctrl_tb;
         done_cycle = cycle;
         start = 1'b0;
       end
-      if (n < 0) want = 14'b1_000_0_10000_0_0_0_0;
+      if (n < 0) want = 15'b1_000_0_0_10000_0_0_0_0;
       else if (n < 30) begin
-        want = 14'b0;
-        want[13] = n < 8;
-        want[12] = n == 9;
-        want[10] = n == 11;
+        want = 15'b0;
+        want[14] = n < 8;
+        want[13] = n == 9;
+        want[11] = n == 11;
         want[3] = n >= 15;
         want[2] = 1'b1;
         want[1] = n >= 17 && (n - 17) % 3 == 0;
-      end else want = {5'b0, trim, 4'b0001};
+      end else want = {6'b0, trim, 4'b0001};
       if (n < 15) want[8:4] = 5'b10000;
       else want[8:4] = trim;
       if (outputs() !== want) schedule_errors++;
     end
+    share_en = 1'b0;
     check(schedule_errors == 0, $sformatf("schedule, %0d cycles wrong", schedule_errors));
     check(done_cycle == 33, $sformatf("done %0d cycles after release, %.2f us at 2 MHz", done_cycle,
                                       (done_cycle - 0.5) * ClockPeriod / 1000.0));
@@ -126,22 +137,25 @@ module sabuf_ctrl_tb;
   endtask
 
   // Run one conversion and check every cycle
-  task automatic convert(input logic [4:0] code, input bit interrupt);
+  // share_en is valid only at E0 and unknown after it, so a mode taken at any other edge shows as unknown.
+  task automatic convert(input logic [4:0] code, input bit interrupt, input bit share_on);
     int errors;
     logic [4:0] captured;
-    logic [13:0] want;
+    logic [14:0] want;
     logic [4:0] held_trim;
 
-    if (interrupt) $display("conversion, code %0d, start repeated in cycle 10", code);
-    else $display("conversion, code %0d", code);
+    if (interrupt) $display("conversion, code %0d, share_en %b, start repeated in cycle 10", code, share_on);
+    else $display("conversion, code %0d, share_en %b", code, share_on);
     held_trim = trim;
     errors = 0;
     captured = 5'bx;
     @(negedge clk);
     start = 1'b1;
     din = 1'bx;
+    share_en = share_on;
     @(negedge clk);
     start = 1'b0;
+    share_en = 1'bx;
     for (int cycle = 1; cycle <= 26; cycle++) begin
       int j;
       bit p1_cycle;
@@ -154,15 +168,16 @@ module sabuf_ctrl_tb;
       @(negedge clk);
       if (p1_cycle) captured[j] = p1_high;
 
-      want = {4'b0, cycle >= 23, held_trim, 4'b0001};
-      want[13] = cycle == 1;
-      want[12] = p1_cycle && code[j];
-      want[11] = p1_cycle && !code[j];
-      want[10] = (cycle >= 5 && cycle <= 21 && (cycle - 5) % 4 == 0) || cycle >= 21;
+      want = {4'b0, cycle >= 23, share_on && cycle >= 2 && cycle < 20, held_trim, 4'b0001};
+      want[14] = cycle == 1;
+      want[13] = p1_cycle && code[j];
+      want[12] = p1_cycle && !code[j];
+      want[11] = (cycle >= 5 && cycle <= 21 && (cycle - 5) % 4 == 0) || cycle >= 21;
       if (outputs() !== want) errors++;
     end
     start = 1'b0;
     din = 1'b0;
+    share_en = 1'b0;
     check(captured === code, $sformatf("captured code %0d", captured));
     check(errors == 0, $sformatf("sequence, %0d cycles wrong", errors));
   endtask
@@ -176,17 +191,19 @@ module sabuf_ctrl_tb;
     start = 1'bx;
     din = 1'bx;
     cmp_out = 1'bx;
+    share_en = 1'bx;
     repeat (3) @(negedge clk);
     check(^outputs() !== 1'bx, "no unknown output under reset");
 
     calibrate(5.0, 1'b1);
     check(^outputs() !== 1'bx, "no unknown output after calibration");
 
-    convert(5'd0, 1'b0);
-    convert(5'd1, 1'b0);
-    convert(5'd16, 1'b0);
-    convert(5'd31, 1'b1);
-    convert(5'd16, 1'b0);
+    convert(5'd0, 1'b0, 1'b0);
+    convert(5'd1, 1'b0, 1'b1);
+    convert(5'd16, 1'b0, 1'b0);
+    convert(5'd31, 1'b1, 1'b1);
+    convert(5'd16, 1'b0, 1'b1);
+    convert(5'd10, 1'b1, 1'b0);
 
     calibrate(-7.5, 1'b0);
     calibrate(0.44, 1'b0);
@@ -197,6 +214,10 @@ module sabuf_ctrl_tb;
     $display("phases");
     check(overlap_errors == 0, $sformatf("no two phases high together, %0d cycles wrong", overlap_errors));
     check(gap_errors == 0, $sformatf("an idle cycle between phases, %0d cycles wrong", gap_errors));
+    check(share_drive_errors == 0, $sformatf("share and drive never high together, %0d cycles wrong",
+                                             share_drive_errors));
+    check(share_calibration_errors == 0, $sformatf("share low until cal_done, %0d cycles wrong",
+                                                   share_calibration_errors));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -18,7 +18,15 @@ def load_runner():
     return module
 
 
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench_module", ROOT / "logic" / "cocotb" / "test_sabuf_ctrl.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 run = load_runner()
+bench = load_bench()
 
 
 def test_all_passed():
@@ -75,7 +83,39 @@ def test_bench_tests_found_by_decorator():
 def test_bench_module_has_its_tests():
     names = run.bench_tests(ROOT / "logic" / "cocotb" / "test_sabuf_ctrl.py")
     assert "test_din_capture_edges" in names and "test_start_in_closing_gap" in names
-    assert len(names) == len(set(names)) >= 10
+    for name in ("test_share_edges", "test_share_never_with_drive", "test_share_low_in_reset_and_calibration",
+                 "test_share_taken_at_start", "test_share_disabled"):
+        assert name in names
+    assert len(names) == len(set(names)) >= 16
+
+
+# Share phase in the bench's expected outputs
+def test_level_edges_known_trace():
+    rows = [{"share": level} for level in "0011100100"]
+    assert bench.level_edges(rows, "share") == ([2, 7], [5, 8])
+
+
+@pytest.mark.parametrize("modes, share_rises, share_falls", [({0: 1, 24: 0}, [2], [20]), ({0: 0, 24: 1}, [26], [44])])
+def test_expected_share_edges_both_orders(modes, share_rises, share_falls):
+    rows = bench.expected_conversions([(0, 0b00101), (24, 0b10100)], 52, 16, 1, modes)
+    assert bench.level_edges(rows, "share") == (share_rises, share_falls)
+    assert bench.level_edges(rows, "drive") == ([23, 47], [1, 25])
+    assert bench.overlaps(rows) == []
+
+
+def test_expected_share_off_without_modes():
+    rows = bench.expected_conversions([(0, 0b11111)], 28, 16, 0)
+    assert all(row["share"] == "0" for row in rows)
+
+
+def test_start_modes_from_start_edges():
+    levels = [1, 0] + ["X"] * 22 + [0, 1, 1]
+    assert bench.start_modes([(0, 3), (24, 5)], levels) == {0: 1, 24: 0}
+
+
+def test_unknown_share_en_at_start_fails():
+    with pytest.raises(AssertionError, match="E24"):
+        bench.start_modes([(0, 3), (24, 5)], [1] * 24 + ["X"] * 4)
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):

@@ -30,6 +30,17 @@ def test_unknown_output_is_counted(tmp_path):
     assert re.search(r"^unknown = 120$", result.stdout, re.MULTILINE)
 
 
+def test_share_out_of_reset_is_counted(tmp_path):
+    # Controller copy whose share is left out of the reset: one unknown bit in each check of both instances
+    source = (ROOT / "logic" / "sabuf_ctrl.sv").read_text()
+    assert source.count("      share <= 1'b0;\n") == 1
+    broken = tmp_path / "sabuf_ctrl.sv"
+    broken.write_text(source.replace("      share <= 1'b0;\n", ""))
+    result = reset_run(tmp_path / "build", f"LOGIC_SOURCES={broken}")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^unknown = 24$", result.stdout, re.MULTILINE)
+
+
 def test_missing_figure_fails(tmp_path):
     result = reset_run(tmp_path, "VVP=echo garbled")
     assert result.returncode != 0

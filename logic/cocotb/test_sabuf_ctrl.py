@@ -29,10 +29,15 @@ MID_CODE = 16
 CAPTURE_EDGES = (3, 7, 11, 15, 19)
 TRANSFER_EDGES = (5, 9, 13, 17)
 HELD_TRANSFER_EDGE = 21
+DRIVE_FALL_EDGE = 1
 DRIVE_EDGE = 23
-OUTPUTS = ("dac_reset", "p1_high", "p1_low", "p2", "drive", "trim", "half", "cmp_en", "cmp_clk", "cal_done")
-RESET_STATE = {"dac_reset": "1", "p1_high": "0", "p1_low": "0", "p2": "0", "drive": "0", "trim": "10000",
-               "half": "0", "cmp_en": "0", "cmp_clk": "0", "cal_done": "0"}
+SHARE_EDGE = 2
+SHARE_END_EDGE = 20
+NEXT_START_EDGE = 24
+OUTPUTS = ("dac_reset", "p1_high", "p1_low", "p2", "drive", "share", "trim", "half", "cmp_en", "cmp_clk",
+           "cal_done")
+RESET_STATE = {"dac_reset": "1", "p1_high": "0", "p1_low": "0", "p2": "0", "drive": "0", "share": "0",
+               "trim": "10000", "half": "0", "cmp_en": "0", "cmp_clk": "0", "cal_done": "0"}
 SHOWN_ERRORS = 4
 
 
@@ -56,6 +61,11 @@ def sample(dut):
 
 def bits(value):
     return "1" if value else "0"
+
+
+def logic_level(value):
+    """An input level from 0, 1 or "X"."""
+    return Logic("X") if value == "X" else value
 
 
 def differences(cycle, got, want):
@@ -116,6 +126,7 @@ def expected_calibration(n, model_trace, final):
         "p1_low": "0",
         "p2": bits(n == 11),
         "drive": "0",
+        "share": "0",
         "trim": f"{code:05b}",
         "half": bits(n >= 15),
         "cmp_en": "1",
@@ -124,8 +135,11 @@ def expected_calibration(n, model_trace, final):
     }
 
 
-async def calibrate(dut, raw_mv, comparator_offset_mv=0.0, step_mv=STEP_MV, cycles=38):
-    """Reset with unknown inputs, release mid-cycle and follow every cycle to cal_done and past it."""
+async def calibrate(dut, raw_mv, comparator_offset_mv=0.0, step_mv=STEP_MV, cycles=38, share_en=None):
+    """Reset with unknown inputs, release mid-cycle and follow every cycle to cal_done and past it.
+
+    share_en is unknown under reset and low after the release, or held at the level given throughout.
+    """
     trim_model = LinearTrim(raw_mv, step_mv)
     result = Calibration(raw_mv, comparator_offset_mv, step_mv)
     result.expected = crossing_code(trim_model.offset_mv, comparator_offset_mv)
@@ -137,12 +151,14 @@ async def calibrate(dut, raw_mv, comparator_offset_mv=0.0, step_mv=STEP_MV, cycl
     dut.start.value = Logic("X")
     dut.din.value = Logic("X")
     dut.cmp_out.value = Logic("X")
+    dut.share_en.value = Logic("X") if share_en is None else share_en
     for _ in range(3):
         await FallingEdge(dut.clk)
     result.errors += differences("reset", sample(dut), RESET_STATE)
 
     # Release mid-cycle
     dut.start.value = 0
+    dut.share_en.value = 0 if share_en is None else share_en
     dut.rst_n.value = 1
     released_ns = get_sim_time(unit="ns")
     watcher = cocotb.start_soon(comparator(dut, trim_model, comparator_offset_mv, result.trace))
@@ -226,10 +242,11 @@ def din_for_edge(edge, conversions):
     return 1 - ((code >> nearest) & 1)
 
 
-def expected_conversions(conversions, edges, trim, drive_before):
-    """Outputs after each edge from the conversion timing table."""
+def expected_conversions(conversions, edges, trim, drive_before, modes=None):
+    """Outputs after each edge from the conversion timing table; modes maps a start edge to share_en there."""
     rows = []
     drive = drive_before
+    modes = modes or {}
     for edge in range(edges):
         begin = max(first for first, _ in conversions if first <= edge)
         code = dict(conversions)[begin]
@@ -249,6 +266,7 @@ def expected_conversions(conversions, edges, trim, drive_before):
             "p1_low": bits(low),
             "p2": bits(cycle in TRANSFER_EDGES or cycle >= HELD_TRANSFER_EDGE),
             "drive": bits(drive),
+            "share": bits(modes.get(begin, 0) and SHARE_EDGE <= cycle < SHARE_END_EDGE),
             "trim": f"{trim:05b}",
             "half": "0",
             "cmp_en": "0",
@@ -258,16 +276,18 @@ def expected_conversions(conversions, edges, trim, drive_before):
     return rows
 
 
-async def run_edges(dut, edges, start_edges, conversions):
-    """Drive start and din from the falling edge before each rising edge, record outputs after it."""
+async def run_edges(dut, edges, start_edges, conversions, share_levels=None):
+    """Drive start, din and share_en from the falling edge before each rising edge, record outputs after it."""
     rows = []
     for edge in range(edges):
         dut.start.value = int(edge in start_edges)
         dut.din.value = din_for_edge(edge, conversions)
+        dut.share_en.value = logic_level(share_levels[edge] if share_levels else 0)
         await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
         rows.append(sample(dut))
     dut.start.value = 0
+    dut.share_en.value = 0
     return rows
 
 
@@ -287,15 +307,26 @@ async def calibrated(dut):
     clock = start_clock(dut, CALIBRATION_PERIOD_NS)
     result = await calibrate(dut, 0.0)
     assert result.trim == result.expected, f"calibration before the conversions ended at trim {result.trim}"
-    await change_clock(dut, clock, CONVERSION_PERIOD_NS)
+    clock = await change_clock(dut, clock, CONVERSION_PERIOD_NS)
     await FallingEdge(dut.clk)
-    return result.trim
+    return result.trim, clock
 
 
-async def check_conversions(dut, trim, drive_before, conversions, start_edges, edges):
-    """Run one sequence and return its failures."""
-    rows = await run_edges(dut, edges, start_edges, conversions)
-    want = expected_conversions(conversions, edges, trim, drive_before)
+def start_modes(conversions, share_levels):
+    """share_en at each conversion's start edge, the mode the conversion runs in."""
+    modes = {}
+    for begin, _ in conversions:
+        level = share_levels[begin] if share_levels else 0
+        assert level in (0, 1), f"share_en {level!r} at the start edge E{begin} of a sequence"
+        modes[begin] = level
+    return modes
+
+
+async def check_conversions(dut, trim, drive_before, conversions, start_edges, edges, share_levels=None):
+    """Run one sequence and return its failures and its rows."""
+    modes = start_modes(conversions, share_levels)
+    rows = await run_edges(dut, edges, start_edges, conversions, share_levels)
+    want = expected_conversions(conversions, edges, trim, drive_before, modes)
     errors = []
     for edge, (got, expected) in enumerate(zip(rows, want)):
         errors += differences(edge, got, expected)
@@ -306,20 +337,23 @@ async def check_conversions(dut, trim, drive_before, conversions, start_edges, e
             failures.append(f"code {code:05b} from E{begin}, captured {captured if captured is None else f'{captured:05b}'}")
     if errors:
         failures.append(f"{len(errors)} output errors: " + "; ".join(errors[:SHOWN_ERRORS]))
-    codes = ", ".join(f"{code:05b} at E{begin}" for begin, code in conversions)
+    codes = ", ".join(f"{code:05b}{' shared' if modes[begin] else ''} at E{begin}" for begin, code in conversions)
+    if len(codes) > 120:
+        codes = f"{len(conversions)} codes, {sum(modes.values())} shared"
     dut._log.info("conversions %s, start high at %d edges: %s", codes, len(start_edges), "ok" if not failures else "FAIL")
     for failure in failures:
         dut._log.error("  %s", failure)
-    return failures, rows[-1]["drive"] == "1"
+    return failures, rows
 
 
 async def conversion_cases(dut, sequences):
-    """Run (conversions, start_edges, edges) sequences one after another, then fail on any miss."""
-    trim = await calibrated(dut)
+    """Run (conversions, start_edges, edges[, share_levels]) sequences one after another, then fail on any miss."""
+    trim, _ = await calibrated(dut)
     drive = 0
     missed = 0
-    for conversions, start_edges, edges in sequences:
-        failures, drive = await check_conversions(dut, trim, drive, conversions, start_edges, edges)
+    for sequence in sequences:
+        failures, rows = await check_conversions(dut, trim, drive, *sequence)
+        drive = rows[-1]["drive"] == "1"
         if failures:
             missed += 1
     assert missed == 0, f"{missed} of {len(sequences)} sequences missed"
@@ -420,3 +454,180 @@ async def test_start_in_closing_gap(dut):
     """A start sampled at E24 begins the next conversion at once."""
     await conversion_cases(dut, [([(0, 0b00110), (24, 0b11001)], {0, 24}, 52),
                                  ([(0, 0b10011), (24, 0b01100)], set(range(0, 25)), 52)])
+
+
+# Share phase cases
+def level_edges(rows, name):
+    """Edges at which an output rises and falls within a sequence."""
+    rises, falls = [], []
+    for edge in range(1, len(rows)):
+        before, after = rows[edge - 1][name], rows[edge][name]
+        if (before, after) == ("0", "1"):
+            rises.append(edge)
+        elif (before, after) == ("1", "0"):
+            falls.append(edge)
+    return rises, falls
+
+
+def held(level, edges, start_level=None):
+    """share_en at one level on every edge, or another level at E0 only."""
+    levels = [level] * edges
+    if start_level is not None:
+        levels[0] = start_level
+    return levels
+
+
+def overlaps(rows):
+    """Edges after which share and drive are both high."""
+    return [edge for edge, row in enumerate(rows) if row["share"] == "1" and row["drive"] == "1"]
+
+
+@cocotb.test()
+async def test_share_edges(dut):
+    """share_en high: share rises at E2 and falls at E20, inside drive's fall at E1 and rise at E23."""
+    trim, _ = await calibrated(dut)
+
+    # Leave the line connected first, so drive's fall at E1 shows
+    failures, rows = await check_conversions(dut, trim, 0, [(0, 0b10110)], {0}, 28)
+    drive = rows[-1]["drive"] == "1"
+    missed = int(bool(failures))
+    sequences = [([(0, code)], {0}, 28, held(1, 28)) for code in (0, 31, 0b01101)]
+    sequences.append(([(0, 0b00111), (NEXT_START_EDGE, 0b11100)], {0, NEXT_START_EDGE}, 52, held(1, 52)))
+    for conversions, start_edges, edges, share_levels in sequences:
+        failures, rows = await check_conversions(dut, trim, drive, conversions, start_edges, edges, share_levels)
+        drive = rows[-1]["drive"] == "1"
+        share_rises, share_falls = level_edges(rows, "share")
+        drive_rises, drive_falls = level_edges(rows, "drive")
+        begins = [begin for begin, _ in conversions]
+        want = {
+            "share rises": [begin + SHARE_EDGE for begin in begins],
+            "share falls": [begin + SHARE_END_EDGE for begin in begins],
+            "drive falls": [begin + DRIVE_FALL_EDGE for begin in begins],
+            "drive rises": [begin + DRIVE_EDGE for begin in begins],
+        }
+        got = {"share rises": share_rises, "share falls": share_falls,
+               "drive falls": drive_falls, "drive rises": drive_rises}
+        dut._log.info("  share rises at %s, falls at %s; drive falls at %s, rises at %s",
+                      share_rises, share_falls, drive_falls, drive_rises)
+        for name in want:
+            if got[name] != want[name]:
+                failures.append(f"{name} at {got[name]}, want {want[name]}")
+        if overlaps(rows):
+            failures.append(f"share and drive high together after {overlaps(rows)}")
+        for failure in failures:
+            dut._log.error("  %s", failure)
+        missed += int(bool(failures))
+    assert missed == 0, f"{missed} of {len(sequences) + 1} sequences missed"
+
+
+@cocotb.test()
+async def test_share_never_with_drive(dut):
+    """Random starts, codes and share_en on every edge from a fixed seed: share and drive never high together."""
+    generator = random.Random(23)
+    edges = 3000
+    share_levels = [generator.randrange(2) for _ in range(edges)]
+    # The last start leaves room for a whole conversion
+    start_edges = {0} | {edge for edge in range(1, edges - 30) if generator.random() < 0.08}
+
+    # Starts that the controller takes: idle, or from E24 of the conversion before
+    conversions = []
+    for edge in sorted(start_edges):
+        if not conversions or edge - conversions[-1][0] >= NEXT_START_EDGE:
+            conversions.append((edge, generator.randrange(32)))
+    shared = sum(share_levels[begin] for begin, _ in conversions)
+
+    trim, _ = await calibrated(dut)
+    failures, rows = await check_conversions(dut, trim, 0, conversions, start_edges, edges, share_levels)
+    both = overlaps(rows)
+    share_high = sum(row["share"] == "1" for row in rows)
+    dut._log.info("%d edges, %d starts, %d conversions (%d shared, %d not), share high after %d edges, "
+                  "share and drive together after %d", edges, len(start_edges), len(conversions), shared,
+                  len(conversions) - shared, share_high, len(both))
+    assert shared >= 20 and len(conversions) - shared >= 20, "the seed gave too few conversions of one mode"
+    assert not both, f"share and drive high together after {len(both)} edges, first {both[:SHOWN_ERRORS]}"
+    assert share_high == shared * (SHARE_END_EDGE - SHARE_EDGE), f"share high after {share_high} edges"
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def test_share_low_in_reset_and_calibration(dut):
+    """Reset in the middle of a share phase clears share at once; share_en high never opens it under reset or calibration."""
+    _, clock = await calibrated(dut)
+    failures = []
+
+    # Share phase open at E10
+    rows = await run_edges(dut, 11, {0}, [(0, 0b10101)], held(1, 11))
+    if rows[10]["share"] != "1":
+        failures.append(f"share {rows[10]['share']} after E10 of a shared conversion, before the reset")
+
+    # Reset a quarter period after a rising edge
+    dut.share_en.value = 1
+    dut.start.value = 1
+    await RisingEdge(dut.clk)
+    await Timer(CONVERSION_PERIOD_NS // 4, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    await ReadOnly()
+    if str(dut.share.value) != "0":
+        failures.append(f"share {dut.share.value} 1 ns after rst_n falls")
+
+    # Held in reset with share_en and start high
+    for cycle in range(6):
+        await FallingEdge(dut.clk)
+        failures += differences(f"reset {cycle}", sample(dut), RESET_STATE)
+    dut._log.info("reset during the share phase with share_en and start high: %s", "ok" if not failures else "FAIL")
+
+    # Calibrations with share_en high throughout
+    clock = await change_clock(dut, clock, CALIBRATION_PERIOD_NS)
+    for raw_mv in (5.0, -7.5, raw_for_crossing(21, 0.5)):
+        result = await calibrate(dut, raw_mv, share_en=1)
+        share_cycles = sum(1 for error in result.errors if " share " in error)
+        dut._log.info("share_en high through calibration: share high in %d cycles", share_cycles)
+        failures += judge(dut, result)
+    for failure in failures:
+        dut._log.error("  %s", failure)
+    assert not failures, f"{len(failures)} failures"
+
+
+@cocotb.test()
+async def test_share_taken_at_start(dut):
+    """share_en counts only at the start edge: a change during a conversion neither cuts nor opens the phase."""
+    edges = 28
+    toggling = [1 - edge % 2 for edge in range(edges)]
+    sequences = [
+        # Changes after E0
+        ([(0, 0b10110)], {0}, edges, held(0, edges, start_level=1)),
+        ([(0, 0b01001)], {0}, edges, held(1, edges, start_level=0)),
+        ([(0, 0b11010)], {0}, edges, held("X", edges, start_level=1)),
+        ([(0, 0b00101)], {0}, edges, held("X", edges, start_level=0)),
+        ([(0, 0b01110)], {0}, edges, toggling),
+        ([(0, 0b10001)], {0}, edges, [1 - level for level in toggling]),
+        # A start ignored during the conversion carries its share_en nowhere
+        ([(0, 0b00110)], {0, 1, 10, 19, 23}, edges, held(1, edges, start_level=0)),
+        ([(0, 0b11001)], {0, 1, 10, 19, 23}, edges, held(0, edges, start_level=1)),
+        # The next conversion follows the new level
+        ([(0, 0b10011), (NEXT_START_EDGE, 0b01100)], {0, NEXT_START_EDGE}, 52, [1] * 10 + [0] * 42),
+        ([(0, 0b01100), (NEXT_START_EDGE, 0b10011)], {0, NEXT_START_EDGE}, 52, [0] * 10 + [1] * 42),
+        ([(0, 0b00011), (30, 0b11000)], {0, 30}, 58, [1] * 30 + [0] * 28),
+    ]
+    await conversion_cases(dut, sequences)
+
+
+@cocotb.test()
+async def test_share_disabled(dut):
+    """share_en low on every edge: share stays low through conversions, repeated starts and the closing gap."""
+    trim, _ = await calibrated(dut)
+    sequences = [single(code, 28) for code in (0, 31, 0b10101)]
+    sequences += [([(0, 0b01011)], set(range(0, 24)), 30),
+                  ([(0, 0b00110), (NEXT_START_EDGE, 0b11001)], set(range(0, 25)), 52)]
+    drive = 0
+    missed = 0
+    share_high = 0
+    for sequence in sequences:
+        failures, rows = await check_conversions(dut, trim, drive, *sequence)
+        drive = rows[-1]["drive"] == "1"
+        share_high += sum(row["share"] != "0" for row in rows)
+        missed += int(bool(failures))
+    dut._log.info("share_en low: share not low after %d edges", share_high)
+    assert share_high == 0, f"share not low after {share_high} edges"
+    assert missed == 0, f"{missed} of {len(sequences)} sequences missed"

@@ -1,6 +1,6 @@
 # Controller flow
 
-The controller (logic/sabuf_ctrl.sv, 32 flops with the two reset synchronisers) goes through the stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) by one script, flow/run.sh. The script synthesises, places, builds the clock tree, routes and finishes the block, then times the routed design once at the kit's slow corner and once at its fast corner, each with a 5% derate, and prints the slack and routing figures of the bench flow.
+The controller (logic/sabuf_ctrl.sv, 34 flops with the two reset synchronisers and the share phase's two) goes through the stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2) by one script, flow/run.sh. The script synthesises, places, builds the clock tree, routes and finishes the block, then times the routed design once at the kit's slow corner and once at its fast corner, each with a 5% derate, and prints the slack and routing figures of the bench flow.
 
 | File | Function |
 |---|---|
@@ -30,7 +30,7 @@ The corner given is ignored, because the script times its own Liberty corners. I
 | hold_fast_ns | worst min-path slack at fast | at least 0 |
 | route_violations | detailed-route DRC violations of the final route (metric detailedroute__route__drc_errors) | 0 |
 
-The script exits non-zero when a stage fails, a report or the SPEF is missing, a net has no parasitics, check_setup finds an unconstrained endpoint or a missing port delay, or any figure can't be read. tests/test_flow_figures.py tests the parser on report excerpts in tests/cases/flow/.
+The script exits non-zero when a stage fails, a report or the SPEF is missing, a driver's net has no parasitics, check_setup finds an unconstrained endpoint or a missing port delay, or any figure can't be read. tests/test_flow_figures.py tests the parser on report excerpts in tests/cases/flow/.
 
 ## Settings
 
@@ -52,25 +52,27 @@ The script exits non-zero when a stage fails, a report or the SPEF is missing, a
 
 The timing reads 6_final.odb, the flow's SPEF 6_final.spef, the committed flow/constraint.sdc and one corner's Liberty, propagates the clock, and sets `set_timing_derate` 0.95 early and 1.05 late on cells and nets.
 
+Before timing, flow/timing.tcl lists the unannotated drivers. A driver pin with no net at all, such as the output of a dummy load that clock-tree synthesis adds to balance a leaf (clkload0 and on), has no wire to annotate and drives no path; it is printed as an open output and left out. Any other unannotated or partly annotated driver stops the run. With share_en's net taken out of a copy of the SPEF, the slow-corner timing stopped and listed share_en beside the six dummy loads.
+
 ## Results
 
-From `signoff sim signoff/sabuf.toml flow --corner tt --out build/exp/flow/run1`, the routed layout with the flow's extracted parasitics. A direct run of flow/run.sh into build/flow, and the sign-off at commit 6a58f45 (`.ci/run` on a clean clone), gave the same five figures and the same die and cell area.
+From `signoff sim signoff/sabuf.toml flow --out build/work/logic/flow` on the controller with the share phase, the routed layout with the flow's extracted parasitics. The last column gives the same run before the share phase (32 flops), which the sign-off at commit 6a58f45 repeated.
 
-| Figure | Value | Worst path |
+| Figure | Value | Worst path | Before the share phase |
+|---|---|---|---|
+| setup_slow_ns | 78.848 | start port to the p1_high flop, against the 20 ns input delay | 78.958 (cal_done flop to its port) |
+| hold_slow_ns | 0.268 | reset_sync[0] to reset_sync[1], flop to flop | 0.297 |
+| setup_fast_ns | 79.514 | start port to the p1_high flop | 79.564 |
+| hold_fast_ns | 0.113 | reset_sync[0] to reset_sync[1] | 0.125 (the same path) |
+| route_violations | 0 | 176 after the first router iteration, 0 after the fourth | 0 (41 after the first) |
+
+| Layout | Value | Before the share phase |
 |---|---|---|
-| setup_slow_ns | 78.958 | cal_done flop to the cal_done port, against the 20 ns output delay |
-| hold_slow_ns | 0.297 | |
-| setup_fast_ns | 79.564 | |
-| hold_fast_ns | 0.125 | reset_sync[0] to reset_sync[1], flop to flop |
-| route_violations | 0 | 41 after the first router iteration, 0 after the fourth |
+| die | 139.7 um by 139.7 um, 17.5 um margin for the supply ring | 133.4 um by 133.4 um |
+| core | 10631 um2 | 9253 um2 |
+| cells | 3505 um2 (33% of the core): 34 flops, 9 clock buffers, 6 dummy loads of the clock tree, 38 buffers of the flow and 147 other cells, besides 2015 fill cells | 3217 um2 (35%): 32 flops, 9 clock buffers, 34 buffers and 131 other cells, 1706 fill cells |
 
-| Layout | Value |
-|---|---|
-| die | 133.4 um by 133.4 um, 17.5 um margin for the supply ring |
-| core | 9253 um2 |
-| cells | 3217 um2 (35% of the core): 32 flops, 9 clock buffers, 34 buffers of the flow and 131 other cells, besides 1706 fill cells |
-
-One run costs 75.8 s of CPU (62.3 s user, 13.5 s system, /usr/bin/time -v around the signoff sim above) and about 71 s of wall time; the direct run of flow/run.sh took 85.9 s of CPU.
+One run costs 100.3 s of CPU (83.2 s user, 17.1 s system, /usr/bin/time -v around the signoff sim above) and 94.5 s of wall time; before the share phase the same run cost 75.8 s of CPU.
 
 ## Limits of this check
 
@@ -80,6 +82,6 @@ One run costs 75.8 s of CPU (62.3 s user, 13.5 s system, /usr/bin/time -v around
 
 ## Design failures
 
-No design failure was met: the first run routed without violations and met every row.
+**Dummy loads read as nets without parasitics.** The first flow run with the share phase routed cleanly but stopped at the slow-corner timing with six unannotated drivers, clkload0/Y to clkload5/Y. With 34 flops, clock-tree synthesis balanced the leaves with six inverters whose outputs connect to nothing, so the SPEF has no net for them. The annotation check now leaves out a driver pin with no net and still stops on every other one (Settings above).
 
 **Bench refused with the controller's cell.** With cell = "controller" in the [[bench]] entry, signoff gave no figures, because the command never reads $SIGNOFF_NETLIST (the controller's SPICE netlist). The flow works from the RTL, so the entry has no cell.

@@ -1,10 +1,10 @@
 # Controller logic
 
-The controller (logic/sabuf_ctrl.sv) sequences the DAC phases, the output switch and the power-up trim search of one channel. Every output is a flip-flop output, and a whole cycle with all four DAC phases low lies between any two of them, so the phases stay non-overlapping after the level shifters. In ngspice the logic runs in Icarus through d_cosim (circuits/controller.spice). Each output flop is modelled as a bridge with a 1 ns edge and a 2 kOhm output resistance into a 10 fF wire, with both Q and QN, because the level shifters take both polarities. Each input carries 8 fF of gate and wire load.
+The controller (logic/sabuf_ctrl.sv) sequences the DAC phases, the output switch, the share switch and the power-up trim search of one channel. Every output is a flip-flop output, and a whole cycle with all four DAC phases low lies between any two of them, so the phases stay non-overlapping after the level shifters. In ngspice the logic runs in Icarus through d_cosim (circuits/controller.spice). Each output flop is modelled as a bridge with a 1 ns edge and a 2 kOhm output resistance into a 10 fF wire, with both Q and QN, because the level shifters take both polarities. Each input carries 8 fF of gate and wire load.
 
 ## Building and testing
 
-You build the compiled design with `make -C logic logic` (or `make -f logic/Makefile logic` from the root), which writes build/logic/sabuf_ctrl.vvp. Every deck that instantiates the controller must hold this model line, because only decks get $ROOT replaced:
+You build the compiled designs with `make -C logic logic` (or `make -f logic/Makefile logic` from the root), which writes build/logic/sabuf_ctrl.vvp for one channel and build/logic/sabuf_ctrl_pair.vvp, two controllers in one d_cosim, for the two-channel share bench. Every deck that instantiates the controller must hold this model line, because only decks get $ROOT replaced:
 
     .model sabuf_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sabuf_ctrl.vvp"]
 
@@ -16,15 +16,29 @@ A conversion starts when start is high at a rising clock edge E0 while cal_done 
 
 | Edge | Event |
 |---|---|
-| E0 | start sampled |
+| E0 | start sampled, share_en taken as the conversion's mode |
 | E1 | dac_reset rises, drive falls (the line holds its level) |
-| E2 | dac_reset falls |
+| E2 | dac_reset falls; share rises if share_en was high at E0 |
 | E3, E7, E11, E15, E19 | din sampled as bit 0 to bit 4 (LSB first), p1_high = din and p1_low = not din for one cycle |
 | E5, E9, E13, E17, E21 | p2 of bit 0 to bit 4; the fifth p2 stays on until the next start |
+| E20 | share falls |
 | E23 | drive rises, two cycles after the fifth p2 begins |
 | E24 | earliest edge at which the next start is sampled; p2 falls on that edge |
 
-A start sampled between E1 and E23 is ignored. The fifth p2 stays on after the conversion, so C1 stays on vin and a kick from the line or the bias lines decays instead of being stored (hold_node.md). It falls on the edge that samples the next start, a whole cycle before dac_reset rises. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
+A start sampled between E1 and E23 is ignored, and so is share_en with it. The fifth p2 stays on after the conversion, so C1 stays on vin and a kick from the line or the bias lines decays instead of being stored (hold_node.md). It falls on the edge that samples the next start, a whole cycle before dac_reset rises. din must meet the setup and hold of the input flop around each sampling edge, which at 8 MHz lies 375, 875, 1375, 1875 and 2375 ns after E0.
+
+## Share phase
+
+share closes the share switch from the channel's out to the share bus. It is high from E2 to E20 of a conversion whose start edge E0 found share_en high, and low in every other cycle.
+
+| Condition | share |
+|---|---|
+| share_en high at E0 | high from E2 to E20, one cycle after drive falls and three before it rises |
+| share_en low at E0 | low for the whole conversion |
+| share_en changed after E0, or with a start that is ignored | no effect until the next accepted start |
+| under reset, in calibration, idle | low, whatever share_en is |
+
+share_en is registered into share_mode only at an accepted start, and share is a registered decode like every phase, so share and drive are never high in the same cycle and share_en needs setup and hold at E0 only. rst_n clears share asynchronously.
 
 ## Calibration timing
 
@@ -43,7 +57,7 @@ At the edge that ends each step, cmp_out high clears the trial bit and cmp_out l
 
 ## Results
 
-The Icarus testbench (`make -C logic logic-test`) passes 42 of 42 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step, the din capture edges for codes 0, 1, 16 and 31, the fifth p2 held until the next start, a start repeated during a conversion, phase overlap and gaps, and known outputs under reset with unknown inputs.
+The Icarus testbench (`make -C logic logic-test`) passes 46 of 46 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step with share_en high, the din capture edges for codes 0, 1, 16, 31, 16 and 10, three of them with share_en high at E0, the fifth p2 held until the next start, a start repeated during a conversion, phase overlap and gaps, share never high with drive or before cal_done, and known outputs under reset with unknown inputs. share_en is valid only at E0 and unknown after it, so a mode taken at any other edge shows as an unknown share.
 
 The controller is simulated on transistors only inside the channel, static and codes benches, whose figures are in the README. The power-up bench holds the output flops in reset with the kit's flip-flop (powerup.md).
 
