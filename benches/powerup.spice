@@ -32,6 +32,7 @@ Xflop_p1_high p1_high p1_high_b 0 0 rst_n dvdd 0 sg13g2_dfrbp_1
 Xflop_p1_low p1_low p1_low_b 0 0 rst_n dvdd 0 sg13g2_dfrbp_1
 Xflop_p2 p2 p2_b 0 0 rst_n dvdd 0 sg13g2_dfrbp_1
 Xflop_drive drive drive_b 0 0 rst_n dvdd 0 sg13g2_dfrbp_1
+Xflop_share share_phase share_phase_b 0 0 rst_n dvdd 0 sg13g2_dfrbp_1
 
 * flop to shifter wires, 100 um each
 Cwire_reset_q dac_reset 0 10f
@@ -44,6 +45,8 @@ Cwire_p2_q p2 0 10f
 Cwire_p2_qn p2_b 0 10f
 Cwire_drive_q drive 0 10f
 Cwire_drive_qn drive_b 0 10f
+Cwire_share_q share_phase 0 10f
+Cwire_share_qn share_phase_b 0 10f
 
 * level shifters
 Xshift_reset dac_reset dac_reset_b dac_reset_hv dac_reset_hvb vdd dvdd 0 level_shift
@@ -76,6 +79,10 @@ Xswitch fo out drive_hv drive_hvb vdd 0 line_switch
 Rline out far 3k
 Cline far 0 10p
 
+* share switch with its own shifter, onto the bus of a group of one
+Xshare out share share_phase share_phase_b vdd dvdd 0 share_switch
+Cbus share 0 20f ; the bus's own wire, 200 um of Metal2
+
 .control
 * The controller's A devices are absent, so trtol stays at its analog default.
 set wr_singlescale
@@ -88,7 +95,7 @@ let tmax = tramp / 200
 echo "powerup: supplies ramped together"
 let tstop = tramp + 3u
 save v(vdd) v(dvdd) v(dac_reset_hv) v(dac_reset_hvb) v(p1_high_hv) v(p1_high_hvb) v(p1_low_hv) v(p1_low_hvb)
-+ v(p2_hv) v(p2_hvb) v(drive_hv) v(drive_hvb) vh#branch
++ v(p2_hv) v(p2_hvb) v(drive_hv) v(drive_hvb) v(xshare.gate) v(xshare.gateb) vh#branch
 tran $&tstep $&tstop 0 $&tmax
 let supply = v(vdd)
 let logic_supply = v(dvdd)
@@ -102,8 +109,10 @@ let transfer_nmos = v(p2_hv)
 let transfer_pmos = v(p2_hvb)
 let drive_nmos = v(drive_hv)
 let drive_pmos = v(drive_hvb)
+let share_nmos = v(xshare.gate)
+let share_pmos = v(xshare.gateb)
 let vh_current = -vh#branch
-wrdata powerup_together.dat supply logic_supply reset_nmos reset_pmos high_nmos high_pmos low_nmos low_pmos transfer_nmos transfer_pmos drive_nmos drive_pmos vh_current
+wrdata powerup_together.dat supply logic_supply reset_nmos reset_pmos high_nmos high_pmos low_nmos low_pmos transfer_nmos transfer_pmos drive_nmos drive_pmos share_nmos share_pmos vh_current
 
 * dvdd after vdd
 echo "powerup: dvdd lagging vdd by one ramp"
@@ -123,7 +132,9 @@ let transfer_nmos = v(p2_hv)
 let transfer_pmos = v(p2_hvb)
 let drive_nmos = v(drive_hv)
 let drive_pmos = v(drive_hvb)
+let share_nmos = v(xshare.gate)
+let share_pmos = v(xshare.gateb)
 let vh_current = -vh#branch
-wrdata powerup_lag.dat supply logic_supply reset_nmos reset_pmos high_nmos high_pmos low_nmos low_pmos transfer_nmos transfer_pmos drive_nmos drive_pmos vh_current
+wrdata powerup_lag.dat supply logic_supply reset_nmos reset_pmos high_nmos high_pmos low_nmos low_pmos transfer_nmos transfer_pmos drive_nmos drive_pmos share_nmos share_pmos vh_current
 .endc
 .end

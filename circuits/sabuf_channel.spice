@@ -1,5 +1,28 @@
 * sabuf column channel
-.subckt sabuf_channel vh vl clk rst_n start din out cal_done vdd dvdd vss
+.subckt sabuf_channel vh vl clk rst_n start din share_en out share cal_done vdd dvdd vss
+
+* controller
+Xcontroller clk rst_n start din cmp_out share_en
++ dac_reset p1_high p1_low p2 drive share_phase trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk
++ dac_reset_b p1_high_b p1_low_b p2_b drive_b share_phase_b trim4_b trim3_b trim2_b trim1_b trim0_b half_b
++ cmp_en_b cmp_clk_b
++ cal_done dvdd vss controller
+
+* analog part
+Xanalog vh vl out share cmp_out
++ dac_reset p1_high p1_low p2 drive share_phase trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk
++ dac_reset_b p1_high_b p1_low_b p2_b drive_b share_phase_b trim4_b trim3_b trim2_b trim1_b trim0_b half_b
++ cmp_en_b cmp_clk_b
++ vdd dvdd vss channel_analog
+.ends sabuf_channel
+
+* Channel without its controller
+* The share bench drives two of these from one two-channel controller.
+.subckt channel_analog vh vl out share cmp_out
++ dac_reset p1_high p1_low p2 drive share_phase trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk
++ dac_reset_b p1_high_b p1_low_b p2_b drive_b share_phase_b trim4_b trim3_b trim2_b trim1_b trim0_b half_b
++ cmp_en_b cmp_clk_b
++ vdd dvdd vss
 
 * bias
 Xbias vbp vbn vdd vss bias
@@ -9,32 +32,31 @@ Xdac vh vl vin dac_reset_hv dac_reset_hvb p1_high_hv p1_high_hvb p1_low_hv p1_lo
 Xfollower vin fo b vbp vbn vdd vss follower
 Xswitch fo out drive_hv drive_hvb vdd vss line_switch
 
+* share switch with its own level shifter, off while the supplies ramp
+Xshare out share share_phase share_phase_b vdd dvdd vss share_switch
+
 * trim, each group sinks while its bit is low
 Xtrim trim4_hvb trim3_hvb trim2_hvb trim1_hvb trim0_hvb half_hv b vbn vdd vss trim_dac
 
 * calibration comparator, output high when fo is above vin
 Xcomparator fo vin cmp_clk_hv cmp_en_hv cmp_out vbn vdd dvdd vss comparator
 
-* controller
-Xcontroller clk rst_n start din cmp_out
-+ dac_reset p1_high p1_low p2 drive trim4 trim3 trim2 trim1 trim0 half cmp_en cmp_clk
-+ dac_reset_b p1_high_b p1_low_b p2_b drive_b trim4_b trim3_b trim2_b trim1_b trim0_b half_b cmp_en_b cmp_clk_b
-+ cal_done dvdd vss controller
-
 * level shifters
+* A block that takes one polarity gets a one-output shifter. The trim groups sink while their bit is low,
+* so their shifters take QN on the true input and give the inverted bit.
 Xshift_reset dac_reset dac_reset_b dac_reset_hv dac_reset_hvb vdd dvdd vss level_shift
 Xshift_p1_high p1_high p1_high_b p1_high_hv p1_high_hvb vdd dvdd vss level_shift
 Xshift_p1_low p1_low p1_low_b p1_low_hv p1_low_hvb vdd dvdd vss level_shift
 Xshift_p2 p2 p2_b p2_hv p2_hvb vdd dvdd vss level_shift
 Xshift_drive drive drive_b drive_hv drive_hvb vdd dvdd vss level_shift
-Xshift_trim4 trim4 trim4_b trim4_hv trim4_hvb vdd dvdd vss level_shift
-Xshift_trim3 trim3 trim3_b trim3_hv trim3_hvb vdd dvdd vss level_shift
-Xshift_trim2 trim2 trim2_b trim2_hv trim2_hvb vdd dvdd vss level_shift
-Xshift_trim1 trim1 trim1_b trim1_hv trim1_hvb vdd dvdd vss level_shift
-Xshift_trim0 trim0 trim0_b trim0_hv trim0_hvb vdd dvdd vss level_shift
-Xshift_half half half_b half_hv half_hvb vdd dvdd vss level_shift
-Xshift_cmp_en cmp_en cmp_en_b cmp_en_hv cmp_en_hvb vdd dvdd vss level_shift
-Xshift_cmp_clk cmp_clk cmp_clk_b cmp_clk_hv cmp_clk_hvb vdd dvdd vss level_shift
+Xshift_trim4 trim4_b trim4 trim4_hvb trim4_open vdd dvdd vss level_shift_single
+Xshift_trim3 trim3_b trim3 trim3_hvb trim3_open vdd dvdd vss level_shift_single
+Xshift_trim2 trim2_b trim2 trim2_hvb trim2_open vdd dvdd vss level_shift_single
+Xshift_trim1 trim1_b trim1 trim1_hvb trim1_open vdd dvdd vss level_shift_single
+Xshift_trim0 trim0_b trim0 trim0_hvb trim0_open vdd dvdd vss level_shift_single
+Xshift_half half half_b half_hv half_open vdd dvdd vss level_shift_single
+Xshift_cmp_en cmp_en cmp_en_b cmp_en_hv cmp_en_open vdd dvdd vss level_shift_single
+Xshift_cmp_clk cmp_clk cmp_clk_b cmp_clk_hv cmp_clk_open vdd dvdd vss level_shift_single
 
 * estimated wire loads
 * Until the channel is drawn, every net between blocks carries 0.1 fF per um of Metal2 over field, with
@@ -63,4 +85,4 @@ Cwire_half half_hv vss 8f
 Cwire_cmp_en cmp_en_hv vss 8f $ shifter to the comparator, 80 um
 Cwire_cmp_clk cmp_clk_hv vss 8f
 Cwire_cmp_out cmp_out vss 8f $ comparator to the controller input, 80 um
-.ends sabuf_channel
+.ends channel_analog

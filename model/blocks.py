@@ -219,8 +219,8 @@ def channel_loads(corner, wires, code=16, comparator="0", drive=False):
 
 def channel_wires(root):
     """Wire loads of the channel's estimate and the controller's flop outputs, from their netlists."""
-    channel = subcircuits((root / "circuits" / "sabuf_channel.spice").read_text())["sabuf_channel"]
-    controller = subcircuits((root / "circuits" / "controller.spice").read_text())["controller"]
+    channel = subcircuits((root / "circuits" / "sabuf_channel.spice").read_text())["channel_analog"]
+    controller = subcircuits((root / "circuits" / "controller.spice").read_text())["controller_flops"]
     wires = {"vbp": capacitance_between(channel, "vbp", "vss"), "vbn": capacitance_between(channel, "vbn", "vss"),
              "cmp_out": capacitance_between(channel, "cmp_out", "vss"),
              "phase": capacitance_between(channel, "p2_hv", "vss"),

@@ -14,11 +14,11 @@ THRESHOLD = 0.4
 
 PHASES = ["reset", "high", "low", "transfer"]
 COLUMNS = (["time", "supply", "vh_current"]
-           + [f"{phase}_{side}" for phase in PHASES + ["drive"] for side in ("nmos", "pmos")])
+           + [f"{phase}_{side}" for phase in PHASES + ["drive", "share"] for side in ("nmos", "pmos")])
 CASES = {"together": "powerup_together.dat", "lag": "powerup_lag.dat"}
 
 # Every switch but the reset must stay off under reset.
-HELD_OFF = ["high", "low", "transfer", "drive"]
+HELD_OFF = ["high", "low", "transfer", "drive", "share"]
 
 
 def above(time, signal, level):
@@ -76,11 +76,12 @@ def charge(time, current):
 
 
 def figures(table):
-    """Overlap of the DAC phases, line switch on-time and charge drawn from VH, for one run."""
+    """Overlap of the DAC phases, line and share switch on-times and charge drawn from VH, for one run."""
     phases = [conducting(table, phase) for phase in PHASES]
     return {
         "overlap_ns": covered(phases, 2) * 1e9,
         "switch_on_ns": covered([conducting(table, "drive")], 1) * 1e9,
+        "share_on_ns": covered([conducting(table, "share")], 1) * 1e9,
         "vh_vl_charge_pc": max(0.0, charge(table["time"], table["vh_current"])) * 1e12,
         "off_gate_max_v": max(gate_drive(table, name) for name in HELD_OFF),
     }
@@ -117,7 +118,7 @@ def main(argv):
     except MeasureError as error:
         print(f"powerup: measurement failed: {error}", file=sys.stderr)
         return 1
-    for key in ("overlap_ns", "switch_on_ns", "vh_vl_charge_pc", "off_gate_max_v"):
+    for key in ("overlap_ns", "switch_on_ns", "share_on_ns", "vh_vl_charge_pc", "off_gate_max_v"):
         print(f"{key} = {max(result[key] for result in results.values()):.6g}")
     for case, result in results.items():
         print(f"overlap_{case}_ns = {result['overlap_ns']:.6g}")

@@ -38,7 +38,7 @@ def record(nmos=None, pmos=None, current=None):
             corners.update({when - EDGE / 2, when + EDGE / 2})
     time = np.array(sorted(corners))
     table = {"time": time, "supply": np.full_like(time, SUPPLY), "vh_current": np.zeros_like(time)}
-    for name in powerup.PHASES + ["drive"]:
+    for name in powerup.PHASES + ["drive", "share"]:
         table[f"{name}_nmos"] = np.zeros_like(time)
         table[f"{name}_pmos"] = np.full_like(time, SUPPLY)
     # An NMOS gate swings 0 to 0.8 V and a PMOS gate 3.3 to 2.5 V, so 0.4 V is each edge's midpoint.
@@ -90,6 +90,7 @@ def test_known_overlap():
     assert result.returncode == 0, result.stderr
     assert figures["overlap_ns"] == pytest.approx(30.0, abs=0.01)
     assert figures["switch_on_ns"] == 0
+    assert figures["share_on_ns"] == 0
 
 
 def test_overlap_through_a_pmos_gate():
@@ -131,6 +132,31 @@ def test_switch_on_time():
     assert powerup.figures(table)["switch_on_ns"] == pytest.approx(60.0, abs=0.01)
 
 
+def test_share_on_time():
+    table = record(nmos={"share": (400e-9, 440e-9)}, pmos={"share": (430e-9, 460e-9)})
+    assert powerup.figures(table)["share_on_ns"] == pytest.approx(60.0, abs=0.01)
+    assert powerup.figures(table)["switch_on_ns"] == 0
+
+
+def test_share_on_time_kept_apart_from_the_line_switch():
+    table = record(nmos={"drive": (100e-9, 200e-9), "share": (500e-9, 530e-9)})
+    figures = powerup.figures(table)
+    assert figures["switch_on_ns"] == pytest.approx(100.0, abs=0.01)
+    assert figures["share_on_ns"] == pytest.approx(30.0, abs=0.01)
+    assert figures["overlap_ns"] == 0
+
+
+def test_share_on_time_worst_in_both_orders():
+    short = record(pmos={"share": (300e-9, 320e-9)})
+    long = record(nmos={"share": (300e-9, 370e-9)})
+    for case, together, lag in (("share_longer_lagging", short, long), ("share_longer_together", long, short)):
+        result, figures = run(write_case(case, together, lag))
+        assert result.returncode == 0, result.stderr
+        assert figures["share_on_ns"] == pytest.approx(70.0, abs=0.01)
+        assert figures["switch_on_ns"] == 0
+        assert figures["off_gate_max_v"] == pytest.approx(0.8, abs=1e-6)
+
+
 def test_largest_off_gate_drive():
     table = record(nmos={"reset": (100e-9, 300e-9), "low": (500e-9, 600e-9)}, pmos={"drive": (700e-9, 800e-9)})
     table["high_nmos"] = np.full_like(table["time"], 0.1)
@@ -139,6 +165,10 @@ def test_largest_off_gate_drive():
     assert powerup.figures(table)["off_gate_max_v"] == pytest.approx(0.8, abs=1e-9)
     table["drive_pmos"] = np.full_like(table["time"], SUPPLY - 0.3)
     assert powerup.figures(table)["off_gate_max_v"] == pytest.approx(0.3, abs=1e-9)
+    table["share_nmos"] = np.full_like(table["time"], 0.35)
+    assert powerup.figures(table)["off_gate_max_v"] == pytest.approx(0.35, abs=1e-9)
+    table["share_pmos"] = np.full_like(table["time"], SUPPLY - 0.38)
+    assert powerup.figures(table)["off_gate_max_v"] == pytest.approx(0.38, abs=1e-9)
 
 
 def test_charge_from_vh():
@@ -174,6 +204,20 @@ def test_missing_column_fails():
     edit_line(folder / powerup.CASES["lag"], 0, "drive_pmos", "drive_gate")
     result, figures = run(folder)
     assert result.returncode != 0
+    assert figures == {}
+
+
+def test_missing_share_columns_fail():
+    # A record from the bench as it was before the share switch: no share gate columns at all.
+    folder = write_case("missing_share", record(), record())
+    for name in powerup.CASES.values():
+        path = folder / name
+        lines = [line.split() for line in path.read_text().splitlines()]
+        keep = [k for k, column in enumerate(lines[0]) if not column.startswith("share_")]
+        path.write_text("\n".join(" ".join(line[k] for k in keep) for line in lines) + "\n")
+    result, figures = run(folder)
+    assert result.returncode != 0
+    assert "share_nmos" in result.stderr
     assert figures == {}
 
 

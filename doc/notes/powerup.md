@@ -13,7 +13,7 @@ Each controller output reaches the 3.3 V domain through one level shifter (circu
 
 With in high, XNtrue pulls nodeb low, XPcomp lifts node, and out goes high after two inverters while outb goes low after three. With inb high, XNcomp pulls node low and the latch returns. Into the line switch (its gates and 10 fF of wire each side) the worst delay is 4.0 ns at ss_cold with 1.08 V inputs, and each output swings rail to rail.
 
-At rest a shifter whose output is high draws the current of its leak device, 74 to 95 nA. A shifter whose output is low draws nothing but leakage. Thirteen shifters therefore add at most 1.3 uA to the channel's quiescent current.
+At rest a shifter whose output is high draws the current of its leak device, 74 to 95 nA. A shifter whose output is low draws nothing but leakage. Fourteen shifters, the share switch's included, therefore add at most 1.4 uA to the channel's quiescent current.
 
 ## Power-up state
 
@@ -34,7 +34,7 @@ During the supply ramp every shifted phase used to follow vdd until dvdd's logic
 
 ## Power-up bench
 
-benches/powerup.spice ramps vdd from zero in tramp (1 us and 1 ms), with the bias block, the follower and trim DAC, the DAC (VL and VH through 1 kOhm, ramped with vdd), the line switch with the panel line (3 kOhm and 10 pF), and the shifters of dac_reset, p1_high, p1_low, p2 and drive. Each shifter is fed by the kit's sg13g2_dfrbp_1 on dvdd, held in reset with rst_n low through 200 Ohm and no clock. dac_reset, which is set under reset, is read at Q_N of a reset flop. The deck runs twice, once with dvdd ramping with vdd and once with dvdd starting only when vdd is up.
+benches/powerup.spice ramps vdd from zero in tramp (1 us and 1 ms), with the bias block, the follower and trim DAC, the DAC (VL and VH through 1 kOhm, ramped with vdd), the line switch with the panel line (3 kOhm and 10 pF), the share switch (doc/notes/share_switch.md) from out to a 20 fF bus, and the shifters of dac_reset, p1_high, p1_low, p2, drive and share (the last inside the share switch). Each shifter is fed by the kit's sg13g2_dfrbp_1 on dvdd through 10 fF of wire on Q and QN, held in reset with rst_n low through 200 Ohm and no clock. dac_reset, which is set under reset, is read at Q_N of a reset flop. The deck runs twice, once with dvdd ramping with vdd and once with dvdd starting only when vdd is up.
 
 scripts/powerup.py reads both runs and takes a switch as conducting while its NMOS gate is above 0.4 V or its PMOS gate more than 0.4 V below vdd. It prints the worst of the two runs:
 
@@ -42,24 +42,25 @@ scripts/powerup.py reads both runs and takes a switch as conducting while its NM
 |---|---|
 | overlap_ns | time with two or more of the four DAC phases conducting |
 | switch_on_ns | time with the line switch conducting |
+| share_on_ns | time with the share switch conducting |
 | vh_vl_charge_pc | charge drawn from VH, an upper bound on the charge passed to VL |
-| off_gate_max_v | largest turn-on drive seen on the gates of p1_high, p1_low, p2 and drive (0.4 V would count as on) |
+| off_gate_max_v | largest turn-on drive seen on the gates of p1_high, p1_low, p2, drive and share (0.4 V would count as on) |
 | overlap_together_ns, overlap_lag_ns | overlap of each run |
 
 ## Results
 
-Schematic, `signoff sim signoff/sabuf.toml BENCH --corner CORNER`, one corner at a time.
+`signoff sim signoff/sabuf.toml powerup --corner CORNER`, one corner at a time, with the share switch in place. The shifters, switches, flops and bias are schematics, and the DAC, follower and trim DAC are extracted.
 
-| Corner | tramp | overlap_ns | switch_on_ns | vh_vl_charge_pc | off_gate_max_v |
-|---|---|---|---|---|---|
-| tt | 1 us | 0 | 0 | 0 | 0.294 |
-| tt | 1 ms | 0 | 0 | 3.4e-5 | 0.155 |
-| ss_cold | 1 us | 0 | 0 | 0 | 0.300 |
-| ss_cold | 1 ms | 0 | 0 | 0 | 0.188 |
-| ff_hot | 1 us | 0 | 0 | 0 | 0.278 |
-| ff_hot | 1 ms | 0 | 0 | 0.016 | 0.054 |
+| Corner | tramp | overlap_ns | switch_on_ns | share_on_ns | vh_vl_charge_pc | off_gate_max_v |
+|---|---|---|---|---|---|---|
+| tt | 1 us | 0 | 0 | 0 | 0.0053 | 0.294 |
+| tt | 1 ms | 0 | 0 | 0 | 0.0055 | 0.150 |
+| ss_cold | 1 us | 0 | 0 | 0 | 0.0053 | 0.299 |
+| ss_cold | 1 ms | 0 | 0 | 0 | 0.0053 | 0.175 |
+| ff_hot | 1 us | 0 | 0 | 0 | 0.0037 | 0.274 |
+| ff_hot | 1 ms | 0 | 0 | 0 | 0.026 | 0.053 |
 
-The 16 fC at ff_hot is junction leakage of the VH switch over the 2 ms run.
+The share switch's gates stay at least 0.15 V short of the 0.4 V rule at every corner (doc/notes/share_switch.md), and off_gate_max_v is still set by other gates: the line switch's, and the DAC phases' at ff_hot with the 1 ms ramp. The earlier table, before the share switch, read 0 to 0.016 pC from VH. A copy of the tt 1 us run with the share switch removed reads 0.0053 pC as well, so the charge moved with an earlier change, not with the share switch.
 
 With the shifter as it was before this change, the same bench at ss_cold reads:
 
@@ -92,15 +93,18 @@ Line switch alone (benches/switch.spice):
 |---|---|---|
 | powerup_overlap | 0 ns | no two DAC phases on together at power-up |
 | powerup_switch | 0 ns | the line stays disconnected until the controller drives it |
+| powerup_share | 0 ns | the line stays off the share bus until the controller closes the share switch |
 | level_shift_delay | 5 ns | 4% of the one-cycle gap between DAC phases at 8 MHz, 0.25% of the 2 us settling budget |
 | level_shift_swing | 3.25 V | every hv switch needs its gate at the rail |
-| level_shift_idle | 200 nA | thirteen shifters then take 1% of the 260 uA quiescent limit |
+| level_shift_idle | 200 nA | fourteen shifters then take 1.1% of the 260 uA quiescent limit |
 | switch_ron | 500 Ohm | with the 3 kOhm line, a 0.6 V step settles to 6 mV in 0.16 us |
 | switch_leak | 1000 pA | 0.3 mV on the 10 pF line over a 3 us conversion |
+| share_ron | 2000 Ohm | a 0.58 V difference between lines falls to 6 mV in 0.23 us, 13% of the 1.8 us share phase at 10 MHz (doc/notes/share_switch.md) |
+| share_leak | 1000 pA | as switch_leak |
 
 ## Run cost
 
-CPU seconds of each `signoff sim` command (user time, including signoff itself): powerup 16 to 20 s for both ramps, level_shift 3.3 s, switch 1.1 s, at every corner.
+CPU seconds of each `signoff sim` command (user time, including signoff itself): powerup 16 to 20 s for both ramps, level_shift 3.3 s, switch 1.1 s, at every corner. With the share switch: powerup 24 s at tt, 36 s at ss_cold and 25 s at ff_hot, switch 1.5 to 1.9 s.
 
 ## Design failures met
 
