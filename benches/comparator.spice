@@ -14,10 +14,10 @@ Vmeter vdd vddcomparator 0
 * Bias block, loaded by the comparator alone
 Xbias vbp vbn vdd 0 bias
 
-* Clock at 2 MHz, enable from 0.35 us to 11.8 us, level-shifter output impedance and 2 ns edges
+* Clock at 2 MHz, enable from 0.35 us to 9.3 us, level-shifter output impedance and 2 ns edges
 Vclock clocksource 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 Rclock clocksource clk 1k
-Venable enablesource 0 pwl(0 0 0.35u 0 0.352u {vdd} 11.8u {vdd} 11.802u 0)
+Venable enablesource 0 pwl(0 0 0.35u 0 0.352u {vdd} 9.3u {vdd} 9.302u 0)
 Renable enablesource en 1k
 
 * Hold node, loaded from 1.6 V until 1.85 us
@@ -30,10 +30,11 @@ XNload reference hold vin 0 sg13_hv_nmos w=1u l=0.45u
 XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
 XChold vin 0 cap_cmim w=50u l=50u
 
-* Ramp on fo, -3.2 mV to +2.4 mV around the reference from 3.65 us to 11.65 us, 0.35 mV a cycle
-* It starts lower, since the hold switch leaves vin up to 1 mV under the reference.
+* Ramp on fo, -1.6 mV to +2.25 mV around the reference from 3.65 us to 9.15 us, 0.35 mV a cycle
+* The hold switch leaves vin about 0.4 mV under the reference, and the drawn comparator's offsets lie
+* near +0.7 mV, so the ramp spans that mean plus and minus about 5 sigma in 11 decisions.
 * 2 kOhm stands for the follower's output resistance.
-Vramp ramp 0 pwl(0 1.5968 3.65u 1.5968 11.65u 1.6024)
+Vramp ramp 0 pwl(0 1.5984 3.65u 1.5984 9.15u 1.60225)
 Rsource ramp fo 2k
 
 * Comparator and its load
@@ -55,8 +56,8 @@ ac lin 1 1meg 1meg
 let load = imag(i(Vprobe)) / (2 * pi * 1e6 * real(v(vin))) * 1e15
 set load = "$&load"
 
-echo "comparator: transient, 12.75 us"
-tran 50n 12.75u 0 2n
+echo "comparator: transient, 10.25 us"
+tran 50n 10.25u 0 2n
 let half = v(dvdd)[0] / 2
 let clockhalf = v(vdd)[0] / 2
 
@@ -73,19 +74,19 @@ meas tran hold_after find v(vin) at=3.49u
 
 * Output low before the ramp, high at its end
 meas tran low_before find v(out) at=3.65u
-meas tran high_after find v(out) at=11.65u
+meas tran high_after find v(out) at=9.15u
 
 * First decision that flips, and the inputs at its clock edge
 meas tran flip when v(out)=half rise=1 td=3.65u
 let settled = flip + 20n
-meas tran low_after_flip min v(out) from=$&settled to=11.65u
+meas tran low_after_flip min v(out) from=$&settled to=9.15u
 let edge = 250n + 500n * floor((flip - 250n) / 500n)
 meas tran fo_edge find v(fo) at=$&edge
 meas tran vin_edge find v(vin) at=$&edge
 meas tran edge_crossing when v(clk)=clockhalf rise=1 td=$&edge
 
-* Idle current over a whole clock cycle, 0.65 us after en falls
-meas tran supply_off avg i(Vmeter) from=12.25u to=12.75u
+* Idle current over a whole clock cycle, 0.45 us after en falls
+meas tran supply_off avg i(Vmeter) from=9.75u to=10.25u
 
 * Parking with en low, worst distance from a rail
 let top = v(vdd)[length(v(vdd)) - 1]
@@ -102,7 +103,7 @@ foreach node xcomparator.outp xcomparator.outn xcomparator.tail xcomparator.pbia
 end
 
 * Check every event was found
-if ( flip > 3.65u & flip < 11.65u & low_before < half & high_after > half & low_after_flip > half & edge_crossing > edge & edge_crossing < flip )
+if ( flip > 3.65u & flip < 9.15u & low_before < half & high_after > half & low_after_flip > half & edge_crossing > edge & edge_crossing < flip )
   let offset = (fo_edge - vin_edge) * 1e3
   let decision = (flip - edge_crossing) * 1e9
   let kickback = abs(hold_after - hold_before) * 1e3 / 3

@@ -16,7 +16,7 @@ Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 * ngspice's transient fallback then leaves the follower's nodes charged. The timer starts at 0 V in every
 * run that converges, and .ic holds it there for the operating point only (see the note Static bench
 * operating point). If the bias block renames the node, ngspice warns and signoff voids the run.
-.ic v(xchannel.xbias.timer)=0
+.ic v(xchannel.xanalog.xbias.timer)=0
 
 * gamma references through 1 kOhm
 Vh vh_source 0 {vh_level}
@@ -30,25 +30,31 @@ Rrst rst_n_source rst_n 200
 Rstart start_source start 200
 Rdin din_source din 200
 
+* mode off, the share bus a group of one
+* With share_en low the share switch stays open, and the bus is its own wire, 200 um of Metal2.
+Vshare_en share_en_source 0 0
+Rshare_en share_en_source share_en 200
+Cbus share 0 20f
+
 * channel and panel line
 .include circuits/sabuf_channel.spice
-Xchannel vh vl clk rst_n start din out cal_done vdd dvdd 0 sabuf_channel
+Xchannel vh vl clk rst_n start din share_en out share cal_done vdd dvdd 0 sabuf_channel
 Rline out far 3k
 Cline far 0 10p
 
 .control
-save v(far) v(xchannel.vin) v(xchannel.fo) v(xchannel.p2_hv) v(xchannel.drive_hv) v(xchannel.half_hv) v(cal_done) v(rst_n)
+save v(far) v(xchannel.xanalog.vin) v(xchannel.xanalog.fo) v(xchannel.xanalog.p2_hv) v(xchannel.xanalog.drive_hv) v(xchannel.xanalog.half_hv) v(cal_done) v(rst_n)
 + vdd#branch v(xchannel.trim4) v(xchannel.trim3) v(xchannel.trim2) v(xchannel.trim1) v(xchannel.trim0)
-* The controller's A devices make ngspice cut trtol from 7 to 1 for the whole circuit. Restore the
-* analog default, which takes a third of the time points (doc/notes/run_cost.md).
-set xtrtol=7
+* The controller's A devices make ngspice cut trtol from 7 to 1 for the whole circuit. Set it again
+* from the bench's schedule, 15 or 25, well above the analog default of 7 (doc/notes/run_cost.md).
+set xtrtol=$&truncation
 tran 2n $&tstop 0 $&tmax
 let far = v(far)
-let vin = v(xchannel.vin)
-let fo = v(xchannel.fo)
-let p2 = v(xchannel.p2_hv)
-let drive = v(xchannel.drive_hv)
-let half = v(xchannel.half_hv)
+let vin = v(xchannel.xanalog.vin)
+let fo = v(xchannel.xanalog.fo)
+let p2 = v(xchannel.xanalog.p2_hv)
+let drive = v(xchannel.xanalog.drive_hv)
+let half = v(xchannel.xanalog.half_hv)
 let cal_done = v(cal_done)
 let rst_n = v(rst_n)
 let ivdd = vdd#branch

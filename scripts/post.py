@@ -154,16 +154,18 @@ def codes(table, plan):
     return {"err_max_mv": abs(worst(errors)) * 1e3}
 
 
+FIGURES = {"channel": channel, "channel_2mhz": channel, "static": static, "codes": codes}
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in schedule.BENCHES:
-        print(f"usage: post.py {'|'.join(schedule.BENCHES)} [data file]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in FIGURES:
+        print(f"usage: post.py {'|'.join(FIGURES)} [data file]", file=sys.stderr)
         return 2
     bench = argv[1]
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     try:
         table = read_table(path, COLUMNS)
-        figures_of = {"channel": channel, "channel_2mhz": channel, "static": static, "codes": codes}[bench]
-        figures = figures_of(table, schedule.BENCHES[bench])
+        figures = FIGURES[bench](table, schedule.BENCHES[bench])
     except MeasureError as error:
         print(f"{bench}: measurement failed: {error}", file=sys.stderr)
         return 1

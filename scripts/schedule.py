@@ -25,15 +25,26 @@ SLOW_PERIOD = 500e-9
 # The benches that park their clock also take steps of up to 50 ns where nothing switches, which
 # saved 7% of a static run at tt with its figures within 1 uV. The channel benches keep 20 ns, since
 # they time the settling at the far end.
+# The share bench runs two channels on one share bus, "codes" being the left channel's and
+# "right_codes" the right one's, with share_en taken at each start from "share_modes". It parks its
+# clock, since the channel bench judges clock feedthrough already, and keeps the 20 ns step limit,
+# since it times the settling at both far ends.
+# "truncation" is ngspice's truncation-error factor (trtol) for the run. The static bench, which reads
+# the far end against vin long after the last edge, takes 25: that cut a static run's time points by
+# 30% with its figures within 1.1 uV. The benches that read against the DAC equation or time settling
+# and kicks take 15, which moved the channel's figures by at most 0.15 mV (doc/notes/run_cost.md).
 BENCHES = {
     "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": CONVERT_PERIOD,
-                "step_limit": 20e-9},
+                "step_limit": 20e-9, "truncation": 15},
     "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False, "period": CONVERT_PERIOD,
-               "step_limit": 50e-9},
+               "step_limit": 50e-9, "truncation": 25},
     "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5, "idle_clock": False, "period": CONVERT_PERIOD,
-              "step_limit": 50e-9},
+              "step_limit": 50e-9, "truncation": 15},
     "channel_2mhz": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": SLOW_PERIOD,
-                     "step_limit": 20e-9},
+                     "step_limit": 20e-9, "truncation": 15},
+    "share": {"codes": [0, 31, 0, 31, 0, 31, 0, 31], "right_codes": [31, 0, 0, 31, 31, 0, 0, 31],
+              "share_modes": [False] * 4 + [True] * 4, "vl": 1.3, "vh": 1.9, "idle_clock": False,
+              "period": CONVERT_PERIOD, "step_limit": 20e-9, "truncation": 15},
 }
 
 
@@ -68,6 +79,18 @@ def clock_parked(codes, when, period=CONVERT_PERIOD):
 def last_transfers(codes, period=CONVERT_PERIOD):
     """Rising edge of each fifth p2, the start of each last transfer."""
     return [e0 + LAST_TRANSFER_CYCLE * period for e0 in start_edges(codes, period)]
+
+
+def mode_changes(modes, period=CONVERT_PERIOD):
+    """share_en changes as (time, high) pairs, each on the falling edge after E24 of the conversion before.
+
+    That edge lies half a slot from either start, and it is the last edge before the clock parks.
+    """
+    if modes[0]:
+        raise ValueError("share_en starts low, so the first conversion must have the mode off")
+    edges = start_edges(modes, period)
+    return [(edges[n - 1] + (CONVERSION_CYCLES + 0.5) * period, modes[n])
+            for n in range(1, len(modes)) if modes[n] != modes[n - 1]]
 
 
 def stop_time(codes, period=CONVERT_PERIOD):

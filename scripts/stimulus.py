@@ -57,6 +57,20 @@ def data_changes(codes, period=schedule.CONVERT_PERIOD):
     return start, din
 
 
+def two_channel_lines(plan, din_left):
+    """Each channel's din and the shared share_en, for the share bench."""
+    codes, period = plan["codes"], plan["period"]
+    if len(plan["right_codes"]) != len(codes) or len(plan["share_modes"]) != len(codes):
+        raise ValueError("the share plan needs a right code and a mode for every conversion")
+    _, din_right = data_changes(plan["right_codes"], period)
+    share_en = schedule.mode_changes(plan["share_modes"], period)
+    return [
+        f"Vdin_left din_left_source 0 {pwl(step_points(din_left))}\n",
+        f"Vdin_right din_right_source 0 {pwl(step_points(din_right))}\n",
+        f"Vshare_en share_en_source 0 {pwl(step_points(share_en))}\n",
+    ]
+
+
 def write(name, folder):
     plan = schedule.BENCHES[name]
     codes, period = plan["codes"], plan["period"]
@@ -67,11 +81,15 @@ def write(name, folder):
         f".param vl_level={plan['vl']} vh_level={plan['vh']}\n",
         f".csparam tstop={stop:.6e}\n",
         f".csparam tmax={plan['step_limit']:.6e}\n",
+        f".csparam truncation={plan['truncation']:g}\n",
         f"Vclk clk_source 0 {pwl(clock_points(stop, codes, plan['idle_clock'], period))}\n",
         f"Vrst rst_n_source 0 {pwl(step_points([(schedule.RELEASE, True)]))}\n",
         f"Vstart start_source 0 {pwl(step_points(start))}\n",
-        f"Vdin din_source 0 {pwl(step_points(din))}\n",
     ]
+    if "right_codes" in plan:
+        lines += two_channel_lines(plan, din)
+    else:
+        lines.append(f"Vdin din_source 0 {pwl(step_points(din))}\n")
     path = Path(folder) / f"{name}.spice"
     path.write_text("".join(lines))
     print(f"stimulus: wrote {path} ({len(codes)} conversions at {1e-6 / period:g} MHz, stop {stop * 1e6:.2f} us)")

@@ -89,10 +89,75 @@ def test_unknown_plan_fails(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+# Benches that time the settling at the far end
+SETTLING = {"channel", "channel_2mhz", "share"}
+
+
 @pytest.mark.parametrize("name", sorted(schedule.BENCHES))
 def test_each_stimulus_names_its_step_limit(name):
     text = (COMMITTED / f"{name}.spice").read_text()
     limit = schedule.BENCHES[name]["step_limit"]
     assert f".csparam tmax={limit:.6e}\n" in text
-    # Only the benches whose clock is parked take the longer steps
-    assert (limit > 20e-9) == (not schedule.BENCHES[name]["idle_clock"])
+    # Only the benches whose clock is parked take the longer steps, and none that times settling
+    assert (limit <= 20e-9) == (name in SETTLING)
+    if limit > 20e-9:
+        assert not schedule.BENCHES[name]["idle_clock"]
+
+
+@pytest.mark.parametrize("name", sorted(schedule.BENCHES))
+def test_each_stimulus_names_its_truncation(name):
+    text = (COMMITTED / f"{name}.spice").read_text()
+    factor = schedule.BENCHES[name]["truncation"]
+    assert f".csparam truncation={factor:g}\n" in text
+    # A bench that times settling, or reads against the DAC equation, keeps the tighter factor
+    assert factor == (25 if name == "static" else 15)
+
+
+def source_points(text, name):
+    """(time, high) pairs of one PWL source in a stimulus file."""
+    joined = text.replace("\n+ ", " ")
+    line = next(row for row in joined.splitlines() if row.startswith(name + " "))
+    tokens = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time.rstrip("n")) * 1e-9, level == "{dvdd}") for time, level in zip(tokens[::2], tokens[1::2])]
+
+
+def high_at(points, when):
+    """Level of a PWL logic source at a time away from its edges."""
+    high = False
+    for time, level in points:
+        if time <= when:
+            high = level
+    return high
+
+
+def test_share_stimulus_gives_each_channel_its_codes():
+    plan = schedule.BENCHES["share"]
+    text = (COMMITTED / "share.spice").read_text()
+    assert "Vdin din_source" not in text
+    for source, codes in (("Vdin_left", plan["codes"]), ("Vdin_right", plan["right_codes"])):
+        points = source_points(text, source)
+        found = []
+        for e0 in schedule.start_edges(codes):
+            captures = [e0 + (3 + 4 * bit) * schedule.CONVERT_PERIOD for bit in range(5)]
+            found.append(sum(high_at(points, t) << bit for bit, t in enumerate(captures)))
+        assert found == codes, source
+    assert plan["codes"] != plan["right_codes"]
+
+
+def test_share_enable_changes_once_on_a_falling_clock_edge_between_starts():
+    plan = schedule.BENCHES["share"]
+    text = (COMMITTED / "share.spice").read_text()
+    share_en = source_points(text, "Vshare_en")
+    rises = [t for (t, before), (_, after) in zip(share_en, share_en[1:]) if not before and after]
+    assert len(rises) == 1
+    clock = source_points(text, "Vclk")
+    falls = [t for (t, before), (_, after) in zip(clock, clock[1:]) if before and not after]
+    assert any(abs(t - rises[0]) < 1e-12 for t in falls)
+    starts = schedule.start_edges(plan["codes"])
+    assert min(abs(rises[0] - e0) for e0 in starts) > 20 * schedule.CONVERT_PERIOD
+    assert [high_at(share_en, e0) for e0 in starts] == plan["share_modes"]
+
+
+def test_share_plan_starting_in_the_mode_fails():
+    with pytest.raises(ValueError, match="mode off"):
+        schedule.mode_changes([True, False])
