@@ -10,7 +10,7 @@ The share bench (benches/share.spice) runs two whole channels on one share bus, 
 | references | VH 1.9 V and VL 1.3 V, each through 1 kOhm, shared by both channels |
 | logic inputs | clk, rst_n, start and share_en shared, din_left and din_right, each through 200 Ohm |
 | operating point | each bias's timer held at 0 V by .ic, as in the channel bench |
-| options | KLU, gear, reltol 1e-3, abstol 1e-9, `set xtrtol=7`, a 20 ns step limit (the bench times settling at both far ends) |
+| options | KLU, gear, reltol 1e-3, abstol 1e-9, the truncation factor 15 from the schedule, a 20 ns step limit (the bench times settling at both far ends) |
 | clock | 2 MHz through calibration, 8 MHz from 19 us, parked between conversions as in the static bench |
 | record | wave.dat: both far ends, each channel's p2_hv, drive_hv, drive_hvb, share switch gate and gateb, cal_done, vdd meter current, the supply and the bus |
 
@@ -81,7 +81,7 @@ The three runs took 685 CPU-seconds in all, 11.4 CPU-minutes against the plan's 
 
 | Seen | Cause | Fix |
 |---|---|---|
-| signoff refused the bench: the schematic of controller_pair has no .subckt controller_flops | controller_pair uses the output flops of circuits/controller.spice, and signoff takes a cell's subcircuits only from its own file, other listed cells or the kit | list controller_flops as a cell with schematic circuits/controller.spice in signoff/sabuf.toml, or give it its own file; the runs above listed it |
-| the run never left time 0 (24 CPU-minutes, stopped); controller_pair alone hung the same way on a 5 ns run | the Icarus shim of d_cosim keeps each port's value in one 32-bit word, and its output loop never ends for the pair's 58-bit output vector | split sabuf_ctrl_pair_cosim's output into two 29-bit ports, left then right; d_cosim joins ports in their declared order, so controller_pair.spice stays as it is. Alone, the split wrapper calibrates both channels by 18.25 us in 0.86 s of CPU |
+| signoff refused the bench: the schematic of controller_pair has no .subckt controller_flops | controller_pair uses the output flops of circuits/controller.spice, and signoff takes a cell's subcircuits only from its own file, other listed cells or the kit | controller_flops is listed as a cell with schematic circuits/controller.spice in signoff/sabuf.toml |
+| the run never left time 0 (24 CPU-minutes, stopped); controller_pair alone hung the same way on a 5 ns run | the Icarus shim of d_cosim keeps each port's value in one 32-bit word, and its output loop never ends for the pair's 58-bit output vector | sabuf_ctrl_pair_cosim's output is split into two 29-bit ports, left then right; d_cosim joins ports in their declared order, so controller_pair.spice stays as it is. Alone, the split wrapper calibrates both channels by 18.25 us in 0.86 s of CPU |
 | the stimulus test of step limits failed for the share plan | the test tied the longer step limit to a parked clock, and the share bench parks its clock but times settling | the test now requires 20 ns for every bench that times settling and a parked clock for every longer limit |
 | the first known record gave charge_off_nc 0.2% high | the synthetic supply current changed between two samples at the edge of a charge window | the synthetic record places two samples 1 ps apart at that edge |
