@@ -191,18 +191,18 @@ The plan of the low-current follower, the charge-sharing mode and the drawn bloc
    * - Po split
      - Halving Po in the charge-sharing mode moves Vsg3 - Vsg4 by about -23 mV, since M3 carries Po's current and M4 Nc's.
      - blocks the mode
-     - The mode keeps the normal bias; a lower current would scale every branch through the bias reference.
-     - open: the mode is not built yet
+     - The mode keeps the normal bias; a lower current would scale every branch through the bias reference. share_en only opens the share switch, so no branch current changes with the mode.
+     - share bench at every corner in the sign-off at bb55845: the function error with the mode on is 2.03 / 1.55 / 1.52 mV against 2.03 / 1.56 / 1.45 mV off, and the vdd charge per conversion is the same within 0.5%
    * - Same-direction sharing
      - Sharing halves a step only where neighbours move in opposite directions; lines that all rise keep the full step.
      - blocks the mode's claim
-     - The share bench is to run opposite steps, both rising, and one channel alone, mode off and on.
-     - open: the mode is not built yet
+     - The share bench runs opposite steps, both rising and one line stepping beside one that stays, mode off and on; the datasheet says what the mode does not save. A group of one channel was not run.
+     - share bench, sign-off at bb55845: opposite steps leave 290 instead of 580 mV and settle in 0.69 instead of 0.91 us at tt; both rising keep 580 mV and 0.91 us; share_settle 0.91 / 1.04 / 0.80 us
    * - One d_cosim a run
      - Icarus's vvp engine runs once in a process, so two channels cannot each carry a controller.
      - blocks the two-channel bench
-     - One d_cosim is to hold both controllers in the two-channel bench.
-     - open: the two-channel bench is not built yet
+     - One d_cosim holds both controllers in the two-channel bench (logic/sabuf_ctrl_pair_cosim.sv, with its outputs on two 29-bit ports, since ngspice's Icarus interface never finishes a port wider than 32 bits).
+     - share bench at every corner, both channels calibrated (share_function)
    * - Moderate inversion and the LSB
      - At a coupling of 0.2, M1 sits in moderate inversion, so an LSB sized by 2 n Ut I_lsb / I would give steps of about 2.5 mV.
      - blocks trim_step

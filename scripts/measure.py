@@ -1,5 +1,7 @@
 # Waveform measurements
 
+import sys
+
 import numpy as np
 
 
@@ -89,3 +91,16 @@ def mean_between(time, signal, start, stop):
         raise MeasureError("the averaging window lies outside the record")
     grid = np.linspace(start, stop, 2001)
     return float(np.mean(np.interp(grid, time, signal)))
+
+
+def report(bench, path, columns, compute):
+    """Read a record, compute its figures and print them as "name = value"; 1 on a failed measurement."""
+    try:
+        figures = compute(read_table(path, columns))
+    except MeasureError as error:
+        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+

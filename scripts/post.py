@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import schedule  # noqa: E402
-from measure import (MeasureError, crossings, mean_between, read_table,  # noqa: E402
+from measure import (MeasureError, crossings, mean_between, report,  # noqa: E402
                      settle_time, value_at, worst)
 
 COLUMNS = ["time", "far", "vin", "fo", "p2", "drive", "half", "cal_done", "rst_n", "ivdd",
@@ -163,15 +163,7 @@ def main(argv):
         return 2
     bench = argv[1]
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
-    try:
-        table = read_table(path, COLUMNS)
-        figures = FIGURES[bench](table, schedule.BENCHES[bench])
-    except MeasureError as error:
-        print(f"{bench}: measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(bench, path, COLUMNS, lambda table: FIGURES[bench](table, schedule.BENCHES[bench]))
 
 
 if __name__ == "__main__":

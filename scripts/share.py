@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import schedule  # noqa: E402
-from measure import MeasureError, crossings, read_table, settle_time, value_at  # noqa: E402
+from measure import MeasureError, crossings, report, settle_time, value_at  # noqa: E402
 from powerup import THRESHOLD, above, covered, merge  # noqa: E402
 
 SIDES = ("left", "right")
@@ -184,15 +184,7 @@ def figures(table, plan):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.dat")
     print(f"share: reading {path}")
-    try:
-        table = read_table(path, COLUMNS)
-        results = figures(table, schedule.BENCHES["share"])
-    except MeasureError as error:
-        print(f"share: measurement failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("share", path, COLUMNS, lambda table: figures(table, schedule.BENCHES["share"]))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -19,26 +21,17 @@ def test_clean_controller_has_no_unknown(tmp_path):
     assert "clock unknown: 0 unknown" in result.stdout and "clock running: 0 unknown" in result.stdout
 
 
-def test_unknown_output_is_counted(tmp_path):
-    # Controller copy whose trim is left out of the reset: five unknown bits in each check of both instances
+# Controller copies with one register left out of the reset: trim leaves five unknown bits and share one
+# in each check of both instances.
+@pytest.mark.parametrize("line, unknown", [("      trim <= 5'b10000;\n", 120), ("      share <= 1'b0;\n", 24)])
+def test_output_out_of_reset_is_counted(tmp_path, line, unknown):
     source = (ROOT / "logic" / "sabuf_ctrl.sv").read_text()
-    assert source.count("      trim <= 5'b10000;\n") == 1
+    assert source.count(line) == 1
     broken = tmp_path / "sabuf_ctrl.sv"
-    broken.write_text(source.replace("      trim <= 5'b10000;\n", ""))
+    broken.write_text(source.replace(line, ""))
     result = reset_run(tmp_path / "build", f"LOGIC_SOURCES={broken}")
     assert result.returncode == 0, result.stderr
-    assert re.search(r"^unknown = 120$", result.stdout, re.MULTILINE)
-
-
-def test_share_out_of_reset_is_counted(tmp_path):
-    # Controller copy whose share is left out of the reset: one unknown bit in each check of both instances
-    source = (ROOT / "logic" / "sabuf_ctrl.sv").read_text()
-    assert source.count("      share <= 1'b0;\n") == 1
-    broken = tmp_path / "sabuf_ctrl.sv"
-    broken.write_text(source.replace("      share <= 1'b0;\n", ""))
-    result = reset_run(tmp_path / "build", f"LOGIC_SOURCES={broken}")
-    assert result.returncode == 0, result.stderr
-    assert re.search(r"^unknown = 24$", result.stdout, re.MULTILINE)
+    assert re.search(rf"^unknown = {unknown}$", result.stdout, re.MULTILINE)
 
 
 def test_missing_figure_fails(tmp_path):

@@ -1,12 +1,11 @@
 # Power-up figure tests
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_script
 
 import powerup
 
@@ -69,18 +68,11 @@ def write_case(case, together, lag):
 
 
 def run(folder, supply=SUPPLY):
-    print(f"test_powerup: running the script on {folder}")
     env = dict(os.environ)
     env.pop("SIGNOFF_VDD", None)
     if supply is not None:
         env["SIGNOFF_VDD"] = str(supply)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, env=env)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_script("test_powerup", SCRIPT, folder, env)
 
 
 def test_known_overlap():

@@ -2,12 +2,11 @@
 
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import run_script
 
 import schedule
 import share
@@ -179,16 +178,9 @@ def write(name, table, rows=None):
 
 
 def run(path):
-    print(f"test_share: running the script on {path}")
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, env=env)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result, figures
+    return run_script("test_share", SCRIPT, path, env)
 
 
 def largest(record, key, conversions):

@@ -11,9 +11,10 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. It
 | trim_dac | 5-bit binary current trim on the follower's diode branch, units of about 0.07 uA from a Vsg-over-R generator whose current falls with temperature, so the step stays near 1.1 to 1.2 mV at every corner; a half unit during the search |
 | comparator | clocked comparator with a preamplifier, reaching vin and fo through its own switches, powered down after calibration |
 | bias | weak-inversion constant-gm reference, 15 uA in all, with a start-up circuit and rppd and cap_cmim filters near 350 kHz on vbp and vbn |
-| level_shift | 1.2 V to 3.3 V shifters, one for each control line, low while the supplies ramp under reset |
+| level_shift | 1.2 V to 3.3 V shifters, one for each control line, low while the supplies ramp under reset; the eight lines whose block takes one polarity (trim, half unit, comparator clock and enable) get the one-output shifter |
 | line_switch | hv transmission gate between the follower and the line, closed two cycles after the last transfer |
-| controller | logic/sabuf_ctrl.sv: conversion sequencer and calibration search, 32 flops on the 1.2 V supply |
+| share_switch | hv transmission gate from out to the share bus with its own level shifter, closed from E2 to E20 in the charge-sharing mode |
+| controller | logic/sabuf_ctrl.sv: conversion sequencer and calibration search, 34 flops on the 1.2 V supply |
 
 ## Ports
 
@@ -26,7 +27,9 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. It
 | rst_n | input | dvdd | low resets; the release starts the calibration |
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first |
+| share_en | input | dvdd | charge-sharing mode, sampled with start at E0 |
 | out | output | 1.3 to 1.9 V | data line |
+| share | inout | 1.3 to 1.9 V | share bus; tie the share ports of a group of neighbouring channels together |
 | cal_done | output | dvdd | high once the trim is set |
 
 ## Operation
@@ -37,9 +40,11 @@ Once cal_done is high, a start pulse begins a conversion. Drive din from the fal
 
 | Edge | Event |
 |---|---|
-| E0 | start sampled |
+| E0 | start and share_en sampled |
 | E1 | the DAC resets to VL, and the line switch opens (the line holds its level) |
+| E2 | in the charge-sharing mode, the share switch closes: out joins the share bus |
 | E3, E7, E11, E15, E19 | din captured as bit 0 to bit 4 |
+| E20 | the share switch opens |
 | E21 | fifth transfer phase; it stays on until the next start |
 | E23 | the line switch closes and the line follows the new level |
 | E24 | earliest edge that samples the next start |
@@ -48,18 +53,18 @@ A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 
 
 ## Characteristics
 
-Every figure below comes from the sign-off in `.ci/run` on a clean clone at commit 01cf638 (SIGNOFF PASS for all five configurations). The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line switch and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
+Every figure below comes from `signoff run signoff/sabuf.toml` at commit bb55845 (SIGNOFF PASS); the drawn blocks' own configurations are in the README. The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line and share switches and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.85 | 1.32 | 1.30 | extracted |
+| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.86 | 1.38 | 1.29 | extracted |
 | Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
 | Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.58 | 0.59 | 0.57 | extracted |
 | Quiescent current after calibration (uA) | 260 at tt | 55.5 | 44.0 | 71.9 | extracted |
-| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.68 | 2.35 | 2.68 | extracted |
+| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.46 | 2.69 | 2.72 | extracted |
 | Calibration time from reset release, 2 MHz (us) | 20 | 16.25 | 16.25 | 16.25 | extracted |
-| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.78, 1.84 | -1.57, 1.74 | -1.92, 1.65 | extracted |
-| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.87, 4.07 | -6.48, 3.48 | -4.53, 5.30 | extracted |
+| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.39, 1.79 | -1.29, 1.48 | -1.32, 1.84 | extracted |
+| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.85, 3.93 | -6.46, 3.32 | -4.50, 5.17 | extracted |
 | Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.79 | | | extracted |
 | All 32 codes at VH 1.5 V (mV) | 6 | 0.75 | 0.82 | 1.29 | model |
 | Monotonic, all 32 codes | yes | yes | yes | yes | model |
@@ -68,23 +73,44 @@ Every figure below comes from the sign-off in `.ci/run` on a clean clone at comm
 | Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.0 | 86.7 | 108.6 | extracted |
 | Trim step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.221 to 1.229 | 1.082 to 1.085 | extracted |
 | Trim reach below and above mid-code (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.3 | extracted |
-| Comparator offset, sigma of 30 samples (mV) | 1 | 0.358 | 0.335 | 0.372 | extracted |
+| Comparator offset, sigma of 30 samples (mV) | 1 | 0.362 | 0.381 | 0.387 | extracted |
 | Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.72 | 2.22 | 1.30 | extracted (trim DAC), bias from its schematic |
-| DAC ratio at code 16 | 0.496 to 0.504 | 0.5001 | 0.5001 | 0.5000 | extracted |
+| DAC ratio at code 16 | 0.496 to 0.504 | 0.5000 | 0.5001 | 0.5000 | extracted |
 | vin's coupling to node a | 0.2 | 0.156 | 0.140 | 0.175 | model |
-| vin kick after the line connects (mV) | 70 | 28.8 | 23.9 | 33.9 | extracted |
+| vin kick after the line connects (mV) | 70 | 28.9 | 23.8 | 33.9 | extracted |
 | vin shift from the line connection to the read (mV) | 0.5 | 0.24 | 0.24 | 0.27 | extracted |
-| Calibration bench, failed tests | 0 | 0 of 11 | | | RTL |
+| Calibration bench, failed tests | 0 | 0 of 16 | | | RTL |
 | Unknown outputs under reset | 0 | 0 | | | RTL |
-| Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.96, 0.297 | | | flow |
-| Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.56, 0.125 | | | flow |
+| Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.85, 0.268 | | | flow |
+| Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.51, 0.113 | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 
 The quiescent current is judged at tt, as the specification sets it, and against the project's own 60 uA there; the other corners are printed. It is highest at ff_hot, where the weak-inversion reference's current rises with temperature and falls with rppd. On transistors the trim code at mid-scale is 17, 17 and 15 at tt, ss_cold and ff_hot without mismatch. The model finds 16 at tt, one code lower, since it leaves out the comparator's own offset (0.39 mV at tt in the offset bench on the extracted comparator without mismatch), and it is then compared at the transistors' code; its static errors agree with the transistors' within 0.09 mV. The trim step stayed within 1.03 to 1.29 mV at the four crossings of the specification's ranges too, with the trim DAC from its schematic (`make crossings` at commit 194b575, doc/crossings.md); the crossings have not been run with the drawn blocks.
 
 The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1's plates drawn for 1.5 pF in the DAC's layout (model_codes), one C2 plate wired to C1's net (the DAC's ratio row), one unit of the trim DAC's largest group drawn as a dummy (the trim DAC's spread row), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
 
-The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.80 / 4.02 / 2.51 ns (at most 5), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); no two DAC phases and no line-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
+The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.82 / 4.06 / 2.52 ns (at most 5, both the two-output and the one-output shifter), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); share-switch on-resistance 1081 / 1118 / 873 Ohm (at most 2000) and leakage 0.006 / 0.002 / 4.9 pA (at most 1000); no two DAC phases, no line-switch and no share-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
+
+## Charge-sharing mode
+
+In the mode, each channel's out joins a share bus from E2 to E20 of every conversion, while the line switch is open. The lines of a group then settle to their average before the follower drives the new level at E23, with no cost in row time. Tie the share ports of a group of neighbouring channels together and set share_en high with start; the controller takes share_en at E0, so one conversion runs wholly in one mode. share_en low leaves the share switch open, and the share port may then be left on its bus. The share switch stays open under reset, during the calibration and while the supplies ramp, and never conducts together with the line switch.
+
+The mode keeps the normal bias. The follower is class A: Po's current flows into the line or into M3, so the supply charge does not depend on the line's swing, and a smaller Po for the mode would move Vsg3 - Vsg4 (M3 carries Po's current and M4 carries Nc's) by about -23 mV, past the trim's reach.
+
+Two channels on one share bus (the share bench, benches/share.spice), each with its own calibration and 3 kOhm and 10 pF line, VL 1.3 V, VH 1.9 V, 8 MHz, in the same sign-off run. The mode is off for conversions 1 to 4 and on for 5 to 8, with the same codes; settling is from the fifth p2 to within 6 mV, the step left is the far end's move from just before the line connects to the read, and the charge is the vdd charge of one channel over one conversion slot of 46 cycles, averaged over three conversions and both channels:
+
+| Characteristic | Limit | tt off / on | ss_cold off / on | ff_hot off / on | Source |
+|---|---|---|---|---|---|
+| Opposite steps (0 to 31 beside 31 to 0), settling (us) | 2 | 0.91 / 0.69 | 1.04 / 0.75 | 0.80 / 0.65 | extracted |
+| Opposite steps, step left (mV) | | 580 / 290 | 581 / 290 | 580 / 290 | extracted |
+| Both rising (0 to 31), settling (us) | 2 | 0.91 / 0.91 | 1.04 / 1.04 | 0.80 / 0.80 | extracted |
+| Both rising, step left (mV) | | 580 / 580 | 581 / 580 | 580 / 580 | extracted |
+| vdd charge per conversion and channel (nC) | | 0.332 / 0.333 | 0.264 / 0.266 | 0.427 / 0.428 | extracted |
+| Settling, every mode-on conversion and line (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
+| Function error at the read, mode off / on (mV) | 8 | 2.03 / 2.03 | 1.56 / 1.55 | 1.45 / 1.52 | extracted |
+| Share and line switch conducting together (ns) | 0 | 0 | 0 | 0 | extracted |
+
+What sharing does: where neighbours step in opposite directions, as with line or dot inversion, the lines meet near mid-scale and each follower has half its step left, 290 instead of 580 mV, so the slewed rise settles about a quarter sooner (0.69 against 0.91 us at tt). What it does not do: lines that all rise keep their whole step and their settling time; a line whose code does not change is pulled to the group's average and has to come back (the mode-on conversions with one line at code 0 include it, and they stay within the settling above); and the supply charge per conversion is the same within 0.5%, since the follower's current does not depend on the swing. A group of one channel was not run: its share switch would close onto the bus wire alone, and the step is then the whole step, as in the both-rising case.
 
 ## Slowest clock
 
@@ -117,11 +143,11 @@ The current falls by 3.6 times and the core's area by 5.5 times. The rise settle
 
 ## Unmet rows
 
-No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.68 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
+No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.72 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
 
 ## Area
 
-The follower, DAC, trim DAC and comparator are drawn; their areas are the bounding boxes that lvs reports, the same as `make plots` prints. The controller is routed by the flow bench. The bias block, the 13 level shifters and the line switch are not drawn, and their areas below are estimates, marked so.
+The follower, DAC, trim DAC and comparator are drawn; their areas are the bounding boxes that lvs reports, the same as `make plots` prints. The controller is routed by the flow bench. The bias block, the 14 level shifters and the line and share switches are not drawn, and their areas below are estimates, marked so.
 
 | Part | Area (um2) | Source |
 |---|---|---|
@@ -129,11 +155,12 @@ The follower, DAC, trim DAC and comparator are drawn; their areas are the boundi
 | DAC (C1 and C2 as 40 unit plates with a dummy ring, eight switches under them), layout/dac.tcl | 13,970 (130.4 by 107.1 um) | drawn |
 | trim DAC (64 units in one array, generator, resistor, switches), layout/trim_dac.tcl | 6,562 (147.1 by 44.6 um) | drawn |
 | comparator (pair, loads, latch and logic), layout/comparator.tcl | 22,394 (181.7 by 123.3 um) | drawn |
-| controller | 9,253 of core (3,217 of cells) in a 133.4 by 133.4 um die | flow |
+| controller | 10,631 of core (3,505 of cells) in a 139.7 by 139.7 um die | flow |
 | bias block | 11,800 to 23,300 | estimate: its 2,616 um2 of transistors and resistors times 4.5 to 8.9, the ratio of drawn area to device area of the trim DAC and the comparator, with its 3,649 um2 of MIM over them |
-| 13 level shifters | about 9,100 | estimate: about 700 um2 a shifter, 13 small hv devices at about 40 um2 each with guard ring and wiring and the 80 um long leak device at about 150 um2 |
+| 14 level shifters | about 8,700 | estimate: about 700 um2 for each of the six two-output shifters (13 small hv devices at about 40 um2 each with guard ring and wiring, and the 80 um long leak device at about 150 um2) and about 560 um2 for each of the eight one-output shifters, four devices fewer |
 | line switch | about 150 | estimate: two 4-finger devices with their rings |
-| channel | about 79,000 to 90,000 | the sum, without the routes between the blocks |
+| share switch | about 100 | estimate: two small devices with their rings |
+| channel | about 80,000 to 92,000 | the sum, without the routes between the blocks |
 
 The drawn blocks add up to 48,638 um2. The routes between the blocks are not drawn, and the channel keeps estimated wire loads on them. The comparator is the largest drawn block; its tracks and spines take most of it, and a two-row input pair or NMOS rows turned to face the PMOS rows would be the next saving.
 

@@ -24,8 +24,8 @@ benches/comparator.spice runs the comparator from the bias block (`Xbias vbp vbn
 | 0.35 us | en rises |
 | 1.85 us | hold switch opens, vin floats on 2 pF |
 | 1.99 to 3.49 us | three decisions with fo flat: kickback |
-| 3.65 to 11.65 us | fo ramps through 2 kOhm from -3.2 to +2.4 mV about 1.6 V, 0.35 mV a cycle |
-| 11.8 us | en falls; idle current and parking over one clock cycle from 12.25 us |
+| 3.65 to 9.15 us | fo ramps through 2 kOhm from -1.2 to +2.65 mV about 1.6 V, 0.35 mV a cycle |
+| 9.3 us | en falls; idle current and parking over one clock cycle from 9.75 us |
 
 The offset is fo minus vin at the clock edge of the first decision that sets out. The bench prints figures only if out was low before the ramp, stays high from that decision to the ramp's end, and the clock edge was found.
 
@@ -60,3 +60,5 @@ The limit is 1 mV, and each corner is more than 50% under it. vin_leakage_pa inc
 **Nodes between two off devices.** In the first cut the set-reset latch had a three-high NMOS stack with en at the bottom, so two of its nodes floated (one near 2.8 V) while disabled, and the operating point reported a singular matrix. result is now cleared by its own NMOS on enb, the device that is on while disabled sits at the bottom of each stack, and the clock gate has en on top.
 
 **Timestep failures moved, not cured.** A 100 pA current tolerance (abstol) let the four failing samples finish, and the next sweep lost three others. A 1 TOhm shunt on every node (rshunt) let those finish, and the next sweep lost two more, once at the level shifter when a trial drove clk through one. Each failure sat right after a clock breakpoint. A 2 ns step limit on the transient let all 90 runs finish, at about 14 s a run against 9 s before. The cause inside ngspice's step control at the breakpoint is not found.
+
+**Ramp off centre.** In the sign-off at 4eb0972 the drawn comparator's 90 decisions fell between 2.87 and 4.97 mV above the start of the 5.6 mV ramp: the first eight decisions of every run decided nothing, and the highest sample had 0.63 mV of ramp left. The ramp now runs from 1.5988 to 1.60265 V over 11 decisions instead of 16, which leaves 0.87 mV below the lowest of those decisions and 0.88 mV above the highest, and cuts a run's time points by a fifth. The offset sigma moved from 0.358 / 0.335 / 0.372 to 0.362 to 0.387 mV over the corners (`signoff sim signoff/sabuf.toml comparator`, all 90 samples, every run with a figure), since each sample's decision edges now fall at other points of its ramp, 0.35 mV apart.

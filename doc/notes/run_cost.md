@@ -109,3 +109,31 @@ The two tables were run at different times, and the machine's load changed their
 - The trim DAC's resistor is drawn as 10 segments of 144.75 um instead of 50 of 28.73 um. The channel bench at tt took 59.8 s against 63.7 s of CPU with the 50 segments (three runs each, one thread, the same err_max_mv within 1 uV and the same dac_ratio).
 
 The first clean-clone sign-off with the drawn blocks (commit 0ce702f, still with 50 resistor segments, while other runs used two of the 8 cores) took 124 CPU-minutes of user time for all of .ci/run. The README's table gives the run at the commit it names.
+
+## Charge-sharing mode
+
+The mode adds a fourteenth level shifter to every channel run (the share switch's own) and the two-channel share bench, about two channel runs at each corner. Three changes bring the sign-off back under 100 CPU-minutes, each with its figures checked against the run before it.
+
+**Truncation factor.** ngspice cuts trtol from 7 to 1 once the controller's A devices are in a deck, and the benches set it again (`set xtrtol`). The conversion and share benches now take it from the stimulus file that scripts/schedule.py writes. Trials, one run each from a run folder, ngspice alone, runs started together on 8 cores:
+
+| Run | xtrtol | CPU s | Time points | Figures |
+|---|---|---|---|---|
+| static, tt, no mismatch | 7 | 65.0 | 10367 | err_max_mv 2.05229, offset_raw_mv -0.491793 |
+| static, tt, no mismatch | 10 | 58.5 | 9206 | 2.05184, -0.491862 |
+| static, tt, no mismatch | 15 | 51.4 | 8162 | 2.05222, -0.491882 |
+| static, tt, no mismatch | 25 | 42.7 | 7297 | 2.05219, -0.491834 |
+| static, ss_cold, sample 1 of the sign-off at 4eb0972 | 7 | 78.7 | 10557 | 2.07219, 0.679551, trim code 16 |
+| the same | 25 | 51.7 | 7191 | 2.07159, 0.678747, trim code 16 |
+| static, ff_hot, sample 1 of the sign-off at 4eb0972 | 7 | 78.3 | 10569 | 1.84137, 2.44608, trim code 14 |
+| the same | 25 | 58.5 | 7388 | 1.84023, 2.44527, trim code 14 |
+| channel, tt | 7 | 71.3 | 11297 | err_max_mv 1.849, rise_us 0.9091, vin_kick_mv 28.73, vin_shift_mv 0.238 |
+| channel, tt | 15 | 57.9 | 9425 | 1.860, 0.9089, 28.88, 0.237 |
+| channel, tt | 25 | 49.7 | 8925 | 1.953, 0.9090, 28.82, 0.236 |
+
+The static bench reads the far end against vin 3 us after the last transfer, and its figures stay within 1.1 uV at 25. The channel bench reads the far end against the DAC equation, which depends on the charge held on vin through every kick, and its error moved 0.1 mV at 25 against 0.01 mV at 15. So the static bench takes 25, and the channel, codes and share benches, which read against the DAC equation or time settling and kicks, take 15.
+
+**One-output level shifters.** Eight of the fourteen shifters drive a block that takes one polarity (the five trim groups, the half unit, and the comparator's clock and enable). They are now level_shift_single, the same latch and true output without the complement stage: four devices fewer each, 32 of the 332 PSP devices of a channel. A static run at tt with them took 66.7 s against 73.2 s (the two started together), with the same figures.
+
+**Comparator ramp.** The ramp now spans 11 decisions instead of 16, centred on the drawn comparator's decisions (comparator.md): 8293 time points against 10330 in a run at tt.
+
+After the three changes, one run each at tt through `signoff sim`, the four started together: static 43.6 s, channel 54.1 s, codes 56.7 s and share 162.4 s of CPU.

@@ -48,7 +48,7 @@ tests/test_share.py checks the script on synthetic records (tests/cases/share/):
 
 ## Results
 
-Schematic for the bias, level shifters, line switch, share switch and controller, with the follower, DAC, trim DAC and comparator extracted. Each run is `signoff sim ... --corner CORNER --samples 0`, one thread. These runs used the deck with two changes that are not yet in the project (see Design failures met): the pair wrapper's outputs split into two 29-bit ports, and controller_flops listed as a cell.
+Schematic for the bias, level shifters, line switch, share switch and controller, with the follower, DAC, trim DAC and comparator extracted. Each run is `signoff sim ... --corner CORNER --samples 0`, one thread. These were trial runs, made before the two fixes under Design failures met were in the project (a scratch configuration carried them) and with the truncation factor at 7; the bench now takes 15 from its schedule. The sign-off's figures, from `signoff run signoff/sabuf.toml` at commit bb55845, are in the README and the datasheet (Charge-sharing mode); they differ from these by at most 0.13 mV and 1 ns, and that run took 149, 140 and 158 s of CPU at tt, ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
