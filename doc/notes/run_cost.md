@@ -137,3 +137,5 @@ The static bench reads the far end against vin 3 us after the last transfer, and
 **Comparator ramp.** The ramp now spans 11 decisions instead of 16, centred on the drawn comparator's decisions (comparator.md): 8293 time points against 10330 in a run at tt.
 
 After the three changes, one run each at tt through `signoff sim`, the four started together: static 43.6 s, channel 54.1 s, codes 56.7 s and share 162.4 s of CPU.
+
+The whole .ci/run on a clean clone at commit a1a725b took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, against 105.4 at 4eb0972 before the mode; `signoff run signoff/sabuf.toml` alone took 80.6 CPU-minutes at bb55845, the README's table per bench.
