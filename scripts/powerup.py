@@ -34,12 +34,14 @@ def above(time, signal, level):
     return list(zip(starts, ends))
 
 
+def gates_on(time, nmos_gate, pmos_gate, supply):
+    """Intervals in which a transmission gate conducts through its NMOS or its PMOS."""
+    return above(time, nmos_gate, THRESHOLD) + above(time, supply - pmos_gate, THRESHOLD)
+
+
 def conducting(table, name):
     """Intervals in which the NMOS or the PMOS of a switch conducts."""
-    time = table["time"]
-    nmos = above(time, table[f"{name}_nmos"], THRESHOLD)
-    pmos = above(time, table["supply"] - table[f"{name}_pmos"], THRESHOLD)
-    return nmos + pmos
+    return gates_on(table["time"], table[f"{name}_nmos"], table[f"{name}_pmos"], table["supply"])
 
 
 def covered(interval_sets, least):

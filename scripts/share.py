@@ -8,8 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import schedule  # noqa: E402
-from measure import MeasureError, crossings, report, settle_time, value_at  # noqa: E402
-from powerup import THRESHOLD, above, covered, merge  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError, report, settle_time, value_at  # noqa: E402
+from powerup import covered, gates_on, merge  # noqa: E402
 
 SIDES = ("left", "right")
 SIGNALS = ("far", "p2", "drive", "driveb", "share_gate", "share_gateb", "cal_done", "ivdd")
@@ -25,45 +26,27 @@ CHARGE = {"off": (2, 3, 4), "on": (6, 7, 8)}
 SCHEDULE_SLACK = 20e-9
 
 
-def logic_level(signal):
-    return 0.5 * float(signal.max())
-
-
 def side_view(table, side):
     return {signal: table[f"{signal}_{side}"] for signal in SIGNALS} | {"time": table["time"]}
 
 
 def transfers(view, plan, side):
     """Each conversion's fifth p2 and line connection, checked against the schedule."""
-    time = view["time"]
     codes, period = plan["codes"], plan["period"]
-    done = crossings(time, view["cal_done"], logic_level(view["cal_done"]))
-    if not done:
-        raise MeasureError(f"the {side} channel never finished its calibration (cal_done stays low)")
-    rises = [t for t in crossings(time, view["p2"], logic_level(view["p2"])) if t > done[0]]
-    if len(rises) != 5 * len(codes):
-        raise MeasureError(f"found {len(rises)} transfer phases of the {side} channel after calibration, "
-                           f"expected {5 * len(codes)}")
-    last = [rises[5 * n + 4] for n in range(len(codes))]
+    try:
+        _, last, connects = post.conversions(view, len(codes))
+    except MeasureError as error:
+        raise MeasureError(f"the {side} channel: {error}") from error
     for n, (found, planned) in enumerate(zip(last, schedule.last_transfers(codes, period))):
         if not planned <= found <= planned + SCHEDULE_SLACK:
             raise MeasureError(f"the {side} channel's fifth p2 of conversion {n + 1} rises at {found:.5g} s, "
                                f"not at the scheduled {planned:.5g} s")
-    drive_rises = crossings(time, view["drive"], logic_level(view["drive"]))
-    connects = []
-    for start in last:
-        found = [t for t in drive_rises if t > start]
-        if not found or found[0] > start + schedule.READ_DELAY:
-            raise MeasureError(f"the {side} line is not connected within the read delay of the transfer "
-                               f"at {start:.5g} s")
-        connects.append(found[0])
     return last, connects
 
 
 def conducting(view, supply, gate, gateb):
     """Merged intervals in which a transmission gate conducts through its NMOS or its PMOS."""
-    time = view["time"]
-    return merge(above(time, view[gate], THRESHOLD) + above(time, supply - view[gateb], THRESHOLD))
+    return merge(gates_on(view["time"], view[gate], view[gateb], supply))
 
 
 def share_phases(view, supply, plan, side):

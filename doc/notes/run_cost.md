@@ -132,7 +132,7 @@ The mode adds a fourteenth level shifter to every channel run (the share switch'
 
 The static bench reads the far end against vin 3 us after the last transfer, and its figures stay within 1.1 uV at 25. The channel bench reads the far end against the DAC equation, which depends on the charge held on vin through every kick, and its error moved 0.1 mV at 25 against 0.01 mV at 15. So the static bench takes 25, and the channel, codes and share benches, which read against the DAC equation or time settling and kicks, take 15.
 
-**One-output level shifters.** Eight of the fourteen shifters drive a block that takes one polarity (the five trim groups, the half unit, and the comparator's clock and enable). They are now level_shift_single, the same latch and true output without the complement stage: four devices fewer each, 32 of the 332 PSP devices of a channel. A static run at tt with them took 66.7 s against 73.2 s (the two started together), with the same figures.
+**One-output level shifters.** Eight of the fourteen shifters drive a block that takes one polarity (the five trim groups, the half unit, and the comparator's clock and enable). They are now level_shift_single, the same latch and true output without the complement stage: four devices fewer each, 32 of the 332 PSP devices of a channel. A static run at tt with them took 66.7 s against 73.2 s (the two started together), with the same figures. benches/level_shift.spice now holds both shifters, each into a line switch, and its delay, swing and idle rows take the worse of the two: 2.82 / 4.06 / 2.52 ns, 3.30 / 3.30 / 3.60 V and 74 / 95 / 82 nA at tt / ss_cold / ff_hot (schematic, sign-off at bb55845). Its first version put the one-output shifter's meter behind the supply source whose current it read for the two-output shifter, so idle_na read 148 nA at tt, both shifters' leak currents together; each shifter now has a meter of its own.
 
 **Comparator ramp.** The ramp now spans 11 decisions instead of 16, centred on the drawn comparator's decisions (comparator.md): 8293 time points against 10330 in a run at tt.
 
