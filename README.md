@@ -127,7 +127,7 @@ Seconds of each bench's runs in `signoff run signoff/sabuf.toml` at commit bb558
 | dac, trim_dac, comparator, core: their benches (dac_ratio, trim_spread, comparator_decision, tracking; run at 01cf638) | 15 s | 16 s | 15 s | 0.8 |
 | total of the benches above | | | | 81.9 |
 
-`signoff run signoff/sabuf.toml` alone took 12 min 0 s on 8 cores and 80.6 CPU-minutes of user and system time. The whole .ci/run on a clean clone at commit a1a725b (build, tests and `signoff run` on all five configurations, each ending SIGNOFF PASS, with the same figures) took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, so about 48 minutes on 2 cores of this machine, within the aim of 100 CPU-minutes. The mode added a fourteenth shifter to every channel run and the share bench, 7.4 CPU-minutes; three changes paid for it and for the 5% over the 100 CPU-minute aim at 01cf638 (doc/notes/run_cost.md): the truncation factor of each conversion bench taken from its schedule, 25 for the static bench and 15 for the benches that time settling or read against the DAC equation, with the figures checked against the run before; one-output level shifters on the eight lines whose block takes one polarity, 32 PSP devices fewer in every channel run; and the comparator's ramp centred on its decisions, 11 decisions instead of 16. The static bench's 60 runs and the comparator's 90, whose sample counts are locked, are still two thirds of the sum.
+`signoff run signoff/sabuf.toml` alone took 12 min 0 s on 8 cores and 80.6 CPU-minutes of user and system time. The whole .ci/run on a clean clone at commit a1a725b (build, tests and `signoff run` on all five configurations, each ending SIGNOFF PASS, with the same figures) took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, so about 48 minutes on 2 cores of this machine, within the aim of 100 CPU-minutes. Two later clean-clone runs, with the same decks for every bench and the same figures to the last digit, took 97.8 CPU-minutes (commit 330165f) and 113.7 CPU-minutes (commit 8e00641, 18 min 10 s): the machine's speed under eight parallel runs moves by that much, and the static bench's 60 runs alone took 44.2 and 56.2 CPU-minutes in those two. The aim is met at this machine's usual speed, with no margin against that spread. The mode added a fourteenth shifter to every channel run and the share bench, 7.4 CPU-minutes; three changes paid for it and for the 5% over the 100 CPU-minute aim at 01cf638 (doc/notes/run_cost.md): the truncation factor of each conversion bench taken from its schedule, 25 for the static bench and 15 for the benches that time settling or read against the DAC equation, with the figures checked against the run before; one-output level shifters on the eight lines whose block takes one polarity, 32 PSP devices fewer in every channel run; and the comparator's ramp centred on its decisions, 11 decisions instead of 16. The static bench's 60 runs and the comparator's 90, whose sample counts are locked, are still two thirds of the sum.
 
 ## Set-up and use
 

@@ -138,4 +138,4 @@ The static bench reads the far end against vin 3 us after the last transfer, and
 
 After the three changes, one run each at tt through `signoff sim`, the four started together: static 43.6 s, channel 54.1 s, codes 56.7 s and share 162.4 s of CPU.
 
-The whole .ci/run on a clean clone at commit a1a725b took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, against 105.4 at 4eb0972 before the mode; `signoff run signoff/sabuf.toml` alone took 80.6 CPU-minutes at bb55845, the README's table per bench.
+The whole .ci/run on a clean clone at commit a1a725b took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, against 105.4 at 4eb0972 before the mode; `signoff run signoff/sabuf.toml` alone took 80.6 CPU-minutes at bb55845, the README's table per bench. Two more clean-clone runs with unchanged decks and the same figures took 97.8 CPU-minutes (330165f) and 113.7 CPU-minutes (8e00641); the static bench's runs, from each run folder's deck to its log, took 44.2 and 56.2 CPU-minutes in them, against 39.1 in the run at bb55845. The cost of the same sign-off thus spreads by about 15% on this machine, so the 100 CPU-minute aim holds at its usual speed and not at its slowest seen.
