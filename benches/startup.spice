@@ -22,7 +22,7 @@ Cwire_p vbp rail 100f
 
 * Loads on vbn, Nc as drawn in circuits/follower.spice
 Vnc_meter node_c nc_drain 0
-Xnc nc_drain vbn 0 0 sg13_hv_nmos w=28.8u l=12u ng=2
+Xnc nc_drain vbn 0 0 sg13_hv_nmos w=30u l=12u ng=5
 Vtrim_meter node_b trim_out 0
 Xtrim trim_high trim_high trim_high trim_high trim_high trim_high trim_out vbn rail 0 trim_dac
 Vtail_meter node_tail tail_drain 0
@@ -30,9 +30,9 @@ Xtail tail_drain vbn 0 0 sg13_hv_nmos w=24u l=12u
 
 * Loads on vbp, Pa and Po as drawn in circuits/follower.spice
 Vpa_meter pa_drain node_a 0
-Xpa pa_drain vbp rail rail sg13_hv_pmos w=59.6u l=4u ng=4
+Xpa pa_drain vbp rail rail sg13_hv_pmos w=60u l=4u ng=10
 Vpo_meter po_drain node_fo 0
-Xpo po_drain vbp rail rail sg13_hv_pmos w=29.7u l=4u ng=2
+Xpo po_drain vbp rail rail sg13_hv_pmos w=30u l=4u ng=5
 
 * Ramp end as a node for the control section
 Vmark ramp_end 0 {tramp}

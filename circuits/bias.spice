@@ -29,15 +29,15 @@ Xsink_feed sink_upper core_pmos_gate vdd vdd sg13_hv_pmos w=12u l=4u ng=2 $ four
 Xsink_pcascode sink_cascode core_pmos_cascode sink_upper vdd sg13_hv_pmos w=12u l=1u ng=2 $ as core_pcascode_a
 Xsink_shift sink_cascode sink_gate vss rppd w=0.5u l=276u b=0 $ 0.7 V at 5 uA sets the diode Vds near 0.6 V
 Xsink_ncascode sink_gate sink_cascode sink_source vss sg13_hv_nmos w=12u l=1u ng=2 $ low Vgs, high-swing cascode
-Xsink_diode sink_source sink_gate vss vss sg13_hv_nmos w=12u l=12u ng=2 $ vbn density, 2.4 um per uA at L of 12 um
+Xsink_diode sink_source sink_gate vss vss sg13_hv_nmos w=12u l=12u ng=2 $ vbn density, 2.4 um per uA at L of 12 um; two 6 um fingers, the finger of Nc
 
 * Source diode, 7.5 uA
 * One and a half sink branches, so vbp slews its plates down within the filter bypass at start-up.
-Xsource_feed source_lower sink_gate vss vss sg13_hv_nmos w=18u l=12u ng=3 $ 1.5 sink_diode units
+Xsource_feed source_lower sink_gate vss vss sg13_hv_nmos w=18u l=12u ng=3 $ 1.5 sink_diode units, the same fingers
 Xsource_ncascode source_cascode sink_cascode source_lower vss sg13_hv_nmos w=18u l=1u ng=3 $ 1.5 sink_ncascode units
 Xsource_shift source_gate source_cascode vss rppd w=0.5u l=220u b=0 $ 0.85 V at 7.5 uA sets the diode Vsd near 0.7 V
 Xsource_pcascode source_gate source_cascode source_upper vdd sg13_hv_pmos w=18u l=1u ng=3 $ low Vsg, high-swing cascode
-Xsource_diode source_upper source_gate vdd vdd sg13_hv_pmos w=18u l=4u ng=3 $ vbp density, 2.4 um per uA at L of 4 um
+Xsource_diode source_upper source_gate vdd vdd sg13_hv_pmos w=18u l=4u ng=3 $ vbp density, 2.4 um per uA at L of 4 um; three 6 um fingers, the finger of Pa and Po
 
 * Output filters
 Xfilter_n sink_gate vbn vss rppd w=0.5u l=230u b=0 $ 120 kOhm; with the plate and the gates of Nc, the comparator tail and the trim generator, 400 kHz at tt

@@ -2,7 +2,7 @@
 .subckt follower vin fo b vbp vbn vdd vss
 
 * top source, node a
-XPa a vbp vdd vdd sg13_hv_pmos w=59.6u l=4u ng=4 $ vbp density, 2.4 um per uA: 2I = 24.2 uA, since the trim DAC returns the mid-code units itself; 14.9 um fingers, set so M1 and M2 carry equal currents at trim code 16 at tt
+XPa a vbp vdd vdd sg13_hv_pmos w=60u l=4u ng=10 $ ten fingers of the vbp diode's 6 um by 4 um, 2I = 24.5 uA, since the trim DAC returns the mid-code units itself
 
 * small stage, follower and matched diode
 XM1 vss vin a a sg13_hv_pmos w=120u l=4u ng=8 $ 480 um2 of gate, about 1.4 pF against 7.5 pF of DAC, so vin follows node a by under 0.2 V/V; L of 4 um for low channel-length modulation
@@ -13,8 +13,11 @@ XM4 c c b b sg13_hv_pmos w=120u l=4u ng=8 $ as M1, carries I
 XM3 vss c fo fo sg13_hv_pmos w=120u l=4u ng=8 $ matches M4
 
 * sink and output source, I = 12 uA each
-XNc c vbn vss vss sg13_hv_nmos w=28.8u l=12u ng=2 $ vbn density, 2.4 um per uA; L of 12 um keeps I flat as node c swings with the code
-XPo fo vbp vdd vdd sg13_hv_pmos w=29.7u l=4u ng=2 $ vbp density; 12 uA slews the 10 pF line at 1.2 V/us; 14.85 um fingers, set so M3 matches Nc's current in M4 at tt
+* Pa, Po and Nc are whole fingers of the bias diodes that set vbp and vbn. A finger's current per um
+* depends on its width, and differently at each temperature: with wider fingers the mirror ratios
+* moved by 0.8% from -20 to 85 C, 2 mV of mid-code offset after the trim (doc/notes/offset_drift.md).
+XNc c vbn vss vss sg13_hv_nmos w=30u l=12u ng=5 $ five fingers of the vbn diode's 6 um by 12 um, I = 12.3 uA; L of 12 um keeps I flat as node c swings with the code
+XPo fo vbp vdd vdd sg13_hv_pmos w=30u l=4u ng=5 $ five vbp diode fingers, I; 12 uA slews the 10 pF line at 1.2 V/us
 
 * kick divider on node c
 * When the line switch closes, fo jumps toward the line's old level and M3's gate-source capacitance

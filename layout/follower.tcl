@@ -32,14 +32,18 @@ proc pair_row {outer inner y} {
 
 # Sizes (circuits/follower.spice)
 # Each pair device is two halves of ng=4 with 15 um fingers; Pa, Po and Nc keep the
-# schematic's fingers (16, 14.4 and 14.4 um).
+# schematic's fingers, which are those of the bias diodes (6 um wide).
 set pair_w 15
 set pair_l 4
 set half_nf 4
 set well_gap 2.0
-set pa_w 14.9
-set po_w 14.85
-set nc_w 14.4
+set pa_w 6
+set pa_nf 10
+set po_w 6
+set po_nf 5
+set nc_w 6
+set nc_l 12
+set nc_nf 5
 
 # Spines
 # x of each Metal3 spine, left of the rows; tracks run left to them.
@@ -58,14 +62,15 @@ set row_right [device_right $row1_dummy_right]
 
 # Row 1: Nc in the substrate, its own tap ring
 set x [expr {$row_right + $well_gap + $well_grow}]
-set nc [place_device nc sg13_hv_nmos $nc_w 12 2 $x $y1]
-set nc_right [expr {[column_x $nc 2] + 0.5}]
+set nc [place_device nc sg13_hv_nmos $nc_w $nc_l $nc_nf $x $y1]
+set nc_right [expr {[column_x $nc $nc_nf] + 0.5}]
 
-# Row 1 tracks: a, vss, b, c
-set track1(a) [expr {$y1 + 2.0}]
+# Row 1 tracks: c, vss, a, b
+# c and vss are the lowest, within Nc's 6 um fingers.
+set track1(c) [expr {$y1 + 2.0}]
 set track1(vss) [expr {$y1 + 5.0}]
-set track1(b) [expr {$y1 + 8.0}]
-set track1(c) [expr {$y1 + 11.0}]
+set track1(a) [expr {$y1 + 8.0}]
+set track1(b) [expr {$y1 + 11.0}]
 foreach net {a b} {
     track $spine(a) $row_right $track1($net)
     spine_via $spine($net) $track1($net)
@@ -86,9 +91,9 @@ foreach device [list $m1_left $m1_right] {columns_to_track $device 1 $track1(vss
 foreach device [list $m2_left $m2_right] {columns_to_track $device 1 $track1(b)}
 
 # Nc: source and tap ring on vss, drain on c
+# Five fingers end on a drain column, so only column 0 meets the ring.
 columns_to_track $nc 0 $track1(vss)
 tie_well_left $nc
-tie_well_right $nc
 columns_to_track $nc 1 $track1(c)
 
 # Row 1 gates: M2 diode to b, M1 to the vin bus, vbn on Nc
@@ -99,7 +104,7 @@ foreach device [list $m1_left $m1_right] {
     set cx [column_x $device 1]
     paint_box metal2 [expr {$cx - 0.3}] [gate_low $device] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
 }
-paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc 2] + 0.1}] [gate_high $nc]
+paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc $nc_nf] + 0.1}] [gate_high $nc]
 
 # Row 2: M3 and M4, ABBA, above the row-1 wells
 set y2 [expr {[device_top $m1_left] + $well_gap + $well_grow}]
@@ -107,25 +112,27 @@ lassign [pair_row m3 m4 $y2] row2_dummy_left m3_left m4_left m4_right m3_right r
 
 # Row 2: Pa and Po in one VDD well, their tops level so one line takes both gates
 set x [expr {$row_right + $well_gap + $well_grow}]
-set pa [place_device pa sg13_hv_pmos $pa_w 4 4 $x $y2]
+set pa [place_device pa sg13_hv_pmos $pa_w 4 $pa_nf $x $y2]
 set x [expr {[device_right $pa] + $well_grow + 0.5}]
-set po [place_device po sg13_hv_pmos $po_w 4 2 $x [expr {$y2 + $pa_w - $po_w}]]
+set po [place_device po sg13_hv_pmos $po_w 4 $po_nf $x [expr {$y2 + $pa_w - $po_w}]]
 paint_box nwell [device_left $pa] [expr {$y2 - $well_grow}] [device_right $po] [device_top $po]
-set po_right [expr {[column_x $po 2] + 0.5}]
+set po_right [expr {[column_x $po $po_nf] + 0.5}]
 
 # Row 2 tracks: a, fo, b, c, vss, vdd
-# Track a, which only Pa takes, is the lowest and ends at Pa's last column, short of Po.
+# Track a, which only Pa takes, is the lowest and ends at Pa's last drain column, short of Po.
+# Pa and Po are 6 um tall, so their vdd track lies within their fingers, right of the pair row
+# where b ends.
 set track2(a) [expr {$y2 + 1.0}]
-set track2(fo) [expr {$y2 + 3.4}]
+set track2(fo) [expr {$y2 + 3.1}]
 set track2(b) [expr {$y2 + 5.8}]
 set track2(c) [expr {$y2 + 8.2}]
 set track2(vss) [expr {$y2 + 10.6}]
-set track2(vdd) [expr {$y2 + 13.0}]
+set track2(vdd) [expr {$y2 + 5.2}]
 foreach net {b c vss} {
     track $spine(a) $row_right $track2($net)
     spine_via $spine($net) $track2($net)
 }
-track $spine(a) [expr {[column_x $pa 3] + 0.5}] $track2(a)
+track $spine(a) [expr {[column_x $pa [expr {$pa_nf - 1}]] + 0.5}] $track2(a)
 spine_via $spine(a) $track2(a)
 track $spine(a) $po_right $track2(fo)
 spine_via $spine(fo) $track2(fo)
@@ -143,9 +150,10 @@ foreach device [list $m3_left $m3_right] {columns_to_track $device 1 $track2(vss
 foreach device [list $m4_left $m4_right] {columns_to_track $device 1 $track2(c)}
 
 # Pa and Po: sources and the well on vdd, drains on a and fo
+# Po's five fingers end on a drain column, so its well ties at column 0, beside Pa.
 foreach device [list $pa $po] {columns_to_track $device 0 $track2(vdd)}
 tie_well_left $pa
-tie_well_right $po
+tie_well_left $po
 columns_to_track $pa 1 $track2(a)
 columns_to_track $po 1 $track2(fo)
 
@@ -154,7 +162,7 @@ set low [gate_low $m3_left]
 set high [gate_high $m3_left]
 paint_box metal2 $spine(a) $low [column_x $m3_right $half_nf] $high
 paint_box via2 [expr {$spine(c) + 0.2}] [expr {$low + 0.045}] [expr {$spine(c) + $spine_width - 0.2}] [expr {$high - 0.045}]
-paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po 2] [gate_high $pa]
+paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po $po_nf] [gate_high $pa]
 
 # Spines
 set top [expr {$high + 0.5}]
