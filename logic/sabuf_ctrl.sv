@@ -100,6 +100,12 @@ module sabuf_ctrl (
       cmp_en <= calibration_cycle < CalibrationLast;
       cal_done <= calibration_cycle == CalibrationLast;
 
+      // Precharge the line from the last decision
+      // drive rises on the edge that takes the last decision, not earlier, because fo's slew onto a
+      // line at 0 V would reach the comparator while it decides. The DAC still holds mid-scale, so the
+      // line charges toward it until the first conversion opens the switch at E1.
+      drive <= calibration_cycle == CalibrationLast;
+
       // Search MSB first
       half <= calibration_cycle >= 5'd15 && calibration_cycle < CalibrationLast;
       cmp_clk <= 1'b0;

@@ -117,7 +117,7 @@ module sabuf_ctrl_tb;
         want[3] = n >= 15;
         want[2] = 1'b1;
         want[1] = n >= 17 && (n - 17) % 3 == 0;
-      end else want = {6'b0, trim, 4'b0001};
+      end else want = {4'b0, 2'b10, trim, 4'b0001};
       if (n < 15) want[8:4] = 5'b10000;
       else want[8:4] = trim;
       if (outputs() !== want) schedule_errors++;
@@ -156,6 +156,9 @@ module sabuf_ctrl_tb;
     @(negedge clk);
     start = 1'b0;
     share_en = 1'bx;
+
+    // The line stays connected through E0, after calibration as after a conversion
+    if (outputs() !== {4'b0, 2'b10, held_trim, 4'b0001}) errors++;
     for (int cycle = 1; cycle <= 26; cycle++) begin
       int j;
       bit p1_cycle;
@@ -182,6 +185,21 @@ module sabuf_ctrl_tb;
     check(errors == 0, $sformatf("sequence, %0d cycles wrong", errors));
   endtask
 
+  // Idle after calibration with the line precharged
+  task automatic idle(input int cycles);
+    int errors;
+    logic [14:0] want;
+
+    $display("idle for %0d cycles after calibration", cycles);
+    want = {4'b0, 2'b10, trim, 4'b0001};
+    errors = 0;
+    repeat (cycles) begin
+      @(negedge clk);
+      if (outputs() !== want) errors++;
+    end
+    check(errors == 0, $sformatf("drive high and every other output still, %0d cycles wrong", errors));
+  endtask
+
   initial begin
     $display("sabuf_ctrl testbench");
 
@@ -206,6 +224,8 @@ module sabuf_ctrl_tb;
     convert(5'd10, 1'b1, 1'b0);
 
     calibrate(-7.5, 1'b0);
+    idle(12);
+    convert(5'd31, 1'b0, 1'b1);
     calibrate(0.44, 1'b0);
     calibrate(-4.07, 1'b0);
     calibrate(20.0, 1'b0);

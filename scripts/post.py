@@ -93,6 +93,14 @@ def channel(table, plan):
     for needed in ("rise_us", "fall_us"):
         if needed not in figures:
             raise MeasureError(f"the code list gives no {needed.split('_')[0]} from 0 to 31")
+
+    # First conversion, from the level that the line had after calibration
+    final = value_at(time, far, reads[0])
+    figures["first_us"] = settle_time(time, far, last[0], reads[0], final, schedule.SETTLE_BAND) * 1e6
+    figures["first_step_mv"] = (final - value_at(time, far, last[0])) * 1e3
+    print(f"channel: first conversion, code {codes[0]}, step {figures['first_step_mv']:+.1f} mV, "
+          f"settled in {figures['first_us']:.3f} us")
+
     if 16 in codes:
         read = reads[codes.index(16)]
         vin = value_at(time, table["vin"], read)
@@ -106,6 +114,10 @@ def channel(table, plan):
 def static(table, plan):
     time = table["time"]
     codes = plan["codes"]
+    for end in (0, 31):
+        if codes.count(end) != 1:
+            raise MeasureError(f"the gain error needs code {end} exactly once in the static codes, "
+                               f"found it {codes.count(end)} times")
     done, last, _ = conversions(table, len(codes))
     release = crossings(time, table["rst_n"], logic_level(table["rst_n"]))
     if not release:
@@ -132,6 +144,10 @@ def static(table, plan):
     }
     if 16 in codes:
         figures["offset_trim_mv"] = errors[codes.index(16)] * 1e3
+
+    # Gain error, code 31 against code 0
+    figures["gain_mv"] = (errors[codes.index(31)] - errors[codes.index(0)]) * 1e3
+    print(f"static: gain error, code 31 minus code 0, {figures['gain_mv']:+.2f} mV")
     return figures
 
 

@@ -84,9 +84,9 @@ def test_bench_module_has_its_tests():
     names = run.bench_tests(ROOT / "logic" / "cocotb" / "test_sabuf_ctrl.py")
     assert "test_din_capture_edges" in names and "test_start_in_closing_gap" in names
     for name in ("test_share_edges", "test_share_never_with_drive", "test_share_low_in_reset_and_calibration",
-                 "test_share_taken_at_start", "test_share_disabled"):
+                 "test_share_taken_at_start", "test_share_disabled", "test_drive_after_calibration"):
         assert name in names
-    assert len(names) == len(set(names)) >= 16
+    assert len(names) == len(set(names)) >= 17
 
 
 # Share phase in the bench's expected outputs

@@ -30,8 +30,13 @@ def last_transfer(n):
 
 
 def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.5, raw=0.004,
-              glitch=True, trim=21, current=200e-6, kicks=None, kick_window=KICK_WINDOW, connect=DRIVE):
-    """A channel record with every event at a known time and known levels."""
+              glitch=True, trim=21, current=200e-6, kicks=None, kick_window=KICK_WINDOW, connect=DRIVE,
+              line_start=None, precharge=False, gain=0.0):
+    """A channel record with every event at a known time and known levels.
+
+    line_start is the far end before the first connection (VL unless given), precharge closes the line
+    switch from cal_done to the first conversion's E1, and gain adds gain * code / 31 to the follower's error.
+    """
     stop = last_transfer(len(codes) - 1) + schedule.READ_DELAY + 0.5e-6
     time = np.arange(0.0, stop, STEP)
     high = 3.3
@@ -48,9 +53,12 @@ def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.
             p2 = np.where((time > begin) & (time < begin + 0.125e-6), high, p2)
         p2 = np.where((time > last_transfer(n)) & (time < FIRST + (n + 1) * SLOT - 0.5e-6), high, p2)
         drive = np.where((time > last_transfer(n) + connect) & (time < FIRST + (n + 1) * SLOT - 0.4e-6), high, drive)
+    if precharge:
+        drive = np.where((time > DONE) & (time < FIRST - 0.4e-6), high, drive)
+    line_start = vl if line_start is None else line_start
     vin = np.full_like(time, vl)
-    far = np.full_like(time, vl)
-    previous = vl
+    far = np.full_like(time, line_start)
+    previous = line_start
     for n, code in enumerate(codes):
         end = last_transfer(n) + 0.125e-6
         level = vl + ratio * 2 * code * (vh - vl) / 32
@@ -60,7 +68,7 @@ def synthetic(codes, vl=1.3, vh=1.9, follower_error=0.0, hold_move=0.0, ratio=0.
             begin = last_transfer(n) + connect + kick_window[0]
             vin = np.where((time > begin) & (time < begin + kick_window[1]), vin + kicks[n], vin)
         start = last_transfer(n) + connect
-        final = level + hold_move + follower_error
+        final = level + hold_move + follower_error + gain * code / 31
         settling = final + (previous - final) * np.exp(-(time - start) / TAU)
         far = np.where(time > start, settling, far)
         previous = final
@@ -97,6 +105,42 @@ def test_slow_clock_settling_counts_from_the_last_transfer():
     assert figures["rise_us"] == pytest.approx(settle_expected(step, connect) * 1e6, rel=0.01)
     assert figures["fall_us"] == pytest.approx(settle_expected(step, connect) * 1e6, rel=0.01)
     assert figures["rise_us"] > 1.0
+
+
+@pytest.mark.parametrize("line_start", [0.0, 1.9])
+def test_first_conversion_from_the_line_start_either_way(line_start):
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, line_start=line_start, precharge=True), plan_of(codes))
+    step = 1.3 - line_start
+    assert figures["first_us"] == pytest.approx(settle_expected(step) * 1e6, rel=0.01)
+    assert figures["first_step_mv"] == pytest.approx(step * 1e3, abs=0.5)
+    assert figures["rise_us"] == pytest.approx(settle_expected(31 * 0.6 / 32) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("codes", [[31, 0, 31, 16], [16, 0, 31, 0]])
+def test_first_conversion_reported_whatever_its_code(codes):
+    figures = post.channel(synthetic(codes, line_start=0.0, precharge=True), plan_of(codes))
+    step = schedule.dac_level(codes[0], 1.3, 1.9)
+    assert figures["first_us"] == pytest.approx(settle_expected(step) * 1e6, rel=0.01)
+    assert figures["first_step_mv"] == pytest.approx(step * 1e3, abs=0.5)
+
+
+def test_first_conversion_from_a_line_at_its_level_settles_at_once():
+    codes = [0, 31, 0, 16]
+    figures = post.channel(synthetic(codes, precharge=True), plan_of(codes))
+    assert figures["first_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["first_step_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_first_conversion_moved_late_counts_to_the_move():
+    codes = [0, 31, 0, 16]
+    table = synthetic(codes, line_start=0.0, precharge=True)
+    _, last, _ = post.conversions(table, len(codes))
+    read = last[0] + schedule.READ_DELAY
+    time = table["time"]
+    table["far"] = np.where((time > read - 0.2e-6) & (time < read + 1e-6), table["far"] + 0.01, table["far"])
+    figures = post.channel(table, plan_of(codes))
+    assert figures["first_us"] == pytest.approx(2.8, abs=0.01)
 
 
 def test_channel_error_keeps_the_larger_of_unequal_codes():
@@ -208,6 +252,26 @@ def test_search_pinned_at_an_end_is_flagged():
     assert figures["search_pinned"] == 1
 
 
+@pytest.mark.parametrize("gain", [-2.5e-3, 2.5e-3])
+@pytest.mark.parametrize("codes", [[0, 8, 16, 24, 31], [31, 24, 16, 8, 0]])
+def test_static_gain_of_a_known_sign_in_either_order(gain, codes):
+    figures = post.static(synthetic(codes, follower_error=1e-3, gain=gain), plan_of(codes))
+    assert figures["gain_mv"] == pytest.approx(gain * 1e3, abs=0.01)
+    assert figures["err_max_mv"] == pytest.approx(max(1.0, abs(1.0 + gain * 1e3)), abs=0.01)
+
+
+def test_static_without_gain_reads_zero():
+    codes = [0, 8, 16, 24, 31]
+    figures = post.static(synthetic(codes, follower_error=-1.5e-3, precharge=True), plan_of(codes))
+    assert figures["gain_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("codes", [[8, 16, 24, 31], [0, 8, 16, 24], [0, 8, 0, 24, 31]])
+def test_static_without_both_ends_once_fails(codes):
+    with pytest.raises(MeasureError, match="gain error needs code"):
+        post.static(synthetic(codes), plan_of(codes))
+
+
 def test_static_without_a_search_after_the_release_fails():
     codes = [0, 8, 16, 24, 31]
     table = synthetic(codes)
@@ -238,20 +302,30 @@ def test_recorded_kick_is_printed_after_the_shift(capsys):
     assert "vin_kick_mv = 45" in printed
 
 
-@pytest.mark.parametrize("damage", ["no vin column", "vin not a number"])
-def test_damaged_channel_record_fails(tmp_path, capsys, damage):
+@pytest.mark.parametrize("name", ["vin", "far"])
+@pytest.mark.parametrize("damage", ["column renamed", "not a number"])
+def test_damaged_channel_record_fails(tmp_path, capsys, damage, name):
     lines = open("tests/cases/post/channel_kick.dat").read().splitlines()
     header = lines[0].split()
-    column = header.index("vin")
+    column = header.index(name)
     rows = [line.split() for line in lines[1:]]
-    if damage == "no vin column":
-        header[column] = "vhold"
+    if damage == "column renamed":
+        header[column] = f"{name}_renamed"
     else:
         rows[len(rows) // 2][column] = "nan"
     path = tmp_path / "wave.dat"
     path.write_text("\n".join([" ".join(header)] + [" ".join(row) for row in rows]) + "\n")
     assert post.main(["post.py", "channel", str(path)]) == 1
-    assert "vin_kick_mv" not in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "vin_kick_mv" not in printed and "first_us" not in printed
+
+
+def test_static_plan_without_code_31_fails(monkeypatch, capsys):
+    monkeypatch.setitem(schedule.BENCHES, "static", dict(schedule.BENCHES["static"], codes=[0, 8, 16, 24, 30]))
+    assert post.main(["post.py", "static", "tests/cases/post/static_glitch.dat"]) == 1
+    captured = capsys.readouterr()
+    assert "gain_mv" not in captured.out
+    assert "code 31" in captured.err
 
 
 def test_missing_file_fails(tmp_path, capsys):

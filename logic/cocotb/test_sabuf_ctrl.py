@@ -116,7 +116,7 @@ def expected_calibration(n, model_trace, final):
         return dict(RESET_STATE)
     if n >= 30:
         want = {name: "0" for name in OUTPUTS}
-        want.update(trim=f"{final:05b}", cal_done="1")
+        want.update(trim=f"{final:05b}", drive="1", cal_done="1")
         return want
     step = (n - 15) // 3
     code = MID_CODE if n < 15 else model_trace[step][0]
@@ -349,7 +349,7 @@ async def check_conversions(dut, trim, drive_before, conversions, start_edges, e
 async def conversion_cases(dut, sequences):
     """Run (conversions, start_edges, edges[, share_levels]) sequences one after another, then fail on any miss."""
     trim, _ = await calibrated(dut)
-    drive = 0
+    drive = 1
     missed = 0
     for sequence in sequences:
         failures, rows = await check_conversions(dut, trim, drive, *sequence)
@@ -428,6 +428,106 @@ async def test_calibration_schedule_and_time(dut):
     assert result.done_us <= CALIBRATION_LIMIT_US
 
 
+# Line precharge cases
+def record_changes(dut, names, events):
+    """Append (time in ns, name, level) to events at every change of each named output.
+
+    Returns the watchers and the levels at the start.
+    """
+    async def follow(name):
+        signal = getattr(dut, name)
+        while True:
+            await signal.value_change
+            events.append((get_sim_time(unit="ns"), name, str(signal.value)))
+
+    initial = {name: str(getattr(dut, name).value) for name in names}
+    return [cocotb.start_soon(follow(name)) for name in names], initial
+
+
+def precharge_faults(events, initial, first_e1_ns):
+    """Faults of drive's rise after calibration, from the recorded changes up to the first E1.
+
+    drive must rise once, with cal_done and after the fifth decision has landed, never while the
+    comparator is enabled or clocked or while share is high, and stay high up to E1.
+    """
+    faults = []
+    decisions = [time + DECISION_NS for time, name, level in events if name == "cmp_clk" and level == "1"]
+    drive_rises = [time for time, name, level in events if name == "drive" and level == "1" and time < first_e1_ns]
+    drive_falls = [time for time, name, level in events if name == "drive" and level == "0"]
+    done = [time for time, name, level in events if name == "cal_done" and level == "1"]
+    if len(decisions) != 5:
+        faults.append(f"{len(decisions)} comparator decisions, want 5")
+    if len(drive_rises) != 1:
+        return faults + [f"drive rises {len(drive_rises)} times before the first E1, want once"]
+    rise = drive_rises[0]
+    if decisions and rise <= decisions[-1]:
+        faults.append(f"drive rises at {rise} ns, before the last decision lands at {decisions[-1]} ns")
+    if [time for time in decisions if time > rise]:
+        faults.append("a comparator decision after drive rises")
+    if done != [rise]:
+        faults.append(f"drive rises at {rise} ns, cal_done at {done}")
+    falls = [time for time in drive_falls if time > rise]
+    if not falls or falls[0] != first_e1_ns:
+        faults.append(f"drive falls at {falls[:1]} ns after its rise, want the first E1 at {first_e1_ns} ns")
+
+    # Replay the levels for overlaps
+    # Changes at one time stamp come from one edge, so every one of them is applied before the check.
+    levels = dict(initial)
+    for time in sorted({time for time, _, _ in events}):
+        levels.update({name: level for stamp, name, level in events if stamp == time})
+        others = [other for other in ("cmp_en", "cmp_clk", "share") if levels[other] != "0"]
+        if levels["drive"] != "0" and others:
+            faults.append(f"drive high with {' and '.join(others)} at {time} ns")
+    return faults
+
+
+@cocotb.test()
+async def test_drive_after_calibration(dut):
+    """drive rises on the edge that takes the last decision and stays high to the first conversion's E1, never with share."""
+    # (offset before trim, conversion period, idle edges before the start, code, share_en at E0)
+    cases = [(5.0, CALIBRATION_PERIOD_NS, 0, 31, 1), (-7.5, CONVERSION_PERIOD_NS, 0, 0, 0),
+             (25.0, CONVERSION_PERIOD_NS, 3, 16, 1), (-25.0, CONVERSION_PERIOD_NS, 40, 31, 0),
+             (raw_for_crossing(21, 0.5), CALIBRATION_PERIOD_NS, 7, 0b01101, 1)]
+    clock = start_clock(dut, CALIBRATION_PERIOD_NS)
+    missed = 0
+    for raw_mv, period_ns, idle, code, share_level in cases:
+        events = []
+        watchers, initial = record_changes(dut, ("drive", "cmp_en", "cmp_clk", "share", "cal_done"), events)
+        result = await calibrate(dut, raw_mv, cycles=DONE_EDGE)
+        failures = judge(dut, result)
+        if period_ns != CALIBRATION_PERIOD_NS:
+            clock = await change_clock(dut, clock, period_ns)
+
+        # Idle edges with start low
+        idle_rows = await run_edges(dut, idle, set(), [(0, 0)]) if idle else []
+        failures += [f"idle edge {edge} drive {row['drive']}" for edge, row in enumerate(idle_rows) if row["drive"] != "1"]
+
+        # First conversion
+        edges = 28
+        levels = held(0, edges, start_level=share_level)
+        e0_ns = get_sim_time(unit="ns") + period_ns / 2
+        conversion_failures, rows = await check_conversions(dut, result.trim, 1, [(0, code)], {0}, edges, levels)
+        failures += conversion_failures
+        for watcher in watchers:
+            watcher.cancel()
+        failures += precharge_faults(events, initial, e0_ns + period_ns)
+        if overlaps(rows):
+            failures.append(f"share and drive high together after {overlaps(rows)}")
+
+        rises = [time for time, name, level in events if name == "drive" and level == "1"]
+        clocks = [time for time, name, level in events if name == "cmp_clk" and level == "1"]
+        lead = f"{rises[0] - clocks[-1]:.1f} ns" if rises and clocks else "never"
+        dut._log.info("offset %+.2f mV, %g ns clock, start after %d idle edges, code %s, share_en %d: "
+                      "drive rises %s after the last cmp_clk, %s", raw_mv, period_ns, idle, f"{code:05b}",
+                      share_level, lead, "ok" if not failures else "FAIL")
+        for failure in failures:
+            dut._log.error("  %s", failure)
+        missed += int(bool(failures))
+        if period_ns != CALIBRATION_PERIOD_NS:
+            clock = await change_clock(dut, clock, CALIBRATION_PERIOD_NS)
+    assert missed == 0, f"{missed} of {len(cases)} cases missed"
+
+
 # Conversion cases
 @cocotb.test()
 async def test_din_capture_edges(dut):
@@ -487,8 +587,8 @@ async def test_share_edges(dut):
     """share_en high: share rises at E2 and falls at E20, inside drive's fall at E1 and rise at E23."""
     trim, _ = await calibrated(dut)
 
-    # Leave the line connected first, so drive's fall at E1 shows
-    failures, rows = await check_conversions(dut, trim, 0, [(0, 0b10110)], {0}, 28)
+    # One conversion with the mode off first
+    failures, rows = await check_conversions(dut, trim, 1, [(0, 0b10110)], {0}, 28)
     drive = rows[-1]["drive"] == "1"
     missed = int(bool(failures))
     sequences = [([(0, code)], {0}, 28, held(1, 28)) for code in (0, 31, 0b01101)]
@@ -537,7 +637,7 @@ async def test_share_never_with_drive(dut):
     shared = sum(share_levels[begin] for begin, _ in conversions)
 
     trim, _ = await calibrated(dut)
-    failures, rows = await check_conversions(dut, trim, 0, conversions, start_edges, edges, share_levels)
+    failures, rows = await check_conversions(dut, trim, 1, conversions, start_edges, edges, share_levels)
     both = overlaps(rows)
     share_high = sum(row["share"] == "1" for row in rows)
     dut._log.info("%d edges, %d starts, %d conversions (%d shared, %d not), share high after %d edges, "
@@ -620,7 +720,7 @@ async def test_share_disabled(dut):
     sequences = [single(code, 28) for code in (0, 31, 0b10101)]
     sequences += [([(0, 0b01011)], set(range(0, 24)), 30),
                   ([(0, 0b00110), (NEXT_START_EDGE, 0b11001)], set(range(0, 25)), 52)]
-    drive = 0
+    drive = 1
     missed = 0
     share_high = 0
     for sequence in sequences:
