@@ -56,23 +56,23 @@ Before timing, flow/timing.tcl lists the unannotated drivers. A driver pin with 
 
 ## Results
 
-From `signoff sim signoff/sabuf.toml flow --out build/work/logic/flow` on the controller with the share phase, the routed layout with the flow's extracted parasitics. The last column gives the same run before the share phase (32 flops), which the sign-off at commit 6a58f45 repeated.
+From `signoff sim signoff/sabuf.toml flow --corner tt`, the command bench that runs flow/run.sh, at commit 3cdc84c on the controller with the line precharge (drive raised with cal_done), the routed layout with the flow's extracted parasitics. The last column gives the same run on the controller with the share phase but without the precharge, as the README gives it.
 
-| Figure | Value | Worst path | Before the share phase |
+| Figure | Value | Worst path | Before the precharge |
 |---|---|---|---|
-| setup_slow_ns | 78.848 | start port to the p1_high flop, against the 20 ns input delay | 78.958 (cal_done flop to its port) |
-| hold_slow_ns | 0.268 | reset_sync[0] to reset_sync[1], flop to flop | 0.297 |
-| setup_fast_ns | 79.514 | start port to the p1_high flop | 79.564 |
-| hold_fast_ns | 0.113 | reset_sync[0] to reset_sync[1] | 0.125 (the same path) |
-| route_violations | 0 | 176 after the first router iteration, 0 after the fourth | 0 (41 after the first) |
+| setup_slow_ns | 78.943 | start port to the share flop, against the 20 ns input delay | 78.848 (start port to the p1_high flop) |
+| hold_slow_ns | 0.294 | reset_sync[0] to reset_sync[1], flop to flop | 0.268 (the same path) |
+| setup_fast_ns | 79.566 | start port to the share flop | 79.514 (start port to the p1_high flop) |
+| hold_fast_ns | 0.124 | reset_sync[0] to reset_sync[1] | 0.113 (the same path) |
+| route_violations | 0 | 53 after the first router iteration, 0 after the fourth | 0 (176 after the first) |
 
-| Layout | Value | Before the share phase |
+| Layout | Value | Before the precharge |
 |---|---|---|
-| die | 139.7 um by 139.7 um, 17.5 um margin for the supply ring | 133.4 um by 133.4 um |
-| core | 10631 um2 | 9253 um2 |
-| cells | 3505 um2 (33% of the core): 34 flops, 9 clock buffers, 6 dummy loads of the clock tree, 38 buffers of the flow and 147 other cells, besides 2015 fill cells | 3217 um2 (35%): 32 flops, 9 clock buffers, 34 buffers and 131 other cells, 1706 fill cells |
+| die | 138.5 um by 138.5 um, 17.5 um margin for the supply ring | 139.7 um by 139.7 um |
+| core | 10533 um2 | 10631 um2 |
+| cells | 3476 um2 (33% of the core): 34 flops, 9 clock buffers, 6 dummy loads of the clock tree, 34 buffers of the flow and 142 other cells, besides 1988 fill cells | 3505 um2 (33%): 34 flops, 9 clock buffers, 6 dummy loads, 38 buffers and 147 other cells, 2015 fill cells |
 
-One run costs 100.3 s of CPU (83.2 s user, 17.1 s system, /usr/bin/time -v around the signoff sim above) and 94.5 s of wall time; before the share phase the same run cost 75.8 s of CPU.
+The precharge adds no flop, since drive was a flop already. The run took 2 min 58 s of wall time and 182 s of CPU (159 s user, 22 s system, `time` around the signoff sim above) while a channel run shared the machine; the run before the precharge cost 100.3 s of CPU with /usr/bin/time -v, so the two CPU figures are not a like-for-like comparison.
 
 ## Limits of this check
 

@@ -38,7 +38,7 @@ The cause is M1's gate-source capacitance over vin's hold capacitance: with the 
 - C1 and C2 at 3.75 pF instead of 3 pF, so the coupling stays under 0.2 at ff_hot, where the bcs plates are smallest (with 3 pF the model read 0.215 there);
 - 1 pF from node c to vss, which halves what M3's gate-source capacitance passes to node c, and so to node a, when fo jumps toward the line's old level (vin_kick_mv 70.7 mV at ff_hot without it, 44.7 mV with it, schematic, one channel run each).
 
-The channel figure vin_kick_mv (scripts/post.py) is the largest move of vin from 10 ns before the line connects up to the read, over the channel's four conversions; the first, onto a line at 0 V, is the largest.
+The channel figure vin_kick_mv (scripts/post.py) is the largest move of vin from 10 ns before the line connects up to the read, over the channel's four conversions. The first conversion, onto a line at 0 V, was the largest (28.9 mV at tt) until the line was precharged after calibration; it now moves vin by 1.8 mV, and the rise from code 0 to 31 is the largest (14.8 mV at tt, channel bench at commit 3cdc84c).
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

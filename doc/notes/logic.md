@@ -16,6 +16,7 @@ A conversion starts when start is high at a rising clock edge E0 while cal_done 
 
 | Edge | Event |
 |---|---|
+| before E0 | drive high, since the end of calibration for the first conversion and since E23 for every later one |
 | E0 | start sampled, share_en taken as the conversion's mode |
 | E1 | dac_reset rises, drive falls (the line holds its level) |
 | E2 | dac_reset falls; share rises if share_en was high at E0 |
@@ -51,13 +52,19 @@ rst_n asserts asynchronously, and its release passes two synchronising flops. Cy
 | 8, 9, 10, 11 | gap, p1_high, gap, p2 (mid-scale load) |
 | 12 to 14 | gaps, trim 10000 and half low (offset before trim is read here) |
 | 15 to 29 | five steps of three cycles, MSB first, half high, cmp_clk high in the third cycle |
-| 30 on | trim kept, half and cmp_en low, cal_done high |
+| 30 on | trim kept, half and cmp_en low, cal_done and drive high |
 
 At the edge that ends each step, cmp_out high clears the trial bit and cmp_out low keeps it, and the next trial bit is set. cal_done rises 33 edges after the release, which is 16.25 us at 2 MHz against the specification's 20 us.
 
+## Line precharge
+
+drive rises on the same edge as cal_done, the edge that takes the fifth decision, and stays high until E1 of the first conversion. The line then charges toward mid-scale, which the DAC still holds from the calibration, so the first conversion no longer starts from a line at 0 V. drive must not rise earlier: the line connection pulls fo down by more than a volt, and that slew would reach the comparator while it decides. cal_done does not wait for the line, so a conversion started at once begins from a line that is only partly charged: Po's 12 uA slews the 10 pF line at about 1.15 V/us at tt, so by that slew the line needs about 1.4 us from cal_done to reach mid-scale (an estimate; the bench's first start comes earlier). share stays low through the precharge, as through the whole calibration.
+
+In the channel bench at tt (`signoff sim signoff/sabuf.toml channel --corner tt`, commit 3cdc84c, extracted follower, DAC, trim DAC and comparator, the rest schematic), drive's level shifter output rises 3 ns after cal_done, and the far end climbs from 0 V to 1.293 V by the first E1, 1.06 us later. The first conversion (code 0) then has 2.9 mV left, so first_us reads 0 us. The same bench on the controller without the precharge read a 1298 mV step and first_us 1.50 us.
+
 ## Results
 
-The Icarus testbench (`make -C logic logic-test`) passes 46 of 46 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step with share_en high, the din capture edges for codes 0, 1, 16, 31, 16 and 10, three of them with share_en high at E0, the fifth p2 held until the next start, a start repeated during a conversion, phase overlap and gaps, share never high with drive or before cal_done, and known outputs under reset with unknown inputs. share_en is valid only at E0 and unknown after it, so a mode taken at any other edge shows as an unknown share.
+The Icarus testbench (`make -C logic logic-test`, commit 3cdc84c) passes 49 of 49 checks: the search with offsets of +5.0, -7.5, +0.44, -4.07, +20 and -20 mV on a 1.1 mV step with share_en high, drive high from cal_done through 12 idle cycles and at E0 of every conversion, the din capture edges for codes 0, 1, 16, 31, 16, 10 and 31, four of them with share_en high at E0, the fifth p2 held until the next start, a start repeated during a conversion, phase overlap and gaps, share never high with drive or before cal_done, and known outputs under reset with unknown inputs. share_en is valid only at E0 and unknown after it, so a mode taken at any other edge shows as an unknown share.
 
 The controller is simulated on transistors only inside the channel, static and codes benches, whose figures are in the README. The power-up bench holds the output flops in reset with the kit's flip-flop (powerup.md).
 
@@ -68,3 +75,5 @@ The controller is simulated on transistors only inside the channel, static and c
 **Figure printed twice.** The first smoke run showed half_before with two values. A control-section meas prints its own "name = value" line, and one meas had the name of an echoed figure. Intermediate measures now have names of their own.
 
 **Drive fall timed from the wrong reset.** drive_fall_skew_ns read 3000 ns. The output bridge brings dac_reset from 0 to its reset level at time zero, and that counted as the first rising edge. Edges are now counted from the start of each conversion (td).
+
+**Channel run on a stale controller.** The first channel run after the line precharge read first_step_mv 1298 and every other figure equal to the run before. signoff sim loads build/logic/sabuf_ctrl.vvp as it finds it and does not compile the RTL, so the run still used the controller without the precharge. Run `make logic` after every change to logic/sabuf_ctrl.sv and before any bench that holds the controller; the rerun read first_step_mv 2.87.

@@ -18,7 +18,7 @@ The share bench (benches/share.spice) runs two whole channels on one share bus, 
 
 | Conversion | Left code | Right code | Mode | What it shows |
 |---|---|---|---|---|
-| 1 | 0 | 31 | off | first conversion, lines from their power-up level (0 V) |
+| 1 | 0 | 31 | off | first conversion, lines precharged from the end of calibration |
 | 2 | 31 | 0 | off | opposite steps |
 | 3 | 0 | 0 | off | one line falls, the other stays at code 0 |
 | 4 | 31 | 31 | off | both rise |
@@ -73,7 +73,7 @@ Every mode-on figure is within the specification's 2 us and 8 mV, and the switch
 
 Sharing halves the remaining step only for opposite steps (290 against 580 mV), where the rise at tt settles in 0.69 us instead of 0.91 us. The rise is slewed by the 12 uA Po branch, so the gain is largest there. Two lines that both rise keep the whole step and the same settling time, and a line whose code stays the same (conversion 7) has to come back 290 mV, which it does in 0.57 us. The supply charge per conversion is the same in both modes, within 0.4%, because the follower is class A: Po's current flows whether it charges the line or M3.
 
-Conversion 1 starts from lines at 0 V, since no line is driven during calibration. Its 1.88 V rise settles in 1.98 us at tt, 2.42 us at ss_cold and 1.61 us at ff_hot, and its error at the read stays within 1.9 mV. No settling figure covers it.
+Conversion 1 starts from lines that the followers have charged since the end of calibration (logic.md, Line precharge). Between cal_done and the first E1 the bench leaves 1.06 us, in which each line rises from 0 V to 1.295 V at tt. The left line (code 0) then has 2.2 mV left and settles at once, and the right line (code 31) rises 581 mV and settles in 0.909 us, as a rise from code 0 does. Before the precharge, both lines started from 0 V, and the right line's 1.88 V rise took 1.98 us at tt, 2.42 us at ss_cold and 1.61 us at ff_hot. These tt figures come from one run, `signoff sim signoff/sabuf.toml share --corner tt` at commit 3cdc84c, read from its wave.dat with scripts/share.py's own functions; ss_cold and ff_hot were not run with the precharge. The channel bench's first_us (row first_settle) judges the first conversion of one channel at every corner. The other figures of that run differ from the sign-off's in the README by at most 0.01 us, 0.5 mV and 0.002 nC.
 
 The three runs took 685 CPU-seconds in all, 11.4 CPU-minutes against the plan's 16.
 
