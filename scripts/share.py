@@ -20,6 +20,7 @@ COLUMNS = ["time", "supply", "bus"] + [f"{signal}_{side}" for side in SIDES for 
 OPPOSITE = {"off": 2, "on": 6}
 SAME = {"off": 4, "on": 8}
 OFF_SETTLE = (2, 3, 4)
+FIRST = 1
 CHARGE = {"off": (2, 3, 4), "on": (6, 7, 8)}
 
 # A fifth p2 may trail its scheduled edge by the bridge and the level shifter, a few ns.
@@ -126,8 +127,8 @@ def figures(table, plan):
                          f"error {row['error'] * 1e3:+.2f} mV, step {row['step'] * 1e3:.1f} mV")
         mode = "on" if modes[n] else "off"
         print(f"share: conversion {n + 1} (mode {mode}): " + "; ".join(parts))
-    print("share: conversion 1 starts from the lines' power-up level, "
-          "so of the conversion figures only err_off_mv counts it")
+    print("share: conversion 1 starts from the level that each line reached after its calibration, "
+          "so of the conversion figures only err_off_mv and the first-conversion figures count it")
 
     def largest(key, numbers):
         return max(abs(rows[side][n - 1][key]) for side in SIDES for n in numbers)
@@ -155,6 +156,8 @@ def figures(table, plan):
         "settle_same_off_us": largest("settle", [SAME["off"]]) * 1e6,
         "settle_same_on_us": largest("settle", [SAME["on"]]) * 1e6,
         "settle_off_us": largest("settle", OFF_SETTLE) * 1e6,
+        "settle_first_us": largest("settle", [FIRST]) * 1e6,
+        "step_first_mv": largest("step", [FIRST]) * 1e3,
         "step_opposite_off_mv": largest("step", [OPPOSITE["off"]]) * 1e3,
         "step_opposite_on_mv": largest("step", [OPPOSITE["on"]]) * 1e3,
         "step_same_off_mv": largest("step", [SAME["off"]]) * 1e3,

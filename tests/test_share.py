@@ -196,8 +196,9 @@ def test_known_record_from_the_script():
                               ("settle_same_off_us", [4]), ("settle_same_on_us", [8]),
                               ("settle_off_us", [2, 3, 4]), ("settle_on_us", [5, 6, 7, 8])):
         assert figures[name] == pytest.approx(largest(record, "settle", conversions) * 1e6, rel=0.01), name
+    assert figures["settle_first_us"] == pytest.approx(largest(record, "settle", [1]) * 1e6, rel=0.01)
     for name, conversions in (("step_opposite_off_mv", [2]), ("step_opposite_on_mv", [6]),
-                              ("step_same_off_mv", [4]), ("step_same_on_mv", [8])):
+                              ("step_same_off_mv", [4]), ("step_same_on_mv", [8]), ("step_first_mv", [1])):
         assert figures[name] == pytest.approx(largest(record, "step", conversions) * 1e3, rel=1e-3), name
     assert figures["err_off_mv"] == pytest.approx(1.0, abs=0.01)
     assert figures["err_on_mv"] == pytest.approx(2.5, abs=0.01)
@@ -229,6 +230,21 @@ def test_slower_line_is_the_worst_in_either_order(slow):
     fast = record.settle("right" if slow == "left" else "left", 1)
     assert expected > fast * 1.3
     assert figures["settle_opposite_off_us"] == pytest.approx(expected * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("slow", ["left", "right"])
+def test_first_conversion_takes_the_slower_line_in_either_order(slow):
+    # Both lines start conversion 1 from 0 V here, the left one toward code 0 and the right one toward 31.
+    tau = {"left": 100e-9, "right": 100e-9}
+    tau[slow] = 180e-9
+    record = Record(tau=tau)
+    figures = share.figures(record.table, PLAN)
+    expected = record.settle(slow, 0)
+    other = record.settle("right" if slow == "left" else "left", 0)
+    assert expected > other * 1.3
+    assert figures["settle_first_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert figures["step_first_mv"] == pytest.approx(schedule.dac_level(31, PLAN["vl"], PLAN["vh"]) * 1e3 - 1.0,
+                                                      abs=0.01)
 
 
 @pytest.mark.parametrize("worse", ["left", "right"])
