@@ -22,6 +22,10 @@ SETTLE_WINDOW = 2.5e-6
 LEAD = 0.2e-6
 STARTUP_COLUMNS = ["time", "supply", "vbn", "vbp", "nc_ua", "pa_ua"]
 MODEL_COLUMNS = ["code", "level_v", "ideal_v", "error_mv"]
+PSRR_COLUMNS = ["frequency", "gain_db"]
+PSRR_BAND = (1e3, 10e6)
+PSRR_AIM_DB = -40
+PLOTS = ["transfer", "settling", "startup", "psrr"]
 
 
 def edges(table, plan):
@@ -66,6 +70,27 @@ def read_model_codes(path):
     if list(table["code"]) != list(range(32)):
         raise MeasureError(f"{path} does not hold codes 0 to 31 in order")
     return table
+
+
+def read_psrr(path):
+    """Gain from vdd to the far end (dB) against frequency (Hz), from the psrr bench's wrdata file."""
+    table = read_table(path, PSRR_COLUMNS)
+    frequency = table["frequency"]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path} does not hold rising positive frequencies")
+    if frequency[0] > PSRR_BAND[0] or frequency[-1] < PSRR_BAND[1]:
+        raise MeasureError(f"{path} does not span {PSRR_BAND[0]:.0f} Hz to {PSRR_BAND[1]:.0f} Hz")
+    return table
+
+
+def worst_in_band(table, low=PSRR_BAND[0], high=PSRR_BAND[1]):
+    """Highest gain inside the band, in dB, and its frequency in Hz."""
+    inside = (table["frequency"] >= low) & (table["frequency"] <= high)
+    if not inside.any():
+        raise MeasureError("no point of the spectrum lies inside the band")
+    gain = table["gain_db"][inside]
+    k = int(np.argmax(gain))
+    return float(gain[k]), float(table["frequency"][inside][k])
 
 
 def plot_transfer(models, output, title):
@@ -135,37 +160,65 @@ def plot_startup(tables, output, title):
     plt.close(figure)
 
 
+def plot_psrr(spectra, output, title):
+    figure, axes = plt.subplots(figsize=(7.2, 4.4))
+    for corner, table in spectra.items():
+        worst, frequency = worst_in_band(table)
+        axes.semilogx(table["frequency"], table["gain_db"], color=COLOURS.get(corner),
+                      label=f"{corner}, worst {worst:.1f} dB at {frequency / 1e6:.2f} MHz")
+    axes.axhline(PSRR_AIM_DB, color="k", linestyle="--", linewidth=0.8, label=f"aim {PSRR_AIM_DB} dB")
+    axes.axvspan(*PSRR_BAND, color="0.94", zorder=0)
+    axes.set_xlabel("supply frequency (Hz)")
+    axes.set_ylabel("vdd to far end (dB)")
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off's run folders")
     parser.add_argument("run", help="the sign-off's out folder, e.g. build/signoff/sabuf")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--label", default="sign-off run", help="run named in each plot's title")
     parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--plots", nargs="+", choices=PLOTS, default=PLOTS, help="plots to draw, all by default")
     arguments = parser.parse_args(argv)
     spec = Path(arguments.run) / "spec"
     out = Path(arguments.out)
     try:
-        print("datasheet: model transfer and error")
-        models = {corner: read_model_codes(spec / "model" / corner / "codes.csv") for corner in arguments.corners}
-        plot_transfer(models, out / "transfer.png",
-                      f"Model, VL 1.3 V, VH 1.5 V, after calibration ({arguments.label})")
+        if "transfer" in arguments.plots:
+            print("datasheet: model transfer and error")
+            models = {corner: read_model_codes(spec / "model" / corner / "codes.csv") for corner in arguments.corners}
+            plot_transfer(models, out / "transfer.png",
+                          f"Model, VL 1.3 V, VH 1.5 V, after calibration ({arguments.label})")
 
-        print("datasheet: settling at the far end")
-        columns = post.COLUMNS
-        traces = {corner: edges(read_table(spec / "channel" / corner / "wave.dat", columns),
-                                schedule.BENCHES["channel"])
-                  for corner in arguments.corners}
-        plot_settling(traces, out / "settling.png",
-                      f"Channel bench, extracted follower, far end of 3 kOhm and 10 pF ({arguments.label})")
+        if "settling" in arguments.plots:
+            print("datasheet: settling at the far end")
+            columns = post.COLUMNS
+            traces = {corner: edges(read_table(spec / "channel" / corner / "wave.dat", columns),
+                                    schedule.BENCHES["channel"])
+                      for corner in arguments.corners}
+            plot_settling(traces, out / "settling.png",
+                          f"Channel bench, extracted follower, far end of 3 kOhm and 10 pF ({arguments.label})")
 
-        print("datasheet: bias start-up")
-        startups = {corner: read_table(spec / "startup" / f"{corner}_tramp_1u" / "startup.dat", STARTUP_COLUMNS)
-                    for corner in arguments.corners}
-        plot_startup(startups, out / "startup.png", f"Bias start-up bench, schematic ({arguments.label})")
+        if "startup" in arguments.plots:
+            print("datasheet: bias start-up")
+            startups = {corner: read_table(spec / "startup" / f"{corner}_tramp_1u" / "startup.dat", STARTUP_COLUMNS)
+                        for corner in arguments.corners}
+            plot_startup(startups, out / "startup.png", f"Bias start-up bench, schematic ({arguments.label})")
+
+        if "psrr" in arguments.plots:
+            print("datasheet: supply rejection")
+            spectra = {corner: read_psrr(spec / "psrr" / corner / "psrr.dat") for corner in arguments.corners}
+            plot_psrr(spectra, out / "psrr.png",
+                      f"Supply rejection bench, vdd to far end at mid-scale ({arguments.label})")
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    for name in ("transfer", "settling", "startup"):
+    for name in arguments.plots:
         print(f"datasheet: wrote {out / (name + '.png')}")
     return 0
 

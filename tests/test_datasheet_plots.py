@@ -1,5 +1,7 @@
 # Datasheet plot tests
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,3 +87,74 @@ def test_plots_are_written(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     assert datasheet_plots.main([str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
+
+
+PSRR_CASES = Path(__file__).resolve().parent / "cases" / "psrr"
+
+
+def write_spectrum(path, frequency, gain, header="frequency gain_db"):
+    path.write_text(f" {header}\n" + "".join(f" {f:.10e} {g:.10e}\n" for f, g in zip(frequency, gain)))
+    return path
+
+
+def two_peaks(first_db, second_db):
+    """Flat -50 dB with peaks at 100 kHz and 3 MHz, and higher points outside 1 kHz to 10 MHz."""
+    frequency = np.logspace(2, 8, 301)
+    gain = np.full(frequency.size, -50.0)
+    gain[np.argmin(abs(frequency - 1e5))] = first_db
+    gain[np.argmin(abs(frequency - 3e6))] = second_db
+    gain[0] = -5.0
+    gain[-1] = -10.0
+    return frequency, gain
+
+
+def test_psrr_bench_record_reads_back():
+    print("psrr: the tt record of the bench")
+    table = datasheet_plots.read_psrr(PSRR_CASES / "psrr_tt.dat")
+    assert table["frequency"][0] == pytest.approx(100)
+    assert table["frequency"][-1] == pytest.approx(1e8)
+    worst, frequency = datasheet_plots.worst_in_band(table)
+    assert worst == pytest.approx(-26.948, abs=0.001)
+    assert frequency == pytest.approx(1.2589e6, rel=1e-3)
+
+
+def test_psrr_worst_in_both_orders(tmp_path):
+    print("psrr: the higher of two peaks, either way round, with higher points outside the band")
+    frequency, gain = two_peaks(-30.0, -25.0)
+    table = datasheet_plots.read_psrr(write_spectrum(tmp_path / "later.dat", frequency, gain))
+    worst, at = datasheet_plots.worst_in_band(table)
+    assert worst == pytest.approx(-25.0)
+    assert at == pytest.approx(3e6, rel=0.03)
+    frequency, gain = two_peaks(-25.0, -30.0)
+    table = datasheet_plots.read_psrr(write_spectrum(tmp_path / "earlier.dat", frequency, gain))
+    worst, at = datasheet_plots.worst_in_band(table)
+    assert worst == pytest.approx(-25.0)
+    assert at == pytest.approx(1e5, rel=0.03)
+
+
+def test_psrr_bad_records_fail(tmp_path):
+    print("psrr: garbled, missing, short of the band, or without a gain column")
+    frequency, gain = two_peaks(-30.0, -25.0)
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_psrr(PSRR_CASES / "garbled.dat")
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_psrr(tmp_path / "missing.dat")
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_psrr(write_spectrum(tmp_path / "short.dat", frequency[:150], gain[:150]))
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_psrr(write_spectrum(tmp_path / "columns.dat", frequency, gain, "frequency gain"))
+    with pytest.raises(MeasureError):
+        datasheet_plots.read_psrr(write_spectrum(tmp_path / "backwards.dat", frequency[::-1], gain))
+
+
+def test_psrr_plot_from_run_folders(tmp_path):
+    print("psrr: plot from three corner folders, then a missing corner")
+    for corner in datasheet_plots.CORNERS:
+        folder = tmp_path / "run" / "spec" / "psrr" / corner
+        folder.mkdir(parents=True)
+        write_spectrum(folder / "psrr.dat", *two_peaks(-30.0, -25.0))
+    arguments = [str(tmp_path / "run"), "--out", str(tmp_path), "--plots", "psrr"]
+    assert datasheet_plots.main(arguments) == 0
+    assert (tmp_path / "psrr.png").stat().st_size > 1000
+    (tmp_path / "run" / "spec" / "psrr" / "ff_hot" / "psrr.dat").unlink()
+    assert datasheet_plots.main(arguments) == 1
