@@ -89,7 +89,6 @@ def test_missing_run_folder_fails(tmp_path):
     assert datasheet_plots.main([str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
 
 
-PSRR_CASES = Path(__file__).resolve().parent / "cases" / "psrr"
 
 
 def write_spectrum(path, frequency, gain, header="frequency gain_db"):
@@ -108,13 +107,24 @@ def two_peaks(first_db, second_db):
     return frequency, gain
 
 
-def test_psrr_bench_record_reads_back():
-    print("psrr: the tt record of the bench")
-    table = datasheet_plots.read_psrr(PSRR_CASES / "psrr_tt.dat")
+def bench_record(path):
+    """The bench's wrdata layout, 50 points a decade from 100 Hz to 100 MHz, one resonance of known peak."""
+    frequency = np.logspace(2, 8, 301)
+    peak = 1.2589e6
+    gain = -48.6 + 21.65 / (1 + (np.log10(frequency / peak) / 0.4) ** 2)
+    lines = [" frequency         gain_db          "]
+    lines += [f" {f:.10e} {g:.10e} " for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_psrr_bench_record_reads_back(tmp_path):
+    print("psrr: a record in the bench's layout with its peak at a known point")
+    table = datasheet_plots.read_psrr(bench_record(tmp_path / "psrr.dat"))
     assert table["frequency"][0] == pytest.approx(100)
     assert table["frequency"][-1] == pytest.approx(1e8)
     worst, frequency = datasheet_plots.worst_in_band(table)
-    assert worst == pytest.approx(-26.948, abs=0.001)
+    assert worst == pytest.approx(-26.95, abs=0.001)
     assert frequency == pytest.approx(1.2589e6, rel=1e-3)
 
 
@@ -135,8 +145,12 @@ def test_psrr_worst_in_both_orders(tmp_path):
 def test_psrr_bad_records_fail(tmp_path):
     print("psrr: garbled, missing, short of the band, or without a gain column")
     frequency, gain = two_peaks(-30.0, -25.0)
+    garbled = bench_record(tmp_path / "garbled.dat")
+    lines = garbled.read_text().splitlines()
+    lines[120] = " 1.2589254118e+05 -3.69x0e+01 "
+    garbled.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        datasheet_plots.read_psrr(PSRR_CASES / "garbled.dat")
+        datasheet_plots.read_psrr(garbled)
     with pytest.raises(MeasureError):
         datasheet_plots.read_psrr(tmp_path / "missing.dat")
     with pytest.raises(MeasureError):
