@@ -141,10 +141,11 @@ You need ngspice 45, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenRO
 | `make logic-bench` | runs the controller's cocotb calibration bench in Icarus, ending with `failed = N` |
 | `make logic-reset` | runs the Icarus reset test, ending with `unknown = N` |
 | `make flow` | puts the controller through the kit's stock OpenROAD flow in build/flow and prints its slack and route violations |
-| `make datasheet` | redraws the datasheet's plots (doc/transfer.png, settling.png, startup.png) from the run folders of the last sign-off in build/signoff/sabuf |
+| `make datasheet` | redraws the datasheet's plots (doc/transfer.png, settling.png, startup.png, psrr.png) from the run folders of the last sign-off in build/signoff/sabuf |
 | `make check` | runs the tests (controller testbench, measurement scripts) and `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs each block's shortest bench and the channel once at four crossings of the specification's ranges (outside CI, doc/crossings.md) |
 | `make slow-clock` | runs the channel once at tt with a 2 MHz conversion clock, the slowest the datasheet allows (outside CI, doc/notes/slow_clock.md) |
+| `make drift` | calibrates each of 10 mismatch samples at one end of -20 to 85 C and converts at the other with the trim held, at tt and ss (outside CI, doc/notes/drift.md) |
 
 ## Ports
 
@@ -158,9 +159,9 @@ You need ngspice 45, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenRO
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first, sampled at E3, E7, E11, E15 and E19 |
 | share_en | input | dvdd | charge-sharing mode, sampled with start at E0 |
-| out | output | 1.3 to 1.9 V | data line |
+| out | output | 1.3 to 1.9 V | data line; driven toward mid-scale from cal_done to the first conversion's E1 |
 | share | inout | 1.3 to 1.9 V | share bus; tie the share ports of a group of neighbouring channels together |
-| cal_done | output | dvdd | high once the trim is set |
+| cal_done | output | dvdd | high once the trim is set; the line switch closes on the same edge |
 
 ## Conversion timing
 
@@ -178,5 +179,7 @@ din is sampled on rising clk edges counted from the edge E0 that samples start. 
 | E24 | earliest edge that samples the next start |
 
 share stays low under reset, during the calibration and while the supplies ramp, and share and drive are never high together.
+
+The line switch also closes with cal_done, after the calibration's last comparator decision, while the DAC still holds mid-scale, so the line charges toward mid-scale (about 1.2 V/us, the 12 uA of Po into 10 pF) until the first conversion's E1. A start right after cal_done is accepted, and the first conversion then begins from a partly charged line.
 
 doc/notes/logic.md gives the full timing and the calibration sequence.

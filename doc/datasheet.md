@@ -28,13 +28,13 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. It
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first |
 | share_en | input | dvdd | charge-sharing mode, sampled with start at E0 |
-| out | output | 1.3 to 1.9 V | data line |
+| out | output | 1.3 to 1.9 V | data line; driven toward mid-scale from cal_done to the first conversion's E1 |
 | share | inout | 1.3 to 1.9 V | share bus; tie the share ports of a group of neighbouring channels together |
-| cal_done | output | dvdd | high once the trim is set |
+| cal_done | output | dvdd | high once the trim is set; the line switch closes on the same edge |
 
 ## Operation
 
-After you release rst_n, the controller waits 8 cycles for the bias, loads mid-scale into the DAC and runs five successive-approximation steps on the trim, each ending with a comparator decision on fo against vin. cal_done rises 33 clock edges after the release, 16.25 us at 2 MHz. The trim then stays fixed and the comparator draws no current.
+After you release rst_n, the controller waits 8 cycles for the bias, loads mid-scale into the DAC and runs five successive-approximation steps on the trim, each ending with a comparator decision on fo against vin. cal_done rises 33 clock edges after the release, 16.25 us at 2 MHz. The trim then stays fixed and the comparator draws no current. On the same edge, after the last comparator decision, the line switch closes while the DAC still holds mid-scale, so the line charges toward mid-scale until the first conversion opens it at E1. Po charges the 10 pF line at about 1.2 V/us, so a line at 0 V reaches mid-scale about 1.4 us after cal_done. A start sampled sooner is accepted, and its conversion starts from a partly charged line.
 
 Once cal_done is high, a start pulse begins a conversion. Drive din from the falling clock edge before each capture edge. Edges are counted from E0, the rising edge that samples start.
 
