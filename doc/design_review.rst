@@ -213,3 +213,72 @@ The plan of the low-current follower, the charge-sharing mode and the drawn bloc
      - erodes margin
      - The aim is 70 mV; 1 pF on node c halves what reaches node a, and the coupling is 0.17 to 0.18.
      - vin_kick at every corner
+
+The channel with four drawn blocks and the charge-sharing mode (sign-off at commit 73e0b1c) was reviewed from a clean-clone sign-off run and from runs outside the project's benches: the static sequence at -20 and 85 C with tt and ss transistors and 10 mismatch samples, the same with the trim code held through the trim's inputs, and an ``.ac`` run from vdd to the far end. Its findings and their fixes:
+
+.. list-table:: Faults found in the channel with four drawn blocks
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The raw mid-code offset rose by 1.9 to 2.5 mV from -20 to 85 C in every sample alike. Calibrated at -20 C and converting at 85 C with its code held, the worst of 10 ss samples read 5.6 mV.
+     - erodes margin
+     - The mirror ratios Pa/Nc and Po/Nc moved by 0.8% over the range, because Pa, Po and Nc had 14.4 to 14.9 um fingers and the bias diodes 6 um ones. Pa, Po and Nc are now whole fingers of the bias diodes (offset_drift.md).
+     - model_drift at every corner (SIGNOFF_RESULT_DRIFT); ``make drift`` (drift.md)
+   * - R18
+     - The line switch stayed open through the calibration, so the first conversion started from a line at 0 V and needed up to 2.4 us (code 31, ss_cold).
+     - blocks a row for a user
+     - The controller closes the line switch with cal_done, after the last comparator decision, while the DAC holds mid-scale, and opens it at the first conversion's E1.
+     - first_settle (channel bench, code 0) and first_settle_31 (share bench, code 31) at every corner; cocotb test_drive_after_calibration (SIGNOFF_RESULT_FIRST)
+   * - R19
+     - vdd reached the far end at -48 dB at 1 kHz, -37 dB at 100 kHz and -27 dB at 1 MHz; no bench showed it.
+     - missing figure
+     - The psrr bench and the datasheet's plot. The worst frequency, near 1.2 MHz, is set by two paths of equal size: the trim DAC's balance_gate wiring to the group drains (drawn layout), and vdd ripple on the bias core's PMOS gate that reaches vbp and vbn unequally. Trials on copies reach -39.4 dB at best and each slows the bias start-up, so the mend waits for the trim DAC and the bias to be drawn to the column (psrr.md).
+     - psrr bench at every corner (SIGNOFF_RESULT_PSRR); the aim of -40 dB is missed
+   * - R20
+     - The error at code 31 minus that at code 0 read -2.4 to -3.7 mV, alike in every sample.
+     - erodes margin
+     - The model's parts name the cause: Nc's output conductance, counted three times, gives two thirds, Pa a fifth, and M1 and M3's drain-source voltage under 0.25 mV together. Nc at L of 24 um brought it to -1.9 mV at tt but slowed the bias start-up past 3 us, so it was not kept (gain_error.md).
+     - the static bench's ``gain_mv`` at every corner (SIGNOFF_RESULT_GAIN); the aims of 1 mV of gain error and 2 mV of static error are missed
+
+The plan for the whole drawn channel, the drift and standby was reviewed before this work. Its findings, and those that stay open until standby and the drawn channel are built:
+
+.. list-table:: Faults found in the plan of the drawn channel, the drift and standby
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Standby clock
+     - Every controller output is registered, so standby acts on a clock edge, and with the clock running the 34 flops draw 2 to 10 uA of dvdd that the d_cosim controller never shows.
+     - blocks a standby row
+     - Open: the controller gates its own clock in standby, and dvdd's standby current comes from the routed controller's power report.
+     - not built
+   * - Start-up latch
+     - The bias's start-up latch cannot be re-armed for a wake: left alone the core stays off, pulled low its kick device pushes about 10 uA.
+     - blocks the wake
+     - Open: a device off in standby in the kick path, or a re-arm pulse at wake, with every bias line at its rail in standby.
+     - not built
+   * - Standby at reset
+     - stby high at reset release makes the search pin at 0 or 31 with the bias off, kept since no recalibration follows.
+     - blocks calibration
+     - Open: calibration waits for stby low and restarts if stby comes during it; a stby inside a conversion takes effect at E24; the wake wait is counted in time.
+     - not built
+   * - Listing the drawn channel
+     - Listing only the drawn channel_analog would move ten locked rows of the block benches back to schematics and leave dac_c1_small caught by nothing.
+     - blocks rows
+     - Open: each block keeps its own layout key for the block benches, and channel_analog is listed for the whole-channel benches.
+     - not built
+   * - Drift and wake run cost
+     - A transistor drift bench and a wake bench with mismatch samples would add about 90 CPU-minutes.
+     - blocks CI time
+     - The drift row is the model's (model_drift), and the two-temperature transient is ``make drift``, outside CI, recorded once. The wake's half stays open with standby: it is shown in the channel bench at nominal.
+     - model_drift; doc/notes/drift.md
