@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include logic/Makefile
 
-.PHONY: all venv stimulus layout plots datasheet flow test demo check signoff crossings slow-clock clean
+.PHONY: all venv stimulus layout plots datasheet flow test demo check signoff crossings slow-clock drift clean
 
 all: venv logic layout
 
@@ -102,6 +102,25 @@ slow-clock: venv logic layout
 	@status=0; signoff sim crossings/slow_clock.toml channel_2mhz --corner tt --samples 0 --out build/slow_clock/run \
 	  > build/slow_clock/channel_2mhz-tt.log 2>&1 || status=1; \
 	cat build/slow_clock/channel_2mhz-tt.log; exit $$status
+
+# Calibration at one end of -20 to 85 C and conversion at the other, mismatch samples on transistors (outside CI)
+# signoff runs one sample at a time (-j 1), and each sample runs its decks two at a time. DRIFT_SAMPLES=0
+# runs the corner once without mismatch.
+DRIFT_CORNERS := tt ss_cold
+DRIFT_SAMPLES := 10
+DRIFT_RECORDS := $(if $(filter 0,$(DRIFT_SAMPLES)),1,$(DRIFT_SAMPLES))
+
+drift: venv logic layout
+	@mkdir -p build/drift
+	@status=0; for corner in $(DRIFT_CORNERS); do \
+	  echo "drift: $$corner, --samples $(DRIFT_SAMPLES)"; \
+	  signoff sim crossings/drift.toml drift --corner $$corner --samples $(DRIFT_SAMPLES) -j 1 \
+	    --out build/drift/$$corner > build/drift/$$corner.log 2>&1 || status=1; \
+	  grep -E "^row " build/drift/$$corner.log; \
+	  $(PYTHON) scripts/drift.py summary build/drift/$$corner --samples $(DRIFT_RECORDS) \
+	    > build/drift/$$corner-summary.log 2>&1 || status=1; \
+	  cat build/drift/$$corner-summary.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

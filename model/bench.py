@@ -25,6 +25,9 @@ STATIC_CODES = (0, 8, 16, 24, 31)
 # Slow conversions of the switch-charge run: both references, transfer steps from -0.175 to +0.6 V
 CHARGE_CONVERSIONS = ((1.9, 31), (1.5, 7))
 
+# Ends of the temperature range for the drift at a held trim code
+DRIFT_ENDS = (("cold", -20.0), ("hot", 85.0))
+
 FAILURES = (spice.SimulationError, follower.ModelError, dac.DacError, noise.NoiseError, NetlistError)
 
 
@@ -40,13 +43,15 @@ class Calibration:
     margin_mv: float
 
 
+def offset_mv(model, level):
+    """fo - vin in mV at one level, against the trim code and the half unit."""
+    return lambda code, half: model.offset(level, code, half) * 1e3
+
+
 def calibrate(model, converter, vl, vh, capacitance, comparator_offset_mv=0.0):
     """The controller's search on the model's own offset at the level that the calibration loads."""
     level = converter.mid_scale(vl, vh, capacitance)
-
-    def offset_of(code, half):
-        return model.offset(level, code, half) * 1e3
-
+    offset_of = offset_mv(model, level)
     trace = []
     code = search(offset_of, comparator_offset_mv, trace)
     margin = min(abs(offset_of(trial, True) - comparator_offset_mv) for trial, _ in trace)
@@ -63,6 +68,24 @@ def conversions(model, converter, codes, vl, vh, trim, start):
         rows.append({"code": code, "vin": vin, "out": out, "ideal": dac.ideal_level(code, vl, vh)})
         previous = vin
     return rows
+
+
+def drift(cold, hot, level, code):
+    """Move of the offset at a held trim code from the cold to the hot end, and the code that each end's
+    search finds. cold and hot are (temperature, follower) pairs."""
+    (cold_temperature, cold_model), (hot_temperature, hot_model) = cold, hot
+    if hot_temperature <= cold_temperature:
+        raise ValueError(f"the hot end ({hot_temperature:g} C) does not lie above the cold end ({cold_temperature:g} C)")
+    figures = {"drift_code_held": code}
+    for name, model in (("cold", cold_model), ("hot", hot_model)):
+        offset_of = offset_mv(model, level)
+        figures[f"drift_offset_{name}_mv"] = offset_of(code, False)
+        figures[f"drift_raw_{name}_mv"] = offset_of(MID_CODE, False)
+        figures[f"drift_code_{name}"] = search(offset_of)
+    signed = figures["drift_offset_hot_mv"] - figures["drift_offset_cold_mv"]
+    figures.update({"drift_mv": abs(signed), "drift_signed_mv": signed,
+                    "drift_uv_per_k": signed * 1e3 / (hot_temperature - cold_temperature)})
+    return figures
 
 
 def monotonic(levels):
@@ -92,8 +115,12 @@ def build_follower(tables, curves):
         voltage, current, shifted = curves[f"trim_{name}"]
         if len(voltage) != len(base_voltage) or not np.allclose(voltage, base_voltage):
             raise follower.ModelError(f"trim group {name} was swept over other voltages than the all-off sweep")
-        return follower.Source(voltage, np.asarray(current) - base_current, np.asarray(shifted) - base_shifted,
-                               blocks.GATE_SHIFT, name=f"trim_{name}")
+        if (shifted is None) != (base_shifted is None):
+            raise follower.ModelError(f"trim group {name} and the all-off sweep differ in their gate shift")
+        if shifted is not None:
+            shifted = np.asarray(shifted) - base_shifted
+        return follower.Source(voltage, np.asarray(current) - base_current, shifted, blocks.GATE_SHIFT,
+                               name=f"trim_{name}")
 
     trim = follower.TrimDac({name: group(name) for name in blocks.TRIM_GROUPS}, source("trim_base"))
     return follower.Follower(follower.PairDevice(*tables["m1"], name="M1"), follower.Diode(*tables["m2"], name="M2"),
@@ -199,22 +226,47 @@ def run(figures):
     figures["agree_signed_mv"] = signed
 
 
+def follower_runs(corner, dvdd, roles, sweeps=None, where=""):
+    """Bias levels, pair devices, sources and trim groups: the follower, the bias levels and the switch."""
+    folder = corner.folder
+    progress(f"bias levels{where}")
+    spice.run(blocks.bias_deck(corner, dvdd), folder)
+    bias = blocks.read_bias(folder)
+
+    progress(f"pair devices{where}")
+    spice.run(blocks.pairs_deck(corner, roles, sweeps), folder)
+    tables = blocks.read_pairs(folder)
+    progress(f"sources, sinks and trim groups{where}")
+    sources_log = spice.run(blocks.sources_deck(corner, roles, bias, sweeps), folder)
+    values, curves = blocks.read_sources(folder, sources_log, sweeps)
+    return build_follower(tables, curves), bias, values
+
+
+def model_drift(corner, dvdd, roles, model, calibration):
+    """The follower's block runs again at each end of the temperature range, the trim held at the code
+    found at the corner's own temperature.
+
+    The offset alone needs no gate shift and only the neighbourhood of the operating point, so these
+    runs sweep less than the corner's own: about a third of their time.
+    """
+    sweeps = blocks.Sweeps.around(model.solve(calibration.level, calibration.code), corner.vdd)
+    ends = []
+    for name, temperature in DRIFT_ENDS:
+        end = corner.at_temperature(temperature, f"drift_{name}")
+        ends.append((temperature, follower_runs(end, dvdd, roles, sweeps, f" at {temperature:g} C")[0]))
+    found = drift(*ends, calibration.level, calibration.code)
+    progress(f"drift at trim code {calibration.code} held: {found['drift_offset_cold_mv']:+.3f} mV at "
+             f"{DRIFT_ENDS[0][1]:g} C, {found['drift_offset_hot_mv']:+.3f} mV at {DRIFT_ENDS[1][1]:g} C, "
+             f"move {found['drift_signed_mv']:+.3f} mV ({found['drift_uv_per_k']:+.2f} uV/K); the search finds "
+             f"code {found['drift_code_cold']} cold and {found['drift_code_hot']} hot")
+    return found
+
+
 def model_runs(corner, dvdd, root, figures):
     folder = corner.folder
     roles = follower_roles(read_follower(corner.netlist))
     wires = blocks.channel_wires(root)
-
-    progress("bias levels")
-    spice.run(blocks.bias_deck(corner, dvdd), folder)
-    bias = blocks.read_bias(folder)
-
-    progress("pair devices")
-    spice.run(blocks.pairs_deck(corner, roles), folder)
-    tables = blocks.read_pairs(folder)
-    progress("sources, sinks and trim groups")
-    sources_log = spice.run(blocks.sources_deck(corner, roles, bias), folder)
-    values, curves = blocks.read_sources(folder, sources_log)
-    model = build_follower(tables, curves)
+    model, bias, values = follower_runs(corner, dvdd, roles)
 
     progress("DAC hold node")
     capacitance_log = spice.run(blocks.dac_capacitance_deck(corner, wires, dvdd), folder)
@@ -260,6 +312,9 @@ def model_runs(corner, dvdd, root, figures):
     def errors_at(trim):
         sequence = conversions(model, converter, STATIC_CODES, VL, VH_STATIC, trim, static.level)
         return [(row["out"] - row["vin"]) * 1e3 for row in sequence]
+
+    # Drift at the static calibration's level and code
+    figures.update(model_drift(corner, dvdd, roles, model, static))
 
     # Noise at mid-scale
     point = model.solve(static.level, static.code)

@@ -1,6 +1,7 @@
 # Block runs for the model
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,11 @@ SETTLE_WAIT = 1.5e-6
 LAST_WAIT = 2e-6
 READ_SPACING = 0.25e-6
 
+# Drift runs: sweeps around the corner's own operating point, spans either side
+DRIFT_VSG_SPAN = 0.3
+DRIFT_VSD_SPAN = 0.4
+DRIFT_NODE_SPAN = 0.4
+
 OPTIONS_DC = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
 
 # The bias block's vbp filter node carries no DC current, and without a shunt the operating point
@@ -58,6 +64,35 @@ class Corner:
                         f".control\nset wr_singlescale\nset wr_vecnames\n{control}\necho \"{spice.DONE}\"\n.endc\n.end\n")
         return path
 
+    def at_temperature(self, temperature, name):
+        """The same corner at another temperature, with its own header and folder."""
+        try:
+            text = Path(self.header).read_text()
+        except OSError as error:
+            raise spice.SimulationError(f"cannot read the header {self.header}: {error}") from error
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(header_at(text, temperature))
+        return replace(self, folder=folder, header=str(header), temperature=float(temperature))
+
+
+def header_at(text, temperature):
+    """A header with its one .temp line set to another temperature.
+
+    An option that sets the temperature as well would win over the new line, so it fails too.
+    """
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".temp"]
+    if len(found) != 1:
+        raise spice.SimulationError(f"the header holds {len(found)} .temp lines, not one")
+    for line in lines:
+        words = line.lower().replace("=", " = ").split()
+        if words[:1] and words[0].startswith(".option") and "temp" in words:
+            raise spice.SimulationError(f"the header sets the temperature in an option as well: '{line.strip()}'")
+    lines[found[0]] = f".temp {temperature:g}"
+    return "\n".join(lines) + "\n"
+
 
 def fixture(devices, prefix, nets):
     return "\n".join(device.instance(prefix, nets) for device in devices)
@@ -68,10 +103,56 @@ def sweep(start, stop, step):
     return start, start + count * step, step
 
 
+def window(centre, span, whole):
+    """The part of a sweep within span of a centre, on the sweep's own points."""
+    start, stop, step = whole
+    first = max(0, math.floor(round((centre - span - start) / step, 6)))
+    last = min(int(round((stop - start) / step)), math.ceil(round((centre + span - start) / step, 6)))
+    if last - first < 3:
+        raise spice.SimulationError(f"a window of {span:g} V around {centre:.3f} V leaves fewer than four points "
+                                    f"of the sweep from {start:g} to {stop:g} V")
+    return round(start + first * step, 9), round(start + last * step, 9), step
+
+
+@dataclass(frozen=True)
+class Sweeps:
+    """Ranges of the follower's block runs as (start, stop, step), and whether the sources also run at
+    a gate shift, which only the noise needs."""
+    vsg: dict  # m1 to m4
+    vsd: dict  # m1, m3
+    drain: dict  # pa, po, nc, trim
+    gate_shift: bool = True
+
+    @classmethod
+    def whole(cls, vdd):
+        vsg = sweep(VSG_START, VSG_STOP, VSG_STEP)
+        vsd = sweep(VSD_START, vdd + 0.1, VSD_STEP)
+        return cls({name: vsg for name in ("m1", "m2", "m3", "m4")}, {"m1": vsd, "m3": vsd},
+                   {"pa": sweep(1.0, vdd - 0.05, SOURCE_STEP), "po": sweep(0.8, vdd - 0.1, SOURCE_STEP),
+                    "nc": sweep(0.05, 1.6, SOURCE_STEP), "trim": sweep(0.3, 2.2, SOURCE_STEP)})
+
+    @classmethod
+    def around(cls, point, vdd):
+        """Narrow sweeps for the DC offset alone, around each device's operating point."""
+        whole = cls.whole(vdd)
+        vsg = {"m1": point.a - point.vin, "m2": point.a - point.b, "m3": point.fo - point.c, "m4": point.b - point.c}
+        vsd = {"m1": point.a, "m3": point.fo}
+        nodes = {"pa": point.a, "po": point.fo, "nc": point.c, "trim": point.b}
+        return cls({name: window(value, DRIFT_VSG_SPAN, whole.vsg[name]) for name, value in vsg.items()},
+                   {name: window(value, DRIFT_VSD_SPAN, whole.vsd[name]) for name, value in vsd.items()},
+                   {name: window(value, DRIFT_NODE_SPAN, whole.drain[name]) for name, value in nodes.items()},
+                   gate_shift=False)
+
+
+def shifts_of(sweeps):
+    return (0.0, GATE_SHIFT) if sweeps.gate_shift else (0.0,)
+
+
 # Pair devices
 
-def pairs_deck(corner, roles):
+def pairs_deck(corner, roles, sweeps=None):
     """M1 and M3 over Vsg and Vsd with the drain on vss, M2 and M4 as diodes."""
+    sweeps = sweeps or Sweeps.whole(corner.vdd)
     body = [OPTIONS_DC]
     body.append("* followers, drain on vss, bulk on the source")
     body.append("Vm1_sd m1_source 0 dc 2.5\nVm1_sg m1_source m1_gate dc 1.0")
@@ -83,17 +164,15 @@ def pairs_deck(corner, roles):
     body.append(fixture(roles["M2"], "m2", {"a": "m2_source", "b": "0"}))
     body.append("Vm4 m4_source 0 dc 1.0")
     body.append(fixture(roles["M4"], "m4", {"b": "m4_source", "c": "0"}))
-    vsg = "%g %g %g" % sweep(VSG_START, VSG_STOP, VSG_STEP)
-    vsd = "%g %g %g" % sweep(VSD_START, corner.vdd + 0.1, VSD_STEP)
     control = []
     for name in ("m1", "m3"):
         control.append(f"echo \"model-deck: {name} over Vsg and Vsd\"")
-        control.append(f"dc V{name}_sg {vsg} V{name}_sd {vsd}")
+        control.append(f"dc V{name}_sg %g %g %g V{name}_sd %g %g %g" % (sweeps.vsg[name] + sweeps.vsd[name]))
         control.append(f"let vsg = v({name}_source) - v({name}_gate)\nlet vsd = v({name}_source)\n"
                        f"let current = -i(V{name}_sd)\nwrdata {name}.dat vsg vsd current")
     for name in ("m2", "m4"):
         control.append(f"echo \"model-deck: {name} as a diode\"")
-        control.append(f"dc V{name} {vsg}")
+        control.append(f"dc V{name} %g %g %g" % sweeps.vsg[name])
         control.append(f"let vsg = v({name}_source)\nlet current = -i(V{name})\nwrdata {name}.dat vsg current")
     return corner.deck("pairs", "model pair devices", "\n".join(body), "\n".join(control))
 
@@ -124,13 +203,14 @@ def grid_table(outer, inner, values, name):
 
 # Sources and sinks at the bias block's lines
 
-def sources_deck(corner, roles, bias):
+def sources_deck(corner, roles, bias, sweeps=None):
     """Pa, Po, Nc, the trim DAC with every group off and each trim group against their drain voltage, at vbp
     and vbn and at a small gate shift.
 
     The lines are held at the bias block's levels, which the gates do not load at DC.
     """
     vdd = corner.vdd
+    sweeps = sweeps or Sweeps.whole(vdd)
     body = [OPTIONS_DC, f"Vdd vdd 0 {vdd}", f"Vbp vbp 0 dc {bias['vbp']:.12g}", f"Vbn vbn 0 dc {bias['vbn']:.12g}"]
     body.append("* sources and sink, gate through a shift source")
     body.append("Vpa_shift pa_gate vbp dc 0\nVpa_drain pa_drain 0 dc 2.9")
@@ -150,13 +230,14 @@ def sources_deck(corner, roles, bias):
     body.append("Xswitch switch_in switch_out vdd 0 vdd 0 line_switch")
 
     ranges = {
-        "pa": ("Vpa_drain", sweep(1.0, vdd - 0.05, SOURCE_STEP), "i(Vpa_drain)", "pa_drain"),
-        "po": ("Vpo_drain", sweep(0.8, vdd - 0.1, SOURCE_STEP), "i(Vpo_drain)", "po_drain"),
-        "nc": ("Vnc_drain", sweep(0.05, 1.6, SOURCE_STEP), "-i(Vnc_drain)", "nc_drain"),
+        "pa": ("Vpa_drain", sweeps.drain["pa"], "i(Vpa_drain)", "pa_drain"),
+        "po": ("Vpo_drain", sweeps.drain["po"], "i(Vpo_drain)", "po_drain"),
+        "nc": ("Vnc_drain", sweeps.drain["nc"], "-i(Vnc_drain)", "nc_drain"),
     }
+    trim_range = "dc Vtrim_out %g %g %g" % sweeps.drain["trim"]
     shifts = {"pa": "Vpa_shift", "po": "Vpo_shift", "nc": "Vnc_shift"}
     control = ["op", "let switch_ohm = (v(switch_in) - v(switch_out))/1u", "print switch_ohm"]
-    for index, shift in enumerate((0.0, GATE_SHIFT)):
+    for index, shift in enumerate(shifts_of(sweeps)):
         for name, (source, grid, current, node) in ranges.items():
             control.append(f"echo \"model-deck: {name}, gate shift {shift * 1e3:g} mV\"")
             control.append(f"alter {shifts[name]} dc = {shift}")
@@ -165,12 +246,12 @@ def sources_deck(corner, roles, bias):
             control.append(f"alter {shifts[name]} dc = 0")
         control.append(f"alter Vtrim_shift dc = {shift}")
         control.append(f"echo \"model-deck: trim groups off, gate shift {shift * 1e3:g} mV\"")
-        control.append("dc Vtrim_out %g %g %g" % sweep(0.3, 2.2, SOURCE_STEP))
+        control.append(trim_range)
         control.append(f"let voltage = v(trim_out)\nlet current = -i(Vtrim_out)\nwrdata trim_base_{index}.dat voltage current")
         for group in TRIM_GROUPS:
             control.append(f"echo \"model-deck: trim group {group}, gate shift {shift * 1e3:g} mV\"")
             control.append(f"alter Vtrim_{group} dc = {vdd}")
-            control.append("dc Vtrim_out %g %g %g" % sweep(0.3, 2.2, SOURCE_STEP))
+            control.append(trim_range)
             control.append(f"let voltage = v(trim_out)\nlet current = -i(Vtrim_out)\n"
                            f"wrdata trim_{group}_{index}.dat voltage current")
             control.append(f"alter Vtrim_{group} dc = 0")
@@ -178,15 +259,20 @@ def sources_deck(corner, roles, bias):
     return corner.deck("sources", "model sources, sinks and trim groups", "\n".join(body), "\n".join(control))
 
 
-def read_sources(folder, log):
+def read_sources(folder, log, sweeps=None):
+    """Each source's (drain voltage, current, current at the gate shift), the last None without the shift."""
     folder = Path(folder)
     values = spice.read_values(log, ["switch_ohm"])
+    count = 2 if sweeps is None else len(shifts_of(sweeps))
     curves = {}
     for name in ("pa", "po", "nc", "trim_base") + tuple(f"trim_{group}" for group in TRIM_GROUPS):
         pair = []
-        for index in (0, 1):
+        for index in range(count):
             columns = spice.read_columns(folder / f"{name}_{index}.dat", ["voltage", "current"])
             pair.append((columns["voltage"], columns["current"]))
+        if count == 1:
+            curves[name] = (pair[0][0], pair[0][1], None)
+            continue
         if not np.allclose(pair[0][0], pair[1][0]):
             raise spice.SimulationError(f"{name}: the two gate shifts were swept over different voltages")
         curves[name] = (pair[0][0], pair[0][1], pair[1][1])
@@ -496,16 +582,17 @@ def read_follower_noise(folder, log):
 
 # Transistor reference: the static bench's own sequence
 
-def static_deck(corner, root):
-    """benches/static.spice with its includes inlined, $ROOT filled in and the corner's cells."""
-    text = inline(root / "benches" / "static.spice", root)
+def static_deck(corner, root, bench="static", parameters=""):
+    """benches/static.spice, or another bench of the static sequence, with its includes inlined, $ROOT filled
+    in, the corner's cells and any parameter lines after the header."""
+    text = inline(root / "benches" / f"{bench}.spice", root)
     title, _, rest = text.partition("\n")
     vvp = root / "build" / "logic" / "sabuf_ctrl.vvp"
     if not vvp.is_file():
         raise spice.SimulationError(f"{vvp} is missing; make logic builds it")
-    path = corner.folder / "static" / "static.sp"
+    path = corner.folder / bench / f"{bench}.sp"
     path.parent.mkdir(exist_ok=True)
-    path.write_text(f"{title}\n{spice.header_lines(corner.header, corner.netlist)}{rest}")
+    path.write_text(f"{title}\n{spice.header_lines(corner.header, corner.netlist)}{parameters}{rest}")
     return path
 
 

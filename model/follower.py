@@ -74,13 +74,18 @@ class Diode:
 
 
 class Source:
-    """Current of a source or sink against its drain node, and against a small shift of its gate."""
+    """Current of a source or sink against its drain node, and against a small shift of its gate.
+
+    A source swept without the gate shift (shifted None) has no transconductance.
+    """
 
     def __init__(self, voltage, current, shifted, shift, name="source"):
         self.name = name
         self.range = (voltage[0], voltage[-1])
         self.spline = CubicSpline(voltage, current)
-        self.gate_spline = CubicSpline(voltage, (np.asarray(shifted) - np.asarray(current)) / shift)
+        self.gate_spline = None
+        if shifted is not None:
+            self.gate_spline = CubicSpline(voltage, (np.asarray(shifted) - np.asarray(current)) / shift)
 
     def check(self, voltage):
         if not self.range[0] <= voltage <= self.range[1]:
@@ -98,6 +103,8 @@ class Source:
     def transconductance(self, voltage):
         """Change of current with the gate line."""
         self.check(voltage)
+        if self.gate_spline is None:
+            raise ModelError(f"{self.name} was swept without a gate shift, so it has no transconductance")
         return float(self.gate_spline(voltage))
 
 

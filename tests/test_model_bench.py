@@ -5,7 +5,7 @@ import pytest
 
 import post
 from measure import MeasureError
-from model.bench import Calibration, agreement, calibrate, conversions, monotonic
+from model.bench import Calibration, agreement, calibrate, conversions, drift, monotonic
 from model.calibration import LinearTrim
 from model.dac import Capacitance, Dac, ideal_level
 import schedule
@@ -67,6 +67,38 @@ def test_calibration_runs_the_search_on_the_model(raw, code):
 
 def test_comparator_offset_moves_the_code():
     assert calibrate(LineModel(0.0, 1.0), FixedLoad(1.6), 1.3, 1.9, None, comparator_offset_mv=2.0).code == 18
+
+
+def test_drift_of_a_known_follower_rising():
+    found = drift((-20.0, LineModel(-1.0, 1.1)), (85.0, LineModel(1.1, 1.1)), 1.6, 17)
+    assert found["drift_offset_cold_mv"] == pytest.approx(0.1)
+    assert found["drift_offset_hot_mv"] == pytest.approx(2.2)
+    assert found["drift_signed_mv"] == pytest.approx(2.1)
+    assert found["drift_mv"] == pytest.approx(2.1)
+    assert found["drift_uv_per_k"] == pytest.approx(20.0)
+    assert (found["drift_raw_cold_mv"], found["drift_raw_hot_mv"]) == pytest.approx((-1.0, 1.1))
+    assert (found["drift_code_cold"], found["drift_code_hot"], found["drift_code_held"]) == (17, 15, 17)
+
+
+def test_drift_of_a_known_follower_falling():
+    found = drift((-20.0, LineModel(1.1, 1.1)), (85.0, LineModel(-1.0, 1.1)), 1.6, 17)
+    assert found["drift_signed_mv"] == pytest.approx(-2.1)
+    assert found["drift_mv"] == pytest.approx(2.1)
+    assert found["drift_uv_per_k"] == pytest.approx(-20.0)
+    assert (found["drift_code_cold"], found["drift_code_hot"]) == (15, 17)
+
+
+def test_drift_holds_the_code_at_both_ends():
+    # the same raw offset with unequal steps: only the held code shows the move
+    found = drift((-20.0, LineModel(0.0, 1.0)), (85.0, LineModel(0.0, 1.5)), 1.6, 20)
+    assert (found["drift_offset_cold_mv"], found["drift_offset_hot_mv"]) == pytest.approx((4.0, 6.0))
+    assert found["drift_signed_mv"] == pytest.approx(2.0)
+    assert found["drift_raw_hot_mv"] - found["drift_raw_cold_mv"] == pytest.approx(0.0)
+
+
+def test_drift_with_the_ends_swapped_fails():
+    with pytest.raises(ValueError):
+        drift((85.0, LineModel(0.0, 1.0)), (-20.0, LineModel(0.0, 1.0)), 1.6, 16)
 
 
 def test_ideal_channel_converts_to_the_dac_equation():

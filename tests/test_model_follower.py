@@ -73,6 +73,14 @@ def test_source_slopes():
     assert sink.current(2.0) == pytest.approx(BIAS + 1e-7, rel=1e-9)
 
 
+def test_source_without_a_gate_shift_has_no_transconductance():
+    current = BIAS + 0 * DRAIN
+    sink = Source(DRAIN, current, None, 1e-3, name="sink")
+    assert sink.current(1.0) == pytest.approx(BIAS)
+    with pytest.raises(ModelError, match="gate shift"):
+        sink.transconductance(1.0)
+
+
 def test_point_outside_a_sweep_fails():
     with pytest.raises(ModelError):
         pair().current(1.7, 2.0)
