@@ -31,19 +31,16 @@ def progress(text):
 
 @dataclass(frozen=True)
 class Reading:
-    """One static sequence: the code in the trim's inputs, far - vin at each code and the offset before trim, in mV."""
+    """One static sequence: the code in the trim's inputs, far - vin at each code, the offset before trim and the
+    error at code 31 minus that at code 0, in mV."""
     code: int
     errors_mv: tuple
     raw_mv: float
+    gain_mv: float
 
     @property
     def error_mv(self):
         return abs(worst(self.errors_mv))
-
-    @property
-    def gain_mv(self):
-        """Error at code 31 minus that at code 0."""
-        return self.errors_mv[-1] - self.errors_mv[0]
 
 
 def read_static(folder):
@@ -54,7 +51,8 @@ def read_static(folder):
     table = read_table(Path(folder) / "wave.dat", post.COLUMNS)
     figures = post.static(table, plan)
     errors = post.static_errors(table, plan)
-    return Reading(int(figures["trim_code"]), tuple(error * 1e3 for error in errors), figures["offset_raw_mv"])
+    return Reading(int(figures["trim_code"]), tuple(error * 1e3 for error in errors), figures["offset_raw_mv"],
+                   figures["gain_mv"])
 
 
 def other(end):

@@ -10,9 +10,10 @@ import pytest
 
 import drift
 import post
+import schedule
 from drift import FIGURES, Reading
 from measure import MeasureError
-from test_post import synthetic
+from test_post import last_transfer, synthetic
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "drift.py"
@@ -35,6 +36,18 @@ def test_static_record_gives_its_code_errors_and_raw_offset(tmp_path):
     assert reading.errors_mv == pytest.approx([1.5] * 5, abs=1e-3)
     assert reading.raw_mv == pytest.approx(-4.0, abs=1e-3)
     assert reading.error_mv == pytest.approx(1.5, abs=1e-3)
+    assert reading.gain_mv == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, last", [(-1.2e-3, 0.4e-3), (0.4e-3, -1.2e-3)])
+def test_static_record_gives_the_gain_with_its_sign(tmp_path, first, last):
+    table = synthetic(CODES)
+    split = table["time"] > last_transfer(0) + schedule.READ_DELAY + 0.1e-6
+    table["far"] = table["far"] + np.where(split, last, first)
+    reading = drift.read_static(write_wave(tmp_path, table))
+    assert reading.errors_mv[0] == pytest.approx(first * 1e3, abs=1e-3)
+    assert reading.gain_mv == pytest.approx((last - first) * 1e3, abs=1e-3)
+    assert reading.error_mv == pytest.approx(1.2, abs=1e-3)
 
 
 def test_missing_static_record_fails(tmp_path):
@@ -59,19 +72,15 @@ def test_static_record_of_a_short_run_fails(tmp_path):
         drift.read_static(tmp_path)
 
 
-def test_reading_takes_the_worst_error_and_the_gain_with_signs():
-    reading = Reading(16, (1.0, 0.5, 0.0, -0.5, -2.5), 0.3)
-    assert reading.error_mv == pytest.approx(2.5)
-    assert reading.gain_mv == pytest.approx(-3.5)
-    rising = Reading(16, (-2.5, -0.5, 0.0, 0.5, 1.0), 0.3)
-    assert rising.error_mv == pytest.approx(2.5)
-    assert rising.gain_mv == pytest.approx(3.5)
+@pytest.mark.parametrize("errors", [(1.0, 0.5, 0.0, -0.5, -2.5), (-2.5, -0.5, 0.0, 0.5, 1.0), (0.0, 2.5, 0.0, 1.0, 0.0)])
+def test_reading_takes_the_error_of_largest_magnitude(errors):
+    assert Reading(16, errors, 0.3, 0.0).error_mv == pytest.approx(2.5)
 
 
 def reading(code, error, raw=0.0, gain=0.0):
     """A reading whose errors step from error - gain/2 at code 0 to error + gain/2 at code 31."""
     errors = tuple(error + gain * (level / 31 - 0.5) for level in CODES)
-    return Reading(code, errors, raw)
+    return Reading(code, errors, raw, errors[-1] - errors[0])
 
 
 def test_sample_figures_of_known_readings():
