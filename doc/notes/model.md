@@ -19,6 +19,8 @@ M1 and M3 carry their own Vsd (their drains are on vss), so channel-length modul
 
 **Calibration.** The model loads mid-scale as the controller does (reset, C1 at VH, one transfer, p2 open) with the vin capacitance that the enabled comparator gives, and runs model.calibration.search on its own offset at that level, in mV.
 
+**Drift.** The trim is searched once, so the model also gives the offset's move with temperature at a held code. After the calibration at the corner's own temperature, the bias, pair and source runs are made again at -20 C and at 85 C, each in a copy of the corner's header with its one .temp line rewritten, with the corner's process, supply, seed and cell netlist. Each end builds its own follower, and the bench takes the offset at the mid-scale level that the calibration loads at VH 1.9 V, with the trim held at the code found at the corner's temperature and the half unit off. drift_mv is |offset(85 C) - offset(-20 C)|. A header with no .temp line, more than one, or an option that sets the temperature fails the bench.
+
 **Noise.** After a conversion vin floats on C1, C2 and its load, and M1's gate charge follows node a. vin therefore moves by k v_a, where
 
     k = C_g / (C_meas + C_g A)
@@ -43,6 +45,9 @@ Each run writes its deck and data in the bench's run folder and includes the cor
 | follower_noise.sp | DAC holding vin through 1 GH, follower, trim at the model's code, comparator parked, line switch open, ideal bias levels, M1 alone at the operating point | S_fo, C_meas, A, C_g |
 | bias_noise.sp | bias block loaded as in the channel, with a noiseless probe of G_p v_bp + G_n v_bn | S_bias, and the noise of each line |
 | static/static.sp | benches/static.spice with its includes filled in | far - vin at codes 0, 8, 16, 24 and 31, and the trim code, on transistors |
+| drift_cold/, drift_hot/ | header.spice with .temp -20 or 85, then bias.sp, pairs.sp and sources.sp again | the follower at each end of the temperature range |
+
+The drift runs need the DC offset alone, so they sweep only the neighbourhood of the corner's operating point (Vsg within 0.3 V, Vsd within 0.4 V, each source's drain within 0.4 V, on the same grid points) and skip the sources' gate shift, which only the noise uses. They take about 2 s of CPU at each end where the full runs take about 7 s. At tt on the follower of commit 73e0b1c the narrow and the full sweeps gave the same offsets at codes 0, 15, 16, 17 and 31 to better than 1 nV at -20, 27 and 85 C.
 
 The reset and transfer charges are taken against the step that the switch sees, because most of them is the follower's kick through M1's gate that the opening switch stores. The kick decays with a time constant near 0.5 us, so each vin reading is the limit of three reads 0.25 us apart, taken as a single exponential.
 
@@ -60,6 +65,9 @@ It needs build/logic/sabuf_ctrl.vvp (make logic) and the extracted follower (mak
 | monotonic | 1 where the 32 levels rise with every code at both VH 1.5 V and VH 1.9 V |
 | noise_uv | far-end noise from 1 kHz to 10 MHz |
 | agree_mv | largest model-minus-transistor difference of far - vin over codes 0, 8, 16, 24 and 31 at VH 1.9 V, with the model at the transistors' trim code |
+| drift_mv | move of the offset from -20 to 85 C at the calibration's mid-scale level and trim code (row model_drift) |
+
+With the drift it also prints drift_signed_mv (85 C minus -20 C), drift_uv_per_k, the offset at the held code at each end (drift_offset_cold_mv, drift_offset_hot_mv), the offset at code 16 at each end (drift_raw_cold_mv, drift_raw_hot_mv), the held code and the code that the search finds at each end (drift_code_held, drift_code_cold, drift_code_hot). drift.md compares them with the whole channel on transistors.
 
 It also prints the trim code of each side, the offset before trim, the trim step, C1, the vin capacitances, k, the gains and each part of the noise. The run folder keeps model_levels.csv (the 32 levels and errors at both references), codes.csv (the 32 levels at VH 1.5 V alone, for the datasheet's transfer plot) and model_noise.csv (the far-end density and its parts).
 
