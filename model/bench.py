@@ -313,6 +313,14 @@ def model_runs(corner, dvdd, root, figures):
         sequence = conversions(model, converter, STATIC_CODES, VL, VH_STATIC, trim, static.level)
         return [(row["out"] - row["vin"]) * 1e3 for row in sequence]
 
+    # Gain error and its parts at the static calibration's code
+    low, high = wide[0]["vin"], wide[-1]["vin"]
+    total, parts = follower.gain_parts(model, low, high, static.code)
+    figures["gain_mv"] = total * 1e3
+    figures.update({f"gain_{name}_mv": part * 1e3 for name, part in parts.items()})
+    progress(f"gain error, code 31 minus code 0, {total * 1e3:+.3f} mV: "
+             + ", ".join(f"{name} {part * 1e3:+.3f}" for name, part in parts.items()))
+
     # Drift at the static calibration's level and code
     figures.update(model_drift(corner, dvdd, roles, model, static))
 

@@ -1,6 +1,6 @@
 # Follower DC model
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
@@ -210,3 +210,68 @@ class Follower:
     def trim_offsets(self, vin, half=False):
         """Offset at every trim code, at one input level."""
         return np.array([self.offset(vin, code, half) for code in range(CODES)])
+
+
+# Gain error and its parts
+
+class HeldSource:
+    """A source whose current stays at its value at one drain voltage."""
+
+    def __init__(self, source, voltage):
+        self.source = source
+        self.voltage = voltage
+        self.name = f"{source.name} held at {voltage:.3f} V"
+        self.range = source.range
+
+    def current(self, voltage):
+        self.source.check(voltage)
+        return self.source.current(self.voltage)
+
+    def conductance(self, voltage):
+        return 0.0
+
+    def transconductance(self, voltage):
+        return self.source.transconductance(self.voltage)
+
+
+class HeldPair:
+    """A follower device whose current takes its Vsd at one value, whatever its source node."""
+
+    def __init__(self, device, vsd):
+        self.device = device
+        self.vsd = vsd
+
+    def current(self, vsg, vsd):
+        return self.device.current(vsg, self.vsd)
+
+
+GAIN_PARTS = ("nc", "pa", "po", "trim", "m1", "m3")
+
+
+def gain_error(model, low, high, code):
+    """fo - vin at the high level minus that at the low level, in volts."""
+    return model.offset(high, code) - model.offset(low, code)
+
+
+def gain_parts(model, low, high, code):
+    """The gain error, and the share of it that each device's drain voltage gives.
+
+    Each part is the gain error less that of the same follower with one device's current held at its
+    value at the middle level: a source at its drain node there, M1 and M3 at their Vsd there.
+    """
+    total = gain_error(model, low, high, code)
+    point = model.solve(0.5 * (low + high), code)
+    held = {
+        "nc": {"nc": HeldSource(model.nc, point.c)},
+        "pa": {"pa": HeldSource(model.pa, point.a)},
+        "po": {"po": HeldSource(model.po, point.fo)},
+        "trim": {"trim": TrimDac({name: HeldSource(group, point.b) for name, group in model.trim.groups.items()},
+                                 HeldSource(model.trim.base, point.b) if model.trim.base else None)},
+        "m1": {"m1": HeldPair(model.m1, point.a)},
+        "m3": {"m3": HeldPair(model.m3, point.fo)},
+    }
+    parts = {}
+    for name in GAIN_PARTS:
+        other = replace(model, **held[name])
+        parts[name] = total - gain_error(other, low, high, code)
+    return total, parts

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from model.follower import Diode, Follower, ModelError, PairDevice, Source, TrimDac
+from model.follower import Diode, Follower, ModelError, PairDevice, Source, TrimDac, gain_parts
 
 K = 5e-4
 VT = 0.6
@@ -168,3 +168,33 @@ def test_known_source_conductance_gives_a_known_slope():
     for vin in (1.3, 1.9):
         assert model.offset(vin, 16) == pytest.approx(expected(vin), abs=1e-7)
     assert model.offset(1.9, 16) < model.offset(1.3, 16)
+
+
+def test_gain_error_is_all_pa_when_only_pa_has_conductance():
+    print("follower: gain error of a Pa with output conductance, every other device ideal")
+    model = follower(pa_conductance=2e-7)
+    total, parts = gain_parts(model, 1.3, 1.88, 16)
+    # Pa loses 0.58 V x 0.2 uS from M1, which the first stage sees as Vsg1 falling by that over gm.
+    point = model.solve(1.59, 16)
+    gm = 2 * np.sqrt(K * point.currents["M1"])
+    assert total == pytest.approx(-0.58 * 2e-7 / gm, rel=0.05)
+    assert parts["pa"] == pytest.approx(total, rel=1e-3)
+    for name in ("nc", "po", "trim", "m1", "m3"):
+        assert abs(parts[name]) < 1e-3 * abs(total), name
+
+
+def test_gain_error_parts_follow_their_device_in_either_order():
+    print("follower: M1's slope against Pa's conductance, the larger part each way round")
+    small, large = 2e-8, 2e-7
+    for pa_conductance, m1_slope, larger in ((large, 0.002, "pa"), (small, 0.02, "m1")):
+        total, parts = gain_parts(follower(m1_slope=m1_slope, pa_conductance=pa_conductance), 1.3, 1.88, 16)
+        smaller = "m1" if larger == "pa" else "pa"
+        assert total < 0
+        assert parts[larger] < parts[smaller] < 0
+        assert parts["pa"] + parts["m1"] == pytest.approx(total, rel=0.02)
+
+
+def test_gain_error_without_conductance_is_zero():
+    total, parts = gain_parts(follower(), 1.3, 1.88, 16)
+    assert abs(total) < 1e-7
+    assert all(abs(part) < 1e-7 for part in parts.values())
