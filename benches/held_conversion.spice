@@ -3,7 +3,7 @@
 * controller still calibrates and sequences, but the trim DAC's inputs and their complements come from
 * the parameter held_code (scripts/drift.py sets it) through the controller's own output flop model,
 * so the trim stays at a code found in another run.
-.option klu method=gear reltol=1e-3 abstol=1e-9
+.option klu method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
 
 * supplies, ramped from zero
 Vdd vdd 0 pwl(0 0 1u {vdd})
