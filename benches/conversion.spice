@@ -3,9 +3,9 @@
 * sample stopped with 'timestep too small' at a comparator decision, which a 100 pA current tolerance let
 * finish; with the low-current follower another stopped as the comparator powered down at the end of the
 * calibration, which a 1 nA tolerance lets finish with its figures within 1 uV of a run at reltol 5e-4
-* (doc/notes/run_cost.md). With the follower's whole-finger mirrors, a tt and an ff_hot sample stopped
-* the same way at 1 nA, during the supply ramp and at a conversion; a 10 uV voltage tolerance lets both
-* finish with their figures within 1 uV of a run at reltol 5e-4.
+* (doc/notes/run_cost.md). With the follower's whole-finger mirrors, static samples stopped the same
+* way at 1 nA, during the supply ramp and at conversions; a 10 uV voltage tolerance and the truncation
+* factor of 15 (scripts/schedule.py) let them finish with figures within 1 uV of a run at reltol 5e-4.
 .option klu method=gear reltol=1e-3 abstol=1e-9 vntol=1e-5
 
 * supplies, ramped from zero

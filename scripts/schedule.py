@@ -29,15 +29,15 @@ SLOW_PERIOD = 500e-9
 # "right_codes" the right one's, with share_en taken at each start from "share_modes". It parks its
 # clock, since the channel bench judges clock feedthrough already, and keeps the 20 ns step limit,
 # since it times the settling at both far ends.
-# "truncation" is ngspice's truncation-error factor (trtol) for the run. The static bench, which reads
-# the far end against vin long after the last edge, takes 25: that cut a static run's time points by
-# 30% with its figures within 1.1 uV. The benches that read against the DAC equation or time settling
-# and kicks take 15, which moved the channel's figures by at most 0.15 mV (doc/notes/run_cost.md).
+# "truncation" is ngspice's truncation-error factor (trtol) for the run. Every bench takes 15. The
+# static bench took 25 for 30% fewer time points, but with the whole-finger follower mirrors one to
+# three of its 60 sign-off runs stopped with 'timestep too small' at 25 and at 20 alike, each a
+# different sample (doc/notes/run_cost.md). The channel's figures moved by at most 0.15 mV at 15.
 BENCHES = {
     "channel": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": CONVERT_PERIOD,
                 "step_limit": 20e-9, "truncation": 15},
     "static": {"codes": [0, 8, 16, 24, 31], "vl": 1.3, "vh": 1.9, "idle_clock": False, "period": CONVERT_PERIOD,
-               "step_limit": 50e-9, "truncation": 25},
+               "step_limit": 50e-9, "truncation": 15},
     "codes": {"codes": [0, 1, 15, 16, 30, 31], "vl": 1.3, "vh": 1.5, "idle_clock": False, "period": CONVERT_PERIOD,
               "step_limit": 50e-9, "truncation": 15},
     "channel_2mhz": {"codes": [0, 31, 0, 16], "vl": 1.3, "vh": 1.9, "idle_clock": True, "period": SLOW_PERIOD,

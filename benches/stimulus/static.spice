@@ -2,7 +2,7 @@
 .param vl_level=1.3 vh_level=1.9
 .csparam tstop=4.801250e-05
 .csparam tmax=5.000000e-08
-.csparam truncation=25
+.csparam truncation=15
 Vclk clk_source 0 pwl(0.0000n 0 250.0000n 0 252.0000n {dvdd} 500.0000n {dvdd} 502.0000n 0 750.0000n 0 752.0000n {dvdd} 1000.0000n {dvdd}
 + 1002.0000n 0 1250.0000n 0 1252.0000n {dvdd} 1500.0000n {dvdd} 1502.0000n 0 1750.0000n 0 1752.0000n {dvdd} 2000.0000n {dvdd}
 + 2002.0000n 0 2250.0000n 0 2252.0000n {dvdd} 2500.0000n {dvdd} 2502.0000n 0 2750.0000n 0 2752.0000n {dvdd} 3000.0000n {dvdd}
