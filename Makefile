@@ -27,8 +27,8 @@ stimulus: venv
 # Drawn blocks, their GDS and extracted netlists under build/
 # Each block's configuration in signoff/ extracts it; the follower's is signoff/core.toml.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := follower dac trim_dac comparator
-MERGED := follower trim_dac comparator
+DRAWN := follower dac trim_dac comparator bias
+MERGED := follower trim_dac comparator bias
 config_of = signoff/$(if $(filter follower,$(1)),core,$(1)).toml
 
 layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/$(block).spice) \
