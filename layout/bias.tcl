@@ -175,12 +175,45 @@ foreach resistor $resistors {
 }
 add_net channel_columns(9) vss
 
+# Track order and shields
+# The switching nets of the start-up latch and the bypass timer run apart from the core and the
+# bias lines, with a vss track between where a channel part holds both. In the first extraction
+# bypass_n's spine lay beside core_cascode's (13 fF), and bypass_n's rise when the bypass opens
+# upset the core: bias_startup read 3.98 us at ss_cold against 2.11 us on the schematic. Gate
+# tracks put the switching nets at the bottom of the channel and column tracks at the top, so
+# the other nets of both parts meet in the middle.
+set switching {timer bypass bypass_n sense armed}
+set quiet {vbn vbp sink_gate source_gate}
+set shield_count 0
+proc order_part {nets part} {
+    global switching quiet shield_count
+    set first {}
+    set middle {}
+    set last {}
+    foreach net $nets {
+        if {$net in $quiet} {lappend first $net} elseif {$net in $switching} {lappend last $net} else {lappend middle $net}
+    }
+    if {[llength $last] > 0 && [llength $first] + [llength $middle] > 0} {
+        set last [linsert $last 0 vss#[incr shield_count]]
+    }
+    if {$part eq "gates"} {return [lreverse [concat $first $middle $last]]}
+    return [concat $first $middle $last]
+}
+foreach k [array names channel_gates] {
+    set channel_gates($k) [order_part $channel_gates($k) gates]
+    set channel_columns($k) [order_part $channel_columns($k) columns]
+}
+
 # Spines, one for every net in more than one channel part
-# vss and vdd first; the nets of the plates next, so that their Via3 stacks sit near the edge.
-set spine_nets {vss vdd vbn vbp timer sense}
+# The switching nets come first, no inverter's input beside its output, then vdd, vbp, vss and
+# vbn, so that vdd parts them from the rest and each bias line has a rail beside it.
+set spine_nets {bypass_n timer sense bypass armed vdd vbp vss vbn}
 foreach k [array names channel_gates] {
     foreach part {gates columns} {
-        foreach net [set channel_${part}($k)] {lappend parts_of($net) $k,$part}
+        foreach net [set channel_${part}($k)] {
+            if {[string match *#* $net]} {continue}
+            lappend parts_of($net) $k,$part
+        }
     }
 }
 foreach net [lsort [array names parts_of]] {
@@ -462,9 +495,23 @@ load bias
 box [um $cover_left] [um $cover_bottom] [um $cover_left] [um $cover_bottom]
 getcell resistor_extblock
 
+# Shields span their channel
+foreach key [array names reach_high] {
+    set channel [lindex [split $key ,] 0]
+    if {![info exists channel_right($channel)] || $reach_high($key) > $channel_right($channel)} {
+        set channel_right($channel) $reach_high($key)
+    }
+}
+foreach key [array names track_y *,vss#*] {
+    set channel [lindex [split $key ,] 0]
+    set reach_low($key) $spine(vss)
+    set reach_high($key) $channel_right($channel)
+}
+
 # Tracks, each to its spine
 foreach key [array names reach_low] {
-    lassign [split $key ,] channel part net
+    lassign [split $key ,] channel part name
+    set net [lindex [split $name #] 0]
     set low $reach_low($key)
     set high $reach_high($key)
     if {[info exists spine($net)]} {
@@ -490,18 +537,19 @@ foreach net [array names parts_of] {
 # cap_rfcmim. Each bottom plate takes Via4 from Metal4, and each top plate a TopMetal1 strip
 # from a Metal5 island in the gap below its row; Metal4 runs from a Via3 on the net's spine.
 set plate_margin 0.6
-set plate_gap 5.0
+set plate_gap 6.0
 set plate_side 30
 set plate_pitch [expr {$plate_side + 2 * $plate_margin + 2.8}]
 set lower_bottom $plate_gap
 set upper_bottom [expr {$lower_bottom + $plate_side + 2 * $plate_margin + $plate_gap}]
-# {name side left bottom top-net bottom-net}
+# {name side left bottom top-net bottom-net level}, level the island's height in the gap, so that
+# the Metal4 strips in one gap do not cross
 set plates [list \
-    [list plate_p1 $plate_side 0 $lower_bottom vbp vdd] \
-    [list plate_p2 $plate_side $plate_pitch $lower_bottom vbp vdd] \
-    [list plate_n1 $plate_side 0 $upper_bottom vbn vss] \
-    [list timer_plate $plate_side $plate_pitch $upper_bottom timer vss] \
-    [list sense_plate 7 [expr {2 * $plate_pitch}] $lower_bottom sense vss] \
+    [list plate_p1 $plate_side 0 $lower_bottom vbp vdd 0] \
+    [list plate_p2 $plate_side $plate_pitch $lower_bottom vbp vdd 1] \
+    [list plate_n1 $plate_side 0 $upper_bottom vbn vss 0] \
+    [list timer_plate $plate_side $plate_pitch $upper_bottom timer vss 1] \
+    [list sense_plate 7 [expr {2 * $plate_pitch}] $lower_bottom sense vss 2] \
 ]
 
 # Via3 on a spine, Metal4 to x, Via4 there
@@ -517,7 +565,7 @@ proc spine_to_metal4 {net x y} {
 # Strips in the gap under each plate row take one height a net
 set strip_index 0
 foreach plate $plates {
-    lassign $plate name side left bottom top_net bottom_net
+    lassign $plate name side left bottom top_net bottom_net level
     box [um $left] [um $bottom] [um $left] [um $bottom]
     magic::gencell sg13g2::cap_cmim $name w $side l $side
     set mim_bottom [expr {$bottom + $plate_margin}]
@@ -525,8 +573,8 @@ foreach plate $plates {
     set y [expr {$bottom + 1.5 + 1.0 * $strip_index}]
     spine_to_metal4 $bottom_net [expr {$left + $side / 2.0 + 1.0}] $y
     # Top plate: island in the gap below, at the spine or right of it
-    set island_x [expr {max($spine($top_net) + 0.3, $left + 2.0 + 2.0 * ($strip_index % 2))}]
-    set island_low [expr {$bottom - $plate_gap + 0.8 + 1.2 * ($strip_index % 2)}]
+    set island_x [expr {max($spine($top_net) + 0.3, $left + 2.0 + 2.0 * $level)}]
+    set island_low [expr {$bottom - $plate_gap + 0.8 + 1.2 * $level}]
     spine_to_metal4 $top_net $island_x [expr {$island_low + 0.5}]
     paint_box metal5 [expr {$island_x - 0.5}] $island_low [expr {$island_x + 0.5}] [expr {$island_low + 2.0}]
     via_square via5 [expr {$island_x - 0.5}] [expr {$island_low + 1.0}] 0.1
