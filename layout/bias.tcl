@@ -16,7 +16,7 @@ box values 0 0 0 0
 #   row 8  the source diode, its cascode and the vbp bypass switch
 #   row 9  the seven resistors, as vertical segments between two dummy segments
 #   plates vbp's two, vbn's, the timer's and the sense plate, MIM between Metal5 and TopMetal1,
-#          over rows 1 to 5 and the spines
+#          over rows 1 to 3 and the spines
 #
 # Matching:
 # - The weak-inversion pair is a 3 by 3 array of equal units (two 12.5 um fingers at L 2 um) in
@@ -27,7 +27,7 @@ box values 0 0 0 0
 #   outer gates have a neighbour at the same spacing.
 # - The core mirror halves and their cascodes are one finger each in the schematic, too few to
 #   interleave; each pair sits side by side in one well between dummies, mirrored about the pair's
-#   centre (drains inward), with the cascodes right over the mirror halves.
+#   centre (drains inward), with the cascodes in the row above.
 # - Each resistor is even segments in series, so both of its terminals are at the bottom. The
 #   segments sit side by side between a dummy segment at each end of the array, so that the
 #   outer segments have a neighbour as the inner ones do. Every segment is a little shorter than
@@ -531,7 +531,7 @@ foreach net [array names parts_of] {
 }
 
 # Plates
-# Two rows of two 30 um plates over rows 1 to 5, the left ones over the spines, and the sense
+# Two rows of two 30 um plates over rows 1 to 3, the left ones over the spines, and the sense
 # plate right of the lower row. The generator's box is the Metal5 bottom plate, 0.6 um around
 # the MIM, with its lower-left corner on the box set here. No guard ring: 'guard 1' makes it a
 # cap_rfcmim. Each bottom plate takes Via4 from Metal4, and each top plate a TopMetal1 strip
