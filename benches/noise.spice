@@ -61,66 +61,13 @@ noise v(far) vhold dec 20 1k 10meg 1
 let total = onoise_total*1e6
 echo "out_uv = $&total"
 
-* Sum each device's generators. The PSP103 vector named after the device alone holds one generator only.
-* The follower is extracted finger by finger under names that the layout sets, so it is not listed here.
-set mos_devices = ( xbias.xsource_diode xbias.xsource_feed xbias.xpair_a xbias.xcore_mirror_a xbias.xcore_mirror_b xbias.xsink_feed xbias.xsink_diode xbias.xsource_pcascode xbias.xsink_ncascode xswitch.xnpass )
-set mos_models = ( nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_pmos nsg13_hv_nmos nsg13_hv_nmos )
-set rppd_devices = ( xbias.xfilter_p xbias.xfilter_n xbias.xdegeneration xbias.xcore_nmos_shift xbias.xcore_pmos_shift xbias.xsink_shift xbias.xsource_shift )
-set generators = ( _flicker _idid _igig _rbulk _rgate _rwell _ibd _ibs _igs _igd _ididedge _rdrain _rsource _rjund _rjuns )
-let share = vector(25)
-set names = ( )
-let index = 0
-foreach device $mos_devices
-  set model = $mos_models[1]
-  let power = 0
-  foreach generator $generators
-    let power = power + onoise_total_n.{$device}.{$model}{$generator}^2
-  end
-  let share[$&index] = sqrt(power)*1e6
-  set names = ( $names $device )
-  let index = index + 1
-  shift mos_models
-end
-foreach device $rppd_devices
-  let power = "onoise_total_n.{$device}.nr1_body thermal noise"^2 + "onoise_total_n.{$device}.nr1_body 1/f noise"^2
-  let power = power + "onoise_total_n.{$device}.nr1_end 1 resistance thermal noise"^2 + "onoise_total_n.{$device}.nr1_end 2 resistance thermal noise"^2
-  let share[$&index] = sqrt(power)*1e6
-  set names = ( $names $device )
-  let index = index + 1
-end
-let share[$&index] = sqrt(onoise_total_rline_thermal^2 + onoise_total_rline_1overf^2)*1e6
-set names = ( $names rline )
-let count = index + 1
-let last = count - 1
-let squares = share[0,$&last]^2
-let listed = sqrt(mean(squares)*length(squares))
-echo "noise: listed generators $&listed uV of $&total uV"
-
-* largest contributors first
-let left = share[0,$&last]
-let rank = 1
-while rank <= 8
-  let largest = vecmax(left)
-  let position = 0
-  let found = -1
-  foreach device $names
-    if found < 0
-      if left[$&position] = largest
-        let found = position
-        echo "noise: contributor $&rank $device $&largest uV"
-      end
-    end
-    let position = position + 1
-  end
-  let left[$&found] = -1
-  let rank = rank + 1
-end
-
-* the rest: the follower's extracted devices, the DAC, trim and comparator devices
-let rest = sqrt(max(total^2 - listed^2, 0))
-let filters = sqrt(share[10]^2 + share[11]^2)
+* line resistor's share; every block is extracted under names that the layout sets, so the rest
+* of the noise is given in quadrature and the model splits it by block
+let line_share = sqrt(onoise_total_rline_thermal^2 + onoise_total_rline_1overf^2)*1e6
+let rest = sqrt(max(total^2 - line_share^2, 0))
+echo "noise: line resistor $&line_share uV of $&total uV"
+echo "line_noise_uv = $&line_share"
 echo "rest_noise_uv = $&rest"
-echo "bias_filter_noise_uv = $&filters"
 
 * the same with vin held by the source, for comparison
 echo "noise: far end, vin held"

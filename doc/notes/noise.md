@@ -21,12 +21,12 @@ You run it at one corner with `signoff sim signoff/sabuf.toml noise --corner tt`
 | Figure | Meaning |
 |---|---|
 | out_uv | output noise, vin floating (the output_noise row) |
-| rest_noise_uv | every generator not listed, in quadrature: the follower's extracted devices, the DAC, trim and comparator devices |
-| bias_filter_noise_uv | the two rppd filter resistors of the bias block together |
+| line_noise_uv | the 3 kOhm line resistor's share |
+| rest_noise_uv | everything else, in quadrature: every block's extracted devices |
 | out_fixed_uv | output noise with vin held by Vhold (Lhold set to 1 nH), for comparison |
 | rppd_ohm, rppd_noise_nv, rppd_thermal_nv | the probe resistance, its noise density from 100 to 101 kHz, and sqrt(4kTR) |
 
-The bench also prints the eight largest contributors as progress lines (`noise: contributor N device uV`), from the listed bias and switch devices, the bias resistors and the line resistor. The follower is simulated extracted, finger groups under names that the layout sets, so its devices are not listed and fall in rest_noise_uv. Each device's share is the sum of its generators. The PSP103 vector named after the device alone holds only one of them.
+Every analog block is simulated extracted, under device names that the layout sets, so the bench names no device but the line resistor; the model (doc/notes/model.md) splits the noise into the follower, the bias lines and the line. Earlier versions of the bench listed the bias devices by their schematic names; the figures below that name bias_filter_noise_uv come from those versions.
 
 ## Results
 
