@@ -27,8 +27,8 @@ stimulus: venv
 # Drawn blocks, their GDS and extracted netlists under build/
 # Each block's configuration in signoff/ extracts it; the follower's is signoff/core.toml.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := follower dac trim_dac comparator
-MERGED := follower trim_dac comparator
+DRAWN := follower dac trim_dac comparator level_shift_single level_shift line_switch share_switch
+MERGED := follower trim_dac comparator line_switch
 config_of = signoff/$(if $(filter follower,$(1)),core,$(1)).toml
 
 layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/$(block).spice) \
@@ -36,6 +36,12 @@ layout: venv $(foreach block,$(DRAWN),build/layout/$(block).gds build/extracted/
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl $(VENV)/.done
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
+
+# The shifters and switches share the row helpers; each parent places its drawn child
+SWITCHES := level_shift_single level_shift line_switch share_switch
+$(foreach block,$(SWITCHES),build/layout/$(block).gds): layout/rows.tcl
+build/layout/level_shift.gds: build/layout/level_shift_single.gds
+build/layout/share_switch.gds: build/layout/level_shift.gds
 
 build/extracted/%.spice: build/layout/%.gds circuits/%.spice
 	signoff extract $(call config_of,$*) $*

@@ -6,10 +6,6 @@
 * for the DAC phases and the line switch, so the share switch stays off until the controller drives it.
 Xshift phase phaseb gate gateb vdd dvdd vss level_shift
 
-* Shifter to switch wires
-Cwire_gate gate vss 5f ; 50 um of Metal2 at 0.1 fF/um
-Cwire_gateb gateb vss 5f ; as Cwire_gate
-
 * Transmission gate
 * Each line's share RC is (3 kOhm + Ron) x 10 pF, whatever the group size, against 1.8 us of share
 * phase at 10 MHz. Ron hardly matters beside the line's 3 kOhm, so the gate is kept small: its off
