@@ -6,8 +6,10 @@
 * where a block needs one polarity only.
 
 * Pull-downs
-XNtrue nodeb in vss vss sg13_hv_nmos w=2u l=0.45u ; three times the pull-up current with 1.08 V of gate drive at ss_cold
-XNcomp node inb vss vss sg13_hv_nmos w=2u l=0.45u ; matches the true side
+* The drawn latch carries about 7 fF of wiring on each node, which a 2 um pull-down with 1.08 V of
+* gate drive at ss_cold pulls through in 6 ns; at 4 um the drawn shifter meets 5 ns again.
+XNtrue nodeb in vss vss sg13_hv_nmos w=4u l=0.45u ; sized for the drawn latch's wiring, six times the pull-up current at ss_cold
+XNcomp node inb vss vss sg13_hv_nmos w=4u l=0.45u ; matches the true side
 
 * Cross-coupled pull-ups
 XPtrue nodeb node vdd vdd sg13_hv_pmos w=0.5u l=2u ; long and narrow so the pull-down always wins

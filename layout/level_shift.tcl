@@ -15,7 +15,8 @@ box values 0 0 0 0
 
 # Floor plan
 # The one-output shifter's leak device makes it 90 um tall, with room above its rows and plates
-# beside the leak. The complement stage fills that room, so the block keeps the subcell's box:
+# beside the leak. The complement stage fills that room from just above the subcell's plates
+# (free_bottom, from its pins file), which keeps mid short, and the block keeps the subcell's box:
 #   channel 1  columns and rings: midb, vss, vdd, outb
 #   row 1      XNmid, XPmid, XNoutb, XPoutb
 #   channel 2  gates: mid, midb
@@ -23,7 +24,6 @@ box values 0 0 0 0
 # mid, vss and vdd rise on the subcell's own spines, drawn higher; midb and outb have spines of
 # their own right of them.
 lassign $cell_box cell_left cell_bottom cell_right cell_top
-set free_bottom 66.0
 set rows_left 6.0
 foreach net {mid vss vdd} {set spine($net) [lindex $pin($net) 0]}
 set spine(midb) [expr {$cell_right + 0.4}]

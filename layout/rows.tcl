@@ -4,7 +4,6 @@
 # each row a channel of horizontal Metal2 tracks takes its source and drain columns, and the gate
 # tracks of the row below lie in the lower part of the same channel. A net in more than one channel
 # runs on a vertical Metal3 spine. Metal4 links reach MIM plates and the spines of a subcell.
-# These are the comparator's channels, kept to what the small blocks use.
 
 source [file join [file dirname [info script]] devices.tcl]
 
@@ -17,7 +16,8 @@ set pending_gates {}
 
 # Channel layout
 # Returns the top of the channel's last track; sets track_y(CHANNEL,gate|column,NET). A "." is an
-# empty slot, which keeps two nets that switch against each other apart.
+# empty slot, which keeps two nets that switch against each other apart. A column net that is also
+# a gate net of the channel shares its track.
 proc lay_channel {channel base} {
     global channel_gates channel_columns track_y track_pitch
     set y $base
@@ -27,6 +27,10 @@ proc lay_channel {channel base} {
     }
     if {[llength $channel_gates($channel)] > 0} {set y [expr {$y + 0.4}]}
     foreach net $channel_columns($channel) {
+        if {[info exists track_y($channel,gate,$net)]} {
+            set track_y($channel,column,$net) $track_y($channel,gate,$net)
+            continue
+        }
         if {$net ne "."} {set track_y($channel,column,$net) $y}
         set y [expr {$y + $track_pitch}]
     }
@@ -225,14 +229,4 @@ proc plate {name side x y} {
     paint_box metal4 $island_x $island_y [expr {$island_x + 1.0}] [expr {$island_y + 1.0}]
     via_square via4 $island_x $island_y
     return [list [list $tab_x $y] [list $island_x $island_y]]
-}
-
-# Pin rectangles for a block that places this one as a subcell
-proc write_pins {block nets} {
-    global layout_dir spine spine_low spine_high spine_wide
-    set file [open $layout_dir/$block.pins.tcl w]
-    foreach net $nets {
-        puts $file [list set pin($net) [list $spine($net) $spine_low($net) [expr {$spine($net) + $spine_wide}] $spine_high($net)]]
-    }
-    close $file
 }
