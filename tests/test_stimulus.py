@@ -109,8 +109,8 @@ def test_each_stimulus_names_its_truncation(name):
     text = (COMMITTED / f"{name}.spice").read_text()
     factor = schedule.BENCHES[name]["truncation"]
     assert f".csparam truncation={factor:g}\n" in text
-    # A bench that times settling, or reads against the DAC equation, keeps the tighter factor
-    assert factor == (25 if name == "static" else 15)
+    # Every bench takes 15; the static bench stopped at 25 and 20 in some mismatch samples
+    assert factor == 15
 
 
 def source_points(text, name):
