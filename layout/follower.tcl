@@ -5,30 +5,18 @@ source [file join [file dirname [info script]] devices.tcl]
 load follower -silent
 box values 0 0 0 0
 
-# Pair row, ABBA between dummies
-# Left to right: dummy, outer half, inner half, inner half, outer half, dummy, 2 um of well gap apart.
-proc pair_row {outer inner y} {
-    global rows_left well_grow well_gap pair_w pair_l half_nf
-    set x [expr {$rows_left + $well_grow}]
-    set devices {}
-    foreach name [list dummy_${outer}_left ${outer}_left ${inner}_left ${inner}_right ${outer}_right dummy_${outer}_right] {
-        if {[string match dummy_* $name]} {
-            set device [dummy $name $pair_w $pair_l $x $y]
-        } else {
-            set device [place_device $name sg13_hv_pmos $pair_w $pair_l $half_nf $x $y]
-        }
-        lappend devices $device
-        set x [expr {[device_right $device] + $well_gap + $well_grow}]
-    }
-    return $devices
-}
-
-# Floor plan, bottom to top, with the nets that leave a row on Metal3 spines at the left:
-#   row 1  dummy M1 M2 M2 M1 dummy, then Nc   (ABBA, each half in its own n-well on node a)
-#   row 2  dummy M3 M4 M4 M3 dummy, then Pa Po   (M4 wells on b, M3 wells on fo, Pa and Po in one VDD well)
-#   over Nc, Pa and Po  the kick capacitor on node c (MIM between Metal5 and TopMetal1)
-# Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1.
-# Nc and Pa with Po sit at the ends of the pair rows, so the rows are about equally long.
+# Floor plan, bottom to top, in one column with the nets on Metal3 spines at the left:
+#   row 1  dummy M1 M2 dummy   (wells on a)
+#   row 2  dummy M2 M1 dummy   (wells on a)
+#   row 3  dummy M3 M4 dummy   (M3 wells on fo, M4 wells on b)
+#   row 4  dummy M4 M3 dummy
+#   row 5  Nc                  (substrate, its own tap ring)
+#   row 6  Pa                  (one VDD well with Po)
+#   row 7  Po
+#   over rows 5 to 7  the kick capacitor on node c (MIM between Metal5 and TopMetal1)
+# Rows 1 and 2 hold M1 and M2 as a cross-coupled quad, common-centroid, each half in its own
+# n-well; rows 3 and 4 hold M3 and M4 the same way. Inside a row, horizontal Metal2 tracks pick up
+# the source and drain columns through Via1.
 
 # Sizes (circuits/follower.spice)
 # Each pair device is two halves of ng=4 with 15 um fingers; Pa, Po and Nc keep the
@@ -46,7 +34,6 @@ set nc_l 12
 set nc_nf 5
 
 # Spines
-# x of each Metal3 spine, left of the rows; tracks run left to them.
 set spine_pitch 2.0
 set spine(a) 0.0
 set spine(b) [expr {$spine(a) + $spine_pitch}]
@@ -55,119 +42,166 @@ set spine(fo) [expr {$spine(c) + $spine_pitch}]
 set spine(vss) [expr {$spine(fo) + $spine_pitch}]
 set rows_left [expr {$spine(vss) + $spine_width + 3.0}]
 
-# Row 1: M1 and M2, ABBA
-set y1 0.0
-lassign [pair_row m1 m2 $y1] row1_dummy_left m1_left m2_left m2_right m1_right row1_dummy_right
-set row_right [device_right $row1_dummy_right]
-
-# Row 1: Nc in the substrate, its own tap ring
-set x [expr {$row_right + $well_gap + $well_grow}]
-set nc [place_device nc sg13_hv_nmos $nc_w $nc_l $nc_nf $x $y1]
-set nc_right [expr {[column_x $nc $nc_nf] + 0.5}]
-
-# Row 1 tracks: c, vss, a, b
-# c and vss are the lowest, within Nc's 6 um fingers.
-set track1(c) [expr {$y1 + 2.0}]
-set track1(vss) [expr {$y1 + 5.0}]
-set track1(a) [expr {$y1 + 8.0}]
-set track1(b) [expr {$y1 + 11.0}]
-foreach net {a b} {
-    track $spine(a) $row_right $track1($net)
-    spine_via $spine($net) $track1($net)
-}
-foreach net {vss c} {
-    track $spine(a) $nc_right $track1($net)
-    spine_via $spine($net) $track1($net)
+# Track from a spine to x, with its Via2
+proc spine_track {net x track_y} {
+    global spine spine_low spine_high track_height
+    track $spine($net) $x $track_y
+    spine_via $spine($net) $track_y
+    set top [expr {$track_y + $track_height}]
+    if {![info exists spine_low($net)] || $track_y < $spine_low($net)} {set spine_low($net) $track_y}
+    if {![info exists spine_high($net)] || $top > $spine_high($net)} {set spine_high($net) $top}
 }
 
-# Row 1 sources and wells on a
-foreach device [list $m1_left $m2_left $m2_right $m1_right] {source_and_well $device $track1(a)}
-foreach device [list $row1_dummy_left $row1_dummy_right] {
-    columns_to_track $device 0 $track1(a)
+# Pair row between dummies
+# Left to right: dummy, first half, second half, dummy, 2 um of well gap apart.
+proc pair_row {first second y} {
+    global rows_left well_grow well_gap pair_w pair_l half_nf
+    set x [expr {$rows_left + $well_grow}]
+    set devices {}
+    foreach name [list dummy_${first} $first $second dummy_${second}] {
+        if {[string match dummy_* $name]} {
+            set device [dummy $name $pair_w $pair_l $x $y]
+        } else {
+            set device [place_device $name sg13_hv_pmos $pair_w $pair_l $half_nf $x $y]
+        }
+        lappend devices $device
+        set x [expr {[device_right $device] + $well_gap + $well_grow}]
+    }
+    return $devices
 }
 
-# Row 1 drains: M1 to vss, M2 to b
-foreach device [list $m1_left $m1_right] {columns_to_track $device 1 $track1(vss)}
-foreach device [list $m2_left $m2_right] {columns_to_track $device 1 $track1(b)}
+# Next row, a well gap above a device
+proc row_above {device} {
+    global well_gap well_grow
+    return [expr {[device_top $device] + $well_gap + $well_grow}]
+}
 
-# Nc: source and tap ring on vss, drain on c
+# Pair row tracks, relative to the row
+set pair_track(fo) 2.0
+set pair_track(vss) 5.0
+set pair_track(a) 8.0
+set pair_track(c) 8.0
+set pair_track(b) 11.0
+
+# Rows 1 and 2: M1 and M2, each half in its own well on a
+# Each row's M1 gates rise to a vin bus above the row; a Metal3 link right of the rows joins the
+# two buses.
+set y 0.0
+set row_bottom $y
+set vin_link {}
+foreach {first second} {m1_lower m2_lower m2_upper m1_upper} {
+    set row [pair_row $first $second $y]
+    lassign $row dummy_left first_half second_half dummy_right
+    set row_right [device_right $dummy_right]
+    if {[string match m1* $first]} {
+        set m1 $first_half
+        set m2 $second_half
+    } else {
+        set m1 $second_half
+        set m2 $first_half
+    }
+    foreach net {vss a b} {spine_track $net $row_right [expr {$y + $pair_track($net)}]}
+    # sources, wells and dummies on a
+    foreach device [list $m1 $m2] {source_and_well $device [expr {$y + $pair_track(a)}]}
+    foreach device [list $dummy_left $dummy_right] {columns_to_track $device 0 [expr {$y + $pair_track(a)}]}
+    # M1 drains to vss, M2 drains and gates to b
+    columns_to_track $m1 1 [expr {$y + $pair_track(vss)}]
+    columns_to_track $m2 1 [expr {$y + $pair_track(b)}]
+    gate_to_track $m2 [expr {$y + $pair_track(b)}]
+    # M1 gate to the vin bus
+    set vin_bus [expr {$y + $pair_w + 2.0}]
+    set cx [column_x $m1 1]
+    track [expr {$cx - 0.3}] [expr {$row_right + 1.5}] $vin_bus
+    paint_box metal2 [expr {$cx - 0.3}] [gate_low $m1] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
+    lappend vin_link $vin_bus
+    set y [row_above $first_half]
+}
+set link_x [expr {$row_right + 0.5}]
+lassign $vin_link vin_low vin_high
+paint_box metal3 $link_x $vin_low [expr {$link_x + 1.0}] [expr {$vin_high + $track_height}]
+foreach bus_y $vin_link {spine_via $link_x $bus_y}
+
+# Rows 3 and 4: M3 and M4, M3 wells on fo, M4 wells on b
+# The gate strips of each row share one Metal2 line to the c spine.
+foreach {first second} {m3_lower m4_lower m4_upper m3_upper} {
+    set row [pair_row $first $second $y]
+    lassign $row dummy_left first_half second_half dummy_right
+    if {[string match m3* $first]} {
+        set m3 $first_half
+        set m4 $second_half
+    } else {
+        set m3 $second_half
+        set m4 $first_half
+    }
+    foreach net {fo vss c b} {spine_track $net $row_right [expr {$y + $pair_track($net)}]}
+    # sources and wells: M3 on fo, M4 on b, dummies on fo
+    source_and_well $m3 [expr {$y + $pair_track(fo)}]
+    source_and_well $m4 [expr {$y + $pair_track(b)}]
+    foreach device [list $dummy_left $dummy_right] {columns_to_track $device 0 [expr {$y + $pair_track(fo)}]}
+    # drains: M3 to vss, M4 to c
+    columns_to_track $m3 1 [expr {$y + $pair_track(vss)}]
+    columns_to_track $m4 1 [expr {$y + $pair_track(c)}]
+    # gates on c
+    set low [gate_low $m3]
+    set high [gate_high $m3]
+    paint_box metal2 $spine(c) $low [column_x $second_half $half_nf] $high
+    paint_box via2 [expr {$spine(c) + 0.2}] [expr {$low + 0.045}] [expr {$spine(c) + $spine_width - 0.2}] [expr {$high - 0.045}]
+    set spine_high(c) [expr {max($spine_high(c), $high)}]
+    set y [row_above $first_half]
+}
+set pair_top [device_top $first_half]
+
+# Row 5: Nc, source and tap ring on vss, drain on c
 # Five fingers end on a drain column, so only column 0 meets the ring.
-columns_to_track $nc 0 $track1(vss)
+set x [expr {$rows_left + $well_grow}]
+set nc [place_device nc sg13_hv_nmos $nc_w $nc_l $nc_nf $x $y]
+set nc_right [expr {[column_x $nc $nc_nf] + 0.5}]
+set nc_track(c) [expr {$y + 2.0}]
+set nc_track(vss) [expr {$y + 5.0}]
+foreach net {c vss} {spine_track $net $nc_right $nc_track($net)}
+columns_to_track $nc 0 $nc_track(vss)
 tie_well_left $nc
-columns_to_track $nc 1 $track1(c)
-
-# Row 1 gates: M2 diode to b, M1 to the vin bus, vbn on Nc
-foreach device [list $m2_left $m2_right] {gate_to_track $device $track1(b)}
-set vin_bus [expr {$y1 + $pair_w + 2.0}]
-track $spine(a) [expr {[column_x $m1_right 1] + 0.3}] $vin_bus
-foreach device [list $m1_left $m1_right] {
-    set cx [column_x $device 1]
-    paint_box metal2 [expr {$cx - 0.3}] [gate_low $device] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
-}
+columns_to_track $nc 1 $nc_track(c)
 paint_box metal2 [expr {[column_x $nc 0] - 0.1}] [gate_low $nc] [expr {[column_x $nc $nc_nf] + 0.1}] [gate_high $nc]
 
-# Row 2: M3 and M4, ABBA, above the row-1 wells
-set y2 [expr {[device_top $m1_left] + $well_gap + $well_grow}]
-lassign [pair_row m3 m4 $y2] row2_dummy_left m3_left m4_left m4_right m3_right row2_dummy_right
+# Rows 6 and 7: Pa below Po in one VDD well
+# The rings of both sit on vdd, so they may lie closer than two wells of different nets.
+set pa [place_device pa sg13_hv_pmos $pa_w 4 $pa_nf $x [row_above $nc]]
+set po [place_device po sg13_hv_pmos $po_w 4 $po_nf $x [expr {[device_top $pa] + $well_grow + 0.5}]]
+paint_box nwell [device_left $pa] [expr {[dict get $pa y] - $well_grow}] [device_right $pa] [device_top $po]
 
-# Row 2: Pa and Po in one VDD well, their tops level so one line takes both gates
-set x [expr {$row_right + $well_gap + $well_grow}]
-set pa [place_device pa sg13_hv_pmos $pa_w 4 $pa_nf $x $y2]
-set x [expr {[device_right $pa] + $well_grow + 0.5}]
-set po [place_device po sg13_hv_pmos $po_w 4 $po_nf $x [expr {$y2 + $pa_w - $po_w}]]
-paint_box nwell [device_left $pa] [expr {$y2 - $well_grow}] [device_right $po] [device_top $po]
-set po_right [expr {[column_x $po $po_nf] + 0.5}]
-
-# Row 2 tracks: a, fo, b, c, vss, vdd
-# Track a, which only Pa takes, is the lowest and ends at Pa's last drain column, short of Po.
-# Pa and Po are 6 um tall, so their vdd track lies within their fingers, right of the pair row
-# where b ends.
-set track2(a) [expr {$y2 + 1.0}]
-set track2(fo) [expr {$y2 + 3.1}]
-set track2(b) [expr {$y2 + 5.8}]
-set track2(c) [expr {$y2 + 8.2}]
-set track2(vss) [expr {$y2 + 10.6}]
-set track2(vdd) [expr {$y2 + 5.2}]
-foreach net {b c vss} {
-    track $spine(a) $row_right $track2($net)
-    spine_via $spine($net) $track2($net)
-}
-track $spine(a) [expr {[column_x $pa [expr {$pa_nf - 1}]] + 0.5}] $track2(a)
-spine_via $spine(a) $track2(a)
-track $spine(a) $po_right $track2(fo)
-spine_via $spine(fo) $track2(fo)
-track [expr {[column_x $pa 0] - 0.5}] $po_right $track2(vdd)
-
-# Row 2 sources and wells: M3 on fo, M4 on b
-foreach device [list $m3_left $m3_right] {source_and_well $device $track2(fo)}
-foreach device [list $m4_left $m4_right] {source_and_well $device $track2(b)}
-foreach device [list $row2_dummy_left $row2_dummy_right] {
-    columns_to_track $device 0 $track2(fo)
+# Pa and Po tracks: drain low, vdd high
+foreach {device net} [list $pa a $po fo] {
+    set device_y [dict get $device y]
+    set nf [dict get $device nf]
+    set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
+    set drain_y [expr {$device_y + 1.0}]
+    set vdd_y($net) [expr {$device_y + 4.0}]
+    spine_track $net [expr {[column_x $device $last_drain] + 0.5}] $drain_y
+    columns_to_track $device 1 $drain_y
+    columns_to_track $device 0 $vdd_y($net)
+    tie_well_left $device
 }
 
-# Row 2 drains: M3 to vss, M4 to c
-foreach device [list $m3_left $m3_right] {columns_to_track $device 1 $track2(vss)}
-foreach device [list $m4_left $m4_right] {columns_to_track $device 1 $track2(c)}
-
-# Pa and Po: sources and the well on vdd, drains on a and fo
-# Po's five fingers end on a drain column, so its well ties at column 0, beside Pa.
-foreach device [list $pa $po] {columns_to_track $device 0 $track2(vdd)}
-tie_well_left $pa
-tie_well_left $po
-columns_to_track $pa 1 $track2(a)
-columns_to_track $po 1 $track2(fo)
-
-# Row 2 gates: M3 and M4 on c, vbp across Pa and Po
-set low [gate_low $m3_left]
-set high [gate_high $m3_left]
-paint_box metal2 $spine(a) $low [column_x $m3_right $half_nf] $high
-paint_box via2 [expr {$spine(c) + 0.2}] [expr {$low + 0.045}] [expr {$spine(c) + $spine_width - 0.2}] [expr {$high - 0.045}]
-paint_box metal2 [column_x $pa 0] [gate_low $pa] [column_x $po $po_nf] [gate_high $pa]
+# Po to Pa: vdd and vbp links right of Po
+# Po's vdd track and gate line run on to two Metal3 links down to Pa's vdd track and gate line.
+set vdd_link [expr {[device_right $po] + 1.0}]
+set vbp_link [expr {$vdd_link + 2.5}]
+track [expr {[column_x $pa 0] - 0.5}] [expr {[column_x $pa $pa_nf] + 0.5}] $vdd_y(a)
+track [expr {[column_x $po 0] - 0.5}] [expr {$vdd_link + 1.0}] $vdd_y(fo)
+paint_box metal3 $vdd_link $vdd_y(a) [expr {$vdd_link + 1.0}] [expr {$vdd_y(fo) + $track_height}]
+foreach link_y [list $vdd_y(a) $vdd_y(fo)] {spine_via $vdd_link $link_y}
+paint_box metal2 [expr {[column_x $pa 0] - 0.1}] [gate_low $pa] [expr {[column_x $pa $pa_nf] + 0.1}] [gate_high $pa]
+paint_box metal2 [expr {[column_x $po 0] - 0.1}] [gate_low $po] [expr {$vbp_link + 1.0}] [gate_high $po]
+paint_box metal3 $vbp_link [gate_low $pa] [expr {$vbp_link + 1.0}] [gate_high $po]
+foreach device [list $pa $po] {
+    paint_box via2 [expr {$vbp_link + 0.2}] [expr {[gate_low $device] + 0.045}] \
+        [expr {$vbp_link + 0.8}] [expr {[gate_high $device] - 0.045}]
+}
 
 # Spines
-set top [expr {$high + 0.5}]
 foreach net {a b c fo vss} {
-    paint_box metal3 $spine($net) $y1 [expr {$spine($net) + $spine_width}] $top
+    paint_box metal3 $spine($net) $spine_low($net) [expr {$spine($net) + $spine_width}] $spine_high($net)
 }
 
 # Kick capacitor on node c
@@ -177,26 +211,27 @@ foreach net {a b c fo vss} {
 # lower-left corner on the box set here. No guard ring: 'guard 1' makes it a cap_rfcmim.
 set kick_w 26
 set plate_margin 0.6
-set plate_left [expr {$row_right + 2.1}]
-set plate_bottom [expr {$track1(vss) - $plate_margin}]
+set plate_side [expr {$kick_w + 2.0 * $plate_margin}]
+set plate_left [expr {[device_right $nc] - $plate_side}]
+set plate_bottom [expr {[dict get $nc y] - $well_grow}]
 box [um $plate_left] [um $plate_bottom] [um $plate_left] [um $plate_bottom]
 magic::gencell sg13g2::cap_cmim kick w $kick_w l $kick_w
 set mim_left [expr {$plate_left + $plate_margin}]
 
-# Bottom plate to the vss track over Nc
-set x [expr {([column_x $nc 0] + [column_x $nc 1]) / 2.0}]
-set y $track1(vss)
+# Bottom plate to Nc's vss track
+set x [expr {$plate_left + 1.0}]
+set y $nc_track(vss)
 paint_box metal3 $x $y [expr {$x + 2.0}] [expr {$y + 1.0}]
 paint_box metal4 [expr {$x + 1.0}] $y [expr {$x + 3.0}] [expr {$y + 1.0}]
 via_square via2 $x $y
 via_square via3 [expr {$x + 1.0}] $y
 via_square via4 [expr {$x + 2.0}] $y
 
-# Top plate to the c track, left of the bottom plate
-# The stack climbs from the row-1 c track in the gap between the pair row and Nc to a Metal5
-# island 0.9 um from the bottom plate, and a TopMetal1 strip runs from there to the top plate.
-set x [expr {$row_right + 0.2}]
-set y $track1(c)
+# Top plate to Nc's c track, left of the bottom plate
+# The stack climbs from the c track to a Metal5 island 0.9 um from the bottom plate, and a
+# TopMetal1 strip runs from there to the top plate.
+set x [expr {$plate_left - 1.9}]
+set y $nc_track(c)
 paint_box metal3 $x $y [expr {$x + 1.0}] [expr {$y + 3.0}]
 paint_box metal4 $x [expr {$y + 2.0}] [expr {$x + 1.0}] [expr {$y + 5.0}]
 paint_box metal5 $x [expr {$y + 4.0}] [expr {$x + 1.0}] [expr {$y + 6.0}]
@@ -208,14 +243,15 @@ via_square via5 $x [expr {$y + 5.0}] 0.1
 set centre_y [expr {$y + 5.5}]
 paint_box metal6 [expr {$x + 0.5 - 0.82}] [expr {$centre_y - 0.82}] [expr {$mim_left + 1.0}] [expr {$centre_y + 0.82}]
 
+# Ports
 set half [expr {$track_height / 2.0}]
-port_label vin metal2 [expr {$spine(a) + 1.0}] [expr {$vin_bus + $half}]
-port_label fo metal3 [expr {$spine(fo) + 0.5}] [expr {$top - 1.0}]
-port_label b metal3 [expr {$spine(b) + 0.5}] [expr {$top - 1.0}]
+port_label vin metal2 [expr {$link_x - 1.0}] [expr {$vin_low + $half}]
+foreach net {fo b vss} {
+    port_label $net metal3 [expr {$spine($net) + 0.5}] [expr {$spine_high($net) - 1.0}]
+}
 port_label vbp metal2 [expr {[column_x $pa 0] + 1.0}] [expr {([gate_low $pa] + [gate_high $pa]) / 2.0}]
 port_label vbn metal2 [expr {[column_x $nc 0] + 1.0}] [expr {([gate_low $nc] + [gate_high $nc]) / 2.0}]
-port_label vdd metal2 [expr {[column_x $pa 0] + 0.5}] [expr {$track2(vdd) + $half}]
-port_label vss metal3 [expr {$spine(vss) + 0.5}] [expr {$top - 1.0}]
+port_label vdd metal2 [expr {[column_x $pa 0] + 0.5}] [expr {$vdd_y(a) + $half}]
 
 # Port order as in circuits/follower.spice
 set index 1
