@@ -77,6 +77,7 @@ proc row_above {device} {
 }
 
 # Pair row tracks, relative to the row
+# a lies in the rows of M1 and M2, c in those of M3 and M4.
 set pair_track(fo) 2.0
 set pair_track(vss) 5.0
 set pair_track(a) 8.0
@@ -87,8 +88,7 @@ set pair_track(b) 11.0
 # Each row's M1 gates rise to a vin bus above the row; a Metal3 link right of the rows joins the
 # two buses.
 set y 0.0
-set row_bottom $y
-set vin_link {}
+set vin_buses {}
 foreach {first second} {m1_lower m2_lower m2_upper m1_upper} {
     set row [pair_row $first $second $y]
     lassign $row dummy_left first_half second_half dummy_right
@@ -113,13 +113,13 @@ foreach {first second} {m1_lower m2_lower m2_upper m1_upper} {
     set cx [column_x $m1 1]
     track [expr {$cx - 0.3}] [expr {$row_right + 1.5}] $vin_bus
     paint_box metal2 [expr {$cx - 0.3}] [gate_low $m1] [expr {$cx + 0.3}] [expr {$vin_bus + 0.5}]
-    lappend vin_link $vin_bus
+    lappend vin_buses $vin_bus
     set y [row_above $first_half]
 }
 set link_x [expr {$row_right + 0.5}]
-lassign $vin_link vin_low vin_high
+lassign $vin_buses vin_low vin_high
 paint_box metal3 $link_x $vin_low [expr {$link_x + 1.0}] [expr {$vin_high + $track_height}]
-foreach bus_y $vin_link {spine_via $link_x $bus_y}
+foreach bus_y $vin_buses {spine_via $link_x $bus_y}
 
 # Rows 3 and 4: M3 and M4, M3 wells on fo, M4 wells on b
 # The gate strips of each row share one Metal2 line to the c spine.
