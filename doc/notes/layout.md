@@ -4,7 +4,7 @@ Four blocks of the channel are drawn, each by a short Magic script in layout/ th
 
 | Block | Script | Configuration | Area (um2) | Row on the block alone | Note |
 |---|---|---|---|---|---|
-| follower core | layout/follower.tcl | signoff/core.toml | 5713 | tracking, at most 3 mV | this note |
+| follower core | layout/follower.tcl | signoff/core.toml | 8388 | tracking, at most 3 mV | this note |
 | DAC | layout/dac.tcl | signoff/dac.toml | 13970 | ratio at code 16 into the follower's vin load, 0.496 to 0.504 | layout_dac.md |
 | trim DAC | layout/trim_dac.tcl | signoff/trim_dac.toml | 6562 | largest over smallest step, at most 1.2 | layout_trim_dac.md |
 | comparator | layout/comparator.tcl | signoff/comparator.toml | 22394 | no wrong decision at plus and minus 2 mV | layout_comparator.md |
@@ -20,85 +20,118 @@ The routes between the blocks are not drawn (the channel is not drawn), so the c
 
 ## Follower
 
-You build the follower core (M1 to M4, Pa, Nc, Po and the kick capacitor on node c) with `make layout`. layout/follower.tcl writes build/layout/follower.gds, and `signoff extract signoff/core.toml follower` then writes build/extracted/follower.spice.
+You build the follower core (M1 to M4, Pa, Nc, Po and the kick capacitor on node c) with `make layout`. layout/follower.tcl writes build/layout/follower.gds, and `signoff extract signoff/core.toml follower` then writes build/extracted/follower.spice. The cell is 76.46 um wide, so it fits a column of 80 um.
 
 ### Floor plan
 
+The rows stack bottom to top in one column; the nets that leave a row run on Metal3 spines at the left edge, a, b, c, fo and vss from left to right at a 2 um pitch.
+
 | Row | Devices, left to right | Wells |
 |---|---|---|
-| 1 | dummy, M1, M2, M2, M1, dummy (ABBA), then Nc | one n-well each, M1 and M2 halves tied to node a; Nc in the substrate with its own tap ring on vss |
-| 2 | dummy, M3, M4, M4, M3, dummy (ABBA), then Pa, Po | M3 halves tied to fo, M4 halves to b, dummies to fo; Pa and Po in one VDD well |
+| 1 | dummy, M1, M2, dummy | one n-well each on node a |
+| 2 | dummy, M2, M1, dummy | one n-well each on node a |
+| 3 | dummy, M3, M4, dummy | M3 on fo, M4 on b, dummies on fo |
+| 4 | dummy, M4, M3, dummy | as row 3 |
+| 5 | Nc | substrate, its own tap ring on vss |
+| 6 | Pa | one VDD well with Po |
+| 7 | Po | the same VDD well |
+
+Rows 1 and 2 hold M1 and M2 as a cross-coupled quad: each device's two halves sit on a diagonal, so both share one centroid. Rows 3 and 4 do the same for M3 and M4. Neighbouring wells are 2 um apart, sideways and between rows.
 
 | Device | Drawn as | Schematic |
 |---|---|---|
-| M1, M2, M3, M4 | two halves of 4 fingers, 15 um by 4 um, each half in its own n-well | w=120u l=4u ng=8 |
-| dummies | one finger, 15 um by 4 um, every terminal on its ring | not in the schematic |
-| Pa | 4 fingers, 14.9 um by 4 um | w=59.6u l=4u ng=4 |
-| Po | 2 fingers, 14.85 um by 4 um, its top level with Pa's so their gate strips line up | w=29.7u l=4u ng=2 |
-| Nc | 2 fingers, 14.4 um by 12 um | w=28.8u l=12u ng=2 |
-| kick capacitor | cap_cmim, 26 um by 26 um, over Nc, Pa and Po | Xkick, w=26u l=26u |
+| M1, M2, M3, M4 | two halves of 4 fingers, 15 um by 4 um, each half in its own n-well, one half in each of its two rows | w=120u l=4u ng=8 |
+| dummies | one finger, 15 um by 4 um, every terminal on its ring, at both ends of rows 1 to 4 | not in the schematic |
+| Pa | 10 fingers, 6 um by 4 um | w=60u l=4u ng=10 |
+| Po | 5 fingers, 6 um by 4 um, above Pa | w=30u l=4u ng=5 |
+| Nc | 5 fingers, 6 um by 12 um | w=30u l=12u ng=5 |
+| kick capacitor | cap_cmim, 26 um by 26 um, over Nc, the right of Pa and the free space right of Po | Xkick, w=26u l=26u |
 
-Every device has the generator's guard ring, which is its well tie; a Metal1 strip joins the ring to the device's outer source columns, so each well sits on its own source. The dummies sit on the source net of the row's outer devices, so LVS drops them as shorted. Nc sits at the end of row 1, and Pa with Po at the end of row 2, so the two rows end within 5 um of each other and no row is left half empty.
+Every device has the generator's guard ring, which is its well tie; a Metal1 strip joins the ring to the device's outer source columns, so each well sits on its own source. Nc and Po have an odd finger count and end on a drain column, so their rings tie at column 0 only. The dummies sit on the source net of their row's devices (a in rows 1 and 2, fo in rows 3 and 4), so LVS drops them as shorted.
 
-Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1, one track a net: a, vss, b and c in row 1; a, fo, b, c, vss and vdd in row 2. The nets that leave a row (a, b, c, fo, vss) run on Metal3 spines at the left edge. M2 and M4 reach their drain track from their gate strip through a Metal3 jumper; the M1 gates go up to the vin bus between the rows; the row-2 pair gates share one Metal2 line to the c spine.
+### Wiring
 
-The kick capacitor is the kit's cap_cmim generator (without its guard ring, which would make it a cap_rfcmim). Its MIM lies between Metal5 and TopMetal1, above all the wiring, so it sits over Nc, Pa and Po and takes no area of its own; it stays off the matched pairs so that they keep the same metal above them.
+Inside a row, horizontal Metal2 tracks pick up the source and drain columns through Via1, one track a net, and each track ends on its spine through Via2.
+
+| Rows | Tracks, bottom to top | Gates |
+|---|---|---|
+| 1, 2 | vss, a, b | M2 through a Metal3 jumper down to b; M1 up to a vin bus above the row |
+| 3, 4 | fo, vss, c, b | one Metal2 line over the row's gate strips to the c spine |
+| 5 | c, vss | a Metal2 line over Nc's gate strip (vbn) |
+| 6, 7 | drain (a for Pa, fo for Po), vdd | a Metal2 line over each gate strip (vbp) |
+
+The two vin buses end right of rows 1 and 2 on one Metal3 link, so vin has no spine of its own. Po's vdd track and gate line run on right of Po to two Metal3 links down to Pa's vdd track and gate line.
+
+The kick capacitor is the kit's cap_cmim generator (without its guard ring, which would make it a cap_rfcmim). Its MIM lies between Metal5 and TopMetal1, above all the wiring, so it sits over rows 5 to 7 and takes no area of its own; it stays off the matched pairs so that they keep the same metal above them.
 
 | Plate | Net | Wiring |
 |---|---|---|
-| bottom, Metal5 (27.2 um square) | vss | Via4, Metal4, Via3, Metal3 and Via2 in steps down to the row-1 vss track over Nc |
-| top, TopMetal1 | c | a TopMetal1 strip to a Metal5 island 0.9 um left of the bottom plate, then Via4, Metal4, Via3, Metal3 and Via2 down to the row-1 c track, in the gap between the pair row and Nc |
+| bottom, Metal5 (27.2 um square) | vss | Via4, Metal4, Via3, Metal3 and Via2 in steps down to Nc's vss track, at the plate's left edge |
+| top, TopMetal1 | c | a TopMetal1 strip to a Metal5 island 0.9 um left of the bottom plate, then Via4, Metal4, Via3, Metal3 and Via2 down to Nc's c track |
 
 | Port | Layer | Where |
 |---|---|---|
-| vin | Metal2 | bus between rows 1 and 2 |
-| fo, b, vss | Metal3 | their spines |
-| vbp | Metal2 | gate line over Pa and Po |
+| vin | Metal2 | vin bus of row 1, near the link |
+| fo, b, vss | Metal3 | top of their spines |
+| vbp | Metal2 | gate line over Pa |
 | vbn | Metal2 | gate line over Nc |
-| vdd | Metal2 | source track of Pa and Po in row 2 |
+| vdd | Metal2 | Pa's vdd track |
 
 | Figure | Value |
 |---|---|
-| bounding box | 150.1 um by 38.06 um, from (0, -0.77) to (150.1, 37.29) |
-| area | 5713 um2, the same with the kick capacitor as without (the 50 uA follower was 31366 um2) |
-| kick capacitor | MIM from (118.9, 5.0) to (144.9, 31.0), bottom plate from (118.3, 4.4) to (145.5, 31.6) |
-| free space | about 5 um by 18 um right of Nc |
+| bounding box | 76.46 um by 109.71 um, from (0, -0.77) to (76.46, 108.94) |
+| area | 8388 um2 (the one-row follower before it was 189.5 by 38.06 um, 7213 um2) |
+| rows 1 to 4 | 72.04 um wide including the spines, 20.03 um pitch |
+| kick capacitor | MIM from (49.86, 79.95) to (75.86, 105.95), bottom plate from (49.26, 79.35) to (76.46, 106.55) |
+| free space | a 4.4 um strip right of rows 1 to 4, which holds the vin link; about 38 by 8 um right of Po, most of it under the capacitor |
 
-The area comes from scripts/layout_plot.py (`make plots`), and lvs reports the same 5712.8 um2.
+The area comes from lvs (CELL.area_um2), and scripts/layout_plot.py prints the same 8388 um2.
 
 ### Checks
 
-`signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/follower.spice, capacitance extraction, and the tracking bench (benches/tracking.spice) at the three corners of the specification on the extracted netlist. The planted fault tests/faults/well_tie_vdd.patch ties the M1 wells to vdd in a copy of the script, and lvs catches it.
+`signoff run signoff/core.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/follower.spice, capacitance extraction, and the tracking bench (benches/tracking.spice) at the three corners of the specification on the extracted netlist. The planted fault tests/faults/well_tie_vdd.patch ties the M1 wells to vdd in a copy of the script (Metal2 stubs under both M1 rings to a Metal3 riser right of the rows, up to Pa's vdd track), and lvs catches it.
 
-The figures below are from the sign-off in .ci/run at commit 104b945, on the extracted follower with the kick capacitor and Pa and Po at their final widths; it ended SIGNOFF PASS.
+| Check | Before, one row (4ef2000) | Now (eee49d0) |
+|---|---|---|
+| drc | no violation | no violation |
+| lvs | 8 devices and 7 ports match; 7213.1 um2 | 8 devices and 7 ports match; 8388.4 um2 |
+| pex, wiring | 514.7 fF | 492.2 fF |
+| tracking, tt (at most 3 mV) | 1.543 mV | 1.543 mV |
+| tracking, ss_cold | 1.542 mV | 1.542 mV |
+| tracking, ff_hot | 1.537 mV | 1.537 mV |
+| fault well_tie_vdd | not run at 4ef2000 | caught by lvs: port vdd also has an M1 body |
 
-| Check | Result |
-|---|---|
-| drc | no violation |
-| lvs | 8 devices and 7 ports match; area 5712.8 um2 |
-| pex | 467.2 fF of wiring (454 fF before the kick capacitor) |
-| tracking, tt | 1.45 mV (limit 3 mV) |
-| tracking, ss_cold | 1.44 mV |
-| tracking, ff_hot | 1.44 mV |
-| fault well_tie_vdd | caught by lvs: M1's body on vdd |
+Both columns are `signoff run signoff/core.toml` on the extracted layout; the second ended SIGNOFF PASS. The tracking row is a static sweep, which no wiring capacitance moves, so it reads the same to five digits.
 
-The largest parts of the wiring capacitance are the gate poly against the source and drain columns inside each pair device: 73 fF from b to c, 66 fF from a to b, 65 fF from c to fo and 61 fF from vin to a. Node a follows vin, so the last adds little to vin's load. vin also sees 11 fF to vss, 4 fF to b and 3 fF to c, as before the kick capacitor: its bottom plate covers no vin wire. Node c has 32 fF of wiring to vss besides the capacitor itself.
+The largest parts of the wiring capacitance are still the gate poly against the source and drain columns inside each pair device: 70 fF from a to b, 68 fF from b to c, 68 fF from c to fo and 61 fF from vin to a. Node a follows vin, so the last adds little to vin's load. Besides it vin sees 12.2 fF to vss, 4.1 fF to b and 0.1 fF to c (11.4, 5.1 and 2.4 fF in one row): its buses are shorter and no longer run beside the c track. Node c has 31 fF of wiring to vss besides the capacitor itself (39 fF in one row).
 
 ### The netlist that the channel benches simulate
 
-Magic's netlist has one device a finger, 44 in all with the dummies, for the 12 uA follower, and the kick capacitor. At the 50 uA sizes it had 149, which made every channel run nearly twice as long and stopped one ff_hot static sample with 'timestep too small' (run_cost.md). `make layout` therefore also writes build/extracted/follower_merged.spice with scripts/merge_fingers.py: the parallel fingers of each device merged into one device of the summed width and finger count, the shorted dummies dropped, and every wiring capacitor and the kick capacitor kept as they are. signoff/sabuf.toml gives it as the follower's extracted view; signoff/core.toml judges Magic's netlist as it is.
+Magic's netlist has one device a finger, 68 in all with the 8 dummies, and the kick capacitor. At the 50 uA sizes it had 149, which made every channel run nearly twice as long and stopped one ff_hot static sample with 'timestep too small' (run_cost.md). `make layout` therefore also writes build/extracted/follower_merged.spice with scripts/merge_fingers.py: the parallel fingers of each device merged into one device of the summed width and finger count, the shorted dummies dropped, and every wiring capacitor and the kick capacitor kept as they are. signoff/sabuf.toml gives it as the follower's extracted view; signoff/core.toml judges Magic's netlist as it is.
 
-### The kick capacitor in the channel
+### The follower in the channel
 
-| Figure | ff_hot |
-|---|---|
-| ratio (dac_ratio, 0.496 to 0.504) | 0.4998 |
-| err_max_mv (8) | 1.29 |
-| vin_kick_mv (70) | 46.5 |
-| vin_shift_mv (0.5) | 0.26 |
-| rise_us (2) | 0.82 |
+Each row is one run of the command on its left, before the redraw at commit 4ef2000 and after it at commit eee49d0, with the extracted follower's fingers merged and the other blocks as signoff/sabuf.toml gives them (the controller from its schematic).
 
-This is one run of `signoff sim signoff/sabuf.toml channel --corner ff_hot`, the extracted follower with its fingers merged and the kick capacitor, every other block from its schematic. The first C1 table below was made before the capacitor was added.
+| Command, corner | Figure (limit) | One row (4ef2000) | Column (eee49d0) |
+|---|---|---|---|
+| `signoff sim signoff/sabuf.toml channel --corner tt` | err_max_mv (8) | 1.163 | 1.183 |
+| | vin_kick_mv (70) | 14.86 | 14.37 |
+| | vin_shift_mv (0.5) | 0.273 | 0.257 |
+| | ratio, dac_ratio (0.496 to 0.504) | 0.49982 | 0.49977 |
+| | iq_ua, quiescent_low (60) | 56.17 | 56.17 |
+| | rise_us, fall_us (2) | 0.899, 0.580 | 0.899, 0.580 |
+| `signoff sim signoff/sabuf.toml noise --corner ff_hot` | out_uv, output_noise (150) | 108.45 | 108.49 |
+| `signoff sim signoff/sabuf.toml model --corner tt` | model_drift (1.05 mV) | 0.0419 | 0.0420 |
+| | gain_mv | -2.718 | -2.718 |
+| | code_err_max_mv, model_codes (6) | 1.053 | 1.058 |
+| | coupling, hold_coupling (0.2) | 0.1559 | 0.1558 |
+| `signoff sim signoff/sabuf.toml trim --corner ss_cold` | trim_step (0.5 to 1.5 mV) | 1.209 to 1.217 | 1.209 to 1.217 |
+| | reach down, up (12 mV) | 19.38, 18.18 | 19.38, 18.18 |
+
+Every row is met, with the same margins. The static figures (quiescent current, gain, drift, trim step and reach) agree to three or more digits. Of the transient ones, err_max_mv rose by 0.02 mV, and vin_kick_mv and vin_shift_mv fell by 0.5 and 0.016 mV; dac_ratio fell by 0.00005, and the spread of the model's effective C1 over its slow conversions (c1_spread_ff) from 1.67 to 1.44 fF. vin now carries 2.6 fF less wiring to nets other than a.
+
+An earlier run at ff_hot, on the one-row follower just after the kick capacitor was drawn, read dac_ratio 0.4998, err_max_mv 1.29, vin_kick_mv 46.5, vin_shift_mv 0.26 and rise_us 0.82 (`signoff sim signoff/sabuf.toml channel --corner ff_hot`). The first C1 table below was made before the capacitor was added.
 
 ## C1 on the extracted loads
 
