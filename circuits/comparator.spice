@@ -14,20 +14,20 @@ XNparkp gatep enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, min
 XNparkn gaten enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair gate, minimum size
 
 * Tail bias from vbn
-XNsink sink vbn vss vss sg13_hv_nmos w=24u l=12u ; one vbn unit, 10 uA
+XNsink sink vbn vss vss sg13_hv_nmos w=12u l=6u ng=2 ; W/L 2 of one vbn unit for 10 uA, at a quarter of its area
 XNswitch pbias en sink vss sg13_hv_nmos w=2u l=0.45u ; switches the bias branch, wide for a small drop
-XPdiode pbias pbias vdd vdd sg13_hv_pmos w=16u l=4u ; 10 uA with about 0.2 V of saturation voltage
-XPtaila tail pbias vdd vdd sg13_hv_pmos w=16u l=4u ; two copies of the diode, 20 uA tail
-XPtailb tail pbias vdd vdd sg13_hv_pmos w=16u l=4u ; second copy
+XPdiode pbias pbias vdd vdd sg13_hv_pmos w=8u l=2u ; 10 uA with about 0.2 V of saturation voltage; the tail needs no precision
+XPtaila tail pbias vdd vdd sg13_hv_pmos w=8u l=2u ; two copies of the diode, 20 uA tail
+XPtailb tail pbias vdd vdd sg13_hv_pmos w=8u l=2u ; second copy
 XPparkbias pbias en vdd vdd sg13_hv_pmos w=0.5u l=0.4u ; holds the tail off while disabled
 XNparktail tail enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair sources
 
 * Preamplifier
 * The pair well sits at vdd, so its bulk capacitance loads the hold node instead of coupling inp into it.
-XPpairp outp gatep tail vdd sg13_hv_pmos w=300u l=1.5u ng=30 ; 450 um2 for 0.3 mV of pair offset sigma, W/L 200 near weak inversion for gain
-XPpairn outn gaten tail vdd sg13_hv_pmos w=300u l=1.5u ng=30 ; matches the inp side
-XRloadp outp vss vss rppd w=1u l=540u b=0 ; 140 kOhm, 1.4 V at 10 uA; twice the area of a 0.5 um bar halves its mismatch
-XRloadn outn vss vss rppd w=1u l=540u b=0 ; matches the inp side
+XPpairp outp gatep tail vdd sg13_hv_pmos w=80u l=1.5u ng=4 ; 120 um2 for 0.58 mV of pair offset sigma; 1.5 um keeps the 3 nm length mismatch at 0.2%
+XPpairn outn gaten tail vdd sg13_hv_pmos w=80u l=1.5u ng=4 ; matches the inp side
+XRloadp outp vss vss rppd w=0.5u l=270u b=0 ; 140 kOhm, 1.4 V at 10 uA; its 0.1% mismatch is 0.1 mV at the input
+XRloadn outn vss vss rppd w=0.5u l=270u b=0 ; matches the inp side
 
 * Clock gating
 XPnandc clockb clk vdd vdd sg13_hv_pmos w=1u l=0.4u ; logic gate
@@ -37,8 +37,8 @@ XNnandc stack clk vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series sta
 
 * Latch
 XPclock latchtail clockb vdd vdd sg13_hv_pmos w=8u l=0.4u ; feeds both sides in evaluation
-XPinputp sidep outp latchtail vdd sg13_hv_pmos w=16u l=1u ng=2 ; 1.6 mV sigma, divided by the preamplifier gain
-XPinputn siden outn latchtail vdd sg13_hv_pmos w=16u l=1u ng=2 ; matches the p side
+XPinputp sidep outp latchtail vdd sg13_hv_pmos w=16u l=1u ng=4 ; 1.6 mV sigma, divided by the preamplifier gain of about 14
+XPinputn siden outn latchtail vdd sg13_hv_pmos w=16u l=1u ng=4 ; matches the p side
 XPcrossp decidep deciden sidep vdd sg13_hv_pmos w=4u l=0.8u ; regenerative pair, 3.6 mV sigma
 XPcrossn deciden decidep siden vdd sg13_hv_pmos w=4u l=0.8u ; matches the p side
 XNcrossp decidep deciden vss vss sg13_hv_nmos w=2u l=1u ; regenerative pair, 7 mV sigma, acts late
