@@ -30,12 +30,12 @@ XNload reference hold vin 0 sg13_hv_nmos w=1u l=0.45u
 XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
 XChold vin 0 cap_cmim w=50u l=50u
 
-* Ramp on fo, -1.2 mV to +2.65 mV around the reference from 3.65 us to 9.15 us, 0.35 mV a cycle
+* Ramp on fo, -2.6 mV to +2.9 mV around the reference from 3.65 us to 9.15 us, 0.5 mV a cycle
 * The hold switch leaves vin about 0.4 mV under the reference, and the drawn comparator's offsets lie
-* near +0.7 mV. In the sign-off at 4eb0972 its 90 decisions fell between 0.87 mV above this ramp's
-* start and 0.88 mV below its end, about 2.5 sigma to spare on either side.
+* near +0.4 mV with a sigma near 0.7 mV, so the ramp leaves about 3.5 sigma on either side. The
+* 0.5 mV step adds 0.14 mV of quantisation sigma, 2% of the offset sigma in quadrature.
 * 2 kOhm stands for the follower's output resistance.
-Vramp ramp 0 pwl(0 1.5988 3.65u 1.5988 9.15u 1.60265)
+Vramp ramp 0 pwl(0 1.5974 3.65u 1.5974 9.15u 1.6029)
 Rsource ramp fo 2k
 
 * Comparator and its load

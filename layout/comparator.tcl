@@ -5,31 +5,24 @@ source [file join [file dirname [info script]] devices.tcl]
 load comparator -silent
 box values 0 0 0 0
 
-# Floor plan, bottom to top, at most 80 um wide:
-#   channel 1  row 1 columns: pair and input gates
-#   row 1      input pair ABBA between dummies in one vdd well; input gates and their parks
-#   channel 2  row 1 gates; load pins
-#   row 2      rppd loads
-#   channel 3  row 3 columns
-#   row 3      tail mirror and bias park; bias switch, sink and tail park
-#   channel 4  row 3 gates; row 4 columns
-#   row 4      latch PMOS about the latch axis; clock gate PMOS
-#   channel 5  row 4 gates; row 5 columns
-#   row 5      latch NMOS about the same axis; clock gate NMOS and latch park
-#   channel 6  row 5 gates; row 6 columns
-#   row 6      set-reset latch, enable inverter and output stage
-#   channel 7  row 6 gates
+# Floor plan, bottom to top, at most 80 um wide; channel N lies below row N:
+#   row 1  input pair ABBA between dummies in one vdd well; input gates and their parks
+#   row 2  rppd loads, pins down to channel 2
+#   row 3  tail mirror and bias park; bias switch, sink and tail park
+#   row 4  latch PMOS about the latch axis; clock gate PMOS
+#   row 5  latch NMOS about the same axis; clock gate NMOS and latch park
+#   row 6  set-reset latch, enable inverter and output stage; channel 7 above it
 #
 # Matching:
 # - Each pair device is two halves of two 20 um fingers, ABBA in one vdd well with a dummy at
 #   each end: a linear gradient of threshold or oxide cancels between Pp and Pn, and every outer
-#   finger has the same neighbour. The halves put their sources outside and their drains inside,
-#   mirrored about the row's centre, so junctions and wiring match too.
+#   finger has the same neighbour. The halves mirror each other about the row's centre, so their
+#   junctions and wiring match too.
 # - Each load is 18 segments in series, ABBA nine times between dummy segments, so both loads
 #   span the array and share one centroid.
 # - The latch is mirrored about one vertical axis, device for device, and its own nets run on
 #   spines at the axis in mirrored order with tracks of mirrored extent. An asymmetry of the latch
-#   reaches the input divided by the preamplifier gain of about 14, so it must stay small.
+#   reaches the input divided only by the preamplifier gain of about 14.
 #
 # Wiring by hand: a source or drain column drops through Via1 to a Metal2 stub below the ring,
 # then on a Metal3 jumper to its Metal2 track in the channel below; a gate strip rises on a
@@ -39,305 +32,201 @@ box values 0 0 0 0
 # Sizes (circuits/comparator.spice)
 set pair_w 20
 set pair_l 1.5
-set segment_w 0.5
 set segment_l 15
 set load_segments 18
-set segment_pitch 1.5
 
-# Placement and track geometry
-# Ring centre lines sit 1.5 um apart in one well, 3.54 um apart between wells or device types.
+# Ring centre lines 1.5 um apart in one well, 3.54 um between wells or device types
 set near 1.5
 set apart 3.54
-set track_tall 0.6
-set track_pitch 1.0
-set jumper_half 0.15
-set spine_wide 0.6
 
 # Left spines
-set left_nets {vss outp vdd outn gatep tail gaten en enb clk clockb pbias result resultb}
-set index 0
-foreach net $left_nets {
-    set spine($net) [expr {$index * $track_pitch}]
-    incr index
-}
-set rows_left [expr {$index * $track_pitch + 2.0}]
+set left_nets {vss outp vdd outn en gatep tail gaten enb clk clockb pbias result resultb}
+foreach net $left_nets {set spine($net) [lsearch $left_nets $net]}
+set rows_left [expr {[llength $left_nets] + 2.0}]
 
-# Channel lanes, bottom to top: the gates of the row below, then the columns of the row above
-set channel_gates(1) {}
-set channel_columns(1) {vdd tail outp/inp outn/inn gatep gaten vss}
-set channel_gates(2) {gatep gaten en enb}
-set channel_columns(2) {vss outp outn}
-set channel_gates(3) {}
-set channel_columns(3) {vdd tail pbias sink vss}
-set channel_gates(4) {vbn pbias en enb}
-set channel_columns(4) {vdd setb/resetb decidep sidep/siden latchtail deciden clockb}
-set channel_gates(5) {outp outn decidep deciden clockb clk en}
-set channel_columns(5) {vss setb/resetb/stack sidep/siden decidep deciden latchtail clockb}
-set channel_gates(6) {decidep deciden clockb en clk enb}
-set channel_columns(6) {vdd result resultb enb out dvdd holda/holdb vss}
-set channel_gates(7) {setb resetb result resultb en enb}
-set channel_columns(7) {}
+# Channel lanes: the gates of the row below, then the columns of the row above
+# Twins of the preamplifier and the latch have twin neighbours: a lane "p/n" holds a twin pair
+# on either side of the axis, and twins on lanes of their own sit palindromically about a common
+# net between rails or static lines (NET#2 is a second rail lane). A first cut with outn beside
+# gatep and deciden beside clockb decided high at -2 mV in every case.
+set lanes(1) {{} {vdd gatep outp/inp tail outn/inn gaten vss}}
+set lanes(2) {{enb gatep en gaten vss} {vdd outp vss outn vdd#2}}
+set lanes(3) {{} {vdd tail pbias sink vss}}
+set lanes(4) {{vbn pbias en enb} {vdd setb/resetb decidep/deciden sidep/siden latchtail clockb}}
+set lanes(5) {{clk en vdd decidep outp clockb outn deciden vss#2} {vss setb/resetb/stack sidep/siden decidep/deciden latchtail clockb}}
+set lanes(6) {{clk en enb vdd decidep clockb deciden vss} {vdd result resultb enb out dvdd holda/holdb vss}}
+set lanes(7) {{setb resetb result resultb en enb} {}}
 
-# Channel layout
-# Returns the top of the channel's last lane; sets track_y(CHANNEL,gate|column,NET).
+# Vertical strip centred on x
+proc strip {layer x half y1 y2} {paint_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+
+# Channel: sets track_y(CHANNEL,gate|column,NET) and returns the top of the last lane
 proc lay_channel {channel base} {
-    global channel_gates channel_columns track_y track_pitch
+    global lanes track_y
     set y $base
-    foreach part {gate column} lanes [list $channel_gates($channel) $channel_columns($channel)] {
-        foreach lane $lanes {
+    foreach part {gate column} list $lanes($channel) {
+        foreach lane $list {
             foreach net [split $lane /] {set track_y($channel,$part,$net) $y}
-            set y [expr {$y + $track_pitch}]
+            set y [expr {$y + 1.0}]
         }
-        if {$part eq "gate" && [llength $lanes] > 0} {set y [expr {$y + 0.4}]}
+        if {$part eq "gate" && $list ne ""} {set y [expr {$y + 0.4}]}
     }
-    return [expr {$y - $track_pitch + 0.6}]
+    return [expr {$y - 0.4}]
 }
 
 # Track extents, grown by each jumper
-proc reach {channel part net x} {
-    global reach_low reach_high
-    set key $channel,$part,$net
-    if {![info exists reach_low($key)] || $x < $reach_low($key)} {set reach_low($key) $x}
-    if {![info exists reach_high($key)] || $x > $reach_high($key)} {set reach_high($key) $x}
+proc reach {key x} {
+    global tracks
+    if {![info exists tracks($key)]} {set tracks($key) [list $x $x]}
+    lassign $tracks($key) low high
+    set tracks($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# Metal3 jumper from a Metal2 stub whose bottom is at stub_y down to a track
-proc drop_to_track {cx stub_y ty} {
-    global jumper_half
-    paint_box via2 [expr {$cx - 0.1}] [expr {$stub_y + 0.05}] [expr {$cx + 0.1}] [expr {$stub_y + 0.25}]
-    paint_box metal3 [expr {$cx - $jumper_half}] [expr {$ty + 0.15}] [expr {$cx + $jumper_half}] [expr {$stub_y + 0.3}]
-    paint_box via2 [expr {$cx - 0.1}] [expr {$ty + 0.2}] [expr {$cx + 0.1}] [expr {$ty + 0.4}]
+# Metal3 jumper between a Via2 at y1 and a Via2 on a track at ty
+proc jumper {x y1 ty key} {
+    strip via2 $x 0.1 [expr {$y1 + 0.05}] [expr {$y1 + 0.25}]
+    strip metal3 $x 0.15 [expr {min($y1, $ty + 0.15)}] [expr {max($y1 + 0.3, $ty + 0.45)}]
+    strip via2 $x 0.1 [expr {$ty + 0.2}] [expr {$ty + 0.4}]
+    reach $key $x
 }
 
-# Column down to its track
+# Column or ring side down to a track: Via1 on it, a Metal2 stub below the ring, a jumper
+proc drop {x y via_y net {cap 0}} {
+    global row_channel track_y
+    strip via1 $x 0.1 $via_y [expr {$via_y + 0.2}]
+    strip metal2 $x 0.15 [expr {$y - 0.9}] [expr {$via_y + 0.2 + $cap}]
+    jumper $x [expr {$y - 0.9}] $track_y($row_channel,column,$net) $row_channel,column,$net
+}
 proc column_down {device k net} {
-    global row_channel track_y jumper_half
-    set cx [column_x $device $k]
-    set y [dict get $device y]
-    paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.79}] [expr {$cx + 0.1}] [expr {$y + 0.99}]
-    paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.99}]
-    drop_to_track $cx [expr {$y - 0.9}] $track_y($row_channel,column,$net)
-    reach $row_channel column $net $cx
+    drop [column_x $device $k] [dict get $device y] [expr {[dict get $device y] + 0.79}] $net
 }
 
-# Ring down to its track, from a Metal1 pad beside the ring's left or right side
+# Ring down from a Metal1 pad beside the ring's left or right side
 proc ring_down {device net {side left}} {
-    global row_channel track_y jumper_half
     set y [dict get $device y]
-    if {$side eq "left"} {
-        set rx [dict get $device x]
-        set cx [expr {$rx - 0.15}]
-        paint_box metal1 [expr {$rx - 0.35}] [expr {$y + 0.3}] [expr {$rx + 0.08}] [expr {$y + 0.7}]
-    } else {
-        set rx [expr {[column_x $device [dict get $device nf]] + 0.51}]
-        set cx [expr {$rx + 0.15}]
-        paint_box metal1 [expr {$rx - 0.08}] [expr {$y + 0.3}] [expr {$rx + 0.35}] [expr {$y + 0.7}]
-    }
-    paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.4}] [expr {$cx + 0.1}] [expr {$y + 0.6}]
-    paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.65}]
-    drop_to_track $cx [expr {$y - 0.9}] $track_y($row_channel,column,$net)
-    reach $row_channel column $net $cx
+    set x [expr {$side eq "left" ? [dict get $device x] - 0.15 : [column_x $device [dict get $device nf]] + 0.66}]
+    strip metal1 [expr {$x + ($side eq "left" ? 0.015 : -0.015)}] 0.215 [expr {$y + 0.3}] [expr {$y + 0.7}]
+    drop $x $y [expr {$y + 0.4}] $net 0.05
 }
 
-# Gate up to its track, drawn once the channel above is laid
-# The Via2 sits on the gate strip between columns k and k + 1.
-proc gate_up {device net {k 0}} {
-    global pending_gates
-    lappend pending_gates [list $device $net $k]
-}
-
+# Gate up, drawn once the channel above is laid; the Via2 sits between columns k and k + 1
 proc draw_gates {channel} {
-    global pending_gates track_y jumper_half
+    global pending_gates track_y
     foreach request $pending_gates {
         lassign $request device net k
-        set gx [expr {([column_x $device $k] + [column_x $device [expr {$k + 1}]]) / 2.0}]
-        set top [expr {[dict get $device y] + [dict get $device w]}]
-        set ty $track_y($channel,gate,$net)
-        paint_box via2 [expr {$gx - 0.1}] [expr {$top + 0.77}] [expr {$gx + 0.1}] [expr {$top + 0.97}]
-        paint_box metal3 [expr {$gx - $jumper_half}] [expr {$top + 0.72}] [expr {$gx + $jumper_half}] [expr {$ty + 0.45}]
-        paint_box via2 [expr {$gx - 0.1}] [expr {$ty + 0.2}] [expr {$gx + 0.1}] [expr {$ty + 0.4}]
-        reach $channel gate $net $gx
+        set x [expr {([column_x $device $k] + [column_x $device [expr {$k + 1}]]) / 2.0}]
+        set top [expr {[dict get $device y] + [dict get $device w] + 0.72}]
+        jumper $x $top $track_y($channel,gate,$net) $channel,gate,$net
     }
     set pending_gates {}
 }
 
-# Ring width, centre line to centre line
-proc ring_width {w l nf} {
-    return [expr {1.02 + $nf * ($l + 0.38)}]
-}
+proc ring_width {l nf} {return [expr {1.02 + $nf * ($l + 0.38)}]}
 
-# Row placement, left to right; gap is ring centre line to ring centre line
-proc put {name type w l nf {gap 1.5}} {
-    global cursor row_y row_top
-    set x [expr {$cursor + $gap}]
+# Device placed gap right of the last ring (or mirrored about the axis from a twin), wired by
+# a list of column nets (- for none), its gate net and its ring: left, right or both tied to
+# the edge columns, or NET or "NET right" for a pad down to a track
+proc device {name type w l nf place columns gate ring {k 0}} {
+    global cursor row_y row_top axis pending_gates
+    if {[string is double $place]} {
+        set x [expr {$cursor + $place}]
+    } else {
+        set x [expr {2.0 * $axis - [dict get $place x] - [ring_width $l $nf]}]
+    }
     set device [place_device $name $type $w $l $nf $x $row_y]
-    set cursor [expr {$x + [ring_width $w $l $nf]}]
+    set cursor [expr {max($cursor, $x + [ring_width $l $nf])}]
     set row_top [expr {max($row_top, $row_y + $w + 1.57)}]
+    foreach net $columns column [lsearch -all $columns *] {
+        if {$net ne "-"} {column_down $device $column $net}
+    }
+    if {$ring in {left both}} {tie_well_left $device}
+    if {$ring in {right both}} {tie_well_right $device}
+    if {$ring ni {left right both}} {ring_down $device {*}$ring}
+    lappend pending_gates [list $device $gate $k]
     return $device
-}
-
-# Mirrored twin about the latch axis
-proc put_mirror {name type w l nf twin} {
-    global row_y axis cursor
-    set x [expr {2.0 * $axis - [dict get $twin x] - [ring_width $w $l $nf]}]
-    set cursor [expr {max($cursor, $x + [ring_width $w $l $nf])}]
-    return [place_device $name $type $w $l $nf $x $row_y]
 }
 
 # Next channel and the row above it
 proc next_row {channel} {
-    global channel_top row_channel row_y row_top cursor rows_left well_grow near
-    set channel_top [lay_channel $channel [expr {$row_top + 0.4}]]
-    draw_gates $channel
-    set row_channel $channel
-    set row_y [expr {$channel_top + 1.3}]
+    global row_channel row_y row_top cursor rows_left well_grow near
+    set row_y [expr {[lay_channel $channel [expr {$row_top + 0.4}]] + 1.3}]
+    draw_gates [set row_channel $channel]
     set row_top $row_y
     set cursor [expr {$rows_left + $well_grow - $near}]
     return $row_y
 }
 
-# Rail source at column 0 (left) or at the last column (right), with the ring tied to it
-proc tied {device net side drain gate} {
-    set last [dict get $device nf]
-    if {$side eq "left"} {
-        tie_well_left $device
-        column_down $device 0 $net
-        column_down $device 1 $drain
-    } else {
-        tie_well_right $device
-        column_down $device $last $net
-        column_down $device [expr {$last - 1}] $drain
-    }
-    gate_up $device $gate
-}
-
 set pending_gates {}
 set row_top -1.3
-set y1 [next_row 1]
+set rows [list [next_row 1]]
 
-# Row 1: the pair, ABBA between dummies, in one well
-set pair {}
-foreach name {dummy_left pair_p_left pair_n_left pair_n_right pair_p_right dummy_right} {
-    set x [expr {$cursor + $near}]
-    if {[string match dummy_* $name]} {
-        set device [dummy $name $pair_w $pair_l $x $row_y]
-    } else {
-        set device [place_device $name sg13_hv_pmos $pair_w $pair_l 2 $x $row_y]
-    }
-    set cursor [expr {[column_x $device [dict get $device nf]] + 0.51}]
-    lappend pair $device
+# Row 1: the pair, ABBA between dummies, in one well; sources at both edges of each half
+set x [expr {$cursor + $near}]
+set dummy_left [dummy dummy_left $pair_w $pair_l $x $row_y]
+ring_down $dummy_left vdd
+set cursor [expr {$x + [ring_width $pair_l 1]}]
+foreach {name drain gate k ring} {pair_p_left outp gatep 0 vdd pair_n_left outn gaten 0 vdd
+        pair_n_right outn gaten 1 {vdd right} pair_p_right outp gatep 1 {vdd right}} {
+    device $name sg13_hv_pmos $pair_w $pair_l 2 $near [list tail $drain tail] $gate $ring $k
 }
-lassign $pair dummy_left pair_p_left pair_n_left pair_n_right pair_p_right dummy_right
-set row_top [expr {$row_y + $pair_w + 1.57}]
-paint_box nwell [expr {$rows_left}] [expr {$row_y - $well_grow}] [expr {$cursor + $well_grow}] [expr {$row_y + $pair_w + $well_top}]
-
-# Pair columns: sources (tail) at both edges, the drain in the middle; gate jumpers mirrored
-foreach {device drain gate k} [list $pair_p_left outp gatep 0 $pair_n_left outn gaten 0 \
-        $pair_n_right outn gaten 1 $pair_p_right outp gatep 1] {
-    column_down $device 0 tail
-    column_down $device 1 $drain
-    column_down $device 2 tail
-    gate_up $device $gate $k
-}
-foreach device [list $dummy_left $pair_p_left $pair_n_left] {ring_down $device vdd}
-foreach device [list $pair_n_right $pair_p_right $dummy_right] {ring_down $device vdd right}
+set x [expr {$cursor + $near}]
+ring_down [dummy dummy_right $pair_w $pair_l $x $row_y] vdd right
+set cursor [expr {$x + [ring_width $pair_l 1]}]
+paint_box nwell $rows_left [expr {$row_y - $well_grow}] [expr {$cursor + $well_grow}] [expr {$row_y + $pair_w + $well_top}]
 
 # Row 1: input gates and parks, the inn side mirroring the inp side
-set park_p [put park_p sg13_hv_nmos 0.5 0.45 1 $apart]
-set gate_p_n [put gate_p_n sg13_hv_nmos 1 0.45 1]
-set gate_p_p [put gate_p_p sg13_hv_pmos 1 0.4 1 $apart]
-set gate_n_p [put gate_n_p sg13_hv_pmos 1 0.4 1]
-set gate_n_n [put gate_n_n sg13_hv_nmos 1 0.45 1 $apart]
-set park_n [put park_n sg13_hv_nmos 0.5 0.45 1]
-tied $park_p vss left gatep enb
-tied $park_n vss right gaten enb
-foreach {device input side ring gate} [list $gate_p_n inp gatep vss en $gate_p_p inp gatep vdd enb] {
-    column_down $device 0 $input
-    column_down $device 1 $side
-    ring_down $device $ring
-    gate_up $device $gate
-}
-foreach {device input side ring gate} [list $gate_n_p inn gaten vdd enb $gate_n_n inn gaten vss en] {
-    column_down $device 1 $input
-    column_down $device 0 $side
-    ring_down $device $ring right
-    gate_up $device $gate
-}
+device park_p sg13_hv_nmos 0.5 0.45 1 $apart {vss gatep} enb left
+device gate_p_n sg13_hv_nmos 1 0.45 1 $near {inp gatep} en vss
+device gate_p_p sg13_hv_pmos 1 0.4 1 $apart {inp gatep} enb vdd
+device gate_n_p sg13_hv_pmos 1 0.4 1 $near {gaten inn} enb {vdd right}
+device gate_n_n sg13_hv_nmos 1 0.45 1 $apart {gaten inn} en {vss right}
+device park_n sg13_hv_nmos 0.5 0.45 1 $near {gaten vss} enb right
 
-# Row 2: the loads, pins down to channel 2
+# Row 2: the loads
 # A (outp) and B (outn) alternate ABBA between dummy segments 0 and 37. Each chain starts and
 # ends at the bottom; joins alternate top and bottom, on Metal2 between neighbours and on Metal3
 # over the other load's two segments.
-set y2 [next_row 2]
-set load_left [expr {$rows_left + 1.0}]
+lappend rows [next_row 2]
+# The generator's Metal2 pads lie 0.005 to 0.375 um above each end of the body's 0.43 um heads,
+# under Metal2's least area, so each gets 0.5 um of width.
 set count [expr {2 * $load_segments + 2}]
+set pad(bottom) [expr {$row_y + 0.005}]
+set pad(top) [expr {$row_y + $segment_l + 0.485}]
 for {set i 0} {$i < $count} {incr i} {
-    set sx($i) [expr {$load_left + $i * $segment_pitch}]
-    box [um $sx($i)] [um $row_y] [um $sx($i)] [um $row_y]
-    magic::gencell sg13g2::rppd segment_$i w $segment_w l $segment_l bar 0 guard 0
+    set centre($i) [expr {$rows_left + 1.25 + 1.5 * $i}]
+    box [um [expr {$centre($i) - 0.25}]] [um $row_y] [um [expr {$centre($i) - 0.25}]] [um $row_y]
+    magic::gencell sg13g2::rppd segment_$i w 0.5 l $segment_l bar 0 guard 0
+    foreach end {top bottom} {strip metal2 $centre($i) 0.25 $pad($end) [expr {$pad($end) + 0.37}]}
 }
-# The generator's Metal2 pads lie 0.005 to 0.375 um above each end of the body's 0.43 um heads.
-set segment_top [expr {$row_y + $segment_l + 0.86}]
-set row_top $segment_top
-proc pad_y {end} {
-    global row_y segment_l
-    set base [expr {$end eq "top" ? $row_y + $segment_l + 0.48 : $row_y}]
-    return [list [expr {$base + 0.005}] [expr {$base + 0.375}]]
-}
-proc centre {i} {
-    global sx segment_w
-    return [expr {$sx($i) + $segment_w / 2.0}]
-}
-proc join_pins {i j end} {
-    global jumper_half
-    lassign [pad_y $end] low high
-    if {$j - $i == 1} {
-        paint_box metal2 [centre $i] $low [centre $j] $high
-        return
-    }
-    foreach x [list [centre $i] [centre $j]] {
-        paint_box via2 [expr {$x - 0.1}] [expr {$low + 0.085}] [expr {$x + 0.1}] [expr {$low + 0.285}]
-    }
-    paint_box metal3 [expr {[centre $i] - $jumper_half}] $low [expr {[centre $j] + $jumper_half}] $high
-}
-proc pin_down {i net} {
-    global row_y track_y
-    drop_to_track [centre $i] $row_y $track_y(2,column,$net)
-    reach 2 column $net [centre $i]
-}
-# The generator's pads are under Metal2's least area; each gets 0.5 um of width.
-for {set i 0} {$i < $count} {incr i} {
-    foreach end {top bottom} {
-        lassign [pad_y $end] low high
-        paint_box metal2 [expr {[centre $i] - 0.25}] $low [expr {[centre $i] + 0.25}] $high
-    }
-}
-set load_a {}
-set load_b {}
+set row_top [expr {$row_y + $segment_l + 0.86}]
+set pins [list 0 vss [expr {$count - 1}] vss]
 for {set base 1} {$base < $count - 1} {incr base 4} {
-    lappend load_a $base [expr {$base + 3}]
-    lappend load_b [expr {$base + 1}] [expr {$base + 2}]
+    lappend chain(outp) $base [expr {$base + 3}]
+    lappend chain(outn) [expr {$base + 1}] [expr {$base + 2}]
 }
-foreach chain [list $load_a $load_b] net {outp outn} {
-    for {set n 0} {$n < [llength $chain] - 1} {incr n} {
-        join_pins [lindex $chain $n] [lindex $chain [expr {$n + 1}]] [expr {$n % 2 ? "bottom" : "top"}]
+foreach net {outp outn} {
+    set n 0
+    foreach i [lrange $chain($net) 0 end-1] j [lrange $chain($net) 1 end] {
+        set low $pad([expr {[incr n] % 2 ? "top" : "bottom"}])
+        if {$j - $i == 1} {
+            paint_box metal2 $centre($i) $low $centre($j) [expr {$low + 0.37}]
+        } else {
+            foreach x [list $centre($i) $centre($j)] {strip via2 $x 0.1 [expr {$low + 0.085}] [expr {$low + 0.285}]}
+            paint_box metal3 [expr {$centre($i) - 0.15}] $low [expr {$centre($j) + 0.15}] [expr {$low + 0.37}]
+        }
     }
-    pin_down [lindex $chain 0] $net
-    pin_down [lindex $chain end] vss
+    lappend pins [lindex $chain($net) 0] $net [lindex $chain($net) end] vss
 }
 
 # Dummy segments: both pins on vss through a Metal2 strap on the outer side
-foreach {i side} [list 0 -1 [expr {$count - 1}] 1] {
-    set x [centre $i]
-    set outer [expr {$x + $side * 0.75}]
-    lassign [list [expr {min($x, $outer) - $jumper_half}] [expr {max($x, $outer) + $jumper_half}]] low high
+foreach i [list 0 [expr {$count - 1}]] side {-0.75 0.75} {
+    set outer [expr {$centre($i) + $side}]
     foreach end {top bottom} {
-        lassign [pad_y $end] pad_low pad_high
-        paint_box metal2 $low $pad_low $high $pad_high
+        paint_box metal2 [expr {min($centre($i), $outer) - 0.15}] $pad($end) [expr {max($centre($i), $outer) + 0.15}] [expr {$pad($end) + 0.37}]
     }
-    paint_box metal2 [expr {$outer - $jumper_half}] [lindex [pad_y bottom] 0] [expr {$outer + $jumper_half}] [lindex [pad_y top] 1]
-    pin_down $i vss
+    strip metal2 $outer 0.15 $pad(bottom) [expr {$pad(top) + 0.37}]
 }
+foreach {i net} $pins {jumper $centre($i) $row_y $track_y(2,column,$net) 2,column,$net}
 
 # EXTBlock over the loads
 # Magic writes rppd without its EXTBlock (111/0), so the script writes a GDS cell holding one
@@ -347,270 +236,194 @@ proc gds_record {type data} {
     if {[string length $data] % 2} {append data \0}
     return [binary format Su [expr {[string length $data] + 4}]][binary format H4 $type]$data
 }
-proc extblock_cell {path name width height} {
-    set units [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a51]
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    set w [expr {round($width * 1000)}]
-    set h [expr {round($height * 1000)}]
-    set stream [gds_record 0002 [binary format S 600]]
-    append stream [gds_record 0102 $stamp] [gds_record 0206 "EXTBLOCK"] [gds_record 0305 $units]
-    append stream [gds_record 0502 $stamp] [gds_record 0606 $name]
-    append stream [gds_record 0800 ""] [gds_record 0d02 [binary format S 111]] [gds_record 0e02 [binary format S 0]]
-    append stream [gds_record 1003 [binary format I10 [list 0 0 $w 0 $w $h 0 $h 0 0]]]
-    append stream [gds_record 1100 ""] [gds_record 0700 ""] [gds_record 0400 ""]
-    set file [open $path wb]
-    puts -nonewline $file $stream
-    close $file
-}
-set cover_left [expr {$load_left - 0.18}]
-set cover_bottom [expr {$row_y - 0.18}]
-set cover_path [file normalize $layout_dir/comparator_extblock.gds]
-extblock_cell $cover_path load_extblock [expr {$sx([expr {$count - 1}]) + $segment_w + 0.36 - $load_left}] \
-    [expr {$segment_top + 0.18 - $cover_bottom}]
+set left [expr {$centre(0) - 0.43}]
+set bottom [expr {$row_y - 0.18}]
+set w [expr {round(($centre([expr {$count - 1}]) + 0.43 - $left) * 1000)}]
+set h [expr {round(($row_top + 0.18 - $bottom) * 1000)}]
+set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+set stream [gds_record 0002 [binary format S 600]][gds_record 0102 $stamp][gds_record 0206 EXTBLOCK]
+append stream [gds_record 0305 [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a51]]
+append stream [gds_record 0502 $stamp] [gds_record 0606 load_extblock] [gds_record 0800 ""]
+append stream [gds_record 0d02 [binary format S 111]] [gds_record 0e02 [binary format S 0]]
+append stream [gds_record 1003 [binary format I10 [list 0 0 $w 0 $w $h 0 $h 0 0]]]
+append stream [gds_record 1100 ""] [gds_record 0700 ""] [gds_record 0400 ""]
+set file [open [set cover_path [file normalize $layout_dir/comparator_extblock.gds]] wb]
+puts -nonewline $file $stream
+close $file
 gds readonly true
 gds read $cover_path
 gds readonly false
 load comparator
-box [um $cover_left] [um $cover_bottom] [um $cover_left] [um $cover_bottom]
+box [um $left] [um $bottom] [um $left] [um $bottom]
 getcell load_extblock
 
 # Row 3: tail mirror with the diode between its copies, bias park; switch, sink, tail park
-set y3 [next_row 3]
-set tail_a [put tail_a sg13_hv_pmos 4 2 2]
-set diode [put diode sg13_hv_pmos 4 2 2]
-set tail_b [put tail_b sg13_hv_pmos 4 2 2]
-set park_bias [put park_bias sg13_hv_pmos 0.5 0.4 1]
-set switch [put switch sg13_hv_nmos 2 0.45 1 $apart]
-set sink [put sink sg13_hv_nmos 6 6 2]
-set park_tail [put park_tail sg13_hv_nmos 0.5 0.45 1]
-foreach device [list $tail_a $diode $tail_b] drain {tail pbias tail} {
-    tie_well_right $device
-    tied $device vdd left $drain pbias
-}
-tied $park_bias vdd left pbias en
-column_down $switch 0 sink
-column_down $switch 1 pbias
-ring_down $switch vss
-gate_up $switch en
-tie_well_right $sink
-tied $sink vss left sink vbn
-tied $park_tail vss left tail enb
+lappend rows [next_row 3]
+device tail_a sg13_hv_pmos 4 2 2 $near {vdd tail} pbias both
+device diode sg13_hv_pmos 4 2 2 $near {vdd pbias} pbias both
+device tail_b sg13_hv_pmos 4 2 2 $near {vdd tail} pbias both
+device park_bias sg13_hv_pmos 0.5 0.4 1 $near {vdd pbias} en left
+device switch sg13_hv_nmos 2 0.45 1 $apart {sink pbias} en vss
+device sink sg13_hv_nmos 6 6 2 $near {vss sink} vbn both
+device park_tail sg13_hv_nmos 0.5 0.45 1 $near {vss tail} enb left
 
-# Row 4: latch PMOS, p side from the left edge, then the axis and the mirrored n side
-set y4 [next_row 4]
-set set_invert_p [put set_invert_p sg13_hv_pmos 1 0.4 1]
-set cross_p [put cross_p sg13_hv_pmos 4 0.8 1]
-set input_p [put input_p sg13_hv_pmos 4 1 4]
-set clock_p [put clock_p sg13_hv_pmos 4 0.4 1]
-set axis_nets {setb decidep sidep latchtail siden deciden resetb}
+# Row 4: latch PMOS, p side from the left edge, axis spines, then the n side mirrored
+lappend rows [next_row 4]
+set set_invert_p [device set_invert_p sg13_hv_pmos 1 0.4 1 $near {vdd setb} decidep left]
+set cross_p [device cross_p sg13_hv_pmos 4 0.8 1 $near {sidep decidep} deciden vdd]
+set input_p [device input_p sg13_hv_pmos 4 1 4 $near {latchtail sidep latchtail sidep latchtail} outp vdd 1]
+set clock_p [device clock_p sg13_hv_pmos 4 0.4 1 $near {vdd latchtail} clockb left]
 set axis_left [expr {$cursor + $well_grow + 2.0}]
-foreach net $axis_nets {
+foreach net {setb decidep sidep latchtail siden deciden resetb} {
     set spine($net) $axis_left
-    set axis_left [expr {$axis_left + $track_pitch}]
+    set axis_left [expr {$axis_left + 1.0}]
 }
-set axis [expr {$spine(latchtail) + $spine_wide / 2.0}]
-set clock_n [put_mirror clock_n sg13_hv_pmos 4 0.4 1 $clock_p]
-set input_n [put_mirror input_n sg13_hv_pmos 4 1 4 $input_p]
-set cross_n [put_mirror cross_n sg13_hv_pmos 4 0.8 1 $cross_p]
-set reset_invert_p [put_mirror reset_invert_p sg13_hv_pmos 1 0.4 1 $set_invert_p]
-
-# Latch PMOS wiring, each side the mirror of the other
-foreach side {left right} k {0 1} devices [list [list $set_invert_p $cross_p $input_p $clock_p] \
-        [list $reset_invert_p $cross_n $input_n $clock_n]] nets {{setb sidep decidep deciden outp} \
-        {resetb siden deciden decidep outn}} {
-    lassign $devices invert cross input clock
-    lassign $nets invert_net side_net decide other input_net
-    tied $invert vdd $side $invert_net $decide
-    column_down $cross $k $side_net
-    column_down $cross [expr {1 - $k}] $decide
-    ring_down $cross vdd $side
-    gate_up $cross $other
-    foreach j {0 2 4} {column_down $input $j latchtail}
-    foreach j {1 3} {column_down $input $j $side_net}
-    ring_down $input vdd $side
-    gate_up $input $input_net [expr {1 + $k}]
-    tied $clock vdd $side latchtail clockb
-}
+set axis [expr {$spine(latchtail) + 0.3}]
+device clock_n sg13_hv_pmos 4 0.4 1 $clock_p {latchtail vdd} clockb right
+device input_n sg13_hv_pmos 4 1 4 $input_p {latchtail siden latchtail siden latchtail} outn {vdd right} 2
+device cross_n sg13_hv_pmos 4 0.8 1 $cross_p {deciden siden} decidep {vdd right}
+device reset_invert_p sg13_hv_pmos 1 0.4 1 $set_invert_p {resetb vdd} deciden right
 
 # Row 4: clock gate PMOS
-set nand_clock_p [put nand_clock_p sg13_hv_pmos 1 0.4 1]
-set nand_enable_p [put nand_enable_p sg13_hv_pmos 1 0.4 1]
-tied $nand_clock_p vdd left clockb clk
-tied $nand_enable_p vdd left clockb en
+device nand_clock_p sg13_hv_pmos 1 0.4 1 $near {vdd clockb} clk left
+device nand_enable_p sg13_hv_pmos 1 0.4 1 $near {vdd clockb} en left
 
-# Row 5: latch NMOS, mirrored about the same axis
-set y5 [next_row 5]
-set set_invert_n [put set_invert_n sg13_hv_nmos 0.5 0.45 1]
-set reset_decide_p [put reset_decide_p sg13_hv_nmos 0.5 0.45 1]
-set reset_side_p [put reset_side_p sg13_hv_nmos 0.5 0.45 1]
-set cross_nmos_p [put cross_nmos_p sg13_hv_nmos 2 1 1]
+# Row 5: latch NMOS, mirrored about the same axis, sources and rings on vss
+lappend rows [next_row 5]
+foreach {name w l gate drain} {set_invert_n 0.5 0.45 decidep setb reset_decide_p 0.5 0.45 clockb decidep
+        reset_side_p 0.5 0.45 clockb sidep cross_nmos_p 2 1 deciden decidep} {
+    set placed($name) [device $name sg13_hv_nmos $w $l 1 $near [list vss $drain] $gate left]
+}
 if {$cursor + $well_grow + 2.0 > $spine(setb)} {error "latch NMOS overlaps the axis spines"}
-set cross_nmos_n [put_mirror cross_nmos_n sg13_hv_nmos 2 1 1 $cross_nmos_p]
-set reset_side_n [put_mirror reset_side_n sg13_hv_nmos 0.5 0.45 1 $reset_side_p]
-set reset_decide_n [put_mirror reset_decide_n sg13_hv_nmos 0.5 0.45 1 $reset_decide_p]
-set reset_invert_n [put_mirror reset_invert_n sg13_hv_nmos 0.5 0.45 1 $set_invert_n]
-foreach {p n drain gate} [list $set_invert_n $reset_invert_n {setb resetb} {decidep deciden} \
-        $reset_decide_p $reset_decide_n {decidep deciden} {clockb clockb} \
-        $reset_side_p $reset_side_n {sidep siden} {clockb clockb} \
-        $cross_nmos_p $cross_nmos_n {decidep deciden} {deciden decidep}] {
-    tied $p vss left [lindex $drain 0] [lindex $gate 0]
-    tied $n vss right [lindex $drain 1] [lindex $gate 1]
+foreach {name w l gate drain p} {cross_nmos_n 2 1 decidep deciden cross_nmos_p reset_side_n 0.5 0.45 clockb siden
+        reset_side_p reset_decide_n 0.5 0.45 clockb deciden reset_decide_p reset_invert_n 0.5 0.45 deciden resetb set_invert_n} {
+    device $name sg13_hv_nmos $w $l 1 $placed($p) [list $drain vss] $gate right
 }
 
 # Row 5: clock gate NMOS and latch park
-set nand_enable_n [put nand_enable_n sg13_hv_nmos 1 0.45 1]
-set nand_clock_n [put nand_clock_n sg13_hv_nmos 1 0.45 1]
-set park_latch [put park_latch sg13_hv_nmos 0.5 0.45 1]
-column_down $nand_enable_n 0 stack
-column_down $nand_enable_n 1 clockb
-ring_down $nand_enable_n vss
-gate_up $nand_enable_n en
-tied $nand_clock_n vss left stack clk
-tied $park_latch vss left latchtail enb
+device nand_enable_n sg13_hv_nmos 1 0.45 1 $near {stack clockb} en vss
+device nand_clock_n sg13_hv_nmos 1 0.45 1 $near {vss stack} clk left
+device park_latch sg13_hv_nmos 0.5 0.45 1 $near {vss latchtail} enb left
 
 # Row 6: set-reset latch PMOS and enable inverter PMOS, left of the axis spines
-set y6 [next_row 6]
+lappend rows [next_row 6]
 foreach {name drain gate} {hold_a1_p result setb hold_a2_p result resultb hold_b1_p resultb resetb
         hold_b2_p resultb result enable_p enb en} {
-    tied [put $name sg13_hv_pmos 1 0.4 1] vdd left $drain $gate
+    device $name sg13_hv_pmos 1 0.4 1 $near [list vdd $drain] $gate left
 }
 if {$cursor + $well_grow > $spine(setb)} {error "row 6 PMOS overlap the axis spines"}
 
 # Row 6: output PMOS on its dvdd well right of the axis spines, then the NMOS
 # setb and resetb pass row 6 on their axis spines to reach channel 7.
-set cursor [expr {$spine(resetb) + $spine_wide + 2.0 + $well_grow - $near}]
-tied [put out_p sg13_hv_pmos 4 0.4 1] dvdd left out resultb
-set gap $apart
-foreach {name w low high gate} {hold_a1_n 1 holda result setb hold_a2_n 1 vss holda resultb
-        clear 2 vss result enb hold_b2_n 1 holdb resultb result hold_b1_n 1 vss holdb resetb
-        enable_n 0.5 vss enb en out_n 1 vss out resultb} {
-    set device [put $name sg13_hv_nmos $w 0.45 1 $gap]
-    set gap $near
-    if {$low eq "vss"} {
-        tied $device vss left $high $gate
-    } else {
-        column_down $device 0 $low
-        column_down $device 1 $high
-        ring_down $device vss
-        gate_up $device $gate
-    }
+set cursor [expr {$spine(resetb) + 2.6 + $well_grow - $near}]
+device out_p sg13_hv_pmos 4 0.4 1 $near {dvdd out} resultb left
+set place $apart
+foreach {name w columns gate ring} {hold_a1_n 1 {holda result} setb vss hold_a2_n 1 {vss holda} resultb left
+        clear 2 {vss result} enb left hold_b2_n 1 {holdb resultb} result vss hold_b1_n 1 {vss holdb} resetb left
+        enable_n 0.5 {vss enb} en left out_n 1 {vss out} resultb left} {
+    device $name sg13_hv_nmos $w 0.45 1 $place $columns $gate $ring
+    set place $near
 }
-
-# Channel 7
-set channel_top [lay_channel 7 [expr {$row_top + 0.4}]]
+lay_channel 7 [expr {$row_top + 0.4}]
 draw_gates 7
 
-# Track extents, to the spine where the net has one
-foreach key [array names reach_low] {
-    lassign [split $key ,] channel part net
-    set low $reach_low($key)
-    set high $reach_high($key)
-    if {[info exists spine($net)]} {
-        set low [expr {min($low, $spine($net))}]
-        set high [expr {max($high, $spine($net) + $spine_wide)}]
+# Rails and shields span their channel; tracks run to their net's spine
+foreach channel [array names lanes] {
+    foreach part {gate column} list $lanes($channel) {
+        foreach net $list {if {[regsub {#.*} $net {}] in {vdd vss}} {reach $channel,$part,$net 0}}
     }
-    set tracks($key) [list $low $high]
+}
+foreach key [array names tracks] {
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
+    if {[info exists spine($net)]} {reach $key $spine($net); reach $key [expr {$spine($net) + 0.6}]}
 }
 
-# Latch twins: each track spans the mirror image of its twin's
+# Latch twins span mirror images of each other, latchtail its own; outp and outn span alike
 foreach {p n} {setb resetb decidep deciden sidep siden} {
     foreach key [array names tracks "*,$p"] {
-        lassign [split $key ,] channel part
-        set twin $channel,$part,$n
+        set twin [string map [list $p $n] $key]
         if {![info exists tracks($twin)]} {continue}
-        lassign $tracks($key) p_low p_high
         lassign $tracks($twin) n_low n_high
-        set low [expr {min($p_low, 2.0 * $axis - $n_high)}]
-        set high [expr {max($p_high, 2.0 * $axis - $n_low)}]
-        set tracks($key) [list $low $high]
-        set tracks($twin) [list [expr {2.0 * $axis - $high}] [expr {2.0 * $axis - $low}]]
+        reach $key [expr {2.0 * $axis - $n_low}]
+        reach $key [expr {2.0 * $axis - $n_high}]
+        set tracks($twin) [lreverse [lmap x $tracks($key) {expr {2.0 * $axis - $x}}]]
     }
 }
-# outp and outn span the same length in every channel.
+foreach key [array names tracks "*,latchtail"] {
+    foreach x $tracks($key) {reach $key [expr {2.0 * $axis - $x}]}
+}
 foreach key [array names tracks "*,outp"] {
     set twin [string map {outp outn} $key]
-    lassign $tracks($key) p_low p_high
-    lassign $tracks($twin) n_low n_high
-    set tracks($key) [list [expr {min($p_low, $n_low)}] [expr {max($p_high, $n_high)}]]
+    foreach x $tracks($twin) {reach $key $x}
     set tracks($twin) $tracks($key)
 }
 
-# Rails span their channel; out, vbn and dvdd run to the left edge for their ports.
-set right 0
-foreach key [array names tracks] {set right [expr {max($right, [lindex $tracks($key) 1])}]}
+# Rails reach the right edge; out, vbn and dvdd run to the left edge for their ports
+set right [tcl::mathfunc::max {*}[lmap key [array names tracks] {lindex $tracks($key) 1}]]
 foreach key [array names tracks] {
-    set net [lindex [split $key ,] 2]
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
     if {$net in {vdd vss}} {set tracks($key) [list $spine($net) [expr {$right + 0.6}]]}
     if {$net in {out vbn dvdd}} {lset tracks($key) 0 0.15}
 }
 
-# Nets that share a lane stay 0.6 um apart; nets in more than one channel need a spine.
+# Nets that share a lane stay 0.6 um apart; nets in more than one channel need a spine
 foreach key [array names tracks] {
     lassign [split $key ,] channel part net
-    lappend channels_of($net) $channel
+    lappend channels_of([regsub {#.*} $net {}]) $channel
+    lassign $tracks($key) low high
     foreach other [array names tracks "$channel,$part,*"] {
-        if {$other eq $key || $track_y($other) != $track_y($key)} {continue}
-        lassign $tracks($key) low high
         lassign $tracks($other) other_low other_high
-        if {$low < $other_high + 0.9 && $other_low < $high + 0.9} {error "lane clash: $key and $other"}
+        if {$other ne $key && $track_y($other) == $track_y($key) && $low < $other_high + 0.9 && $other_low < $high + 0.9} {
+            error "lane clash: $key and $other"
+        }
     }
 }
 foreach net [array names channels_of] {
-    if {[llength [lsort -unique $channels_of($net)]] > 1 && ![info exists spine($net)]} {
-        error "net $net spans channels $channels_of($net) with no spine"
-    }
+    if {[llength [lsort -unique $channels_of($net)]] > 1 && ![info exists spine($net)]} {error "net $net has no spine"}
 }
 
 # Tracks and spines
 foreach key [array names tracks] {
-    set net [lindex [split $key ,] 2]
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
     lassign $tracks($key) low high
-    set ty $track_y($key)
-    paint_box metal2 [expr {$low - 0.15}] $ty [expr {$high + 0.15}] [expr {$ty + $track_tall}]
+    set y $track_y($key)
+    paint_box metal2 [expr {$low - 0.15}] $y [expr {$high + 0.15}] [expr {$y + 0.6}]
     if {[info exists spine($net)]} {
-        paint_box via2 [expr {$spine($net) + 0.2}] [expr {$ty + 0.2}] [expr {$spine($net) + 0.4}] [expr {$ty + 0.4}]
-        lappend spine_rows($net) $ty
+        strip via2 [expr {$spine($net) + 0.3}] 0.1 [expr {$y + 0.2}] [expr {$y + 0.4}]
+        lappend spine_rows($net) $y
     }
 }
 foreach net [array names spine_rows] {
-    set low [tcl::mathfunc::min {*}$spine_rows($net)]
-    set spine_top($net) [expr {[tcl::mathfunc::max {*}$spine_rows($net)] + $track_tall}]
-    paint_box metal3 $spine($net) $low [expr {$spine($net) + $spine_wide}] $spine_top($net)
+    set spine_top($net) [expr {[tcl::mathfunc::max {*}$spine_rows($net)] + 0.6}]
+    paint_box metal3 $spine($net) [tcl::mathfunc::min {*}$spine_rows($net)] [expr {$spine($net) + 0.6}] $spine_top($net)
 }
 
-# Ports: inp and inn at the right end of their tracks, clk, en, vdd and vss on their spines,
-# out, vbn and dvdd at the left end of their tracks
+# Ports: inp and inn at the right end of their tracks, clk, en, vdd and vss atop their spines,
+# out, vbn and dvdd at the left edge
 foreach net {inp inn} {
-    lassign $tracks(1,column,$net) low high
-    port_label $net metal2 [expr {$high - 0.3}] [expr {$track_y(1,column,$net) + 0.3}]
+    port_label $net metal2 [expr {[lindex $tracks(1,column,$net) 1] - 0.3}] [expr {$track_y(1,column,$net) + 0.3}]
 }
 foreach net {clk en vdd vss} {
     port_label $net metal3 [expr {$spine($net) + 0.3}] [expr {$spine_top($net) - 0.1}]
 }
 foreach net {out vbn dvdd} {
-    set key [lindex [array names tracks "*,$net"] 0]
-    port_label $net metal2 0.3 [expr {$track_y($key) + 0.3}]
+    port_label $net metal2 0.3 [expr {$track_y([lindex [array names tracks "*,$net"] 0]) + 0.3}]
 }
 
 # Inner nets that the offset bench probes keep their names
 foreach net {outp outn tail pbias gatep gaten latchtail sidep decidep result} {
     set key [lindex [array names tracks "*,$net"] 0]
-    box [um [expr {[lindex $tracks($key) 0] + 0.75}]] [um [expr {$track_y($key) + 0.3}]] \
-        [um [expr {[lindex $tracks($key) 0] + 0.75}]] [um [expr {$track_y($key) + 0.3}]]
+    set x [expr {[lindex $tracks($key) 0] + 0.75}]
+    box [um $x] [um [expr {$track_y($key) + 0.3}]] [um $x] [um [expr {$track_y($key) + 0.3}]]
     label $net c metal2
 }
 
 # Port order as in circuits/comparator.spice
-set index 1
-foreach name {inp inn clk en out vbn vdd dvdd vss} {
-    port $name index $index
-    incr index
-}
+foreach name {inp inn clk en out vbn vdd dvdd vss} index {1 2 3 4 5 6 7 8 9} {port $name index $index}
 
 # Output
 select top cell
-puts "comparator: latch axis at x = [format %.2f $axis] um, rows at y =\
-    [format {%.2f %.2f %.2f %.2f %.2f %.2f} $y1 $y2 $y3 $y4 $y5 $y6] um"
+puts "comparator: latch axis at x = [format %.2f $axis] um, rows at y = [lmap y $rows {format %.2f $y}] um"
 puts "comparator: box [box values]"
 gds write $layout_dir/comparator.gds
 puts "comparator: wrote $layout_dir/comparator.gds"
