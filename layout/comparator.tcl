@@ -14,7 +14,7 @@ box values 0 0 0 0
 #   row 6  set-reset latch, enable inverter and output stage; channel 7 above it
 #
 # Matching:
-# - Each pair device is two halves of two 20 um fingers, ABBA in one vdd well with a dummy at
+# - Each pair device is two halves of two 14 um fingers, ABBA in one vdd well with a dummy at
 #   each end: a linear gradient of threshold or oxide cancels between Pp and Pn, and every outer
 #   finger has the same neighbour. The halves mirror each other about the row's centre, so their
 #   junctions and wiring match too.
@@ -30,7 +30,7 @@ box values 0 0 0 0
 # or at the latch axis. A lane "a/b" carries two nets whose extents the script checks apart.
 
 # Sizes (circuits/comparator.spice)
-set pair_w 20
+set pair_w 14
 set pair_l 1.5
 set segment_l 15
 set load_segments 18

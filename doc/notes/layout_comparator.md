@@ -1,91 +1,101 @@
 # Comparator layout
 
-You build the comparator with `make build/layout/comparator.gds`, which runs layout/comparator.tcl in Magic. The script places the kit's device generators (sg13_hv_pmos, sg13_hv_nmos and rppd) and draws every wire itself: source and drain columns drop on Metal3 jumpers to Metal2 tracks in the channel below their row, gate strips rise on Metal3 jumpers to tracks in the channel above, and the tracks reach Metal3 spines. It writes build/layout/comparator.gds and, beside it, comparator_extblock.gds (see the loads below). `signoff extract signoff/comparator.toml comparator` then writes build/extracted/comparator.spice. Neither is committed.
+You build the comparator with `make build/layout/comparator.gds`, which runs layout/comparator.tcl in Magic. The script places the kit's device generators (sg13_hv_pmos, sg13_hv_nmos and rppd) through layout/devices.tcl and draws every wire itself: source and drain columns drop on Metal3 jumpers to Metal2 tracks in the channel below their row, gate strips rise on Metal3 jumpers to tracks in the channel above, and the tracks reach Metal3 spines at the left edge or at the latch axis. It writes build/layout/comparator.gds and, beside it, comparator_extblock.gds (see the loads below). `signoff extract signoff/comparator.toml comparator` then writes build/extracted/comparator.spice. Neither is committed.
+
+The block is 75.9 um wide and 137.7 um tall, 10,451 um2, against 181.7 by 123.3 um (22,394 um2) before the resize. It fits the 80 um column; it misses the 8,000 um2 aim by 31%, mostly in its seven wiring channels (see the last section). The script has 430 lines against 734 before.
 
 ## Matching
 
 | Part | Matching | Why |
 |---|---|---|
-| Input pair (XPpairp, XPpairn) | each device in two halves of 15 fingers, ABBA in one vdd well, a dummy finger at each end; each half has its source column at its outer edge and its drain column at its inner edge, mirrored about the row's centre | a linear gradient cancels between the two devices, every outer finger has the same neighbour, and the drain and source areas and wiring of the two devices match |
-| Loads (XRloadp, XRloadn) | each load six 90 um segments in series, ABBA ABBA ABBA, a dummy segment at each end | both loads span the array and share one centroid |
-| Latch | every device of the p side (set inverter, PMOS and NMOS cross pair, latch input, resets, half of the clock device) has its twin at the mirrored place about one vertical axis; the latch's own nets run on spines at the axis, ordered mirror-wise; each twin track has the twin's length and neighbours | a drawn asymmetry of the latch reaches the input divided only by the preamplifier gain |
+| Input pair (XPpairp, XPpairn) | each device two halves of two 20 um fingers, ABBA in one vdd well, a dummy finger at each end; each half has tail at both edge columns and its drain in the middle, and the gate jumpers of the right halves mirror those of the left | a linear gradient cancels between the two devices, every outer finger has the same neighbour, and junctions and wiring of the two devices match |
+| Loads (XRloadp, XRloadn) | each load 18 segments of 0.5 um by 15 um in series, ABBA nine times, a dummy segment at each end | both loads span the array and share one centroid |
+| Latch | every device of the p side (set inverter, PMOS and NMOS cross pair, latch input, resets, half of the clock device) has its twin at the mirrored place about one vertical axis; the latch's own nets run on spines at the axis in mirrored order; each twin track spans the mirror image of its twin | a drawn asymmetry of the latch reaches the input divided only by the preamplifier gain |
+| Twin tracks | a lane holds a twin pair on either side of the axis (sidep/siden, decidep/deciden, setb/resetb), or twins on their own lanes sit palindromically about a common net between rails or static lines | each twin has its twin's neighbours, so neither output of the preamplifier or the latch carries more coupling than the other |
 
 ## Floor plan
 
 | Row | y (um) | Devices, left to right |
 |---|---|---|
-| 1 | 5.9 | dummy, Pp, Pn, Pn, Pp, dummy; then the load array (x 153.8 to 181.2, 91 um high) |
-| 2 | 31.2 | tail a, diode, tail b, bias park, bias switch, sink, tail park; then park p, input gate p (NMOS, PMOS), input gate n (PMOS, NMOS), park n |
-| 3 | 66.4 | latch PMOS: set inverter, cross, input, clock half, axis at x = 49.8 um, then the mirror; then the clock gate, set-reset latch, enable and output PMOS |
-| 4 | 107.7 | latch NMOS: set inverter, decide reset, side reset, cross, axis, mirror; then the latch park, clock gate, set-reset latch, clear, enable and output NMOS |
+| 1 | 7.0 | dummy, Pp, Pn, Pn, Pp, dummy (one well); park p, input gate p (NMOS, PMOS), input gate n (PMOS, NMOS), park n |
+| 2 | 40.3 | load array, 38 segments at a 1.5 um pitch, x 17.0 to 73.0 um, 15.9 um high |
+| 3 | 62.4 | tail a, diode, tail b, bias park (one well); bias switch, sink, tail park |
+| 4 | 81.7 | latch PMOS: set inverter, cross, input, clock half, axis at x = 39.7 um, then the mirror; clock gate PMOS |
+| 5 | 104.0 | latch NMOS: set inverter, decide reset, side reset, cross, axis, mirror; clock gate NMOS, latch park |
+| 6 | 125.2 | set-reset latch PMOS and enable PMOS left of the axis spines; output PMOS on its dvdd well, then the set-reset latch, clear, enable and output NMOS right of them |
 
-| Channel | Tracks, bottom to top |
+Ring centre lines sit 1.5 um apart between devices of one well or of one type, and 3.54 um apart across a well edge.
+
+| Channel | Lanes, bottom to top (gates of the row below; columns of the row above) |
 |---|---|
-| 1, below row 1 | vdd, outp, tail, outn, vss |
-| 2 | gatep, vss, gaten (pair gates); vdd, tail, pbias, sink, inp, gatep, vss, gaten, inn (row 2 columns) |
-| 3 | pbias, en, vbn, enb (row 2 gates); dvdd, out, result, resultb, enb, clockb, vss, vdd, setb, decidep, sidep, latchtail, siden, deciden, resetb, vdd (row 3 columns) |
-| 4 | clk, en, setb, resetb, result, resultb, enb, vss, outp, vdd, outn, vss, decidep, clockb, deciden, vdd (row 3 gates); stack, holda, holdb, result, resultb, out, enb, clockb, vdd, vss, setb, decidep, sidep, latchtail, siden, deciden, resetb, vss (row 4 columns) |
-| 5, above row 4 | clk, en, enb, setb, resetb, result, resultb, vss, decidep, clockb, deciden, vdd (row 4 gates) |
+| 1 | vdd, gatep, outp/inp, tail, outn/inn, gaten, vss |
+| 2 | enb, gatep, en, gaten, vss; vdd, outp, vss, outn, vdd |
+| 3 | vdd, tail, pbias, sink, vss |
+| 4 | vbn, pbias, en, enb; vdd, setb/resetb, decidep/deciden, sidep/siden, latchtail, clockb |
+| 5 | clk, en, vdd, decidep, outp, clockb, outn, deciden, vss; vss, setb/resetb/stack, sidep/siden, decidep/deciden, latchtail, clockb |
+| 6 | clk, en, enb, vdd, decidep, clockb, deciden, vss; vdd, result, resultb, enb, out, dvdd, holda/holdb, vss |
+| 7 | setb, resetb, result, resultb, en, enb |
 
-Twin tracks sit palindromically about a common net, with vss or vdd tracks as shields outside, so that each has its twin's neighbours. The left spines carry, left to right, vss, outp, vdd, outn, dvdd, vbn, en, enb, clk, clockb, pbias, gatep, tail, gaten, result, resultb and out; the axis spines carry setb, decidep, sidep, latchtail, siden, deciden and resetb. inp and inn have no spine: the input gates sit in row 2 beside the pair gates' channel, so the hold node's wire is one short track.
+A lane "a/b" carries two nets whose extents the script checks at least 0.6 um apart, and it stops with an error if they are not, or if a net reaches two channels with no spine. The left spines carry, left to right, vss, outp, vdd, outn, en, gatep, tail, gaten, enb, clk, clockb, pbias, result and resultb; the axis spines carry setb, decidep, sidep, latchtail, siden, deciden and resetb, and setb and resetb pass row 6 between its two groups to reach channel 7.
 
 | Device | Drawn as | Schematic |
 |---|---|---|
-| XPpairp, XPpairn | two halves of 15 fingers, 10 um by 1.5 um | w=300u l=1.5u ng=30 |
-| pair dummies | one finger, 10 um by 1.5 um, every terminal on its ring | not in the schematic |
-| XRloadp, XRloadn | six rppd segments each, 1 um by 90 um, bar 0, no guard ring | w=1u l=540u |
+| XPpairp, XPpairn | two halves of two fingers, 20 um by 1.5 um | w=80u l=1.5u ng=4 |
+| pair dummies | one finger, 20 um by 1.5 um, every terminal on its ring | not in the schematic |
+| XRloadp, XRloadn | 18 rppd segments each, 0.5 um by 15 um, bar 0, no guard ring | w=0.5u l=270u |
 | load dummies | two rppd segments, both ends on vss | not in the schematic |
-| XPdiode, XPtaila, XPtailb | two fingers of 8 um by 4 um | w=16u l=4u |
-| XNsink | two fingers of 12 um by 12 um | w=24u l=12u |
-| XPinputp, XPinputn | four fingers of 4 um by 1 um | w=16u l=1u ng=2 |
+| XPdiode, XPtaila, XPtailb | two fingers of 4 um by 2 um | w=8u l=2u |
+| XNsink | two fingers of 6 um by 6 um | w=12u l=6u ng=2 |
+| XPinputp, XPinputn | four fingers of 4 um by 1 um | w=16u l=1u ng=4 |
 | XPclock | two devices of one 4 um finger, one each side of the axis | w=8u l=0.4u |
 | every other device | one finger, its schematic size | as drawn |
 
-lvs merges parallel fingers and series segments and drops the shorted dummies, so the schematic keeps its sizes. Every device has the generator's guard ring as its well or substrate tie; where the device has a rail source at an edge column, a Metal1 strip joins ring and column, elsewhere a Metal1 pad beside the ring takes a jumper to the vdd or vss track. Only XPout's well is on dvdd.
+lvs merges parallel fingers and series segments and drops the shorted dummies, so the schematic keeps its sizes. Every device has the generator's guard ring as its well or substrate tie; where a rail source sits at an edge column, a Metal1 strip joins ring and column, elsewhere a Metal1 pad beside the ring takes a jumper to the vdd or vss track. Only XPout's well is on dvdd.
 
-The kit's Magic writes rppd without its EXTBlock layer (111/0), and the segments are then no devices. The script writes a GDS cell holding one EXTBlock rectangle over the array, 0.18 um around the resistor poly, to $layout_dir/comparator_extblock.gds, and reads it back with `gds readonly true`, which keeps its layer in the output.
+The kit's Magic writes rppd without its EXTBlock layer (111/0), and the segments are then no devices. The script writes a GDS cell holding one EXTBlock rectangle over the array, 0.18 um around the resistor poly, to $layout_dir/comparator_extblock.gds, and reads it back with `gds readonly true`, which keeps its layer in the output. The generator's Metal2 pads on a 0.5 um segment are under Metal2's least area, so the script widens each to 0.5 um.
 
 | Port | Layer | Where |
 |---|---|---|
-| inp | Metal2 | right end of the inp track in channel 2, x 117 um |
-| inn | Metal2 | right end of the inn track in channel 2, x 129 um |
-| clk, en, out, vbn, vdd, dvdd, vss | Metal3 | tops of their left spines, x 0 to 17 um |
+| inp | Metal2 | right end of the inp lane in channel 1, x 61.7 um |
+| inn | Metal2 | right end of the inn lane in channel 1, x 71.2 um |
+| clk, en, vdd, vss | Metal3 | tops of their left spines, x 0 to 10 um |
+| out, vbn, dvdd | Metal2 | left edge of their tracks, x 0.3 um |
 
 ## Checks
 
-`signoff run signoff/comparator.toml -j 2` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/comparator.spice, capacitance extraction, and the decision bench (benches/comparator_decision.spice) at tt, ss_cold and ff_hot on Magic's netlist. The bench runs the comparator alone: vbn from 5 uA into one bias-block sink diode (12 um by 12 um, two fingers), clk and en through 1 kOhm with 2 ns edges, out on 5 fF, the first decision 4 us after en rises and then one clock cycle in three, with fo - vin at +2 and -2 mV at vin 1.6, 1.3 and 1.9 V. It prints each decision and wrong, the count of wrong ones, and stops with an error if a clock edge or an output sample is missing.
+`signoff run signoff/comparator.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/comparator.spice, capacitance extraction, and the decision bench (benches/comparator_decision.spice) at tt, ss_cold and ff_hot on Magic's netlist. The bench runs the comparator alone with fo - vin at +2 and -2 mV at vin 1.6, 1.3 and 1.9 V, and counts the wrong decisions.
 
-| Check | Result | Run |
-|---|---|---|
-| drc | no violation | sign-off run |
-| lvs | 50 devices and 9 ports match | sign-off run |
-| area (comparator.area_um2) | 22394 um2, 181.65 um by 123.28 um | sign-off run |
-| pex (comparator.wiring_fF) | 1512 fF | sign-off run, extracted |
-| decision, tt | wrong = 0, six of six right | sign-off run, extracted |
-| decision, ss_cold | wrong = 0 | sign-off run, extracted |
-| decision, ff_hot | wrong = 0 | sign-off run, extracted |
-| wiring on inn | 2.9 fF (1.4 to gaten, 1.2 to vss, 1.1 to vdd); inp 4.4 fF | build/extracted/comparator.spice from `signoff extract` |
-| one decision run | 11.8 s of CPU (11.6 user, 0.2 system), of which about 2 s is the extraction; 5.2 s on the schematic | `signoff sim signoff/comparator.toml comparator_decision --corner tt -j 1` |
+Run at 1264f5e, `signoff run signoff/comparator.toml -j 1`, extracted:
 
-Apart from the rails, the largest wiring capacitances are on gatep and gaten (123 fF each, 56 fF of it to vdd and 31 fF to vss), enb (119 fF), tail (117 fF), result and resultb (108 and 118 fF), outp and outn (107 and 101 fF), setb and resetb (65 and 74 fF) and decidep and deciden (58.2 and 57.3 fF), which is several times the latch devices' own capacitance. A trial offset ramp (not kept in the project; 40 decisions stepping fo by 0.15 mV about vin, no mismatch, extracted) found the first high decision at fo - vin = 0.21 mV at tt for vin 1.3, 1.6 and 1.9 V, 0.21 mV at ss_cold and 0.36 mV at ff_hot for vin 1.6 V; the same ramp on the schematic read 0.06 mV at tt.
+| Check | Result |
+|---|---|
+| drc | no violation |
+| lvs | matched |
+| area (comparator.area_um2) | 10,451 um2, 75.9 um by 137.7 um |
+| pex (comparator.wiring_fF) | 781 fF, against 1512 fF before |
+| decision at tt, ss_cold, ff_hot | wrong = 0 at each, six of six right |
+| verdict | SIGNOFF PASS, 82 s of wall time on one core |
 
-benches/comparator.spice, with the comparator's merged extracted netlist in a trial configuration (not kept), no mismatch, at tt:
+Twin nets in the extracted netlist at 1264f5e (build/extracted/comparator.spice, total capacitance):
 
-| Figure | Extracted | Schematic |
-|---|---|---|
-| offset_mv | 0.39 | 0.24 |
-| kickback_mv | 0.017 | 0.019 |
-| decision_ns | 8.49 | 1.58 |
-| vin_load_ff | 3.69 | 1.04 |
-| vin_leakage_pa | 1.66 | 1.66 |
-| supply_off_na | 0.47 | 0.39 |
-
-The probed nets (outp, outn, tail, pbias, gatep, gaten, latchtail, sidep, decidep, result) keep their names in the extracted netlist, and the offset bench ran unchanged on it. The decision is about five times slower on the extracted netlist, from the wiring on the latch and set-reset nets; the controller reads the output at the end of that clock cycle, 500 ns after the edge.
+| Net | fF | Twin | fF |
+|---|---|---|---|
+| outp | 58.2 | outn | 56.4 |
+| gatep | 50.2 | gaten | 49.7 |
+| decidep | 41.8 | deciden | 43.5 |
+| sidep | 18.4 | siden | 18.4 |
+| setb | 27.5 | resetb | 31.0 |
 
 ## The netlist that the channel benches simulate
 
-scripts/merge_fingers.py, run on build/extracted/comparator.spice, merges Magic's 119 MOS fingers into 47 devices and drops the 2 shorted pair dummies; the 14 rppd segments (the two dummies with every terminal on vss among them) and 330 wiring capacitors are kept. The merged devices equal the schematic's 48 MOS in terminals, length and total width, with two differences that change nothing electrically: XPtaila and XPtailb, parallel in the schematic, become one device of 32 um and four fingers, and the finger counts are the drawn ones (XPclock 2, XNsink 2, XPdiode 2, XPinputp and XPinputn 4).
+scripts/merge_fingers.py, run on build/extracted/comparator.spice, merges Magic's 67 MOS fingers into 47 devices and drops the 2 shorted pair dummies; the 38 rppd segments and the wiring capacitors are kept, so each segment keeps a mismatch draw of its own. XPtaila and XPtailb, parallel in the schematic, become one device of 16 um and four fingers.
+
+## Where the area goes
+
+The rows take about 60 um of the 137.7 um height (21.6, 15.9, 7.6, 5.6, 3.6 and 5.6 um) and the seven channels with their gaps about 78 um; the left spines take 16 um of the width. Reaching 8,000 um2 needs the wiring inside the rows, over the devices, rather than in channels of their own, or pair fingers of 10 um (row 1 11.6 um tall) with the input gates moved out of row 1.
 
 ## Failures on the way
 
-The failures met while drawing the comparator are in layout.md, with those of the other blocks.
+**Decided high at -2 mV.** The first redraw (591784b) passed DRC and LVS but decided high at fo - vin = -2 mV at every vin, and every offset sample at ff_hot read high before the ramp started. In channel 1 outn ran beside gatep for the whole channel (7.2 fF against 3.0 fF from outp), in channel 4 deciden ran beside clockb (9.2 fF), and decidep sat beside outn in channel 5. The lanes now hold twin pairs across the axis or put twins palindromically about a common net between rails or static lines; the decision bench then read six of six right at the three corners.
+
+The failures met while drawing the first comparator are in layout.md, with those of the other blocks.
