@@ -24,9 +24,9 @@ XNparktail tail enb vss vss sg13_hv_nmos w=0.5u l=0.45u ; parks the pair sources
 
 * Preamplifier
 * The pair well sits at vdd, so its bulk capacitance loads the hold node instead of coupling inp into it.
-XPpairp outp gatep tail vdd sg13_hv_pmos w=56u l=1.5u ng=4 ; 84 um2 for 0.69 mV of pair offset sigma; 1.5 um keeps the 3 nm length mismatch at 0.2%
-XPpairn outn gaten tail vdd sg13_hv_pmos w=56u l=1.5u ng=4 ; matches the inp side
-XRloadp outp vss vss rppd w=0.5u l=270u b=0 ; 140 kOhm, 1.4 V at 10 uA; its 0.1% mismatch is 0.1 mV at the input
+XPpairp outp gatep tail vdd sg13_hv_pmos w=80u l=1.5u ng=4 ; 120 um2 for 0.58 mV of pair threshold sigma, most of the offset; L of 1.5 um keeps the 3 nm length mismatch at 0.2%
+XPpairn outn gaten tail vdd sg13_hv_pmos w=80u l=1.5u ng=4 ; matches the inp side
+XRloadp outp vss vss rppd w=0.5u l=270u b=0 ; 140 kOhm, 1.4 V at 10 uA, on half the old poly area
 XRloadn outn vss vss rppd w=0.5u l=270u b=0 ; matches the inp side
 
 * Clock gating
@@ -37,7 +37,7 @@ XNnandc stack clk vss vss sg13_hv_nmos w=1u l=0.45u ; doubled for the series sta
 
 * Latch
 XPclock latchtail clockb vdd vdd sg13_hv_pmos w=8u l=0.4u ; feeds both sides in evaluation
-XPinputp sidep outp latchtail vdd sg13_hv_pmos w=16u l=1u ng=4 ; 1.6 mV sigma, divided by the preamplifier gain of about 14
+XPinputp sidep outp latchtail vdd sg13_hv_pmos w=16u l=1u ng=4 ; 1.6 mV sigma, divided by the preamplifier gain
 XPinputn siden outn latchtail vdd sg13_hv_pmos w=16u l=1u ng=4 ; matches the p side
 XPcrossp decidep deciden sidep vdd sg13_hv_pmos w=4u l=0.8u ; regenerative pair, 3.6 mV sigma
 XPcrossn deciden decidep siden vdd sg13_hv_pmos w=4u l=0.8u ; matches the p side

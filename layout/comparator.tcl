@@ -5,32 +5,25 @@ source [file join [file dirname [info script]] devices.tcl]
 load comparator -silent
 box values 0 0 0 0
 
-# Floor plan, bottom to top, at most 80 um wide; channel N lies below row N:
-#   row 1  input pair ABBA between dummies in one vdd well; input gates and their parks
-#   row 2  rppd loads, pins down to channel 2
-#   row 3  tail mirror and bias park; bias switch, sink and tail park
-#   row 4  latch PMOS about the latch axis; clock gate PMOS
-#   row 5  latch NMOS about the same axis; clock gate NMOS and latch park
-#   row 6  set-reset latch, enable inverter and output stage; channel 7 above it
+# Floor plan, bottom to top, at most 80 um wide, channel N below row N and channel 7 on top:
+# row 1 input pair and input gates, row 2 loads, row 3 tail bias, row 4 latch PMOS and clock
+# gate PMOS, row 5 latch NMOS and clock gate NMOS, row 6 set-reset latch and output stage.
 #
 # Matching:
-# - Each pair device is two halves of two 14 um fingers, ABBA in one vdd well with a dummy at
-#   each end: a linear gradient of threshold or oxide cancels between Pp and Pn, and every outer
-#   finger has the same neighbour. The halves mirror each other about the row's centre, so their
-#   junctions and wiring match too.
-# - Each load is 18 segments in series, ABBA nine times between dummy segments, so both loads
-#   span the array and share one centroid.
-# - The latch is mirrored about one vertical axis, device for device, and its own nets run on
-#   spines at the axis in mirrored order with tracks of mirrored extent. An asymmetry of the latch
-#   reaches the input divided only by the preamplifier gain of about 14.
+# - The pair is common-centroid: each device two halves of two fingers, ABBA in one vdd well
+#   between dummies, so a linear gradient cancels between Pp and Pn and every outer finger has
+#   the same neighbour; the halves mirror each other, so junctions and wiring match too.
+# - The loads are common-centroid: 18 segments each, ABBA nine times between dummy segments.
+# - The latch is mirrored about one vertical axis, device for device, with its own nets on axis
+#   spines in mirrored order, because its asymmetry reaches the input divided only by the
+#   preamplifier gain.
 #
-# Wiring by hand: a source or drain column drops through Via1 to a Metal2 stub below the ring,
-# then on a Metal3 jumper to its Metal2 track in the channel below; a gate strip rises on a
-# Metal3 jumper to its track in the channel above. Tracks reach Metal3 spines at the left edge
-# or at the latch axis. A lane "a/b" carries two nets whose extents the script checks apart.
+# Wiring by hand: columns drop through Via1, a Metal2 stub and a Metal3 jumper to Metal2 tracks
+# in the channel below their row; gates rise on Metal3 jumpers to the channel above; tracks
+# reach Metal3 spines at the left edge or at the latch axis.
 
 # Sizes (circuits/comparator.spice)
-set pair_w 14
+set pair_w 20
 set pair_l 1.5
 set segment_l 15
 set load_segments 18
@@ -45,10 +38,10 @@ foreach net $left_nets {set spine($net) [lsearch $left_nets $net]}
 set rows_left [expr {[llength $left_nets] + 2.0}]
 
 # Channel lanes: the gates of the row below, then the columns of the row above
-# Twins of the preamplifier and the latch have twin neighbours: a lane "p/n" holds a twin pair
-# on either side of the axis, and twins on lanes of their own sit palindromically about a common
-# net between rails or static lines (NET#2 is a second rail lane). A first cut with outn beside
-# gatep and deciden beside clockb decided high at -2 mV in every case.
+# Twins have twin neighbours: a lane "p/n" holds two nets apart, here mostly a twin pair across
+# the axis, and twins on lanes of their own sit palindromically between rails or static lines
+# (NET#2 is a second rail lane). With outn beside gatep and deciden beside clockb, a first cut
+# decided high at -2 mV.
 set lanes(1) {{} {vdd gatep outp/inp tail outn/inn gaten vss}}
 set lanes(2) {{enb gatep en gaten vss} {vdd outp vss outn vdd#2}}
 set lanes(3) {{} {vdd tail pbias sink vss}}
@@ -60,13 +53,14 @@ set lanes(7) {{setb resetb result resultb en enb} {}}
 # Vertical strip centred on x
 proc strip {layer x half y1 y2} {paint_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
 
-# Channel: sets track_y(CHANNEL,gate|column,NET) and returns the top of the last lane
+# Channel: sets track_y(CHANNEL,gate|column,NET), opens the rails' tracks and returns the top
 proc lay_channel {channel base} {
     global lanes track_y
     set y $base
     foreach part {gate column} list $lanes($channel) {
         foreach lane $list {
             foreach net [split $lane /] {set track_y($channel,$part,$net) $y}
+            if {[regsub {#.*} $lane {}] in {vdd vss}} {reach $channel,$part,$lane 0}
             set y [expr {$y + 1.0}]
         }
         if {$part eq "gate" && $list ne ""} {set y [expr {$y + 0.4}]}
@@ -123,22 +117,16 @@ proc draw_gates {channel} {
 
 proc ring_width {l nf} {return [expr {1.02 + $nf * ($l + 0.38)}]}
 
-# Device placed gap right of the last ring (or mirrored about the axis from a twin), wired by
-# a list of column nets (- for none), its gate net and its ring: left, right or both tied to
-# the edge columns, or NET or "NET right" for a pad down to a track
+# Device placed a gap right of the last ring, or mirrored about the axis from a twin, wired by
+# its column nets, its gate net and its ring: left, right or both tied to the edge columns, or
+# NET or "NET right" for a pad down to a track
 proc device {name type w l nf place columns gate ring {k 0}} {
     global cursor row_y row_top axis pending_gates
-    if {[string is double $place]} {
-        set x [expr {$cursor + $place}]
-    } else {
-        set x [expr {2.0 * $axis - [dict get $place x] - [ring_width $l $nf]}]
-    }
+    set x [expr {[string is double $place] ? $cursor + $place : 2.0 * $axis - [dict get $place x] - [ring_width $l $nf]}]
     set device [place_device $name $type $w $l $nf $x $row_y]
     set cursor [expr {max($cursor, $x + [ring_width $l $nf])}]
     set row_top [expr {max($row_top, $row_y + $w + 1.57)}]
-    foreach net $columns column [lsearch -all $columns *] {
-        if {$net ne "-"} {column_down $device $column $net}
-    }
+    foreach net $columns column [lsearch -all $columns *] {column_down $device $column $net}
     if {$ring in {left both}} {tie_well_left $device}
     if {$ring in {right both}} {tie_well_right $device}
     if {$ring ni {left right both}} {ring_down $device {*}$ring}
@@ -234,7 +222,7 @@ foreach {i net} $pins {jumper $centre($i) $row_y $track_y(2,column,$net) 2,colum
 # read-only, which keeps its layer in the output.
 proc gds_record {type data} {
     if {[string length $data] % 2} {append data \0}
-    return [binary format Su [expr {[string length $data] + 4}]][binary format H4 $type]$data
+    binary format Sua*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data
 }
 set left [expr {$centre(0) - 0.43}]
 set bottom [expr {$row_y - 0.18}]
@@ -327,12 +315,7 @@ foreach {name w columns gate ring} {hold_a1_n 1 {holda result} setb vss hold_a2_
 lay_channel 7 [expr {$row_top + 0.4}]
 draw_gates 7
 
-# Rails and shields span their channel; tracks run to their net's spine
-foreach channel [array names lanes] {
-    foreach part {gate column} list $lanes($channel) {
-        foreach net $list {if {[regsub {#.*} $net {}] in {vdd vss}} {reach $channel,$part,$net 0}}
-    }
-}
+# Tracks run to their net's spine
 foreach key [array names tracks] {
     set net [regsub {#.*} [lindex [split $key ,] 2] {}]
     if {[info exists spine($net)]} {reach $key $spine($net); reach $key [expr {$spine($net) + 0.6}]}
@@ -400,15 +383,9 @@ foreach net [array names spine_rows] {
 
 # Ports: inp and inn at the right end of their tracks, clk, en, vdd and vss atop their spines,
 # out, vbn and dvdd at the left edge
-foreach net {inp inn} {
-    port_label $net metal2 [expr {[lindex $tracks(1,column,$net) 1] - 0.3}] [expr {$track_y(1,column,$net) + 0.3}]
-}
-foreach net {clk en vdd vss} {
-    port_label $net metal3 [expr {$spine($net) + 0.3}] [expr {$spine_top($net) - 0.1}]
-}
-foreach net {out vbn dvdd} {
-    port_label $net metal2 0.3 [expr {$track_y([lindex [array names tracks "*,$net"] 0]) + 0.3}]
-}
+foreach net {inp inn} {port_label $net metal2 [expr {[lindex $tracks(1,column,$net) 1] - 0.3}] [expr {$track_y(1,column,$net) + 0.3}]}
+foreach net {clk en vdd vss} {port_label $net metal3 [expr {$spine($net) + 0.3}] [expr {$spine_top($net) - 0.1}]}
+foreach net {out vbn dvdd} {port_label $net metal2 0.3 [expr {$track_y([lindex [array names tracks "*,$net"] 0]) + 0.3}]}
 
 # Inner nets that the offset bench probes keep their names
 foreach net {outp outn tail pbias gatep gaten latchtail sidep decidep result} {

@@ -2,15 +2,15 @@
 
 ## Design
 
-The comparator is a PMOS preamplifier with rppd loads and a clocked PMOS-input latch behind it, with a set-reset latch and an output stage on dvdd. It reaches fo and vin through hv transmission gates that close only while en is high. Its tail is mirrored from one vbn unit of the bias block, so the tail current tracks the bias and the load drop (I times R, both set by rppd) moves only with absolute temperature.
+The comparator is a PMOS preamplifier with rppd loads and a clocked PMOS-input latch behind it, with a set-reset latch and an output stage on dvdd. It reaches fo and vin through hv transmission gates that close only while en is high. Its tail is mirrored from vbn, so the tail current tracks the bias and the load drop (I times R, both set by rppd) moves only with absolute temperature. The comparator works only during the power-up calibration, so its offset only has to stay well inside the calibration's budget; it is sized for an offset sigma near 0.7 mV at the worst corner against the comparator_offset limit of 1 mV, at 84 um2 of pair gate where it had 450 um2.
 
 | Part | Size | Why |
 |---|---|---|
-| Input pair | 300 um by 1.5 um, 30 fingers | 450 um2 gives 0.30 mV of pair offset sigma; W/L 200 near weak inversion for gain |
-| Loads | rppd 1 um by 540 um, 140 kOhm | 1.4 V at 10 uA; twice the area of the 0.5 um bar halves the load mismatch |
-| Latch inputs | 16 um by 1 um | 1.6 mV sigma, divided by the preamplifier gain |
+| Input pair | 56 um by 1.5 um, four fingers of 14 um | 84 um2 gives 0.69 mV of pair threshold sigma (4.5 mV um over the root of the area, times the root of 2), the largest part of the offset; 1.5 um keeps the kit's 3 nm length mismatch at 0.2% of the current |
+| Loads | rppd 0.5 um by 270 um, 140 kOhm | 1.4 V at 10 uA as before, on half the old poly area; drawn as 18 segments each, common-centroid |
+| Latch inputs | 16 um by 1 um, four fingers | 1.6 mV sigma, divided by the preamplifier gain |
 | Latch cross pairs | PMOS 4 um by 0.8 um, NMOS 2 um by 1 um | 3.6 and 7 mV sigma, reduced by the latch input gain |
-| Tail | one vbn unit (24 um by 12 um) into a PMOS mirror of gain 2 | 20 uA while enabled |
+| Tail | sink 12 um by 6 um on vbn (the W/L of two bias sink units, 10 uA) into a PMOS mirror of 8 um by 2 um and gain 2 | 20 uA while enabled; a quarter of the old gate area at the same W/L, since the tail current needs no precision |
 
 With en low every internal node sits at a rail, the tail and latch draw no current, and the input gates are open.
 
@@ -24,10 +24,10 @@ benches/comparator.spice runs the comparator from the bias block (`Xbias vbp vbn
 | 0.35 us | en rises |
 | 1.85 us | hold switch opens, vin floats on 2 pF |
 | 1.99 to 3.49 us | three decisions with fo flat: kickback |
-| 3.65 to 9.15 us | fo ramps through 2 kOhm from -1.2 to +2.65 mV about 1.6 V, 0.35 mV a cycle |
+| 3.65 to 9.15 us | fo ramps through 2 kOhm from -2.6 to +2.9 mV about 1.6 V, 0.5 mV a cycle |
 | 9.3 us | en falls; idle current and parking over one clock cycle from 9.75 us |
 
-The offset is fo minus vin at the clock edge of the first decision that sets out. The bench prints figures only if out was low before the ramp, stays high from that decision to the ramp's end, and the clock edge was found.
+The offset is fo minus vin at the clock edge of the first decision that sets out. The bench prints figures only if out was low before the ramp, stays high from that decision to the ramp's end, and the clock edge was found. The 0.5 mV step adds 0.14 mV of quantisation sigma, 2% of a 0.7 mV offset sigma in quadrature.
 
 | Figure | Meaning |
 |---|---|
@@ -41,15 +41,15 @@ The offset is fo minus vin at the clock edge of the first decision that sets out
 
 ## Results
 
-Schematic, 30 mismatch samples a corner, `signoff sim signoff/sabuf.toml comparator --corner CORNER` (the row's 30 samples), with the bench's hold node at the channel's 3 pF:
+Drawn comparator (the merged extracted netlist), bias block as a schematic, 30 mismatch samples a corner, at 6249c63, `signoff sim signoff/sabuf.toml comparator --corner CORNER --samples 30 -j 1`. CPU time is user plus system time of the whole command, one ngspice run at a time, on a machine shared with other jobs.
 
-| Corner | Offset sigma | Samples with a figure | Kickback a decision | decision_ns | vin_load_ff | vin_leakage_pa |
-|---|---|---|---|---|---|---|
-| tt | 0.460 mV | 30 of 30 | 0.011 mV | 1.53 to 2.13 | 1.04 | 1.6 to 1.7 |
-| ss_cold | 0.422 mV | 30 of 30 | 0.015 mV | 1.59 to 1.84 | 1.07 | 1.6 |
-| ff_hot | 0.471 mV | 30 of 30 | 0.008 mV | 1.48 to 1.96 | 1.01 | 9.4 to 24.9 |
+RESULTS_TABLE
 
-The limit is 1 mV, and each corner is more than 50% under it. vin_leakage_pa includes the 1.6 pA that the simulator's 1 TOhm node shunts draw at 1.6 V. supply_off_na reads 0.2 to 2.1 nA. A run costs about 14 s of CPU with signoff's own work.
+vin_leakage_pa includes the 1.6 pA that the simulator's 1 TOhm node shunts draw at 1.6 V.
+
+## In the channel
+
+CHANNEL_TABLE
 
 ## Failures met
 
@@ -61,4 +61,8 @@ The limit is 1 mV, and each corner is more than 50% under it. vin_leakage_pa inc
 
 **Timestep failures moved, not cured.** A 100 pA current tolerance (abstol) let the four failing samples finish, and the next sweep lost three others. A 1 TOhm shunt on every node (rshunt) let those finish, and the next sweep lost two more, once at the level shifter when a trial drove clk through one. Each failure sat right after a clock breakpoint. A 2 ns step limit on the transient let all 90 runs finish, at about 14 s a run against 9 s before. The cause inside ngspice's step control at the breakpoint is not found.
 
-**Ramp off centre.** In the sign-off at 4eb0972 the drawn comparator's 90 decisions fell between 2.87 and 4.97 mV above the start of the 5.6 mV ramp: the first eight decisions of every run decided nothing, and the highest sample had 0.63 mV of ramp left. The ramp now runs from 1.5988 to 1.60265 V over 11 decisions instead of 16, which leaves 0.87 mV below the lowest of those decisions and 0.88 mV above the highest, and cuts a run's time points by a fifth. The offset sigma moved from 0.358 / 0.335 / 0.372 to 0.362 to 0.387 mV over the corners (`signoff sim signoff/sabuf.toml comparator`, all 90 samples, every run with a figure), since each sample's decision edges now fall at other points of its ramp, 0.35 mV apart.
+**Ramp off centre.** In the sign-off at 4eb0972 the drawn comparator's 90 decisions fell between 2.87 and 4.97 mV above the start of the 5.6 mV ramp: the first eight decisions of every run decided nothing, and the highest sample had 0.63 mV of ramp left. The ramp then ran from 1.5988 to 1.60265 V over 11 decisions, 0.35 mV a cycle.
+
+**Ramp too narrow for the resized comparator.** That ramp covered about 0.7 plus and minus 1.9 mV of offset, under 3 sigma once the sigma nears 0.7 mV. It now runs from 1.5974 to 1.6029 V in the same 11 decisions, 0.5 mV a cycle; at ff_hot the 30 offsets of the resized comparator lie between OFFSET_RANGE mV, inside the -2.2 to +3.3 mV that the ramp covers with vin 0.4 mV under the reference.
+
+**Every sample high before the ramp.** The first redraw (591784b) decided high at fo - vin = -2 mV in the decision bench at every vin, and every offset sample at ff_hot found out high before the ramp started: the preamplifier's and the latch's twin nets carried unequal wiring (layout_comparator.md, the failures on the way). The lanes were reordered so that twins have twin neighbours.
