@@ -31,9 +31,10 @@ XPload reference holdb vin vdd sg13_hv_pmos w=1u l=0.4u
 XChold vin 0 cap_cmim w=50u l=50u
 
 * Ramp on fo, -2.6 mV to +2.9 mV around the reference from 3.65 us to 9.15 us, 0.5 mV a cycle
-* The hold switch leaves vin about 0.4 mV under the reference, and the drawn comparator's offsets lie
-* near +0.4 mV with a sigma near 0.7 mV, so the ramp leaves about 3.5 sigma on either side. The
-* 0.5 mV step adds 0.14 mV of quantisation sigma, 2% of the offset sigma in quadrature.
+* The hold switch leaves vin 0.2 to 0.3 mV under the reference, so fo - vin runs from about -2.3 to
+* +3.2 mV; the drawn comparator's offsets lie near +0.45 mV with a sigma near 0.55 mV, about 5 sigma
+* inside either end. The 0.5 mV step adds 0.14 mV of quantisation sigma, 3% of the offset sigma in
+* quadrature.
 * 2 kOhm stands for the follower's output resistance.
 Vramp ramp 0 pwl(0 1.5974 3.65u 1.5974 9.15u 1.6029)
 Rsource ramp fo 2k

@@ -2,7 +2,7 @@
 
 You build the comparator with `make build/layout/comparator.gds`, which runs layout/comparator.tcl in Magic. The script places the kit's device generators (sg13_hv_pmos, sg13_hv_nmos and rppd) through layout/devices.tcl and draws every wire itself: source and drain columns drop on Metal3 jumpers to Metal2 tracks in the channel below their row, gate strips rise on Metal3 jumpers to tracks in the channel above, and the tracks reach Metal3 spines at the left edge or at the latch axis. It writes build/layout/comparator.gds and, beside it, comparator_extblock.gds (see the loads below). `signoff extract signoff/comparator.toml comparator` then writes build/extracted/comparator.spice. Neither is committed.
 
-The block is 75.9 um wide and 137.7 um tall, 10,451 um2, against 181.7 by 123.3 um (22,394 um2) before the resize. It fits the 80 um column; it misses the 8,000 um2 aim by 31%, mostly in its seven wiring channels (see the last section). The script has 430 lines against 734 before.
+The block is 75.9 um wide and 137.7 um tall, 10,451 um2, against 181.7 by 123.3 um (22,394 um2) before the resize. It fits the 80 um column; it misses the 8,000 um2 aim by 31%, mostly in its seven wiring channels (see the last section). The script has 407 lines against 734 before, 55%.
 
 ## Matching
 
@@ -65,7 +65,7 @@ The kit's Magic writes rppd without its EXTBlock layer (111/0), and the segments
 
 `signoff run signoff/comparator.toml` runs the kit's KLayout DRC deck, LVS by Netgen against circuits/comparator.spice, capacitance extraction, and the decision bench (benches/comparator_decision.spice) at tt, ss_cold and ff_hot on Magic's netlist. The bench runs the comparator alone with fo - vin at +2 and -2 mV at vin 1.6, 1.3 and 1.9 V, and counts the wrong decisions.
 
-Run at 1264f5e, `signoff run signoff/comparator.toml -j 1`, extracted:
+Run at e69cd53, `signoff run signoff/comparator.toml -j 1`, extracted:
 
 | Check | Result |
 |---|---|
@@ -74,9 +74,9 @@ Run at 1264f5e, `signoff run signoff/comparator.toml -j 1`, extracted:
 | area (comparator.area_um2) | 10,451 um2, 75.9 um by 137.7 um |
 | pex (comparator.wiring_fF) | 781 fF, against 1512 fF before |
 | decision at tt, ss_cold, ff_hot | wrong = 0 at each, six of six right |
-| verdict | SIGNOFF PASS, 82 s of wall time on one core |
+| verdict | SIGNOFF PASS, 69 s of wall time on one core |
 
-Twin nets in the extracted netlist at 1264f5e (build/extracted/comparator.spice, total capacitance):
+Twin nets in the extracted netlist at e69cd53 (build/extracted/comparator.spice, total capacitance):
 
 | Net | fF | Twin | fF |
 |---|---|---|---|
@@ -97,5 +97,7 @@ The rows take about 60 um of the 137.7 um height (21.6, 15.9, 7.6, 5.6, 3.6 and 
 ## Failures on the way
 
 **Decided high at -2 mV.** The first redraw (591784b) passed DRC and LVS but decided high at fo - vin = -2 mV at every vin, and every offset sample at ff_hot read high before the ramp started. In channel 1 outn ran beside gatep for the whole channel (7.2 fF against 3.0 fF from outp), in channel 4 deciden ran beside clockb (9.2 fF), and decidep sat beside outn in channel 5. The lanes now hold twin pairs across the axis or put twins palindromically about a common net between rails or static lines; the decision bench then read six of six right at the three corners.
+
+**A smaller pair.** With 14 um pair fingers (6249c63) row 1 was 6 um lower and the block 9,995 um2, but the comparator read 1.03 mV of offset sigma at ff_hot (comparator.md); the 20 um fingers are back.
 
 The failures met while drawing the first comparator are in layout.md, with those of the other blocks.
