@@ -5,729 +5,402 @@ source [file join [file dirname [info script]] devices.tcl]
 load comparator -silent
 box values 0 0 0 0
 
-# Floor plan, bottom to top, with the nets of each channel on Metal2 tracks:
-#   channel 1  pair and load columns: tail, outp, outn, vdd, vss
-#   row 1      input pair: dummy, Pp, Pn, Pn, Pp, dummy (ABBA, one vdd well), then the rppd loads
-#   channel 2  pair gates; bias row columns, inp and inn
-#   row 2      tail mirror (tail a, diode, tail b), bias switch, sink, tail park, then the
-#              input gates and their parks, the inn side mirroring the inp side
-#   channel 3  bias row gates; PMOS row columns
-#   row 3      latch PMOS, mirrored about the latch axis, then the PMOS of the logic
-#   channel 4  PMOS row gates; NMOS row columns
-#   row 4      latch NMOS, mirrored about the same axis, then the NMOS of the logic
-#   channel 5  NMOS row gates
+# Floor plan, bottom to top, at most 80 um wide, channel N below row N and channel 7 on top:
+# row 1 input pair and input gates, row 2 loads, row 3 tail bias, row 4 latch PMOS and clock
+# gate PMOS, row 5 latch NMOS and clock gate NMOS, row 6 set-reset latch and output stage.
 #
 # Matching:
-# - The pair halves (15 fingers each) sit ABBA in one vdd well with a dummy at each end, so a
-#   linear gradient of threshold or oxide across the row cancels between Pp and Pn, and every
-#   outer finger sees the same neighbour. Each half has its source at the outer edge and its
-#   drain at the inner edge, mirrored about the row's centre, so the drain and source areas and
-#   the wiring match too.
-# - Each 540 um load is six 90 um segments in series; the 12 segments sit ABBA ABBA ABBA with
-#   a dummy segment at each end, so each load spans the array and their centroids coincide.
-# - The latch is mirrored about one vertical axis: every device of the p side has its twin at
-#   the mirrored place on the n side, and the nets of the two sides run on spines placed
-#   mirror-wise at the axis, so each net of the p side has a track and a spine of the same
-#   length as its twin. A drawn asymmetry of the latch reaches the input divided only by the
+# - The pair is common-centroid: each device two halves of two fingers, ABBA in one vdd well
+#   between dummies, so a linear gradient cancels between Pp and Pn and every outer finger has
+#   the same neighbour; the halves mirror each other, so junctions and wiring match too.
+# - The loads are common-centroid: 18 segments each, ABBA nine times between dummy segments.
+# - The latch is mirrored about one vertical axis, device for device, with its own nets on axis
+#   spines in mirrored order, because its asymmetry reaches the input divided only by the
 #   preamplifier gain.
 #
-# Wiring by hand: each source or drain column drops through Via1 to a Metal2 stub under the
-# device's ring, then on a Metal3 jumper to its track in the channel below; each gate strip rises
-# on a Metal3 jumper to its track in the channel above. Tracks reach Metal3 spines: at the left
-# edge for the nets that leave the latch, at the latch axis for the latch's own nets.
+# Wiring by hand: columns drop through Via1, a Metal2 stub and a Metal3 jumper to Metal2 tracks
+# in the channel below their row; gates rise on Metal3 jumpers to the channel above; tracks
+# reach Metal3 spines at the left edge or at the latch axis.
 
 # Sizes (circuits/comparator.spice)
-set pair_w 10
+set pair_w 20
 set pair_l 1.5
-set half_nf 15
-set segment_l 90
-set segments 6
-set segment_pitch 2.0
-set device_gap 2.0
+set segment_l 15
+set load_segments 18
 
-# Track and spine geometry
-# Tracks 0.6 um tall at a 1 um pitch; jumpers and stubs 0.3 um wide.
-set track_tall 0.6
-set track_pitch 1.0
-set jumper_half 0.15
-set spine_wide 0.6
-set spine_step 1.0
+# Ring centre lines 1.5 um apart in one well, 3.54 um between wells or device types
+set near 1.5
+set apart 3.54
 
 # Left spines
-# outp and outn sit between rails, gatep and gaten about tail, so that twins have twin neighbours.
-set left_nets {vss outp vdd outn dvdd vbn en enb clk clockb pbias gatep tail gaten result resultb out}
-set index 0
-foreach net $left_nets {
-    set spine($net) [expr {$index * $spine_step}]
-    incr index
-}
-set rows_left [expr {$index * $spine_step + 3.0}]
+set left_nets {vss outp vdd outn en gatep tail gaten enb clk clockb pbias result resultb}
+foreach net $left_nets {set spine($net) [lsearch $left_nets $net]}
+set rows_left [expr {[llength $left_nets] + 2.0}]
 
-# Channel nets, bottom to top
-# Gate tracks of the row below come first, then the column tracks of the row above.
-# Twins are ordered palindromically about a common net, with vss or vdd tracks (NET#N is a
-# second track of NET) as shields outside, so each has its twin's neighbours. A first cut with
-# outn beside deciden and decidep 3 fF lighter than deciden decided high at -2 mV.
-set channel_gates(1) {}
-set channel_columns(1) {vdd outp tail outn vss}
-set channel_gates(2) {gatep vss gaten}
-set channel_columns(2) {vdd tail pbias sink inp gatep vss gaten inn}
-set channel_gates(3) {pbias en vbn enb}
-set channel_columns(3) {dvdd out result resultb enb clockb vss vdd setb decidep sidep latchtail siden deciden resetb vdd#2}
-set channel_gates(4) {clk en setb resetb result resultb enb vss outp vdd outn vss#2 decidep clockb deciden vdd#2}
-set channel_columns(4) {stack holda holdb result resultb out enb clockb vdd vss setb decidep sidep latchtail siden deciden resetb vss#2}
-set channel_gates(5) {clk en enb setb resetb result resultb vss decidep clockb deciden vdd}
-set channel_columns(5) {}
+# Channel lanes: the gates of the row below, then the columns of the row above
+# Twins have twin neighbours: a lane "p/n" holds two nets apart, here mostly a twin pair across
+# the axis, and twins on lanes of their own sit palindromically between rails or static lines
+# (NET#2 is a second rail lane). With outn beside gatep and deciden beside clockb, a first cut
+# decided high at -2 mV.
+set lanes(1) {{} {vdd gatep outp/inp tail outn/inn gaten vss}}
+set lanes(2) {{enb gatep en gaten vss} {vdd outp vss outn vdd#2}}
+set lanes(3) {{} {vdd tail pbias sink vss}}
+set lanes(4) {{vbn pbias en enb} {vdd setb/resetb decidep/deciden sidep/siden latchtail clockb}}
+set lanes(5) {{clk en vdd decidep outp clockb outn deciden vss#2} {vss setb/resetb/stack sidep/siden decidep/deciden latchtail clockb}}
+set lanes(6) {{clk en enb vdd decidep clockb deciden vss} {vdd result resultb enb out dvdd holda/holdb vss}}
+set lanes(7) {{setb resetb result resultb en enb} {}}
 
-# Channel layout
-# Returns the top of the channel's last track; sets track_y(CHANNEL,gate|column,NET).
+# Vertical strip centred on x
+proc strip {layer x half y1 y2} {paint_box $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
+
+# Channel: sets track_y(CHANNEL,gate|column,NET), opens the rails' tracks and returns the top
 proc lay_channel {channel base} {
-    global channel_gates channel_columns track_y track_pitch
+    global lanes track_y
     set y $base
-    foreach net $channel_gates($channel) {
-        set track_y($channel,gate,$net) $y
-        set y [expr {$y + $track_pitch}]
+    foreach part {gate column} list $lanes($channel) {
+        foreach lane $list {
+            foreach net [split $lane /] {set track_y($channel,$part,$net) $y}
+            if {[regsub {#.*} $lane {}] in {vdd vss}} {reach $channel,$part,$lane 0}
+            set y [expr {$y + 1.0}]
+        }
+        if {$part eq "gate" && $list ne ""} {set y [expr {$y + 0.4}]}
     }
-    if {[llength $channel_gates($channel)] > 0} {set y [expr {$y + 0.4}]}
-    foreach net $channel_columns($channel) {
-        set track_y($channel,column,$net) $y
-        set y [expr {$y + $track_pitch}]
-    }
-    return [expr {$y - $track_pitch + 0.6}]
+    return [expr {$y - 0.4}]
 }
 
 # Track extents, grown by each jumper
-proc reach {channel part net x} {
-    global reach_low reach_high
-    set key $channel,$part,$net
-    if {![info exists reach_low($key)] || $x < $reach_low($key)} {set reach_low($key) $x}
-    if {![info exists reach_high($key)] || $x > $reach_high($key)} {set reach_high($key) $x}
+proc reach {key x} {
+    global tracks
+    if {![info exists tracks($key)]} {set tracks($key) [list $x $x]}
+    lassign $tracks($key) low high
+    set tracks($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-# Column down to its track
-# Via1 low on the column, a Metal2 stub below the ring, Via2, and a Metal3 jumper down to the track.
+# Metal3 jumper between a Via2 at y1 and a Via2 on a track at ty
+proc jumper {x y1 ty key} {
+    strip via2 $x 0.1 [expr {$y1 + 0.05}] [expr {$y1 + 0.25}]
+    strip metal3 $x 0.15 [expr {min($y1, $ty + 0.15)}] [expr {max($y1 + 0.3, $ty + 0.45)}]
+    strip via2 $x 0.1 [expr {$ty + 0.2}] [expr {$ty + 0.4}]
+    reach $key $x
+}
+
+# Column or ring side down to a track: Via1 on it, a Metal2 stub below the ring, a jumper
+proc drop {x y via_y net {cap 0}} {
+    global row_channel track_y
+    strip via1 $x 0.1 $via_y [expr {$via_y + 0.2}]
+    strip metal2 $x 0.15 [expr {$y - 0.9}] [expr {$via_y + 0.2 + $cap}]
+    jumper $x [expr {$y - 0.9}] $track_y($row_channel,column,$net) $row_channel,column,$net
+}
 proc column_down {device k net} {
-    global row_channel track_y jumper_half
-    set channel $row_channel
-    set cx [column_x $device $k]
-    set y [dict get $device y]
-    set ty $track_y($channel,column,$net)
-    paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.79}] [expr {$cx + 0.1}] [expr {$y + 0.99}]
-    paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.99}]
-    drop_to_track $cx [expr {$y - 0.9}] $ty
-    reach $channel column $net $cx
+    drop [column_x $device $k] [dict get $device y] [expr {[dict get $device y] + 0.79}] $net
 }
 
-# Metal3 jumper from a Metal2 stub whose bottom is at stub_y down to a track
-proc drop_to_track {cx stub_y ty} {
-    global jumper_half
-    paint_box via2 [expr {$cx - 0.1}] [expr {$stub_y + 0.05}] [expr {$cx + 0.1}] [expr {$stub_y + 0.25}]
-    paint_box metal3 [expr {$cx - $jumper_half}] [expr {$ty + 0.15}] [expr {$cx + $jumper_half}] [expr {$stub_y + 0.3}]
-    paint_box via2 [expr {$cx - 0.1}] [expr {$ty + 0.2}] [expr {$cx + 0.1}] [expr {$ty + 0.4}]
-}
-
-# Ring down to its track
-# A Metal1 pad outside the ring's left (or right) side carries the Via1.
+# Ring down from a Metal1 pad beside the ring's left or right side
 proc ring_down {device net {side left}} {
-    global row_channel track_y jumper_half
-    set channel $row_channel
     set y [dict get $device y]
-    if {$side eq "left"} {
-        set rx [dict get $device x]
-        set pad_low [expr {$rx - 0.35}]
-        set pad_high [expr {$rx + 0.08}]
-        set cx [expr {$rx - 0.15}]
-    } else {
-        set rx [expr {[column_x $device [dict get $device nf]] + 0.51}]
-        set pad_low [expr {$rx - 0.08}]
-        set pad_high [expr {$rx + 0.35}]
-        set cx [expr {$rx + 0.15}]
-    }
-    paint_box metal1 $pad_low [expr {$y + 0.3}] $pad_high [expr {$y + 0.7}]
-    paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.4}] [expr {$cx + 0.1}] [expr {$y + 0.6}]
-    paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.65}]
-    drop_to_track $cx [expr {$y - 0.9}] $track_y($channel,column,$net)
-    reach $channel column $net $cx
+    set x [expr {$side eq "left" ? [dict get $device x] - 0.15 : [column_x $device [dict get $device nf]] + 0.66}]
+    strip metal1 [expr {$x + ($side eq "left" ? 0.015 : -0.015)}] 0.215 [expr {$y + 0.3}] [expr {$y + 0.7}]
+    drop $x $y [expr {$y + 0.4}] $net 0.05
 }
 
-# Gate up to its track, once the channel above is laid
-# The Via2 sits on the gate strip between columns k and k + 1.
-proc gate_up {device net {k 0}} {
-    global pending_gates
-    lappend pending_gates [list $device $net $k]
-}
-
+# Gate up, drawn once the channel above is laid; the Via2 sits between columns k and k + 1
 proc draw_gates {channel} {
-    global pending_gates track_y jumper_half
+    global pending_gates track_y
     foreach request $pending_gates {
         lassign $request device net k
-        set gx [expr {([column_x $device $k] + [column_x $device [expr {$k + 1}]]) / 2.0}]
-        set top [expr {[dict get $device y] + [dict get $device w]}]
-        set ty $track_y($channel,gate,$net)
-        paint_box via2 [expr {$gx - 0.1}] [expr {$top + 0.77}] [expr {$gx + 0.1}] [expr {$top + 0.97}]
-        paint_box metal3 [expr {$gx - $jumper_half}] [expr {$top + 0.72}] [expr {$gx + $jumper_half}] [expr {$ty + 0.45}]
-        paint_box via2 [expr {$gx - 0.1}] [expr {$ty + 0.2}] [expr {$gx + 0.1}] [expr {$ty + 0.4}]
-        reach $channel gate $net $gx
+        set x [expr {([column_x $device $k] + [column_x $device [expr {$k + 1}]]) / 2.0}]
+        set top [expr {[dict get $device y] + [dict get $device w] + 0.72}]
+        jumper $x $top $track_y($channel,gate,$net) $channel,gate,$net
     }
     set pending_gates {}
 }
 
-# Row placement
-# Devices sit on one baseline, left to right from the cursor, device_gap apart outside their wells.
-proc put {name type w l nf} {
-    global cursor row_y row_top device_gap well_grow
-    set device [place_device $name $type $w $l $nf $cursor $row_y]
-    set cursor [expr {[device_right $device] + $device_gap + $well_grow}]
-    set top [expr {$row_y + $w + 1.57}]
-    if {$top > $row_top} {set row_top $top}
-    return $device
-}
+proc ring_width {l nf} {return [expr {1.02 + $nf * ($l + 0.38)}]}
 
-# Ring width, centre line to centre line
-proc ring_width {w l nf} {
-    return [expr {1.02 + $nf * ($l + 0.38)}]
-}
-
-# Mirrored twin about the latch axis
-proc put_mirror {name type w l nf twin} {
-    global row_y row_top axis
-    set x [expr {2.0 * $axis - [dict get $twin x] - [ring_width $w $l $nf]}]
+# Device placed a gap right of the last ring, or mirrored about the axis from a twin, wired by
+# its column nets, its gate net and its ring: left, right or both tied to the edge columns, or
+# NET or "NET right" for a pad down to a track
+proc device {name type w l nf place columns gate ring {k 0}} {
+    global cursor row_y row_top axis pending_gates
+    set x [expr {[string is double $place] ? $cursor + $place : 2.0 * $axis - [dict get $place x] - [ring_width $l $nf]}]
     set device [place_device $name $type $w $l $nf $x $row_y]
-    set top [expr {$row_y + $w + 1.57}]
-    if {$top > $row_top} {set row_top $top}
+    set cursor [expr {max($cursor, $x + [ring_width $l $nf])}]
+    set row_top [expr {max($row_top, $row_y + $w + 1.57)}]
+    foreach net $columns column [lsearch -all $columns *] {column_down $device $column $net}
+    if {$ring in {left both}} {tie_well_left $device}
+    if {$ring in {right both}} {tie_well_right $device}
+    if {$ring ni {left right both}} {ring_down $device {*}$ring}
+    lappend pending_gates [list $device $gate $k]
     return $device
 }
 
 # Next channel and the row above it
-# Lays the channel over the last row, draws the gates waiting for it, and starts the row at the left.
 proc next_row {channel} {
-    global channel_top row_channel row_y row_top cursor rows_left well_grow
-    set channel_top [lay_channel $channel [expr {$row_top + 0.4}]]
-    draw_gates $channel
-    set row_channel $channel
-    set row_y [expr {$channel_top + 1.3}]
+    global row_channel row_y row_top cursor rows_left well_grow near
+    set row_y [expr {[lay_channel $channel [expr {$row_top + 0.4}]] + 1.3}]
+    draw_gates [set row_channel $channel]
     set row_top $row_y
-    set cursor [expr {$rows_left + $well_grow}]
+    set cursor [expr {$rows_left + $well_grow - $near}]
     return $row_y
 }
 
 set pending_gates {}
+set row_top -1.3
+set rows [list [next_row 1]]
 
-# Channel 1
-set channel_top [lay_channel 1 0.0]
-
-# Row 1: the pair, ABBA between dummies, ring centre lines 1.5 um apart in one well
-set row_channel 1
-set row_y [expr {$channel_top + 1.3}]
-set row_top $row_y
-set y1 $row_y
-set ring_gap 1.5
-set x $rows_left
-set pair {}
-foreach name {dummy_left pair_p_left pair_n_left pair_n_right pair_p_right dummy_right} {
-    if {[string match dummy_* $name]} {
-        set device [dummy $name $pair_w $pair_l $x $row_y]
-        set nf 1
-    } else {
-        set device [place_device $name sg13_hv_pmos $pair_w $pair_l $half_nf $x $row_y]
-        set nf $half_nf
-    }
-    lappend pair $device
-    set x [expr {$x + [ring_width $pair_w $pair_l $nf] + $ring_gap}]
-}
-lassign $pair dummy_left pair_p_left pair_n_left pair_n_right pair_p_right dummy_right
-set row_top [expr {$row_y + $pair_w + 1.57}]
-set pair_right [expr {[column_x $dummy_right 1] + 0.51}]
-paint_box nwell [expr {$rows_left - $well_grow}] [expr {$row_y - $well_grow}] \
-    [expr {$pair_right + $well_grow}] [expr {$row_y + $pair_w + $well_top}]
-
-# Pair columns: outer edge source (tail), inner edge drain
-proc pair_columns {device source_parity drain_net} {
-    global half_nf
-    for {set k 0} {$k <= $half_nf} {incr k} {
-        if {$k % 2 == $source_parity} {
-            column_down $device $k tail
-        } else {
-            column_down $device $k $drain_net
-        }
-    }
-}
-pair_columns $pair_p_left 0 outp
-pair_columns $pair_n_left 0 outn
-pair_columns $pair_n_right 1 outn
-pair_columns $pair_p_right 1 outp
+# Row 1: the pair, ABBA between dummies, in one well; sources at both edges of each half
+set x [expr {$cursor + $near}]
+set dummy_left [dummy dummy_left $pair_w $pair_l $x $row_y]
 ring_down $dummy_left vdd
-ring_down $pair_p_left vdd
-ring_down $pair_n_left vdd
-ring_down $pair_n_right vdd right
-ring_down $pair_p_right vdd right
-ring_down $dummy_right vdd right
+set cursor [expr {$x + [ring_width $pair_l 1]}]
+foreach {name drain gate k ring} {pair_p_left outp gatep 0 vdd pair_n_left outn gaten 0 vdd
+        pair_n_right outn gaten 1 {vdd right} pair_p_right outp gatep 1 {vdd right}} {
+    device $name sg13_hv_pmos $pair_w $pair_l 2 $near [list tail $drain tail] $gate $ring $k
+}
+set x [expr {$cursor + $near}]
+ring_down [dummy dummy_right $pair_w $pair_l $x $row_y] vdd right
+set cursor [expr {$x + [ring_width $pair_l 1]}]
+paint_box nwell $rows_left [expr {$row_y - $well_grow}] [expr {$cursor + $well_grow}] [expr {$row_y + $pair_w + $well_top}]
 
-# Pair gates, jumpers at the middle finger of each half
-gate_up $pair_p_left gatep 7
-gate_up $pair_n_left gaten 7
-gate_up $pair_n_right gaten 7
-gate_up $pair_p_right gatep 7
+# Row 1: input gates and parks, the inn side mirroring the inp side
+device park_p sg13_hv_nmos 0.5 0.45 1 $apart {vss gatep} enb left
+device gate_p_n sg13_hv_nmos 1 0.45 1 $near {inp gatep} en vss
+device gate_p_p sg13_hv_pmos 1 0.4 1 $apart {inp gatep} enb vdd
+device gate_n_p sg13_hv_pmos 1 0.4 1 $near {gaten inn} enb {vdd right}
+device gate_n_n sg13_hv_nmos 1 0.45 1 $apart {gaten inn} en {vss right}
+device park_n sg13_hv_nmos 0.5 0.45 1 $near {gaten vss} enb right
 
-# Row 1: the loads, ABBA segments with a dummy segment at each end
-# Position 0 and 13 are dummies; A (outp) at 1, 4, 5, 8, 9, 12; B (outn) at 2, 3, 6, 7, 10, 11.
-# A runs in at the bottom of its first segment and out at the bottom of its last; the joins
-# alternate between top and bottom, adjacent segments on Metal2, jumps over the other load's
-# two segments on Metal3.
-set load_left [expr {$pair_right + $well_grow + 3.0}]
-set count [expr {2 * $segments + 2}]
+# Row 2: the loads
+# A (outp) and B (outn) alternate ABBA between dummy segments 0 and 37. Each chain starts and
+# ends at the bottom; joins alternate top and bottom, on Metal2 between neighbours and on Metal3
+# over the other load's two segments.
+lappend rows [next_row 2]
+# The generator's Metal2 pads lie 0.005 to 0.375 um above each end of the body's 0.43 um heads,
+# under Metal2's least area, so each gets 0.5 um of width.
+set count [expr {2 * $load_segments + 2}]
+set pad(bottom) [expr {$row_y + 0.005}]
+set pad(top) [expr {$row_y + $segment_l + 0.485}]
 for {set i 0} {$i < $count} {incr i} {
-    set sx($i) [expr {$load_left + $i * $segment_pitch}]
-    box [um $sx($i)] [um $row_y] [um $sx($i)] [um $row_y]
-    magic::gencell sg13g2::rppd segment_$i w 1 l $segment_l bar 0 guard 0
+    set centre($i) [expr {$rows_left + 1.25 + 1.5 * $i}]
+    box [um [expr {$centre($i) - 0.25}]] [um $row_y] [um [expr {$centre($i) - 0.25}]] [um $row_y]
+    magic::gencell sg13g2::rppd segment_$i w 0.5 l $segment_l bar 0 guard 0
+    foreach end {top bottom} {strip metal2 $centre($i) 0.25 $pad($end) [expr {$pad($end) + 0.37}]}
 }
-set pad_bottom_low [expr {$row_y + 0.005}]
-set pad_bottom_high [expr {$row_y + 0.375}]
-set pad_top_low [expr {$row_y + $segment_l + 0.485}]
-set pad_top_high [expr {$row_y + $segment_l + 0.855}]
-set segment_top [expr {$row_y + $segment_l + 0.86}]
-
-proc segment_centre {i} {
-    global sx
-    return [expr {$sx($i) + 0.5}]
+set row_top [expr {$row_y + $segment_l + 0.86}]
+set pins [list 0 vss [expr {$count - 1}] vss]
+for {set base 1} {$base < $count - 1} {incr base 4} {
+    lappend chain(outp) $base [expr {$base + 3}]
+    lappend chain(outn) [expr {$base + 1}] [expr {$base + 2}]
 }
-
-# Join two pins at one end: adjacent on Metal2, farther on Metal3 with Via2 at each pad
-proc join_pins {i j end} {
-    global pad_bottom_low pad_bottom_high pad_top_low pad_top_high jumper_half
-    if {$end eq "top"} {
-        set low $pad_top_low
-        set high $pad_top_high
-    } else {
-        set low $pad_bottom_low
-        set high $pad_bottom_high
-    }
-    set xi [segment_centre $i]
-    set xj [segment_centre $j]
-    if {$j - $i == 1} {
-        paint_box metal2 $xi $low $xj $high
-    } else {
-        foreach x [list $xi $xj] {
-            paint_box via2 [expr {$x - 0.1}] [expr {$low + 0.085}] [expr {$x + 0.1}] [expr {$low + 0.285}]
+foreach net {outp outn} {
+    set n 0
+    foreach i [lrange $chain($net) 0 end-1] j [lrange $chain($net) 1 end] {
+        set low $pad([expr {[incr n] % 2 ? "top" : "bottom"}])
+        if {$j - $i == 1} {
+            paint_box metal2 $centre($i) $low $centre($j) [expr {$low + 0.37}]
+        } else {
+            foreach x [list $centre($i) $centre($j)] {strip via2 $x 0.1 [expr {$low + 0.085}] [expr {$low + 0.285}]}
+            paint_box metal3 [expr {$centre($i) - 0.15}] $low [expr {$centre($j) + 0.15}] [expr {$low + 0.37}]
         }
-        paint_box metal3 [expr {$xi - $jumper_half}] $low [expr {$xj + $jumper_half}] $high
     }
+    lappend pins [lindex $chain($net) 0] $net [lindex $chain($net) end] vss
 }
 
-# Load A and load B
-set load_a {}
-set load_b {}
-for {set group 0} {$group < $segments / 2} {incr group} {
-    set base [expr {1 + 4 * $group}]
-    lappend load_a $base [expr {$base + 3}]
-    lappend load_b [expr {$base + 1}] [expr {$base + 2}]
-}
-foreach chain [list $load_a $load_b] {
-    set end top
-    for {set n 0} {$n < [llength $chain] - 1} {incr n} {
-        join_pins [lindex $chain $n] [lindex $chain [expr {$n + 1}]] $end
-        set end [expr {$end eq "top" ? "bottom" : "top"}]
+# Dummy segments: both pins on vss through a Metal2 strap on the outer side
+foreach i [list 0 [expr {$count - 1}]] side {-0.75 0.75} {
+    set outer [expr {$centre($i) + $side}]
+    foreach end {top bottom} {
+        paint_box metal2 [expr {min($centre($i), $outer) - 0.15}] $pad($end) [expr {max($centre($i), $outer) + 0.15}] [expr {$pad($end) + 0.37}]
     }
+    strip metal2 $outer 0.15 $pad(bottom) [expr {$pad(top) + 0.37}]
 }
-
-# Load pins down to channel 1
-proc pin_down {i net} {
-    global pad_bottom_low track_y
-    set x [segment_centre $i]
-    drop_to_track $x [expr {$pad_bottom_low - 0.005}] $track_y(1,column,$net)
-    reach 1 column $net $x
-}
-pin_down [lindex $load_a 0] outp
-pin_down [lindex $load_a end] vss
-pin_down [lindex $load_b 0] outn
-pin_down [lindex $load_b end] vss
-
-# Dummy segments: both pins on vss, joined by Metal2 on the outer side
-foreach {i side} [list 0 -1 [expr {$count - 1}] 1] {
-    set x [segment_centre $i]
-    set outer [expr {$x + $side * 0.9}]
-    set lo [expr {min($x, $outer)}]
-    set hi [expr {max($x, $outer)}]
-    paint_box metal2 $lo $pad_top_low $hi $pad_top_high
-    paint_box metal2 $lo $pad_bottom_low $hi $pad_bottom_high
-    paint_box metal2 [expr {$outer - $jumper_half}] $pad_bottom_low [expr {$outer + $jumper_half}] $pad_top_high
-    pin_down $i vss
-}
-set load_right [expr {$sx([expr {$count - 1}]) + 1.0}]
+foreach {i net} $pins {jumper $centre($i) $row_y $track_y(2,column,$net) 2,column,$net}
 
 # EXTBlock over the loads
 # Magic writes rppd without its EXTBlock (111/0), so the script writes a GDS cell holding one
-# EXTBlock rectangle over the array, 0.18 um around the poly as the kit's own rule grows it,
-# and reads it back read-only, which keeps its layer in the output.
+# EXTBlock rectangle, 0.18 um around the poly as the kit's rule grows it, and reads it back
+# read-only, which keeps its layer in the output.
 proc gds_record {type data} {
     if {[string length $data] % 2} {append data \0}
-    return [binary format Su [expr {[string length $data] + 4}]][binary format H4 $type]$data
+    binary format Sua*a* [expr {[string length $data] + 4}] [binary format H4 $type] $data
 }
-proc extblock_cell {path name width height} {
-    set units [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a51]
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    set w [expr {round($width * 1000)}]
-    set h [expr {round($height * 1000)}]
-    set stream [gds_record 0002 [binary format S 600]]
-    append stream [gds_record 0102 $stamp] [gds_record 0206 "EXTBLOCK"] [gds_record 0305 $units]
-    append stream [gds_record 0502 $stamp] [gds_record 0606 $name]
-    append stream [gds_record 0800 ""] [gds_record 0d02 [binary format S 111]] [gds_record 0e02 [binary format S 0]]
-    append stream [gds_record 1003 [binary format I10 [list 0 0 $w 0 $w $h 0 $h 0 0]]]
-    append stream [gds_record 1100 ""] [gds_record 0700 ""] [gds_record 0400 ""]
-    set file [open $path wb]
-    puts -nonewline $file $stream
-    close $file
-}
-set cover_left [expr {$load_left - 0.18}]
-set cover_bottom [expr {$row_y - 0.18}]
-set cover_path [file normalize $layout_dir/comparator_extblock.gds]
-extblock_cell $cover_path load_extblock \
-    [expr {$load_right + 0.18 - $cover_left}] [expr {$segment_top + 0.18 - $cover_bottom}]
+set left [expr {$centre(0) - 0.43}]
+set bottom [expr {$row_y - 0.18}]
+set w [expr {round(($centre([expr {$count - 1}]) + 0.43 - $left) * 1000)}]
+set h [expr {round(($row_top + 0.18 - $bottom) * 1000)}]
+set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+set stream [gds_record 0002 [binary format S 600]][gds_record 0102 $stamp][gds_record 0206 EXTBLOCK]
+append stream [gds_record 0305 [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a51]]
+append stream [gds_record 0502 $stamp] [gds_record 0606 load_extblock] [gds_record 0800 ""]
+append stream [gds_record 0d02 [binary format S 111]] [gds_record 0e02 [binary format S 0]]
+append stream [gds_record 1003 [binary format I10 [list 0 0 $w 0 $w $h 0 $h 0 0]]]
+append stream [gds_record 1100 ""] [gds_record 0700 ""] [gds_record 0400 ""]
+set file [open [set cover_path [file normalize $layout_dir/comparator_extblock.gds]] wb]
+puts -nonewline $file $stream
+close $file
 gds readonly true
 gds read $cover_path
 gds readonly false
 load comparator
-box [um $cover_left] [um $cover_bottom] [um $cover_left] [um $cover_bottom]
+box [um $left] [um $bottom] [um $left] [um $bottom]
 getcell load_extblock
 
-# Channel 2, then row 2: tail mirror with the diode between its copies, bias switch, sink, parks
-set y2 [next_row 2]
-# The tail devices and the sink are drawn as two fingers of half the width, which keeps the row
-# 12 um lower than single fingers would.
-set tail_a [put tail_a sg13_hv_pmos 8 4 2]
-set diode [put diode sg13_hv_pmos 8 4 2]
-set tail_b [put tail_b sg13_hv_pmos 8 4 2]
-set park_bias [put park_bias sg13_hv_pmos 0.5 0.4 1]
-set switch [put switch sg13_hv_nmos 2 0.45 1]
-set sink [put sink sg13_hv_nmos 12 12 2]
-set park_tail [put park_tail sg13_hv_nmos 0.5 0.45 1]
+# Row 3: tail mirror with the diode between its copies, bias park; switch, sink, tail park
+lappend rows [next_row 3]
+device tail_a sg13_hv_pmos 4 2 2 $near {vdd tail} pbias both
+device diode sg13_hv_pmos 4 2 2 $near {vdd pbias} pbias both
+device tail_b sg13_hv_pmos 4 2 2 $near {vdd tail} pbias both
+device park_bias sg13_hv_pmos 0.5 0.4 1 $near {vdd pbias} en left
+device switch sg13_hv_nmos 2 0.45 1 $apart {sink pbias} en vss
+device sink sg13_hv_nmos 6 6 2 $near {vss sink} vbn both
+device park_tail sg13_hv_nmos 0.5 0.45 1 $near {vss tail} enb left
 
-foreach device [list $tail_a $diode $tail_b $park_bias $sink $park_tail] {tie_well_left $device}
-foreach device [list $tail_a $diode $tail_b $sink] {tie_well_right $device}
-foreach device [list $tail_a $diode $tail_b] {
-    column_down $device 0 vdd
-    column_down $device 2 vdd
+# Row 4: latch PMOS, p side from the left edge, axis spines, then the n side mirrored
+lappend rows [next_row 4]
+set set_invert_p [device set_invert_p sg13_hv_pmos 1 0.4 1 $near {vdd setb} decidep left]
+set cross_p [device cross_p sg13_hv_pmos 4 0.8 1 $near {sidep decidep} deciden vdd]
+set input_p [device input_p sg13_hv_pmos 4 1 4 $near {latchtail sidep latchtail sidep latchtail} outp vdd 1]
+set clock_p [device clock_p sg13_hv_pmos 4 0.4 1 $near {vdd latchtail} clockb left]
+set axis_left [expr {$cursor + $well_grow + 2.0}]
+foreach net {setb decidep sidep latchtail siden deciden resetb} {
+    set spine($net) $axis_left
+    set axis_left [expr {$axis_left + 1.0}]
 }
-column_down $park_bias 0 vdd
-foreach device [list $tail_a $tail_b] {column_down $device 1 tail}
-foreach device [list $diode $park_bias $switch] {column_down $device 1 pbias}
-column_down $switch 0 sink
-column_down $sink 1 sink
-foreach device [list $sink $park_tail] {column_down $device 0 vss}
-column_down $sink 2 vss
-column_down $park_tail 1 tail
-ring_down $switch vss
-foreach device [list $tail_a $diode $tail_b] {gate_up $device pbias}
-foreach device [list $park_bias $switch] {gate_up $device en}
-gate_up $sink vbn
-gate_up $park_tail enb
+set axis [expr {$spine(latchtail) + 0.3}]
+device clock_n sg13_hv_pmos 4 0.4 1 $clock_p {latchtail vdd} clockb right
+device input_n sg13_hv_pmos 4 1 4 $input_p {latchtail siden latchtail siden latchtail} outn {vdd right} 2
+device cross_n sg13_hv_pmos 4 0.8 1 $cross_p {deciden siden} decidep {vdd right}
+device reset_invert_p sg13_hv_pmos 1 0.4 1 $set_invert_p {resetb vdd} deciden right
 
-# Row 2: input gates and parks, the inn side mirroring the inp side
-# They sit next to the pair gates' channel, so inn, the hold node, has a short track and no spine.
-set park_p [put park_p sg13_hv_nmos 0.5 0.45 1]
-set gate_p_n [put gate_p_n sg13_hv_nmos 1 0.45 1]
-set gate_p_p [put gate_p_p sg13_hv_pmos 1 0.4 1]
-set gate_n_p [put gate_n_p sg13_hv_pmos 1 0.4 1]
-set gate_n_n [put gate_n_n sg13_hv_nmos 1 0.45 1]
-set park_n [put park_n sg13_hv_nmos 0.5 0.45 1]
-tie_well_left $park_p
-column_down $park_p 0 vss
-column_down $park_p 1 gatep
-gate_up $park_p enb
-tie_well_right $park_n
-column_down $park_n 1 vss
-column_down $park_n 0 gaten
-gate_up $park_n enb
-foreach {device input side ring gate} [list $gate_p_n inp gatep vss en $gate_p_p inp gatep vdd enb] {
-    column_down $device 0 $input
-    column_down $device 1 $side
-    ring_down $device $ring
-    gate_up $device $gate
+# Row 4: clock gate PMOS
+device nand_clock_p sg13_hv_pmos 1 0.4 1 $near {vdd clockb} clk left
+device nand_enable_p sg13_hv_pmos 1 0.4 1 $near {vdd clockb} en left
+
+# Row 5: latch NMOS, mirrored about the same axis, sources and rings on vss
+lappend rows [next_row 5]
+foreach {name w l gate drain} {set_invert_n 0.5 0.45 decidep setb reset_decide_p 0.5 0.45 clockb decidep
+        reset_side_p 0.5 0.45 clockb sidep cross_nmos_p 2 1 deciden decidep} {
+    set placed($name) [device $name sg13_hv_nmos $w $l 1 $near [list vss $drain] $gate left]
 }
-foreach {device input side ring gate} [list $gate_n_p inn gaten vdd enb $gate_n_n inn gaten vss en] {
-    column_down $device 1 $input
-    column_down $device 0 $side
-    ring_down $device $ring right
-    gate_up $device $gate
+if {$cursor + $well_grow + 2.0 > $spine(setb)} {error "latch NMOS overlaps the axis spines"}
+foreach {name w l gate drain p} {cross_nmos_n 2 1 decidep deciden cross_nmos_p reset_side_n 0.5 0.45 clockb siden
+        reset_side_p reset_decide_n 0.5 0.45 clockb deciden reset_decide_p reset_invert_n 0.5 0.45 deciden resetb set_invert_n} {
+    device $name sg13_hv_nmos $w $l 1 $placed($p) [list $drain vss] $gate right
 }
 
-# Channel 3, then row 3: latch PMOS, p side from the left edge
-set y3 [next_row 3]
-set set_invert_p [put set_invert_p sg13_hv_pmos 1 0.4 1]
-set cross_p [put cross_p sg13_hv_pmos 4 0.8 1]
-set input_p [put input_p sg13_hv_pmos 4 1 4]
-set clock_p [put clock_p sg13_hv_pmos 4 0.4 1]
+# Row 5: clock gate NMOS and latch park
+device nand_enable_n sg13_hv_nmos 1 0.45 1 $near {stack clockb} en vss
+device nand_clock_n sg13_hv_nmos 1 0.45 1 $near {vss stack} clk left
+device park_latch sg13_hv_nmos 0.5 0.45 1 $near {vss latchtail} enb left
 
-# Latch axis
-# The latch's own nets run on spines at the axis, mirror-wise: p side left, n side right.
-set axis_nets {setb decidep sidep latchtail siden deciden resetb}
-set axis_left [expr {[device_right $clock_p] + 2.0}]
-set index 0
-foreach net $axis_nets {
-    set spine($net) [expr {$axis_left + $index * $spine_step}]
-    incr index
+# Row 6: set-reset latch PMOS and enable inverter PMOS, left of the axis spines
+lappend rows [next_row 6]
+foreach {name drain gate} {hold_a1_p result setb hold_a2_p result resultb hold_b1_p resultb resetb
+        hold_b2_p resultb result enable_p enb en} {
+    device $name sg13_hv_pmos 1 0.4 1 $near [list vdd $drain] $gate left
 }
-set axis [expr {$axis_left + ([llength $axis_nets] - 1) * $spine_step / 2.0 + $spine_wide / 2.0}]
+if {$cursor + $well_grow > $spine(setb)} {error "row 6 PMOS overlap the axis spines"}
 
-# Row 3: latch PMOS, n side mirrored
-set reset_invert_p [put_mirror reset_invert_p sg13_hv_pmos 1 0.4 1 $set_invert_p]
-set cross_n [put_mirror cross_n sg13_hv_pmos 4 0.8 1 $cross_p]
-set input_n [put_mirror input_n sg13_hv_pmos 4 1 4 $input_p]
-set clock_n [put_mirror clock_n sg13_hv_pmos 4 0.4 1 $clock_p]
-
-# p side
-tie_well_left $set_invert_p
-column_down $set_invert_p 0 vdd
-column_down $set_invert_p 1 setb
-gate_up $set_invert_p decidep
-column_down $cross_p 0 sidep
-column_down $cross_p 1 decidep
-ring_down $cross_p vdd
-gate_up $cross_p deciden
-foreach k {0 2 4} {column_down $input_p $k latchtail}
-foreach k {1 3} {column_down $input_p $k sidep}
-ring_down $input_p vdd
-gate_up $input_p outp 1
-tie_well_left $clock_p
-column_down $clock_p 0 vdd
-column_down $clock_p 1 latchtail
-gate_up $clock_p clockb
-
-# n side, mirrored
-tie_well_right $reset_invert_p
-column_down $reset_invert_p 1 vdd
-column_down $reset_invert_p 0 resetb
-gate_up $reset_invert_p deciden
-column_down $cross_n 1 siden
-column_down $cross_n 0 deciden
-ring_down $cross_n vdd right
-gate_up $cross_n decidep
-foreach k {4 2 0} {column_down $input_n $k latchtail}
-foreach k {3 1} {column_down $input_n $k siden}
-ring_down $input_n vdd right
-gate_up $input_n outn 2
-tie_well_right $clock_n
-column_down $clock_n 1 vdd
-column_down $clock_n 0 latchtail
-gate_up $clock_n clockb
-
-# Row 3: PMOS of the logic, right of the latch
-set logic_left [expr {[device_right $reset_invert_p] + $device_gap + $well_grow}]
-set cursor $logic_left
-set nand_clock_p [put nand_clock_p sg13_hv_pmos 1 0.4 1]
-set nand_enable_p [put nand_enable_p sg13_hv_pmos 1 0.4 1]
-set hold_a1_p [put hold_a1_p sg13_hv_pmos 1 0.4 1]
-set hold_a2_p [put hold_a2_p sg13_hv_pmos 1 0.4 1]
-set hold_b1_p [put hold_b1_p sg13_hv_pmos 1 0.4 1]
-set hold_b2_p [put hold_b2_p sg13_hv_pmos 1 0.4 1]
-set enable_p [put enable_p sg13_hv_pmos 1 0.4 1]
-set out_p [put out_p sg13_hv_pmos 4 0.4 1]
-
-# Logic PMOS: source and well on the rail at column 0, drain at column 1
-foreach {device drain input} [list $nand_clock_p clockb clk $nand_enable_p clockb en \
-        $hold_a1_p result setb $hold_a2_p result resultb $hold_b1_p resultb resetb \
-        $hold_b2_p resultb result $enable_p enb en] {
-    tie_well_left $device
-    column_down $device 0 vdd
-    column_down $device 1 $drain
-    gate_up $device $input
+# Row 6: output PMOS on its dvdd well right of the axis spines, then the NMOS
+# setb and resetb pass row 6 on their axis spines to reach channel 7.
+set cursor [expr {$spine(resetb) + 2.6 + $well_grow - $near}]
+device out_p sg13_hv_pmos 4 0.4 1 $near {dvdd out} resultb left
+set place $apart
+foreach {name w columns gate ring} {hold_a1_n 1 {holda result} setb vss hold_a2_n 1 {vss holda} resultb left
+        clear 2 {vss result} enb left hold_b2_n 1 {holdb resultb} result vss hold_b1_n 1 {vss holdb} resetb left
+        enable_n 0.5 {vss enb} en left out_n 1 {vss out} resultb left} {
+    device $name sg13_hv_nmos $w 0.45 1 $place $columns $gate $ring
+    set place $near
 }
-tie_well_left $out_p
-column_down $out_p 0 dvdd
-column_down $out_p 1 out
-gate_up $out_p resultb
+lay_channel 7 [expr {$row_top + 0.4}]
+draw_gates 7
 
-# Channel 4, then row 4: latch NMOS, mirrored about the same axis
-set y4 [next_row 4]
-set set_invert_n [put set_invert_n sg13_hv_nmos 0.5 0.45 1]
-set reset_decide_p [put reset_decide_p sg13_hv_nmos 0.5 0.45 1]
-set reset_side_p [put reset_side_p sg13_hv_nmos 0.5 0.45 1]
-set cross_nmos_p [put cross_nmos_p sg13_hv_nmos 2 1 1]
-set reset_invert_n [put_mirror reset_invert_n sg13_hv_nmos 0.5 0.45 1 $set_invert_n]
-set reset_decide_n [put_mirror reset_decide_n sg13_hv_nmos 0.5 0.45 1 $reset_decide_p]
-set reset_side_n [put_mirror reset_side_n sg13_hv_nmos 0.5 0.45 1 $reset_side_p]
-set cross_nmos_n [put_mirror cross_nmos_n sg13_hv_nmos 2 1 1 $cross_nmos_p]
-if {[device_right $cross_nmos_p] + 2.0 > $axis_left} {error "latch NMOS overlaps the axis spines"}
-
-# p side: sources and rings on vss at column 0
-foreach {device drain input} [list $set_invert_n setb decidep $reset_decide_p decidep clockb \
-        $reset_side_p sidep clockb $cross_nmos_p decidep deciden] {
-    tie_well_left $device
-    column_down $device 0 vss
-    column_down $device 1 $drain
-    gate_up $device $input
+# Tracks run to their net's spine
+foreach key [array names tracks] {
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
+    if {[info exists spine($net)]} {reach $key $spine($net); reach $key [expr {$spine($net) + 0.6}]}
 }
 
-# n side, mirrored: sources and rings on vss at column 1
-foreach {device drain input} [list $reset_invert_n resetb deciden $reset_decide_n deciden clockb \
-        $reset_side_n siden clockb $cross_nmos_n deciden decidep] {
-    tie_well_right $device
-    column_down $device 1 vss
-    column_down $device 0 $drain
-    gate_up $device $input
-}
-
-# Row 4: NMOS of the logic
-set cursor [expr {max($logic_left, [device_right $reset_invert_n] + $device_gap + $well_grow)}]
-set park_latch [put park_latch sg13_hv_nmos 0.5 0.45 1]
-set nand_enable_n [put nand_enable_n sg13_hv_nmos 1 0.45 1]
-set nand_clock_n [put nand_clock_n sg13_hv_nmos 1 0.45 1]
-set hold_a1_n [put hold_a1_n sg13_hv_nmos 1 0.45 1]
-set hold_a2_n [put hold_a2_n sg13_hv_nmos 1 0.45 1]
-set clear [put clear sg13_hv_nmos 2 0.45 1]
-set hold_b2_n [put hold_b2_n sg13_hv_nmos 1 0.45 1]
-set hold_b1_n [put hold_b1_n sg13_hv_nmos 1 0.45 1]
-set enable_n [put enable_n sg13_hv_nmos 0.5 0.45 1]
-set out_n [put out_n sg13_hv_nmos 1 0.45 1]
-
-# Devices with the source on vss at column 0
-foreach {device drain input} [list $park_latch latchtail enb $nand_clock_n stack clk \
-        $hold_a2_n holda resultb $clear result enb $hold_b1_n holdb resetb $enable_n enb en \
-        $out_n out resultb] {
-    tie_well_left $device
-    column_down $device 0 vss
-    column_down $device 1 $drain
-    gate_up $device $input
-}
-
-# Stacked devices, ring on vss
-foreach {device low high input} [list $nand_enable_n stack clockb en $hold_a1_n holda result setb \
-        $hold_b2_n holdb resultb result] {
-    column_down $device 0 $low
-    column_down $device 1 $high
-    ring_down $device vss
-    gate_up $device $input
-}
-
-# Channel 5
-set channel_top [lay_channel 5 [expr {$row_top + 0.4}]]
-draw_gates 5
-
-# Tracks, each to its spine
-# Nets of the latch axis keep mirrored tracks: inside the latch a p-side track and its n-side
-# twin reach equally far from the axis; where one also runs on to the logic, that part is extra.
-foreach key [lsort [array names reach_low]] {
-    lassign [split $key ,] channel part net
-    set low $reach_low($key)
-    set high $reach_high($key)
-    if {[info exists spine($net)]} {
-        set low [expr {min($low, $spine($net))}]
-        set high [expr {max($high, $spine($net) + $spine_wide)}]
-    }
-    set tracks($key) [list $low $high]
-}
+# Latch twins span mirror images of each other, latchtail its own; outp and outn span alike
 foreach {p n} {setb resetb decidep deciden sidep siden} {
-    foreach channel {3 4 5} {
-        foreach part {gate column} {
-            if {![info exists tracks($channel,$part,$p)] || ![info exists tracks($channel,$part,$n)]} {continue}
-            lassign $tracks($channel,$part,$p) p_low p_high
-            lassign $tracks($channel,$part,$n) n_low n_high
-            set low [expr {max($rows_left, min($p_low, 2.0 * $axis - $n_high))}]
-            set high [expr {max($p_high, 2.0 * $axis - $n_low)}]
-            set tracks($channel,$part,$p) [list $low $high]
-            set tracks($channel,$part,$n) [list [expr {min($n_low, 2.0 * $axis - $p_high)}] \
-                [expr {max($n_high, 2.0 * $axis - $low)}]]
-        }
-    }
-}
-# clockb runs from the left spines; it spans the n side of the latch as far as the p side.
-foreach key [array names tracks *,clockb] {
-    lassign $tracks($key) low high
-    set tracks($key) [list $low [expr {max($high, 2.0 * $axis - $rows_left)}]]
-}
-# latchtail reaches the logic on the n side; inside the latch it spans both sides alike.
-foreach key [array names tracks *,latchtail] {
-    lassign $tracks($key) low high
-    set tracks($key) [list [expr {min($low, 2.0 * $axis - min($high, 2.0 * $axis - $rows_left))}] $high]
-}
-foreach {p n} {outp outn} {
-    foreach key [array names tracks *,$p] {
-        lassign [split $key ,] channel part
-        set twin $channel,$part,$n
-        lassign $tracks($key) p_low p_high
+    foreach key [array names tracks "*,$p"] {
+        set twin [string map [list $p $n] $key]
+        if {![info exists tracks($twin)]} {continue}
         lassign $tracks($twin) n_low n_high
-        set tracks($key) [list [expr {min($p_low, $n_low)}] [expr {max($p_high, $n_high)}]]
-        set tracks($twin) [list [expr {min($p_low, $n_low)}] [expr {max($p_high, $n_high)}]]
+        reach $key [expr {2.0 * $axis - $n_low}]
+        reach $key [expr {2.0 * $axis - $n_high}]
+        set tracks($twin) [lreverse [lmap x $tracks($key) {expr {2.0 * $axis - $x}}]]
     }
+}
+foreach key [array names tracks "*,latchtail"] {
+    foreach x $tracks($key) {reach $key [expr {2.0 * $axis - $x}]}
+}
+foreach key [array names tracks "*,outp"] {
+    set twin [string map {outp outn} $key]
+    foreach x $tracks($twin) {reach $key $x}
+    set tracks($twin) $tracks($key)
 }
 
-# Shields and rails span their channel
+# Rails reach the right edge; out, vbn and dvdd run to the left edge for their ports
+set right [tcl::mathfunc::max {*}[lmap key [array names tracks] {lindex $tracks($key) 1}]]
+foreach key [array names tracks] {
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
+    if {$net in {vdd vss}} {set tracks($key) [list $spine($net) [expr {$right + 0.6}]]}
+    if {$net in {out vbn dvdd}} {lset tracks($key) 0 0.15}
+}
+
+# Nets that share a lane stay 0.6 um apart; nets in more than one channel need a spine
 foreach key [array names tracks] {
     lassign [split $key ,] channel part net
+    lappend channels_of([regsub {#.*} $net {}]) $channel
     lassign $tracks($key) low high
-    if {![info exists channel_high($channel)] || $high > $channel_high($channel)} {set channel_high($channel) $high}
-}
-foreach channel {1 2 3 4 5} {
-    foreach part {gate column} list [list $channel_gates($channel) $channel_columns($channel)] {
-        foreach name $list {
-            set base [lindex [split $name #] 0]
-            if {$base in {vss vdd}} {
-                set tracks($channel,$part,$name) [list $spine($base) [expr {$channel_high($channel) + 0.6}]]
-            }
+    foreach other [array names tracks "$channel,$part,*"] {
+        lassign $tracks($other) other_low other_high
+        if {$other ne $key && $track_y($other) == $track_y($key) && $low < $other_high + 0.9 && $other_low < $high + 0.9} {
+            error "lane clash: $key and $other"
         }
     }
-}
-
-# Nets in more than one channel need a spine
-foreach key [array names tracks] {
-    lassign [split $key ,] channel part name
-    lappend channels_of([lindex [split $name #] 0]) $channel,$part
 }
 foreach net [array names channels_of] {
-    if {[llength $channels_of($net)] > 1 && ![info exists spine($net)]} {
-        error "net $net spans $channels_of($net) with no spine"
-    }
+    if {[llength [lsort -unique $channels_of($net)]] > 1 && ![info exists spine($net)]} {error "net $net has no spine"}
 }
 
+# Tracks and spines
 foreach key [array names tracks] {
-    lassign [split $key ,] channel part name
-    set net [lindex [split $name #] 0]
+    set net [regsub {#.*} [lindex [split $key ,] 2] {}]
     lassign $tracks($key) low high
-    set ty $track_y($key)
-    paint_box metal2 [expr {$low - 0.15}] $ty [expr {$high + 0.15}] [expr {$ty + $track_tall}]
+    set y $track_y($key)
+    paint_box metal2 [expr {$low - 0.15}] $y [expr {$high + 0.15}] [expr {$y + 0.6}]
     if {[info exists spine($net)]} {
-        paint_box via2 [expr {$spine($net) + 0.2}] [expr {$ty + 0.2}] [expr {$spine($net) + 0.4}] [expr {$ty + 0.4}]
-        lappend spine_rows($net) $ty
+        strip via2 [expr {$spine($net) + 0.3}] 0.1 [expr {$y + 0.2}] [expr {$y + 0.4}]
+        lappend spine_rows($net) $y
     }
 }
-
-# Spines
 foreach net [array names spine_rows] {
-    set low [tcl::mathfunc::min {*}$spine_rows($net)]
-    set high [tcl::mathfunc::max {*}$spine_rows($net)]
-    paint_box metal3 $spine($net) $low [expr {$spine($net) + $spine_wide}] [expr {$high + $track_tall}]
-    set spine_top($net) [expr {$high + $track_tall}]
+    set spine_top($net) [expr {[tcl::mathfunc::max {*}$spine_rows($net)] + 0.6}]
+    paint_box metal3 $spine($net) [tcl::mathfunc::min {*}$spine_rows($net)] [expr {$spine($net) + 0.6}] $spine_top($net)
 }
 
-# Ports: inp and inn at the right end of their tracks, the rest on the left spines
-foreach net {inp inn} {
-    lassign $tracks(2,column,$net) low high
-    port_label $net metal2 [expr {$high - 0.3}] [expr {$track_y(2,column,$net) + 0.3}]
-}
-foreach net {clk en out vbn vdd dvdd vss} {
-    if {![info exists spine_top($net)]} {error "port $net has no spine"}
-    port_label $net metal3 [expr {$spine($net) + 0.3}] [expr {$spine_top($net) - 0.3}]
-}
+# Ports: inp and inn at the right end of their tracks, clk, en, vdd and vss atop their spines,
+# out, vbn and dvdd at the left edge
+foreach net {inp inn} {port_label $net metal2 [expr {[lindex $tracks(1,column,$net) 1] - 0.3}] [expr {$track_y(1,column,$net) + 0.3}]}
+foreach net {clk en vdd vss} {port_label $net metal3 [expr {$spine($net) + 0.3}] [expr {$spine_top($net) - 0.1}]}
+foreach net {out vbn dvdd} {port_label $net metal2 0.3 [expr {$track_y([lindex [array names tracks "*,$net"] 0]) + 0.3}]}
 
 # Inner nets that the offset bench probes keep their names
 foreach net {outp outn tail pbias gatep gaten latchtail sidep decidep result} {
-    set key [lindex [array names tracks *,$net] 0]
-    lassign $tracks($key) low high
-    set ty $track_y($key)
-    box [um [expr {$low + 0.3}]] [um [expr {$ty + 0.3}]] [um [expr {$low + 0.3}]] [um [expr {$ty + 0.3}]]
+    set key [lindex [array names tracks "*,$net"] 0]
+    set x [expr {[lindex $tracks($key) 0] + 0.75}]
+    box [um $x] [um [expr {$track_y($key) + 0.3}]] [um $x] [um [expr {$track_y($key) + 0.3}]]
     label $net c metal2
 }
 
 # Port order as in circuits/comparator.spice
-set index 1
-foreach name {inp inn clk en out vbn vdd dvdd vss} {
-    port $name index $index
-    incr index
-}
+foreach name {inp inn clk en out vbn vdd dvdd vss} index {1 2 3 4 5 6 7 8 9} {port $name index $index}
 
 # Output
 select top cell
-puts "comparator: latch axis at x = [format %.2f $axis] um, rows at y = [format {%.2f %.2f %.2f %.2f} $y1 $y2 $y3 $y4] um"
+puts "comparator: latch axis at x = [format %.2f $axis] um, rows at y = [lmap y $rows {format %.2f $y}] um"
 puts "comparator: box [box values]"
 gds write $layout_dir/comparator.gds
 puts "comparator: wrote $layout_dir/comparator.gds"
