@@ -3,28 +3,29 @@
 
 * sampling capacitor C1, charged to VH or VL in p1
 * 20 unit plates in the common-centroid array of layout/dac.tcl. So that sharing halves, C1 with
-* share's wiring and switches equals C2 with vin's and the 20.5 fF that the extracted follower puts
-* on vin, less twice the 13 fF from share to vin; on the drawn wiring C1 is 6.7 fF under C2.
-XC1_1 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_2 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_3 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_4 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_5 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_6 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_7 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_8 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_9 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_10 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_11 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_12 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_13 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_14 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_15 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_16 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_17 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_18 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_19 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
-XC1_20 share vss cap_cmim w=11.18u l=11.18u mm_ok=1 $ as C2's unit, sized on the channel's ratio with every block extracted
+* share's wiring and switches equals C2 with vin's and the loads on vin, less twice the 12 fF from
+* share to vin. In the ten-row array vin's wiring to vss is 4 fF over share's, so C1's plates are
+* 20 nm wider than C2's, 13.4 fF in all.
+XC1_1 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_2 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_3 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_4 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_5 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_6 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_7 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_8 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_9 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_10 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_11 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_12 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_13 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_14 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_15 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_16 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_17 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_18 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_19 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
+XC1_20 share vss cap_cmim w=11.2u l=11.2u mm_ok=1 $ C2's unit and 20 nm, sized on the channel's ratio with every block extracted
 
 * hold capacitor C2 on vin, 3.75 pF
 * With C1 on vin after the last transfer, the 7.5 pF hold keeps vin's coupling to node a through M1's

@@ -8,36 +8,40 @@ box values 0 0 0 0
 # Floor plan, bottom to top:
 #   tracks   Metal3, one a net: share, vin, vl, vh, vdd, vss
 #   switches Nr Pr, Ns Ps, Nl Pl, Nh Ph, each complement pair side by side
-#   array    C1 and C2 as 40 unit MIM plates in 5 rows of 8, inside a ring of 30 dummy plates
+#   array    C1 and C2 as 40 unit MIM plates in 10 rows of 4, inside a ring of 32 dummy plates
+# Four columns keep the block under 80 um wide, the column's pitch.
 # The array lies over the switches and tracks, as the follower's kick capacitor lies over Nc, Pa
 # and Po: its Metal5 bottom plates are vss. vin leaves the array on the left and share on the
 # right, each on a Metal4 spine down to its track.
 
 # Matching
-# C1 (A) and C2 (B) are 20 unit plates each, in rows ABBAABBA and BAABBAAB by turns, so both
-# centroids lie on the array's centre and a linear gradient in either direction cancels.
+# C1 (A) and C2 (B) are 20 unit plates each, two of each in every row of ABBA or BAAB, the rows
+# mirrored about the array's middle, so both centroids lie on the array's centre and a linear
+# gradient in either direction cancels.
 # The dummy ring gives every live plate the same neighbours and the same etch on all four sides.
 # Its plates are 4 um deep, not a whole unit: a live plate sees only its neighbour's near edge.
 # Each plate's top plate reaches the TopMetal1 bus of its own net in the channel above or below it
-# through one stub of the same size, and the channels carry vin, share, vin, share, vin, share from
-# the bottom up: five rows give six channels, three buses a net of the same length, which four
-# rows (three buses on one net, two on the other) would not. The buses leave at opposite ends and
-# the two spines mirror each other, so both nets carry nearly the same wiring to vss (extracted,
-# 90 fF on share and 87 fF on vin).
+# through one stub of the same size, and the channels carry vin and share by turns from the bottom
+# up. Ten rows give eleven channels, six vin buses and five share buses. The two outer channels
+# serve one row each, so the rows are mirrored about the array's middle (rows 4 and 5 are both
+# ABBA) and each outer row puts its vin plates in the middle columns; those two vin buses end at
+# their last stub, which leaves both nets nearly the same length of bus. The buses leave at
+# opposite ends and the two spines mirror each other.
 # Bottom plates (Metal5) are all vss and are joined in one strip a row and a frame round the array.
 
 # Unit plates
 # 20 plates of 11.18 um square are 2500 um2, the 3.75 pF of C2. For each transfer to halve the
 # distance to the reference, C1 with share's wiring and switches must equal C2 with vin's wiring and
 # switches and the loads on vin (the follower's 20.5 fF and the comparator's input), less twice the
-# 13 fF from share to vin, which adds its part of each p1 step to vin. Share also has two switches
-# more than vin. On the drawn wiring these come out nearly even, so C1's plates are C2's: the
-# channel with every block extracted reads a ratio of 0.50005 at tt, and the DAC alone into the
-# follower's load 0.50051 (10 nm on all twenty C1 plates, 6.7 fF, moves either by about 0.0004).
+# 12 fF from share to vin, which adds its part of each p1 step to vin. Share also has two switches
+# more than vin. In ten rows vin has one bus more than share, and its wiring to vss is 4.0 fF over
+# share's, where in five rows it was 3.6 fF under; with C1's plates at C2's size the channel with
+# every block extracted read a ratio of 0.49910 at tt. C1's plates are therefore 20 nm wider: the channel reads 0.49995 and the DAC alone into
+# the follower's load 0.50077 (10 nm on all twenty C1 plates, 6.7 fF, moves either by about 0.0004).
 # Twenty plates of one size keep the centroid and the same edge per plate, where one small plate
 # taken off or added would not.
 set unit_c2 11.18
-set unit_c1 11.18
+set unit_c1 11.20
 set unit_dummy $unit_c2
 set dummy_depth 4.0
 set unit_max [expr {max($unit_c2, $unit_c1)}]
@@ -58,8 +62,8 @@ set bus_width 2.0
 set channel [expr {2.0 * 2.0 + $bus_width}]
 set row_pitch [expr {$unit_max + $channel}]
 set stub_width 3.0
-set rows 5
-set columns 8
+set rows 10
+set columns 4
 
 # Snap to the 5 nm grid
 proc snap {value} {return [expr {round($value * 200.0) / 200.0}]}
@@ -115,11 +119,28 @@ proc bus_y {k} {
 
 # Array pattern, row 0 at the bottom
 set pattern {
-    {A B B A A B B A}
-    {B A A B B A A B}
-    {A B B A A B B A}
-    {B A A B B A A B}
-    {A B B A A B B A}
+    {A B B A}
+    {B A A B}
+    {A B B A}
+    {B A A B}
+    {A B B A}
+    {A B B A}
+    {B A A B}
+    {A B B A}
+    {B A A B}
+    {A B B A}
+}
+
+# Far stub edge of each channel's bus, seen from its spine
+proc reach_bus {k c} {
+    global bus_far stub_width
+    if {$k % 2 == 0} {
+        set edge [expr {[slot_x $c] + $stub_width / 2.0}]
+        if {![info exists bus_far($k)] || $edge > $bus_far($k)} {set bus_far($k) $edge}
+    } else {
+        set edge [expr {[slot_x $c] - $stub_width / 2.0}]
+        if {![info exists bus_far($k)] || $edge < $bus_far($k)} {set bus_far($k) $edge}
+    }
 }
 
 # Live plates and their stubs
@@ -139,8 +160,10 @@ for {set r 0} {$r < $rows} {incr r} {
         # channel r is below row r, channel r + 1 above it
         if {(($r % 2 == 0) ? "vin" : "share") eq $net} {
             stub $c $r [bus_y $r]
+            reach_bus $r $c
         } else {
             stub $c $r [bus_y [expr {$r + 1}]]
+            reach_bus [expr {$r + 1}] $c
         }
     }
 }
@@ -226,14 +249,18 @@ set vin_spine [expr {$frame_left - 1.0 - $spine_width}]
 set share_spine [expr {$frame_right + 1.0}]
 
 # Buses
-# vin buses run from the vin spine to the far edge of the dummy column, share buses mirror them.
+# vin buses run from the vin spine to the far edge of the dummy column, share buses mirror them;
+# a bus in an outer channel ends at its last stub.
 for {set k 0} {$k <= $rows} {incr k} {
     set y [bus_y $k]
+    set outer [expr {$k == 0 || $k == $rows}]
     if {$k % 2 == 0} {
-        paint_box metal6 $vin_spine $y $mim_right [expr {$y + $bus_width}]
+        set end [expr {$outer ? $bus_far($k) : $mim_right}]
+        paint_box metal6 $vin_spine $y $end [expr {$y + $bus_width}]
         set x $vin_spine
     } else {
-        paint_box metal6 $mim_left $y [expr {$share_spine + $spine_width}] [expr {$y + $bus_width}]
+        set end [expr {$outer ? $bus_far($k) : $mim_left}]
+        paint_box metal6 $end $y [expr {$share_spine + $spine_width}] [expr {$y + $bus_width}]
         set x $share_spine
     }
     # TopVia1 onto a Metal5 island, Via4 onto the spine
@@ -319,7 +346,8 @@ foreach switch $switches {
 
 # Spines from the top bus of each net down to its track
 foreach net {vin share} x [list $vin_spine $share_spine] {
-    paint_box metal4 $x $track_y($net) [expr {$x + $spine_width}] [expr {[bus_y [expr {$net eq "vin" ? 4 : 5}]] + $bus_width}]
+    set top [expr {$net eq "vin" ? $rows - $rows % 2 : $rows - 1 + $rows % 2}]
+    paint_box metal4 $x $track_y($net) [expr {$x + $spine_width}] [expr {[bus_y $top] + $bus_width}]
     paint_box via3 [expr {$x + 0.2}] [expr {$track_y($net) + 0.2}] [expr {$x + $spine_width - 0.2}] [expr {$track_y($net) + 0.8}]
 }
 

@@ -6,38 +6,52 @@ load trim_dac -silent
 box values 0 0 0 0
 
 # Floor plan, bottom to top:
-#   resistor   10 segments along the array, their top ones under the channel
+#   resistor   24 segments under the array, their top ones under the channel
 #   channel    Metal3 tracks: unit_gate, reference_drain, reference_gate, vdd, iout; Metal1 vss rail
 #   bottom row Xsink, Xreference with Xpass, the balance pair, the six switches
-#   unit array 8 rows of 8 units between dummies
+#   unit array 16 rows of 4 units between short dummies, 65 um wide
 #   compensation capacitor (MIM between Metal5 and TopMetal1) over the resistor, the channel and
-#   the middle of the bottom row
+#   the balance source
 #
 # Matching
 # All 64 unit-geometry devices (0.5 um by 12 um) sit in one array of single-finger units, each in
 # the kit generator's guard ring, the rings of neighbours overlapping so that every unit sees the
 # same surroundings. The array is point-symmetric about its centre: a unit at row r, column c has
-# its twin of the same group at row 7 - r, column 7 - c, so a linear gradient of threshold or of
+# its twin of the same group at row 15 - r, column 3 - c, so a linear gradient of threshold or of
 # oxide thickness across the array shifts each group's current by the same share, and the binary
 # ratios hold. Groups 1 to 4 and the diode have their centroid on the array's centre. Group 0 has
 # one unit, which cannot sit on the centre of an even array: it is one of the four middle units,
-# and its twin is a balance unit. The half unit's two devices sit side by side in a middle row,
-# next to the centre. The diode's 16 units are spread over all eight rows, two a row on either
-# side of the centre, so the reference current averages the array as the groups do. Each row ends in a dummy unit with every
-# terminal on vss, so that the outer units have a neighbour like the inner ones.
+# and its twin is the half unit's upper device. The half unit's two devices sit side by side in
+# row 7, next to the centre. The diode and group 4 have one unit in every row, each in every column
+# four times, so the reference current averages the array as the groups do, and every group has
+# as many units in the outer columns as in the inner ones (group 1 has its two in the outer).
+# Each row ends in a dummy with every terminal on vss, so that the outer units have a neighbour
+# like the inner ones. The dummies are 4 um long, not 12: a unit sees only the near edge of its
+# neighbour, the shared ring and the source column, and a whole unit at each end would make the
+# array 81 um wide.
 #
-# Rows, bottom (0) to top (7), columns left to right:
+# Rows, bottom (0) to top (15), columns left to right:
 #   D diode, 4 to 0 groups, B balance feed, L and U the half unit's lower and upper device
 set rows {
-    {D 4 B 3 2 B 4 D}
-    {4 D 3 B B 1 D 4}
-    {B 4 D 2 3 D 4 B}
-    {4 D B L U 3 D 4}
-    {4 D 3 0 B B D 4}
-    {B 4 D 3 2 D 4 B}
-    {4 D 1 B B 3 D 4}
-    {D 4 B 2 3 B 4 D}
+    {D 3 B 4}
+    {3 D 4 B}
+    {4 B 2 D}
+    {B 4 D 2}
+    {D B 3 4}
+    {1 D 4 B}
+    {B 4 D 3}
+    {4 L U D}
+    {D 0 B 4}
+    {3 D 4 B}
+    {B 4 D 1}
+    {4 3 B D}
+    {2 D 4 B}
+    {D 2 B 4}
+    {B 4 D 3}
+    {4 B 3 D}
 }
+set row_count [llength $rows]
+set columns 4
 set net_of(4) group4
 set net_of(3) group3
 set net_of(2) group2
@@ -51,6 +65,8 @@ set unit_w 0.5
 set unit_l 12
 # Ring to ring, so that neighbouring guard rings overlap exactly
 set unit_pitch 13.4
+set dummy_l 4
+set dummy_pitch [expr {1.02 + $dummy_l + 0.38}]
 # Rows are 2.8 um apart, so that their thick-oxide layers overlap (TGO.e asks 0.86 um otherwise)
 # and four Metal3 tracks fit below each row.
 set row_pitch 2.8
@@ -117,7 +133,7 @@ set rail_high [expr {$bottom_y - 0.6}]
 
 # Switches, rings overlapping, under the array's right end
 # The Metal4 spine of each group net lands on its switch's drain.
-set switch_x 113.5
+set switch_x 47.5
 set switch_pitch 1.85
 set switch_nets {group4 group3 group2 group1 group0 group_half}
 set switch_ports {sink4 sink3 sink2 sink1 sink0 half}
@@ -126,17 +142,20 @@ foreach net $switch_nets {
     set spine_x($net) [expr {$switch_x + $index * $switch_pitch + 0.51 + 0.45 + 0.38}]
 }
 # Balance pair, the spine lands on its gate line
-set balance_x 92.0
-set spine_x(balance_gate) 109.5
+set balance_x 26.0
+set spine_x(balance_gate) [expr {$balance_x + 9.4 + 8.1}]
+# unit_gate spine, Metal3 over the left dummies
+set gate_spine -3.0
 
 # Unit array
 set array_top 0
-for {set r 0} {$r < 8} {incr r} {
+for {set r 0} {$r < $row_count} {incr r} {
     set y [expr {$r * $row_pitch}]
     set row [lindex $rows $r]
     set track_index 0
     array unset row_track
     array unset track_left
+    array unset track_right
     # Row tracks in order of first use, left to right
     foreach symbol $row {
         if {[info exists net_of($symbol)] && ![info exists row_track($net_of($symbol))]} {
@@ -144,9 +163,9 @@ for {set r 0} {$r < 8} {incr r} {
             incr track_index
         }
     }
-    dummy dummy_${r}_left $unit_w $unit_l [expr {-$unit_pitch}] $y sg13_hv_nmos
-    dummy dummy_${r}_right $unit_w $unit_l [expr {8 * $unit_pitch}] $y sg13_hv_nmos
-    for {set c 0} {$c < 8} {incr c} {
+    dummy dummy_${r}_left $unit_w $dummy_l [expr {-$dummy_pitch}] $y sg13_hv_nmos
+    dummy dummy_${r}_right $unit_w $dummy_l [expr {$columns * $unit_pitch}] $y sg13_hv_nmos
+    for {set c 0} {$c < $columns} {incr c} {
         set symbol [lindex $row $c]
         set x [expr {$c * $unit_pitch}]
         set device [place_device unit_${r}_${c} sg13_hv_nmos $unit_w $unit_l 1 $x $y]
@@ -171,31 +190,36 @@ for {set r 0} {$r < 8} {incr r} {
                 paint_box metal2 [expr {$middle_left - 0.15}] [expr {$y + $pad_low}] [expr {$source + 0.15}] [expr {$y + $pad_high}]
                 stub_down $drain $y $row_track(group_half)
                 if {![info exists track_left(group_half)]} {set track_left(group_half) $drain}
+                set track_right(group_half) $drain
             }
             default {
                 set net $net_of($symbol)
                 tie_well_left $device
                 stub_down $drain $y $row_track($net)
                 if {![info exists track_left($net)]} {set track_left($net) $drain}
+                set track_right($net) $drain
             }
         }
     }
     # Row tracks to their spines
+    # A spine may lie between a row's units, so each track spans its units and its spine.
     foreach net [array names row_track] {
-        track3 [expr {$track_left($net) - 0.15}] [expr {$spine_x($net) + 0.2}] $row_track($net)
+        set low [expr {min($track_left($net), $spine_x($net)) - 0.15}]
+        set high [expr {max($track_right($net) + 0.15, $spine_x($net) + 0.2)}]
+        track3 $low $high $row_track($net)
         via_at via3 $spine_x($net) $row_track($net)
     }
     # Gate line across the row, to the unit_gate spine over the left dummy
-    paint_box metal2 -7.0 [expr {$y + $gate_line_low}] [expr {7 * $unit_pitch + 12.89}] [expr {$y + $gate_line_high}]
-    via_at via2 -6.7 [expr {$y + ($gate_line_low + $gate_line_high) / 2.0}]
+    paint_box metal2 $gate_spine [expr {$y + $gate_line_low}] [expr {($columns - 1) * $unit_pitch + 12.89}] [expr {$y + $gate_line_high}]
+    via_at via2 [expr {$gate_spine + 0.3}] [expr {$y + ($gate_line_low + $gate_line_high) / 2.0}]
     set array_top [expr {$y + 2.0}]
 }
-set top_track [expr {7 * $row_pitch + 0.9}]
+set top_track [expr {($row_count - 1) * $row_pitch + 0.9}]
 
 # Rows' rings to vss at the left, down to the rail
-paint_box metal1 [expr {-$unit_pitch - 0.08}] $rail_low [expr {-$unit_pitch + 0.08}] $array_top
+paint_box metal1 [expr {-$dummy_pitch - 0.08}] $rail_low [expr {-$dummy_pitch + 0.08}] $array_top
 # unit_gate spine, down to its channel track
-paint_box metal3 -7.0 [expr {$channel(unit_gate) - $channel_half}] -6.4 [expr {7 * $row_pitch + 1.6}]
+paint_box metal3 $gate_spine [expr {$channel(unit_gate) - $channel_half}] [expr {$gate_spine + 0.6}] [expr {($row_count - 1) * $row_pitch + 1.6}]
 
 # Group spines (Metal4) from the switch drains up to the top row's tracks
 for {set index 0} {$index < 6} {incr index} {
@@ -242,37 +266,44 @@ pad3 $x $cy
 paint_box metal4 [expr {$x - 0.2}] [expr {$cy - 0.15}] [expr {$x + 0.2}] [expr {$top_track + 0.2}]
 
 # Generator: Xsink, then Xreference and Xpass with their rings overlapping
-set sink [place_device sink sg13_hv_nmos 2.4 12 1 2.0 $bottom_y]
+# Xsink's ring lies on the rows' vss strip at the array's left edge.
+set sink_x [expr {-$dummy_pitch}]
+set sink [place_device sink sg13_hv_nmos 2.4 12 1 $sink_x $bottom_y]
 tie_well_left $sink
 stub_down [column_x $sink 1] $bottom_y $channel(reference_drain)
-paint_box metal1 2.0 $rail_low 2.6 $bottom_y
+paint_box metal1 $sink_x $rail_low [expr {$sink_x + 0.6}] $bottom_y
 paint_box metal2 [column_x $sink 0] [gate_low $sink] [column_x $sink 1] [gate_high $sink]
 
-set reference [place_device reference sg13_hv_pmos 4 2 1 18.0 $bottom_y]
-set pass [place_device pass sg13_hv_pmos 4 1 1 21.4 $bottom_y]
+set reference_x [expr {$sink_x + 13.4 + 2.6}]
+set pass_x [expr {$reference_x + 3.4}]
+set reference [place_device reference sg13_hv_pmos 4 2 1 $reference_x $bottom_y]
+set pass [place_device pass sg13_hv_pmos 4 1 1 $pass_x $bottom_y]
 tie_well_left $reference
 stub_down [column_x $reference 0] $bottom_y $channel(vdd)
 stub_down [column_x $reference 1] $bottom_y $channel(reference_drain)
-gate_stub 19.7 $reference $channel(reference_gate)
+gate_stub [expr {$reference_x + 1.7}] $reference $channel(reference_gate)
 stub_down [column_x $pass 0] $bottom_y $channel(reference_gate)
 stub_down [column_x $pass 1] $bottom_y $channel(unit_gate)
-gate_stub 22.6 $pass $channel(reference_drain)
+gate_stub [expr {$pass_x + 1.2}] $pass $channel(reference_drain)
 
-# Resistor, 10 straight segments in series, under the channel
+# Resistor, 24 straight segments in series, under the channel
 # The segments lie side by side along the array in one guard ring (vss), the kit cell turned a
 # quarter turn; Metal1 joins their ends alternately at the right and the left, so both terminals
-# are at the left end: segment 0 on reference_gate, segment 9 on vdd. The ring's top edge sits
+# are at the left end: segment 0 on reference_gate, segment 23 on vdd. The ring's top edge sits
 # 1 um under the bottom row's n-wells, and the channel's Metal3 tracks pass over the top segments.
-set resistor_x -14.0
-set resistor_y -22.42
-set segments 10
+# An even count keeps both terminals at the left.
+set segments 24
 set segment_pitch 0.98
+set resistor_x [expr {-$dummy_pitch - 0.6}]
+set resistor_y [expr {-12.79 - 0.81 - ($segments - 1) * $segment_pitch}]
 # Segment length
 # The kit's model gives each segment two contact heads of 70 Ohm (rzspec over w) besides its
-# body of 507.8 Ohm/um at tt. The schematic's one resistor of 1450 um has one pair of heads; ten
-# segments have nine pairs more, 1260 Ohm, the body of 2.48 um. So each segment is
-# (1450 - 2.48) / 10 = 144.75 um long: the same resistance at tt, within 0.03% at ss_cold and ff_hot.
-set segment_l 144.75
+# body of 507.8 Ohm/um at tt. The schematic's one resistor of 1450 um has one pair of heads; 24
+# segments have 23 pairs more, 3220 Ohm, the body of 6.34 um. So each segment is
+# (1450 - 6.34) / 24 = 60.15 um long, the same resistance at tt. The corners scale the body and not
+# the heads, so at ss_cold and ff_hot the drawn resistor is off by the heads' 0.4% share times the
+# body's own corner shift.
+set segment_l 60.15
 box [um $resistor_x] [um $resistor_y] [um $resistor_x] [um $resistor_y]
 # No vias on the segment ends: the generator's Metal2 pads there are under Metal2's least area.
 magic::gencell sg13g2::rppd resistor w 0.5 l $segment_l nx $segments bar 0 snake 0 guard 1 vias 0
@@ -296,8 +327,8 @@ for {set k 0} {$k < $segments - 1} {incr k} {
 }
 
 # Terminals down and up to their channel tracks
-# Segment 9 lies between the reference_gate and vdd tracks and drops straight onto vdd; segment
-# 0's riser starts 1.5 um further right, clear of segment 9's.
+# Segment 23, the top one, lies under the channel and drops straight onto vdd; segment 0's riser
+# starts 1.5 um further right, clear of segment 23's.
 set terminal_x [expr {$body_left - 0.24}]
 set resistor_gate [expr {$terminal_x + 1.5}]
 set resistor_vdd $terminal_x
@@ -317,15 +348,17 @@ via_at via2 $resistor_vdd $channel(vdd)
 # vss rail, Metal1, under the bottom row from the resistor to the switches
 paint_box metal1 [expr {$resistor_x - 0.08}] $rail_low [expr {$switch_x + 6 * $switch_pitch}] $rail_high
 # Resistor ring up to the rail
-paint_box metal1 [expr {$resistor_x - 0.08}] [expr {$resistor_y + 10.36}] [expr {$resistor_x + 0.52}] $rail_high
+set ring_top [expr {$resistor_y + 0.81 + ($segments - 1) * $segment_pitch + 0.73}]
+paint_box metal1 [expr {$resistor_x - 0.08}] $ring_top [expr {$resistor_x + 0.52}] $rail_high
 
-# Compensation capacitor, under the array between Xpass and the balance pair
+# Compensation capacitor, under the array right of Xpass
 # Metal5 bottom plate on vdd, TopMetal1 top plate on reference_drain (top plate first in the
 # schematic). No guard ring: 'guard 1' makes it a cap_rfcmim. It lies over the resistor, the
-# channel and the empty middle of the bottom row, and stays off the unit array.
+# channel and the balance source, clear of every Metal4 stub and spine, and stays off the unit
+# array.
 set cap_w 15
 set plate_margin 0.6
-set plate_left 30.0
+set plate_left [expr {$pass_x + 4.6}]
 set plate_bottom -18.0
 box [um $plate_left] [um $plate_bottom] [um $plate_left] [um $plate_bottom]
 magic::gencell sg13g2::cap_cmim compensation w $cap_w l $cap_w
@@ -333,7 +366,7 @@ set mim_left [expr {$plate_left + $plate_margin}]
 set plate_island [expr {$plate_left - 1.9}]
 
 # Channel tracks
-set left_of(unit_gate) -7.0
+set left_of(unit_gate) $gate_spine
 set right_of(unit_gate) [expr {[column_x $pass 1] + 0.15}]
 set left_of(reference_drain) [expr {[column_x $sink 1] - 0.15}]
 set right_of(reference_drain) [expr {$plate_island + 1.0}]
@@ -347,8 +380,8 @@ foreach net {unit_gate reference_drain reference_gate vdd iout} {
     track3 $left_of($net) $right_of($net) $channel($net) $channel_half
 }
 
-# Bottom plate down to the vdd track
-set x [expr {$plate_left + 9.5}]
+# Bottom plate down to the vdd track, which ends at the balance source
+set x [expr {$plate_left + 4.0}]
 via_square via3 $x [expr {$channel(vdd) - 0.5}]
 via_square via4 $x [expr {$channel(vdd) - 0.5}]
 
