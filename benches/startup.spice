@@ -20,13 +20,13 @@ Rcontrol control trim_high 1k
 Cwire_n vbn 0 100f
 Cwire_p vbp rail 100f
 
-* Loads on vbn, Nc as drawn in circuits/follower.spice
+* Loads on vbn, Nc as drawn in circuits/follower.spice, the tail as in circuits/comparator.spice
 Vnc_meter node_c nc_drain 0
 Xnc nc_drain vbn 0 0 sg13_hv_nmos w=30u l=12u ng=5
 Vtrim_meter node_b trim_out 0
 Xtrim trim_high trim_high trim_high trim_high trim_high trim_high trim_out vbn rail 0 trim_dac
 Vtail_meter node_tail tail_drain 0
-Xtail tail_drain vbn 0 0 sg13_hv_nmos w=24u l=12u
+Xtail tail_drain vbn 0 0 sg13_hv_nmos w=12u l=6u ng=2
 
 * Loads on vbp, Pa and Po as drawn in circuits/follower.spice
 Vpa_meter pa_drain node_a 0

@@ -1,8 +1,8 @@
 sabuf trim spread, the trim DAC's output current at all 32 codes
 .option method=gear reltol=1e-4 rshunt=1e15
 * The 1e15 Ohm shunt gives a DC path to the nodes that only capacitors join in Magic's netlist,
-* the bodies of the drawn resistor's segments among them. With the resistor's 10 segments every
-* code also solves without it at every corner, to the same figures within 0.001 nA.
+* the bodies of the drawn resistor's segments among them. With the resistor drawn in 10 segments every
+* code also solved without it at every corner, to the same figures within 0.001 nA; it is now 24.
 
 * supply
 Vdd vdd 0 {vdd}
