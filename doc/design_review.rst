@@ -229,22 +229,22 @@ The channel with four drawn blocks and the charge-sharing mode (sign-off at comm
      - The raw mid-code offset rose by 1.9 to 2.5 mV from -20 to 85 C in every sample alike. Calibrated at -20 C and converting at 85 C with its code held, the worst of 10 ss samples read 5.6 mV.
      - erodes margin
      - The mirror ratios Pa/Nc and Po/Nc moved by 0.8% over the range, because Pa, Po and Nc had 14.4 to 14.9 um fingers and the bias diodes 6 um ones. Pa, Po and Nc are now whole fingers of the bias diodes (offset_drift.md).
-     - model_drift at every corner (SIGNOFF_RESULT_DRIFT); ``make drift`` (drift.md)
+     - model_drift at every corner (0.042, 0.039 and 0.148 mV at tt, ss_cold and ff_hot in the clean-clone sign-off at cca106d); ``make drift`` (drift.md)
    * - R18
      - The line switch stayed open through the calibration, so the first conversion started from a line at 0 V and needed up to 2.4 us (code 31, ss_cold).
      - blocks a row for a user
      - The controller closes the line switch with cal_done, after the last comparator decision, while the DAC holds mid-scale, and opens it at the first conversion's E1.
-     - first_settle (channel bench, code 0) and first_settle_31 (share bench, code 31) at every corner; cocotb test_drive_after_calibration (SIGNOFF_RESULT_FIRST)
+     - first_settle (channel bench, code 0) and first_settle_31 (share bench, code 31) at every corner; cocotb test_drive_after_calibration (0.40, 0.70 and 0.56 us, and 0.88, 1.28 and 0.66 us, in the clean-clone sign-off at cca106d; logic_bench 0 of 17 failed)
    * - R19
      - vdd reached the far end at -48 dB at 1 kHz, -37 dB at 100 kHz and -27 dB at 1 MHz; no bench showed it.
      - missing figure
      - The psrr bench and the datasheet's plot. The worst frequency, near 1.2 MHz, is set by two paths of equal size: the trim DAC's balance_gate wiring to the group drains (drawn layout), and vdd ripple on the bias core's PMOS gate that reaches vbp and vbn unequally. Trials on copies reach -39.4 dB at best and each slows the bias start-up, so the mend waits for the trim DAC and the bias to be drawn to the column (psrr.md).
-     - psrr bench at every corner (SIGNOFF_RESULT_PSRR); the aim of -40 dB is missed
+     - psrr bench at every corner (worst -26.7, -26.9 and -26.5 dB near 1.2 MHz, ``signoff sim`` at cca106d); the aim of -40 dB is missed
    * - R20
      - The error at code 31 minus that at code 0 read -2.4 to -3.7 mV, alike in every sample.
      - erodes margin
      - The model's parts name the cause: Nc's output conductance, counted three times, gives two thirds, Pa a fifth, and M1 and M3's drain-source voltage under 0.25 mV together. Nc at L of 24 um brought it to -1.9 mV at tt but slowed the bias start-up past 3 us, so it was not kept (gain_error.md).
-     - the static bench's ``gain_mv`` at every corner (SIGNOFF_RESULT_GAIN); the aims of 1 mV of gain error and 2 mV of static error are missed
+     - the static bench's ``gain_mv`` at every corner (-2.67 to -2.78, -2.62 to -2.73 and -2.60 to -2.71 mV over 20 samples in the clean-clone sign-off at cca106d); the aims of 1 mV of gain error and 2 mV of static error are missed
 
 The plan for the whole drawn channel, the drift and standby was reviewed before this work. Its findings, and those that stay open until standby and the drawn channel are built:
 

@@ -15,56 +15,65 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. A 
 
 ## Results
 
-The follower, DAC, trim DAC and comparator are drawn (layout/) and every bench simulates them extracted, mismatch runs included. The bias block, the level shifters, the line and share switches and the controller are simulated from their schematics, and signoff therefore prints the channel rows as "on the schematic". Every figure below comes from `signoff run signoff/sabuf.toml` at commit bb55845 (SIGNOFF PASS), with the row's mismatch samples where it has them; the drawn blocks' own configurations, whose files have not changed since, from the sign-off in `.ci/run` on a clean clone at commit 01cf638. The model rows come from the error and noise model (model/), whose parameters come from block runs at the same corner on the same netlists, the extracted blocks included. The logic rows come from the controller's RTL in Icarus, and the flow rows from the controller routed by the kit's stock OpenROAD flow. signoff/pending lists the rows that are not met; it is empty. doc/datasheet.md gives the same figures as a datasheet, with plots and a comparison with the first follower.
+The follower, DAC, trim DAC and comparator are drawn (layout/) and every bench simulates them extracted, mismatch runs included. The bias block, the level shifters, the line and share switches and the controller are simulated from their schematics, and signoff therefore prints the channel rows as "on the schematic". Every figure below comes from `.ci/run` on a clean clone at commit cca106d, where `signoff run` ended SIGNOFF PASS on all five configurations, with the row's mismatch samples where it has them. The model rows come from the error and noise model (model/), whose parameters come from block runs at the same corner on the same netlists, the extracted blocks included. The logic rows come from the controller's RTL in Icarus, and the flow rows from the controller routed by the kit's stock OpenROAD flow. signoff/pending lists the rows that are not met; it is empty. doc/datasheet.md gives the same figures as a datasheet, with plots and a comparison with the first follower.
 
-The margin column holds two aims of the project that are not rows: output noise at most 127 uV at every corner, and trim step and reach each at least 10% inside their limits (at most 1.35 mV, at least 13.2 mV) at every corner and at the four crossings of `make crossings` (doc/crossings.md).
+The margin column holds aims of the project that are not rows: output noise at most 127 uV; trim step and reach each at least 10% inside their limits (at most 1.35 mV, at least 13.2 mV), also at the four crossings of `make crossings` (doc/crossings.md); static error at most 2 mV and gain error at most 1 mV in magnitude, at every corner and sample; and supply rejection of -40 dB or better from 1 kHz to 10 MHz. The last three are missed.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
-| function_typical, function_corners (mV) | 8 | 1.86 | 1.38 | 1.29 | |
-| settle_rise (us) | 2 | 0.91 | 1.04 | 0.80 | |
+| function_typical, function_corners (mV) | 8 | 1.12 | 1.11 | 1.57 | |
+| settle_rise (us) | 2 | 0.90 | 1.03 | 0.79 | |
 | settle_fall (us) | 2 | 0.58 | 0.59 | 0.57 | |
-| quiescent_current (uA; the row is at tt, the other corners are printed) | 260 at tt | 55.5 | 44.0 | 71.9 | |
-| static_error (mV, worst of 20 samples) | 8 | 2.46 | 2.69 | 2.72 | |
+| quiescent_current (uA; the row is at tt, the other corners are printed) | 260 at tt | 56.2 | 44.6 | 72.6 | |
+| static_error (mV, worst of 20 samples) | 8 | 2.44 | 2.53 | 2.66 | aim 2: missed at every corner, 2.66 at worst |
+| gain error, code 31 minus code 0 (mV, static bench's gain_mv, 20 samples; printed, not a row) | | -2.67 to -2.78 | -2.62 to -2.73 | -2.60 to -2.71 | aim 1: missed, -2.78 at worst |
 | calibration_time (us) | 20 | 16.25 | 16.25 | 16.25 | |
-| calibration_offset (mV, mean minus and plus 3 sigma) | 5 | -1.39, 1.79 | -1.29, 1.48 | -1.32, 1.84 | |
-| calibration_offset_raw (mV, mean minus and plus 3 sigma, reported) | | -5.85, 3.93 | -6.46, 3.32 | -4.50, 5.17 | |
-| codes_typical (mV) | 6 at tt | 0.79 | | | |
-| output_noise (uV, estimate from .noise) | 150 | 97.0 | 86.7 | 108.6 | aim 127: met, 108.6 at worst |
-| trim_step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.221 to 1.229 | 1.082 to 1.085 | aim 1.35: met, 1.288 at worst (ss_hot_bcs, schematic trim DAC) |
-| trim_reach_down, trim_reach_up (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.3 | aim 13.2: met, 15.4 at worst (ff_hot_low, schematic trim DAC) |
+| calibration_offset (mV, mean minus and plus 3 sigma) | 5 | -1.39, 1.57 | -1.42, 1.43 | -1.33, 1.64 | |
+| calibration_offset_raw (mV, mean minus and plus 3 sigma, reported) | | -5.94, 4.73 | -5.87, 4.65 | -5.62, 5.13 | |
+| codes_typical (mV) | 6 at tt | 0.89 | | | |
+| output_noise (uV, estimate from .noise) | 150 | 97.1 | 86.7 | 108.9 | aim 127: met, 108.9 at worst |
+| supply rejection, vdd to the far end, worst of 1 kHz to 10 MHz (dB, psrr bench; printed, not a row) | | -26.7 at 1.26 MHz | -26.9 at 1.20 MHz | -26.5 at 1.26 MHz | aim -40: missed, -26.5 at worst |
+| trim_step (mV) | 0.5 to 1.5 | 1.142 to 1.147 | 1.209 to 1.217 | 1.073 to 1.076 | aim 1.35: met, 1.288 at worst (ss_hot_bcs, schematic trim DAC) |
+| trim_reach_down, trim_reach_up (mV) | 12 | 18.3, 17.2 | 19.4, 18.2 | 17.2, 16.1 | aim 13.2: met, 15.4 at worst (ff_hot_low, schematic trim DAC) |
 | comparator_offset (mV, sigma of 30 samples) | 1 | 0.362 | 0.381 | 0.387 | |
-| bias_startup (us, 1 us ramp; 1 ms ramp reads 0) | 3 | 1.72 | 2.22 | 1.30 | |
-| model_codes (mV, model, all 32 codes at VH 1.5 V) | 6 | 0.75 | 0.82 | 1.29 | |
+| bias_startup (us, 1 us ramp; 1 ms ramp reads 0) | 3 | 1.72 | 2.23 | 1.30 | |
+| model_codes (mV, model, all 32 codes at VH 1.5 V) | 6 | 1.05 | 1.05 | 0.77 | |
 | model_monotonic (model) | 1 | 1 | 1 | 1 | |
-| model_agreement (mV, model against the extracted blocks, code by code) | 1.5 | 0.042 | 0.092 | 0.017 | |
-| model_noise (uV, model) | 150 | 99.4 | 88.9 | 111.2 | aim 127: met |
-| logic_bench (failed cocotb tests, RTL) | 0 | 0 of 16 | | | |
+| model_agreement (mV, model against the extracted blocks, code by code) | 1.5 | 0.016 | 0.028 | 0.010 | |
+| model_noise (uV, model) | 150 | 99.5 | 89.0 | 111.3 | aim 127: met |
+| logic_bench (failed cocotb tests, RTL) | 0 | 0 of 17 | | | |
 | logic_reset (unknown outputs under reset, RTL) | 0 | 0 | | | |
-| flow_setup_slow, flow_hold_slow (ns, 5% derate) | 0 | 78.85, 0.268 | | | |
-| flow_setup_fast, flow_hold_fast (ns, 5% derate) | 0 | 79.51, 0.113 | | | |
+| flow_setup_slow, flow_hold_slow (ns, 5% derate) | 0 | 78.94, 0.294 | | | |
+| flow_setup_fast, flow_hold_fast (ns, 5% derate) | 0 | 79.57, 0.124 | | | |
 | flow_routing (detailed-route violations) | 0 | 0 | | | |
 
-The trim step and reach at the crossings come from one `make crossings` run at commit 194b575 (trim.md). The stretch rows are printed and gate nothing: static error is met (2.72 mV against 5 mV), and the 1 us settling is missed on the rise at ss_cold (1.04 us), where the 12 uA branch slews the 10 pF line at about 1.2 V/us.
+The supply-rejection figures come from `signoff sim signoff/sabuf.toml psrr --corner CORNER` at commit cca106d on the same netlists (the psrr bench has no row, so `signoff run` does not run it; doc/notes/psrr.md). The trim step and reach at the crossings come from one `make crossings` run at commit 194b575 (trim.md). The stretch rows are printed and gate nothing: static error is met (2.66 mV against 5 mV), and the 1 us settling is missed on the rise at ss_cold (1.03 us), where the 12 uA branch slews the 10 pF line at about 1.2 V/us.
+
+The gain error is negative and alike in every sample, so it sets the floor of the static error: with the trim centred at mid-code the ends of the range sit about 1.35 mV on either side, and mismatch adds the rest. The model gives its parts (mV, model block runs at 27 C at each corner's process, the same run): Nc's output conductance -1.70 / -1.75 / -1.69, Pa -0.53 / -0.48 / -0.44, the trim sinks and balance source -0.12 / -0.14 / -0.10, Po -0.13 / -0.10 / -0.13, M1 and M3's drain-source voltages -0.23 / -0.20 / -0.28, the whole follower -2.72 / -2.67 / -2.65 at tt / ss_cold / ff_hot. doc/notes/gain_error.md gives the cause and the three attempts that did not reach the aim.
+
+The offset drift after calibration: the model holds the trim at the code found at the corner and moves the temperature from -20 to 85 C; the mid-scale offset moves by 0.042, 0.039 and 0.148 mV (0.40, 0.37 and 1.41 uV/K) at tt, ss_cold and ff_hot, the model_drift row above. On transistors, `make drift` at commit 1cd01b0 (outside CI; doc/notes/drift.md) calibrated each of 10 mismatch samples at one end of -20 to 85 C and converted at the other with the code held: the worst static error read 2.34 and 2.49 mV at tt and 2.53 and 2.71 mV at ss_cold (at -20 and 85 C), the same as calibrated at the converting end, and the raw offset moved by -0.15 to +0.37 mV.
 
 The model's noise budget, from its parts in the same run (uV rms, 1 kHz to 10 MHz):
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| follower devices | 54.1 | 49.1 | 59.9 |
-| bias lines through vbp and vbn | 82.8 | 73.5 | 93.0 |
-| line resistor and switch | 10.2 | 9.2 | 11.4 |
-| total | 99.4 | 88.9 | 111.2 |
+| follower devices | 54.1 | 49.2 | 60.0 |
+| bias lines through vbp and vbn | 82.8 | 73.6 | 93.1 |
+| line resistor and switch | 10.3 | 9.2 | 11.4 |
+| total | 99.5 | 89.0 | 111.3 |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| quiescent_low (uA) | 60 at tt | 55.5 | | |
+| quiescent_low (uA) | 60 at tt | 56.2 | | |
 | hold_coupling (model, vin's share of node a's move) | 0.2 | 0.156 | 0.140 | 0.175 |
-| vin_kick (mV) | 70 | 28.9 | 23.8 | 33.9 |
-| hold_node_shift (mV) | 0.5 | 0.24 | 0.24 | 0.27 |
-| dac_ratio | 0.496 to 0.504 | 0.5000 | 0.5001 | 0.5000 |
+| model_drift (mV from -20 to 85 C at a held trim code, model; uV/K in brackets) | 1.05 | 0.042 (0.40) | 0.039 (0.37) | 0.148 (1.41) |
+| vin_kick (mV) | 70 | 14.8 | 12.5 | 17.3 |
+| hold_node_shift (mV) | 0.5 | 0.27 | 0.27 | 0.29 |
+| first_settle (us, first conversion after calibration, code 0, channel bench) | 2 | 0.40 | 0.70 | 0.56 |
+| first_settle_31 (us, first conversion after calibration, codes 0 and 31, share bench, slower line) | 2 | 0.88 | 1.28 | 0.66 |
+| dac_ratio | 0.496 to 0.504 | 0.4999 | 0.4999 | 0.5000 |
 | powerup_overlap, powerup_switch, powerup_share (ns, 1 us and 1 ms ramps) | 0 | 0 | 0 | 0 |
 | level_shift_delay (ns, both shifters) | 5 | 2.82 | 4.06 | 2.52 |
 | level_shift_swing (V) | 3.25 | 3.30 | 3.30 | 3.60 |
@@ -73,19 +82,19 @@ Rows of the project's own, from the same run:
 | switch_leak (pA) | 1000 | 0.03 | 0.003 | 25.9 |
 | share_ron (Ohm) | 2000 | 1081 | 1118 | 873 |
 | share_leak (pA) | 1000 | 0.006 | 0.002 | 4.9 |
-| share_settle (us, mode on, two channels) | 2 | 0.91 | 1.04 | 0.80 |
-| share_function (mV, mode on, two channels) | 8 | 2.03 | 1.55 | 1.52 |
+| share_settle (us, mode on, two channels) | 2 | 0.90 | 1.03 | 0.79 |
+| share_function (mV, mode on, two channels) | 8 | 1.39 | 1.36 | 1.59 |
 | share_overlap (ns, share and line switch together) | 0 | 0 | 0 | 0 |
 
 The charge-sharing mode, from the share bench in the same run (two channels on one share bus, each with its own calibration and 3 kOhm and 10 pF line; the mode off for four conversions, then on for four). Settling is from the fifth p2 to within 6 mV, the step is what the follower still has to make when its line connects, and the charge is the vdd charge a channel draws in one conversion slot (46 cycles at 8 MHz):
 
 | Figure, off / on | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| opposite steps, settling (us) | 0.91 / 0.69 | 1.04 / 0.75 | 0.80 / 0.65 |
+| opposite steps, settling (us) | 0.90 / 0.69 | 1.03 / 0.74 | 0.79 / 0.64 |
 | opposite steps, step left (mV) | 580 / 290 | 581 / 290 | 580 / 290 |
-| both rising, settling (us) | 0.91 / 0.91 | 1.04 / 1.04 | 0.80 / 0.80 |
-| both rising, step left (mV) | 580 / 580 | 581 / 580 | 580 / 580 |
-| vdd charge per conversion (nC) | 0.332 / 0.333 | 0.264 / 0.266 | 0.427 / 0.428 |
+| both rising, settling (us) | 0.90 / 0.90 | 1.03 / 1.03 | 0.79 / 0.79 |
+| both rising, step left (mV) | 580 / 579 | 581 / 580 | 580 / 580 |
+| vdd charge per conversion (nC) | 0.335 / 0.336 | 0.268 / 0.269 | 0.432 / 0.434 |
 
 Sharing halves the step only where neighbours move in opposite directions, and saves no supply charge, since the class-A follower draws its current whether Po charges the line or M3 takes it. doc/datasheet.md (Charge-sharing mode) says when to use it.
 
@@ -93,41 +102,35 @@ Each drawn block alone, in its own configuration of kind analog (extracted layou
 
 | Configuration | Row on the block alone | Limit | tt | ss_cold | ff_hot | drc, lvs | Area (um2) | Wiring (fF) | Planted fault |
 |---|---|---|---|---|---|---|---|---|---|
-| signoff/core.toml, follower | tracking (mV), trim code 16 | 3 | 1.49 | 1.49 | 1.48 | clean, 8 devices match | 5713 | 467 | well_tie_vdd, caught by lvs |
+| signoff/core.toml, follower | tracking (mV), trim code 16 | 3 | 1.54 | 1.54 | 1.54 | clean, 8 devices match | 7213 | 515 | well_tie_vdd, caught by lvs |
 | signoff/dac.toml, DAC | ratio at code 16 into the follower's 20.5 fF | 0.496 to 0.504 | 0.5005 | 0.5005 | 0.5005 | clean, match | 13970 | 238 | c2_unit_on_c1, caught by the ratio row |
 | signoff/trim_dac.toml, trim DAC | spread, largest over smallest step | 1.2 | 1.0005 | 1.0005 | 1.0005 | clean, match | 6562 | 892 | trim_group_short, caught by the spread row |
 | signoff/comparator.toml, comparator | wrong decisions at plus and minus 2 mV, vin 1.3, 1.6 and 1.9 V | 0 | 0 | 0 | 0 | clean, match | 22394 | 1512 | none |
 
 ![drawn blocks](doc/layout.png)
 
-The planted faults of signoff/sabuf.toml are each caught in the same run: dac_c1_small (C1's plates drawn for 1.5 pF in layout/dac.tcl) fails model_codes at 51.0 to 51.4 mV, and search_sign (the search keeps the trial bit on the wrong comparator sign) fails logic_bench with 16 of 16 tests failed.
+The planted faults of signoff/sabuf.toml are each caught in the same run: dac_c1_small (C1's plates drawn for 1.5 pF in layout/dac.tcl) fails model_codes at 50.5 to 51.2 mV, and search_sign (the search keeps the trial bit on the wrong comparator sign) fails logic_bench with 17 of 17 tests failed.
 
 At the slowest conversion clock that the datasheet allows, 2 MHz, the line connects 1 us after the last transfer. `make slow-clock` and one run at the other corners (doc/notes/slow_clock.md, commit 194b575, outside CI) read a rise of 1.66, 1.79 and 1.55 us and a fall of 1.32, 1.33 and 1.32 us at tt, ss_cold and ff_hot, within 2 us.
 
-doc/notes/layout.md describes the drawn blocks (with layout_dac.md, layout_trim_dac.md and layout_comparator.md), doc/notes/trim.md the trim DAC, doc/notes/bias_units.md the bias, doc/notes/hold_node.md the hold node, doc/notes/static_op.md the conversion benches' operating point, doc/notes/model.md the model, doc/notes/logic_bench.md the controller's benches, doc/notes/flow.md the flow, doc/notes/share_switch.md the share switch and doc/notes/share_bench.md the two-channel share bench. doc/design_review.rst keeps the review's findings with their fixes and the runs that cover them.
+doc/notes/layout.md describes the drawn blocks (with layout_dac.md, layout_trim_dac.md and layout_comparator.md), doc/notes/trim.md the trim DAC, doc/notes/bias_units.md the bias, doc/notes/hold_node.md the hold node, doc/notes/static_op.md the conversion benches' operating point, doc/notes/model.md the model, doc/notes/logic_bench.md the controller's benches, doc/notes/flow.md the flow, doc/notes/share_switch.md the share switch, doc/notes/share_bench.md the two-channel share bench, doc/notes/offset_drift.md and doc/notes/drift.md the offset drift after calibration, doc/notes/gain_error.md the gain error and doc/notes/psrr.md the supply rejection. doc/design_review.rst keeps the review's findings with their fixes and the runs that cover them.
 
 ## Run cost
 
-Seconds of each bench's runs in `signoff run signoff/sabuf.toml` at commit bb55845, one thread a run, from each run folder's deck to its log. The model bench runs its static sequence beside its block runs, so its figure is the CPU time of its simulations as the bench prints it. The static bench's runs are 20 samples at each corner, the comparator's 30. The channel benches simulate the drawn blocks extracted, the follower, trim DAC and comparator with their parallel fingers merged (doc/notes/run_cost.md). The drawn blocks' own configurations did not change, and their line is from the clean-clone run at 01cf638.
+Seconds of each bench's runs in `signoff run signoff/sabuf.toml`, one thread a run, from each run folder's deck to its log, in two clean-clone runs of `.ci/run` on this machine. At commit 81d66fa the machine ran nothing else; the static bench then took the truncation factor 25, and one of its 60 runs stopped early. At commit cca106d, the sign-off of the tables above, the static bench takes 15 (doc/notes/run_cost.md), and layout work ran beside it (load 10 to 11 on 8 cores), so its times from deck to log include waiting and overstate CPU time. The model bench's figure includes its static sequence on transistors. The static bench's runs are 20 samples at each corner, the comparator's 30.
 
-| Configuration and bench | tt | ss_cold | ff_hot | Sum (CPU-minutes) |
-|---|---|---|---|---|
-| sabuf static | 747 s | 807 s | 791 s | 39.1 |
-| sabuf comparator | 406 s | 358 s | 352 s | 18.6 |
-| sabuf share (two channels, the mode off and on) | 149 s | 140 s | 158 s | 7.4 |
-| sabuf model | 78 s | 97 s | 79 s | 4.2 |
-| sabuf channel | 42 s | 45 s | 44 s | 2.2 |
-| sabuf codes | 69 s | | | 1.1 |
-| sabuf startup, powerup (two ramps each) | 37 s | 49 s | 36 s | 2.0 |
-| sabuf noise, trim, level_shift, switch | 19 s | 24 s | 15 s | 1.0 |
-| sabuf flow (one run, no corners; the command's wall time) | 89 s | | | 1.5 |
-| sabuf logic, reset (no corners) | 1 s | | | 0.02 |
-| sabuf fault dac_c1_small (the model bench at each corner) | 88 s | 77 s | 77 s | 4.0 |
-| sabuf fault search_sign | 1 s | | | 0.02 |
-| dac, trim_dac, comparator, core: their benches (dac_ratio, trim_spread, comparator_decision, tracking; run at 01cf638) | 15 s | 16 s | 15 s | 0.8 |
-| total of the benches above | | | | 81.9 |
+| Configuration and bench | 81d66fa: tt | ss_cold | ff_hot | Sum (minutes) | cca106d: sum (minutes, shared machine) |
+|---|---|---|---|---|---|
+| sabuf static | 1556 s | 1569 s | 1469 s | 76.6 | 158.3 |
+| sabuf comparator | 641 s | 674 s | 639 s | 32.6 | 40.0 |
+| sabuf share (two channels, the mode off and on) | 260 s | 247 s | 270 s | 12.9 | 14.7 |
+| sabuf model | 87 s | 112 s | 86 s | 4.7 | 8.9 |
+| sabuf channel | 102 s | 116 s | 114 s | 5.5 | 7.6 |
+| sabuf codes | 115 s | | | 1.9 | 3.2 |
+| sabuf startup, powerup (two ramps each) | 68 s | 83 s | 64 s | 3.6 | 4.5 |
+| sabuf noise, trim, level_shift, switch | 28 s | 33 s | 21 s | 1.4 | 2.3 |
 
-`signoff run signoff/sabuf.toml` alone took 12 min 0 s on 8 cores and 80.6 CPU-minutes of user and system time. The whole .ci/run on a clean clone at commit a1a725b (build, tests and `signoff run` on all five configurations, each ending SIGNOFF PASS, with the same figures) took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, so about 48 minutes on 2 cores of this machine, within the aim of 100 CPU-minutes. Two later clean-clone runs, with the same decks for every bench and the same figures to the last digit, took 97.8 CPU-minutes (commit 330165f) and 113.7 CPU-minutes (commit 8e00641, 18 min 10 s): the machine's speed under eight parallel runs moves by that much, and the static bench's 60 runs alone took 44.2 and 56.2 CPU-minutes in those two. The aim is met at this machine's usual speed, with no margin against that spread. The mode added a fourteenth shifter to every channel run and the share bench, 7.4 CPU-minutes; three changes paid for it and for the 5% over the 100 CPU-minute aim at 01cf638 (doc/notes/run_cost.md): the truncation factor of each conversion bench taken from its schedule, 25 for the static bench and 15 for the benches that time settling or read against the DAC equation, with the figures checked against the run before; one-output level shifters on the eight lines whose block takes one polarity, 32 PSP devices fewer in every channel run; and the comparator's ramp centred on its decisions, 11 decisions instead of 16. The static bench's 60 runs and the comparator's 90, whose sample counts are locked, are still two thirds of the sum.
+The whole `.ci/run` (build, tests and `signoff run` on all five configurations, the fault runs and the flow included) took, by `time`, 182.8 CPU-minutes of user and system time at commit a165c88 (27 min 47 s on 8 cores, the machine to itself), 155.4 at 81d66fa (24 min 52 s) and 182.0 at cca106d (37 min 17 s, with other work beside it). **The aim of 100 CPU-minutes is not met on this machine.** This machine runs the same decks about twice as slowly as the one that measured 96.6 CPU-minutes at commit a1a725b: the comparator bench, whose decks have not changed since commit bb55845, took 32.6 CPU-minutes at 81d66fa and 41.5 at a165c88 against 18.6 at bb55845. Scaled by that ratio of 1.75, the decks changed since then (the line precharge and first-conversion read in the channel and share benches, the drift runs in the model bench) add about 2 CPU-minutes; the static bench's truncation factor of 15, which every static sample needs to finish, costs about a fifth of that bench. On 2 cores of this machine the whole `.ci/run` takes about 91 minutes, within CI's 120.
 
 ## Set-up and use
 

@@ -53,36 +53,42 @@ A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 
 
 ## Characteristics
 
-Every figure below comes from `signoff run signoff/sabuf.toml` at commit bb55845 (SIGNOFF PASS); the drawn blocks' own configurations are in the README. The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line and share switches and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
+Every figure below comes from `.ci/run` on a clean clone at commit cca106d, where `signoff run signoff/sabuf.toml` ended SIGNOFF PASS, except the supply rejection, from `signoff sim signoff/sabuf.toml psrr` at each corner at the same commit; the drawn blocks' own configurations are in the README. The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line and share switches and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.86 | 1.38 | 1.29 | extracted |
-| Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
+| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.12 | 1.11 | 1.57 | extracted |
+| Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.90 | 1.03 | 0.79 | extracted |
 | Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.58 | 0.59 | 0.57 | extracted |
-| Quiescent current after calibration (uA) | 260 at tt | 55.5 | 44.0 | 71.9 | extracted |
-| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.46 | 2.69 | 2.72 | extracted |
+| First conversion after calibration, code 0, settling (us) | 2 | 0.40 | 0.70 | 0.56 | extracted |
+| First conversion after calibration, codes 0 and 31 on two lines, slower line's settling (us) | 2 | 0.88 | 1.28 | 0.66 | extracted |
+| Quiescent current after calibration (uA) | 260 at tt | 56.2 | 44.6 | 72.6 | extracted |
+| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.44 | 2.53 | 2.66 | extracted |
+| Gain error, error at code 31 minus that at code 0, range of 20 samples (mV) | aim 1 | -2.67 to -2.78 | -2.62 to -2.73 | -2.60 to -2.71 | extracted |
+| Gain error of the follower alone (mV) | aim 1 | -2.72 | -2.67 | -2.65 | model |
+| Offset drift from -20 to 85 C at a held trim code (mV; uV/K) | 1.05 | 0.042; 0.40 | 0.039; 0.37 | 0.148; 1.41 | model |
+| Supply rejection, vdd to the far end, worst of 1 kHz to 10 MHz (dB) | aim -40 | -26.7 at 1.26 MHz | -26.9 at 1.20 MHz | -26.5 at 1.26 MHz | extracted |
 | Calibration time from reset release, 2 MHz (us) | 20 | 16.25 | 16.25 | 16.25 | extracted |
-| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.39, 1.79 | -1.29, 1.48 | -1.32, 1.84 | extracted |
-| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.85, 3.93 | -6.46, 3.32 | -4.50, 5.17 | extracted |
-| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.79 | | | extracted |
-| All 32 codes at VH 1.5 V (mV) | 6 | 0.75 | 0.82 | 1.29 | model |
+| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.39, 1.57 | -1.42, 1.43 | -1.33, 1.64 | extracted |
+| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.94, 4.73 | -5.87, 4.65 | -5.62, 5.13 | extracted |
+| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.89 | | | extracted |
+| All 32 codes at VH 1.5 V (mV) | 6 | 1.05 | 1.05 | 0.77 | model |
 | Monotonic, all 32 codes | yes | yes | yes | yes | model |
-| Model against transistors, static error code by code (mV) | 1.5 | 0.042 | 0.092 | 0.017 | model and extracted |
-| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 99.4 | 88.9 | 111.2 | model |
-| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.0 | 86.7 | 108.6 | extracted |
-| Trim step (mV) | 0.5 to 1.5 | 1.152 to 1.157 | 1.221 to 1.229 | 1.082 to 1.085 | extracted |
-| Trim reach below and above mid-code (mV) | 12 | 18.5, 17.3 | 19.6, 18.4 | 17.3, 16.3 | extracted |
+| Model against transistors, static error code by code (mV) | 1.5 | 0.016 | 0.028 | 0.010 | model and extracted |
+| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 99.5 | 89.0 | 111.3 | model |
+| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.1 | 86.7 | 108.9 | extracted |
+| Trim step (mV) | 0.5 to 1.5 | 1.142 to 1.147 | 1.209 to 1.217 | 1.073 to 1.076 | extracted |
+| Trim reach below and above mid-code (mV) | 12 | 18.3, 17.2 | 19.4, 18.2 | 17.2, 16.1 | extracted |
 | Comparator offset, sigma of 30 samples (mV) | 1 | 0.362 | 0.381 | 0.387 | extracted |
-| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.72 | 2.22 | 1.30 | extracted (trim DAC), bias from its schematic |
-| DAC ratio at code 16 | 0.496 to 0.504 | 0.5000 | 0.5001 | 0.5000 | extracted |
+| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.72 | 2.23 | 1.30 | extracted (trim DAC), bias from its schematic |
+| DAC ratio at code 16 | 0.496 to 0.504 | 0.4999 | 0.4999 | 0.5000 | extracted |
 | vin's coupling to node a | 0.2 | 0.156 | 0.140 | 0.175 | model |
-| vin kick after the line connects (mV) | 70 | 28.9 | 23.8 | 33.9 | extracted |
-| vin shift from the line connection to the read (mV) | 0.5 | 0.24 | 0.24 | 0.27 | extracted |
-| Calibration bench, failed tests | 0 | 0 of 16 | | | RTL |
+| vin kick after the line connects (mV) | 70 | 14.8 | 12.5 | 17.3 | extracted |
+| vin shift from the line connection to the read (mV) | 0.5 | 0.27 | 0.27 | 0.29 | extracted |
+| Calibration bench, failed tests | 0 | 0 of 17 | | | RTL |
 | Unknown outputs under reset | 0 | 0 | | | RTL |
-| Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.85, 0.268 | | | flow |
-| Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.51, 0.113 | | | flow |
+| Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.94, 0.294 | | | flow |
+| Setup and hold slack, fast library corner, 5% derate (ns) | 0 | 79.57, 0.124 | | | flow |
 | Detailed-route violations | 0 | 0 | | | flow |
 
 The quiescent current is judged at tt, as the specification sets it, and against the project's own 60 uA there; the other corners are printed. It is highest at ff_hot, where the weak-inversion reference's current rises with temperature and falls with rppd. On transistors the trim code at mid-scale is 17, 17 and 15 at tt, ss_cold and ff_hot without mismatch. The model finds 16 at tt, one code lower, since it leaves out the comparator's own offset (0.39 mV at tt in the offset bench on the extracted comparator without mismatch), and it is then compared at the transistors' code; its static errors agree with the transistors' within 0.09 mV. The trim step stayed within 1.03 to 1.29 mV at the four crossings of the specification's ranges too, with the trim DAC from its schematic (`make crossings` at commit 194b575, doc/crossings.md); the crossings have not been run with the drawn blocks.
@@ -90,6 +96,16 @@ The quiescent current is judged at tt, as the specification sets it, and against
 The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1's plates drawn for 1.5 pF in the DAC's layout (model_codes), one C2 plate wired to C1's net (the DAC's ratio row), one unit of the trim DAC's largest group drawn as a dummy (the trim DAC's spread row), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
 
 The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.82 / 4.06 / 2.52 ns (at most 5, both the two-output and the one-output shifter), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); share-switch on-resistance 1081 / 1118 / 873 Ohm (at most 2000) and leakage 0.006 / 0.002 / 4.9 pA (at most 1000); no two DAC phases, no line-switch and no share-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
+
+## Drift, gain error and supply rejection
+
+**Drift.** The trim is searched once, at power-up. With the code held, the model moves the mid-scale offset by 0.04 to 0.15 mV from -20 to 85 C (table above), because Pa, Po and Nc are built from whole fingers of the bias diodes, so their mirror ratios do not move with temperature (doc/notes/offset_drift.md). On transistors, 10 mismatch samples at tt and at ss_cold, calibrated at one end of the range and converting at the other with the code held, read the same static error as calibrated at the converting end: 2.49 mV at worst at tt and 2.71 mV at ss_cold (`make drift` at commit 1cd01b0, outside CI; doc/notes/drift.md). You need not calibrate again when the panel warms up.
+
+**Gain error.** The error at code 31 is about 2.7 mV below that at code 0 in every sample, so the static error cannot fall below about 1.35 mV at the ends of the range. Two thirds of it is Nc's output conductance: node c swings by 0.57 V over the range, and the change of Nc's current passes through M4, M2 and M1 (doc/notes/gain_error.md). The project's aims of 1 mV of gain error and 2 mV of static error are missed; the specification's 8 mV is met.
+
+**Supply rejection.** A ripple on vdd reaches the far end at -48 dB at 1 kHz and -27 dB near 1.2 MHz, with vin floating at mid-scale. Two paths of equal size set the peak: the trim DAC's balance gate wiring to the group drains, and vdd ripple on the bias core's PMOS gate that reaches vbp and vbn unequally (doc/notes/psrr.md). The aim of -40 dB from 1 kHz to 10 MHz is missed; filter vdd so that its ripple near 1 MHz stays under about 20 times your error budget for it (for 1 mV at the line, under 20 mV).
+
+![supply rejection](psrr.png)
 
 ## Charge-sharing mode
 
@@ -101,16 +117,16 @@ Two channels on one share bus (the share bench, benches/share.spice), each with 
 
 | Characteristic | Limit | tt off / on | ss_cold off / on | ff_hot off / on | Source |
 |---|---|---|---|---|---|
-| Opposite steps (0 to 31 beside 31 to 0), settling (us) | 2 | 0.91 / 0.69 | 1.04 / 0.75 | 0.80 / 0.65 | extracted |
+| Opposite steps (0 to 31 beside 31 to 0), settling (us) | 2 | 0.90 / 0.69 | 1.03 / 0.74 | 0.79 / 0.64 | extracted |
 | Opposite steps, step left (mV) | | 580 / 290 | 581 / 290 | 580 / 290 | extracted |
-| Both rising (0 to 31), settling (us) | 2 | 0.91 / 0.91 | 1.04 / 1.04 | 0.80 / 0.80 | extracted |
-| Both rising, step left (mV) | | 580 / 580 | 581 / 580 | 580 / 580 | extracted |
-| vdd charge per conversion and channel (nC) | | 0.332 / 0.333 | 0.264 / 0.266 | 0.427 / 0.428 | extracted |
-| Settling, every mode-on conversion and line (us) | 2 | 0.91 | 1.04 | 0.80 | extracted |
-| Function error at the read, mode off / on (mV) | 8 | 2.03 / 2.03 | 1.56 / 1.55 | 1.45 / 1.52 | extracted |
+| Both rising (0 to 31), settling (us) | 2 | 0.90 / 0.90 | 1.03 / 1.03 | 0.79 / 0.79 | extracted |
+| Both rising, step left (mV) | | 580 / 579 | 581 / 580 | 580 / 580 | extracted |
+| vdd charge per conversion and channel (nC) | | 0.335 / 0.336 | 0.268 / 0.269 | 0.432 / 0.434 | extracted |
+| Settling, every mode-on conversion and line (us) | 2 | 0.90 | 1.03 | 0.79 | extracted |
+| Function error at the read, mode off / on (mV) | 8 | 1.30 / 1.39 | 1.37 / 1.36 | 1.60 / 1.59 | extracted |
 | Share and line switch conducting together (ns) | 0 | 0 | 0 | 0 | extracted |
 
-What sharing does: where neighbours step in opposite directions, as with line or dot inversion, the lines meet near mid-scale and each follower has half its step left, 290 instead of 580 mV, so the slewed rise settles about a quarter sooner (0.69 against 0.91 us at tt). What it does not do: lines that all rise keep their whole step and their settling time; a line whose code does not change is pulled to the group's average and has to come back (the mode-on conversions with one line at code 0 include it, and they stay within the settling above); and the supply charge per conversion is the same within 0.5%, since the follower's current does not depend on the swing. A group of one channel was not run: its share switch would close onto the bus wire alone, and the step is then the whole step, as in the both-rising case.
+What sharing does: where neighbours step in opposite directions, as with line or dot inversion, the lines meet near mid-scale and each follower has half its step left, 290 instead of 580 mV, so the slewed rise settles about a quarter sooner (0.69 against 0.90 us at tt). What it does not do: lines that all rise keep their whole step and their settling time; a line whose code does not change is pulled to the group's average and has to come back (the mode-on conversions with one line at code 0 include it, and they stay within the settling above); and the supply charge per conversion is the same within 0.5%, since the follower's current does not depend on the swing. A group of one channel was not run: its share switch would close onto the bus wire alone, and the step is then the whole step, as in the both-rising case.
 
 ## Slowest clock
 
@@ -143,7 +159,7 @@ The current falls by 3.6 times and the core's area by 5.5 times. The rise settle
 
 ## Unmet rows
 
-No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.72 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.04 us).
+No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.66 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.03 us). Three aims of the project that are not rows are missed: static error at most 2 mV (2.66 mV at worst), gain error at most 1 mV (-2.78 mV at worst) and supply rejection of -40 dB from 1 kHz to 10 MHz (-26.5 dB at worst); Drift, gain error and supply rejection, above, says why.
 
 ## Area
 
@@ -151,7 +167,7 @@ The follower, DAC, trim DAC and comparator are drawn; their areas are the boundi
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 5,713 (150.1 by 38.06 um) | drawn |
+| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 7,213 (189.5 by 38.06 um) | drawn |
 | DAC (C1 and C2 as 40 unit plates with a dummy ring, eight switches under them), layout/dac.tcl | 13,970 (130.4 by 107.1 um) | drawn |
 | trim DAC (64 units in one array, generator, resistor, switches), layout/trim_dac.tcl | 6,562 (147.1 by 44.6 um) | drawn |
 | comparator (pair, loads, latch and logic), layout/comparator.tcl | 22,394 (181.7 by 123.3 um) | drawn |
@@ -160,9 +176,9 @@ The follower, DAC, trim DAC and comparator are drawn; their areas are the boundi
 | 14 level shifters | about 8,700 | estimate: about 700 um2 for each of the six two-output shifters (13 small hv devices at about 40 um2 each with guard ring and wiring, and the 80 um long leak device at about 150 um2) and about 560 um2 for each of the eight one-output shifters, four devices fewer |
 | line switch | about 150 | estimate: two 4-finger devices with their rings |
 | share switch | about 100 | estimate: two small devices with their rings |
-| channel | about 80,000 to 92,000 | the sum, without the routes between the blocks |
+| channel | about 81,500 to 93,500 | the sum, without the routes between the blocks |
 
-The drawn blocks add up to 48,638 um2. The routes between the blocks are not drawn, and the channel keeps estimated wire loads on them. The comparator is the largest drawn block; its tracks and spines take most of it, and a two-row input pair or NMOS rows turned to face the PMOS rows would be the next saving.
+The drawn blocks add up to 50,139 um2. The routes between the blocks are not drawn, and the channel keeps estimated wire loads on them. The comparator is the largest drawn block; its tracks and spines take most of it, and a two-row input pair or NMOS rows turned to face the PMOS rows would be the next saving.
 
 ![drawn blocks](layout.png)
 

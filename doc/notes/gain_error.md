@@ -29,3 +29,21 @@ A change to M1 to M4 or their drains cannot reach the Nc and Pa parts, since tho
 | Pa and Po at L of 8 um as well, with the vbp diode | -1.77 mV | four times the gate on vbp as well (not run on the start-up bench) |
 
 None reaches the aim of 1 mV, and each costs the locked start-up row, so the follower keeps Nc at L of 12 um. A cascode on Nc would cut the largest part, but node c has only 0.42 V at code 0 with ss transistors at -20 C, too little for two devices in saturation, and the architecture keeps single-device sources. The gain error stays in the README's margin column as an unmet aim, with the static bench's figures.
+
+## Sign-off figures
+
+The clean-clone sign-off at commit cca106d gives the model bench's parts (model block runs at 27 C with each corner's process) and the static bench's gain_mv over 20 mismatch samples (whole channel, extracted follower, DAC, trim DAC and comparator):
+
+| Figure (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model, Nc | -1.70 | -1.75 | -1.69 |
+| model, Pa | -0.53 | -0.48 | -0.44 |
+| model, trim sinks and balance source | -0.12 | -0.14 | -0.10 |
+| model, Po | -0.13 | -0.10 | -0.13 |
+| model, M1 | -0.10 | -0.08 | -0.12 |
+| model, M3 | -0.13 | -0.11 | -0.16 |
+| model, whole follower | -2.72 | -2.67 | -2.65 |
+| static bench gain_mv, range of 20 samples | -2.67 to -2.78 | -2.62 to -2.73 | -2.60 to -2.71 |
+| static bench, worst static error | 2.44 | 2.53 | 2.66 |
+
+The model's whole-follower figure falls inside the transistors' range at every corner. The aims of 1 mV of gain error and 2 mV of static error stay missed.

@@ -139,3 +139,19 @@ The static bench reads the far end against vin 3 us after the last transfer, and
 After the three changes, one run each at tt through `signoff sim`, the four started together: static 43.6 s, channel 54.1 s, codes 56.7 s and share 162.4 s of CPU.
 
 The whole .ci/run on a clean clone at commit a1a725b took 15 min 37 s on 8 cores and 96.6 CPU-minutes of user and system time, against 105.4 at 4eb0972 before the mode; `signoff run signoff/sabuf.toml` alone took 80.6 CPU-minutes at bb55845, the README's table per bench. Two more clean-clone runs with unchanged decks and the same figures took 97.8 CPU-minutes (330165f) and 113.7 CPU-minutes (8e00641); the static bench's runs, from each run folder's deck to its log, took 44.2 and 56.2 CPU-minutes in them, against 39.1 in the run at bb55845. The cost of the same sign-off thus spreads by about 15% on this machine, so the 100 CPU-minute aim holds at its usual speed and not at its slowest seen.
+
+## Static samples that stopped, and this machine
+
+With the follower's whole-finger mirrors (Pa, Po and Nc of 6 um fingers, commit 973ac72), static samples stopped with 'timestep too small' in the clean-clone sign-offs, each time a different sample, near a level shifter's edge or in the supply ramp:
+
+| Commit | Static bench options | Samples that stopped |
+|---|---|---|
+| a165c88 | truncation 25, abstol 1 nA | tt 17 at 0.63 us, ff_hot 1 at 31.19 us |
+| 81d66fa | the same with vntol 10 uV | ff_hot 16 at 17.76 us |
+| trial at 81d66fa (`signoff sim ... static --samples 20`) | truncation 20, vntol 10 uV | tt 11 at 42.19 us, ss_cold 9 at 0.71 us |
+| trial at 81d66fa | truncation 15, vntol 10 uV | none of 60 |
+| cca106d | truncation 15, vntol 10 uV | none of 60 |
+
+The three samples of the first two rows were rerun from their run folders, one option changed at a time. Each finished with reltol 5e-4, truncation 20, or abstol 10 nA; tt 17 and ff_hot 1 also with truncation 15 or vntol 10 uV, and ff_hot 16 with vntol 100 uV, rshunt 1e12 or maxord 1, but not with vntol 10 uV. gmin 1e-11 or 1e-10 and itl4 50 did not help. tt 17, run to 2 us, also finished with any one of the follower, DAC, trim DAC or comparator from its schematic, or without KLU. For tt 17 and ff_hot 1 the finished runs' figures agreed within 1 uV. So the stop depends on where the time points fall, not on one block, and a change that rescues one sample stops another. The static bench now takes 15, as the channel, codes and share benches do, which have not stopped in any sign-off; that costs about a fifth of the static bench's time (the truncation table above).
+
+The whole `.ci/run` took 182.8 CPU-minutes at a165c88, 155.4 at 81d66fa and 182.0 at cca106d (the last with layout work beside it) on this machine, against 96.6 at a1a725b on the machine of the runs above. The comparator bench, unchanged since bb55845, took 18.6 CPU-minutes there and 32.6 and 41.5 here, so this machine runs the same decks 1.75 to 2.2 times as slowly, and the aim of 100 CPU-minutes is missed here. The README's table gives each bench.
