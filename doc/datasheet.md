@@ -53,38 +53,38 @@ A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 
 
 ## Characteristics
 
-Every figure below comes from `.ci/run` on a clean clone at commit cca106d, where `signoff run signoff/sabuf.toml` ended SIGNOFF PASS, except the supply rejection, from `signoff sim signoff/sabuf.toml psrr` at each corner at the same commit; the drawn blocks' own configurations are in the README. The follower, DAC, trim DAC and comparator are drawn and simulated extracted; the bias block, level shifters, line and share switches and controller are simulated from their schematics. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
+Every figure below comes from `.ci/run` on a clean clone at commit 6e65b74, where `signoff run signoff/sabuf.toml` ended SIGNOFF PASS, except the supply rejection, from `signoff sim signoff/sabuf.toml psrr` at each corner at the same commit; the drawn blocks' own configurations are in the README. Every analog block is drawn and simulated extracted; the routes between the blocks keep estimated wire loads, and the controller is its RTL co-simulated. The source column says which: "extracted" is a transistor bench in which every drawn block that it holds is its extracted layout (the whole channel, or the blocks that the bench holds), "schematic" is a block bench with no drawn block, "model" is the error and noise model (model/) with its parameters from block runs at the same corner on the same netlists, "RTL" is the controller's SystemVerilog in Icarus, and "flow" is the routed controller. Static and calibration rows have 20 mismatch samples at each corner and the comparator row 30; the others are nominal. Corners are tt (3.3 V, 27 C), ss_cold (3.3 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives).
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.12 | 1.11 | 1.57 | extracted |
+| Function error, codes 0, 31, 0, 16, VL 1.3 V, VH 1.9 V (mV) | 8 | 1.26 | 1.07 | 1.41 | extracted |
 | Settling, 0 to 31, far end within 6 mV (us) | 2 | 0.90 | 1.03 | 0.79 | extracted |
 | Settling, 31 to 0, far end within 6 mV (us) | 2 | 0.58 | 0.59 | 0.57 | extracted |
-| First conversion after calibration, code 0, settling (us) | 2 | 0.40 | 0.70 | 0.56 | extracted |
-| First conversion after calibration, codes 0 and 31 on two lines, slower line's settling (us) | 2 | 0.88 | 1.28 | 0.66 | extracted |
+| First conversion after calibration, code 0, settling (us) | 2 | 0.44 | 0.69 | 0.56 | extracted |
+| First conversion after calibration, codes 0 and 31 on two lines, slower line's settling (us) | 2 | 0.87 | 1.27 | 0.65 | extracted |
 | Quiescent current after calibration (uA) | 260 at tt | 56.2 | 44.6 | 72.6 | extracted |
-| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.44 | 2.53 | 2.66 | extracted |
-| Gain error, error at code 31 minus that at code 0, range of 20 samples (mV) | aim 1 | -2.67 to -2.78 | -2.62 to -2.73 | -2.60 to -2.71 | extracted |
+| Static error, codes 0, 8, 16, 24, 31, worst of 20 samples (mV) | 8 | 2.94 | 3.01 | 2.40 | extracted |
+| Gain error, error at code 31 minus that at code 0, range of 20 samples (mV) | aim 1 | -2.69 to -2.76 | -2.64 to -2.72 | -2.63 to -2.70 | extracted |
 | Gain error of the follower alone (mV) | aim 1 | -2.72 | -2.67 | -2.65 | model |
-| Offset drift from -20 to 85 C at a held trim code (mV; uV/K) | 1.05 | 0.042; 0.40 | 0.039; 0.37 | 0.148; 1.41 | model |
-| Supply rejection, vdd to the far end, worst of 1 kHz to 10 MHz (dB) | aim -40 | -26.7 at 1.26 MHz | -26.9 at 1.20 MHz | -26.5 at 1.26 MHz | extracted |
+| Offset drift from -20 to 85 C at a held trim code (mV; uV/K) | 1.05 | 0.032; 0.31 | 0.031; 0.29 | 0.140; 1.33 | model |
+| Supply rejection, vdd to the far end, worst of 1 kHz to 10 MHz (dB) | aim -40 | -27.2 at 1.26 MHz | -27.5 at 1.15 MHz | -26.9 at 1.32 MHz | extracted |
 | Calibration time from reset release, 2 MHz (us) | 20 | 16.25 | 16.25 | 16.25 | extracted |
-| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -1.39, 1.57 | -1.42, 1.43 | -1.33, 1.64 | extracted |
-| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -5.94, 4.73 | -5.87, 4.65 | -5.62, 5.13 | extracted |
-| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.89 | | | extracted |
-| All 32 codes at VH 1.5 V (mV) | 6 | 1.05 | 1.05 | 0.77 | model |
+| Offset after trim, mean minus and plus 3 sigma (mV) | 5 | -2.37, 1.92 | -2.28, 1.88 | -2.14, 1.91 | extracted |
+| Offset before trim, mean minus and plus 3 sigma (mV) | reported | -4.60, 4.29 | -4.54, 4.09 | -4.36, 4.81 | extracted |
+| Codes 0, 1, 15, 16, 30, 31 at VH 1.5 V (mV) | 6 at tt | 0.92 | | | extracted |
+| All 32 codes at VH 1.5 V (mV) | 6 | 1.04 | 1.03 | 0.77 | model |
 | Monotonic, all 32 codes | yes | yes | yes | yes | model |
-| Model against transistors, static error code by code (mV) | 1.5 | 0.016 | 0.028 | 0.010 | model and extracted |
-| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 99.5 | 89.0 | 111.3 | model |
-| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 97.1 | 86.7 | 108.9 | extracted |
+| Model against transistors, static error code by code (mV) | 1.5 | 0.008 | 0.016 | 0.005 | model and extracted |
+| Output noise, 1 kHz to 10 MHz (uV rms) | 150 | 106.6 | 95.3 | 119.1 | model |
+| Output noise, .noise estimate without sampled kT/C (uV rms) | 150 | 103.5 | 92.5 | 115.8 | extracted |
 | Trim step (mV) | 0.5 to 1.5 | 1.142 to 1.147 | 1.209 to 1.217 | 1.073 to 1.076 | extracted |
 | Trim reach below and above mid-code (mV) | 12 | 18.3, 17.2 | 19.4, 18.2 | 17.2, 16.1 | extracted |
-| Comparator offset, sigma of 30 samples (mV) | 1 | 0.362 | 0.381 | 0.387 | extracted |
-| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.72 | 2.23 | 1.30 | extracted (trim DAC), bias from its schematic |
-| DAC ratio at code 16 | 0.496 to 0.504 | 0.4999 | 0.4999 | 0.5000 | extracted |
-| vin's coupling to node a | 0.2 | 0.156 | 0.140 | 0.175 | model |
-| vin kick after the line connects (mV) | 70 | 14.8 | 12.5 | 17.3 | extracted |
-| vin shift from the line connection to the read (mV) | 0.5 | 0.27 | 0.27 | 0.29 | extracted |
+| Comparator offset, sigma of 30 samples (mV) | 1 | 0.650 | 0.686 | 0.693 | extracted |
+| Bias start-up after a 1 us ramp (us; a 1 ms ramp reads 0) | 3 | 1.74 | 2.24 | 1.48 | extracted |
+| DAC ratio at code 16 | 0.496 to 0.504 | 0.4999 | 0.5000 | 0.4999 | extracted |
+| vin's coupling to node a | 0.2 | 0.155 | 0.139 | 0.174 | model |
+| vin kick after the line connects (mV) | 70 | 15.1 | 12.7 | 17.6 | extracted |
+| vin shift from the line connection to the read (mV) | 0.5 | 0.21 | 0.21 | 0.23 | extracted |
 | Calibration bench, failed tests | 0 | 0 of 17 | | | RTL |
 | Unknown outputs under reset | 0 | 0 | | | RTL |
 | Setup and hold slack, slow library corner, 5% derate (ns) | 0 | 78.94, 0.294 | | | flow |
@@ -95,11 +95,11 @@ The quiescent current is judged at tt, as the specification sets it, and against
 
 The controller's flow bench puts logic/sabuf_ctrl.sv through the kit's stock OpenROAD flow at a 100 ns clock, the fastest of the channel (doc/notes/flow.md). The planted faults are each caught in the same sign-off: C1's plates drawn for 1.5 pF in the DAC's layout (model_codes), one C2 plate wired to C1's net (the DAC's ratio row), one unit of the trim DAC's largest group drawn as a dummy (the trim DAC's spread row), M1's wells tied to vdd in the layout (lvs of the core) and the search keeping a trial bit on the wrong comparator sign (logic_bench).
 
-The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 2.82 / 4.06 / 2.52 ns (at most 5, both the two-output and the one-output shifter), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.03 / 0.003 / 25.9 pA (at most 1000); share-switch on-resistance 1081 / 1118 / 873 Ohm (at most 2000) and leakage 0.006 / 0.002 / 4.9 pA (at most 1000); no two DAC phases, no line-switch and no share-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
+The channel's own blocks meet these rows of the project's own in the same run: level-shifter delay 3.44 / 4.13 / 3.19 ns (at most 5, both the two-output and the one-output shifter), swing 3.30 / 3.30 / 3.60 V (at least 3.25), idle current 74 / 95 / 82 nA (at most 200); line-switch on-resistance 213 / 229 / 166 Ohm (at most 500) and leakage 0.01 / 0.003 / 11.5 pA (at most 1000); share-switch on-resistance 1081 / 1118 / 873 Ohm (at most 2000) and leakage 0.003 / 0.002 / 2.2 pA (at most 1000); no two DAC phases, no line-switch and no share-switch conduction while the supplies ramp under reset, with 1 us and 1 ms ramps.
 
 ## Drift, gain error and supply rejection
 
-**Drift.** The trim is searched once, at power-up. With the code held, the model moves the mid-scale offset by 0.04 to 0.15 mV from -20 to 85 C (table above), because Pa, Po and Nc are built from whole fingers of the bias diodes, so their mirror ratios do not move with temperature (doc/notes/offset_drift.md). On transistors, 10 mismatch samples at tt and at ss_cold, calibrated at one end of the range and converting at the other with the code held, read the same static error as calibrated at the converting end: 2.49 mV at worst at tt and 2.71 mV at ss_cold (`make drift` at commit 1cd01b0, outside CI; doc/notes/drift.md). You need not calibrate again when the panel warms up.
+**Drift.** The trim is searched once, at power-up. With the code held, the model moves the mid-scale offset by 0.03 to 0.14 mV from -20 to 85 C (table above), because Pa, Po and Nc are built from whole fingers of the bias diodes, so their mirror ratios do not move with temperature (doc/notes/offset_drift.md). On transistors, 10 mismatch samples at tt and at ss_cold, calibrated at one end of the range and converting at the other with the code held, read the same static error as calibrated at the converting end: 2.49 mV at worst at tt and 2.71 mV at ss_cold (`make drift` at commit 1cd01b0, outside CI; doc/notes/drift.md). You need not calibrate again when the panel warms up.
 
 **Gain error.** The error at code 31 is about 2.7 mV below that at code 0 in every sample, so the static error cannot fall below about 1.35 mV at the ends of the range. Two thirds of it is Nc's output conductance: node c swings by 0.57 V over the range, and the change of Nc's current passes through M4, M2 and M1 (doc/notes/gain_error.md). The project's aims of 1 mV of gain error and 2 mV of static error are missed; the specification's 8 mV is met.
 
@@ -120,10 +120,10 @@ Two channels on one share bus (the share bench, benches/share.spice), each with 
 | Opposite steps (0 to 31 beside 31 to 0), settling (us) | 2 | 0.90 / 0.69 | 1.03 / 0.74 | 0.79 / 0.64 | extracted |
 | Opposite steps, step left (mV) | | 580 / 290 | 581 / 290 | 580 / 290 | extracted |
 | Both rising (0 to 31), settling (us) | 2 | 0.90 / 0.90 | 1.03 / 1.03 | 0.79 / 0.79 | extracted |
-| Both rising, step left (mV) | | 580 / 579 | 581 / 580 | 580 / 580 | extracted |
-| vdd charge per conversion and channel (nC) | | 0.335 / 0.336 | 0.268 / 0.269 | 0.432 / 0.434 | extracted |
+| Both rising, step left (mV) | | 581 / 580 | 581 / 580 | 580 / 579 | extracted |
+| vdd charge per conversion and channel (nC) | | 0.338 / 0.340 | 0.271 / 0.273 | 0.436 / 0.438 | extracted |
 | Settling, every mode-on conversion and line (us) | 2 | 0.90 | 1.03 | 0.79 | extracted |
-| Function error at the read, mode off / on (mV) | 8 | 1.30 / 1.39 | 1.37 / 1.36 | 1.60 / 1.59 | extracted |
+| Function error at the read, mode off / on (mV) | 8 | 1.37 / 1.42 | 1.37 / 1.37 | 1.42 / 1.41 | extracted |
 | Share and line switch conducting together (ns) | 0 | 0 | 0 | 0 | extracted |
 
 What sharing does: where neighbours step in opposite directions, as with line or dot inversion, the lines meet near mid-scale and each follower has half its step left, 290 instead of 580 mV, so the slewed rise settles about a quarter sooner (0.69 against 0.90 us at tt). What it does not do: lines that all rise keep their whole step and their settling time; a line whose code does not change is pulled to the group's average and has to come back (the mode-on conversions with one line at code 0 include it, and they stay within the settling above); and the supply charge per conversion is the same within 0.5%, since the follower's current does not depend on the swing. A group of one channel was not run: its share switch would close onto the bus wire alone, and the step is then the whole step, as in the both-rising case.
@@ -159,26 +159,27 @@ The current falls by 3.6 times and the core's area by 5.5 times. The rise settle
 
 ## Unmet rows
 
-No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (2.66 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.03 us). Three aims of the project that are not rows are missed: static error at most 2 mV (2.66 mV at worst), gain error at most 1 mV (-2.78 mV at worst) and supply rejection of -40 dB from 1 kHz to 10 MHz (-26.5 dB at worst); Drift, gain error and supply rejection, above, says why.
+No row of the specification or of the project's own is unmet, and signoff/pending is empty. Of the stretch rows, which gate nothing, the static error of 5 mV is met (3.01 mV at worst) and the settling of 1 us is met on the fall but missed on the rise at ss_cold (1.03 us). Three aims of the project that are not rows are missed: static error at most 2 mV (3.01 mV at worst), gain error at most 1 mV (-2.76 mV at worst) and supply rejection of -40 dB from 1 kHz to 10 MHz (-26.9 dB at worst); Drift, gain error and supply rejection, above, says why.
 
 ## Area
 
-The follower, DAC, trim DAC and comparator are drawn; their areas are the bounding boxes that lvs reports, the same as `make plots` prints. The controller is routed by the flow bench. The bias block, the 14 level shifters and the line and share switches are not drawn, and their areas below are estimates, marked so.
+Every analog block is drawn, each at most 80 um wide so that the channel fits one column of 80 um; the areas are the bounding boxes that lvs reports, the same as `make plots` prints. The controller is routed by the flow bench. The routes between the blocks are not drawn yet (the column is not assembled), and the channel keeps estimated wire loads on them.
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 7,213 (189.5 by 38.06 um) | drawn |
-| DAC (C1 and C2 as 40 unit plates with a dummy ring, eight switches under them), layout/dac.tcl | 13,970 (130.4 by 107.1 um) | drawn |
-| trim DAC (64 units in one array, generator, resistor, switches), layout/trim_dac.tcl | 6,562 (147.1 by 44.6 um) | drawn |
-| comparator (pair, loads, latch and logic), layout/comparator.tcl | 22,394 (181.7 by 123.3 um) | drawn |
+| follower core (M1 to M4, Pa, Nc, Po, the 1 pF on node c), layout/follower.tcl | 8,388 (76.46 by 109.71 um) | drawn |
+| DAC (C1 and C2 as 40 unit plates with a dummy ring, eight switches under them), layout/dac.tcl | 14,876 (77.00 by 193.20 um) | drawn |
+| trim DAC (64 units in one array, generator, resistor, switches), layout/trim_dac.tcl | 5,297 (65.61 by 80.73 um) | drawn |
+| comparator (pair, loads, latch and logic), layout/comparator.tcl | 10,451 (75.89 by 137.71 um) | drawn |
+| bias block (reference, mirrors, resistors, the vbn and vbp plates), layout/bias.tcl | 19,924 (79.0 by 252.2 um) | drawn |
+| 5 two-output level shifters, layout/level_shift.tcl | 21,135 (each 46.38 by 91.13 um) | drawn |
+| 8 one-output level shifters, layout/level_shift_single.tcl | 32,248 (each 44.23 by 91.13 um) | drawn |
+| line switch, layout/line_switch.tcl | 191 (13.22 by 14.47 um) | drawn |
+| share switch with its own two-output shifter, layout/share_switch.tcl | 5,551 (60.91 by 91.13 um) | drawn |
 | controller | 10,631 of core (3,505 of cells) in a 139.7 by 139.7 um die | flow |
-| bias block | 11,800 to 23,300 | estimate: its 2,616 um2 of transistors and resistors times 4.5 to 8.9, the ratio of drawn area to device area of the trim DAC and the comparator, with its 3,649 um2 of MIM over them |
-| 14 level shifters | about 8,700 | estimate: about 700 um2 for each of the six two-output shifters (13 small hv devices at about 40 um2 each with guard ring and wiring, and the 80 um long leak device at about 150 um2) and about 560 um2 for each of the eight one-output shifters, four devices fewer |
-| line switch | about 150 | estimate: two 4-finger devices with their rings |
-| share switch | about 100 | estimate: two small devices with their rings |
-| channel | about 81,500 to 93,500 | the sum, without the routes between the blocks |
+| channel | about 128,700 | the sum, without the routes between the blocks |
 
-The drawn blocks add up to 50,139 um2. The routes between the blocks are not drawn, and the channel keeps estimated wire loads on them. The comparator is the largest drawn block; its tracks and spines take most of it, and a two-row input pair or NMOS rows turned to face the PMOS rows would be the next saving.
+The analog blocks add up to 118,061 um2, of which the 14 level shifters take 58,934. Each shifter is 91 um tall because its 80 um leak device is drawn upright; a leak device folded into a series of shorter ones would be the next saving, and the comparator's seven wiring channels the one after.
 
 ![drawn blocks](layout.png)
 

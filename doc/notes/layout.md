@@ -1,22 +1,27 @@
 # Layout
 
-Four blocks of the channel are drawn, each by a short Magic script in layout/ that places the kit's device generators and wires them by hand, with no router and no generators of its own. The helpers that every script sources (the generator's measured geometry, device placement, tracks and vias) are in layout/devices.tcl. `make layout` writes each block's GDS into build/layout/ and its extracted netlist into build/extracted/; neither is committed. Each block has a sign-off configuration of kind analog that runs the kit's KLayout DRC deck, LVS by Netgen against the block's circuits file, capacitance extraction and one short row on the block alone, and signoff/sabuf.toml simulates every drawn block extracted in every channel bench, mismatch runs included.
+Every analog block of the channel is drawn, each by a short Magic script in layout/ that places the kit's device generators and wires them by hand, with no router. The helpers that the scripts source are in layout/devices.tcl (the generator's measured geometry, device placement, tracks and vias) and layout/rows.tcl (rows of devices, track channels and spines). `make layout` writes each block's GDS into build/layout/ and its extracted netlist into build/extracted/; neither is committed. Each block has a sign-off configuration of kind analog that runs the kit's KLayout DRC deck, LVS by Netgen against the block's circuits file, capacitance extraction and one short row on the block alone, and signoff/sabuf.toml simulates every drawn block extracted in every bench, mismatch runs included. Every block is at most 80 um wide, so one column of 80 um holds the channel.
 
-| Block | Script | Configuration | Area (um2) | Row on the block alone | Note |
-|---|---|---|---|---|---|
-| follower core | layout/follower.tcl | signoff/core.toml | 8388 | tracking, at most 3 mV | this note |
-| DAC | layout/dac.tcl | signoff/dac.toml | 13970 | ratio at code 16 into the follower's vin load, 0.496 to 0.504 | layout_dac.md |
-| trim DAC | layout/trim_dac.tcl | signoff/trim_dac.toml | 6562 | largest over smallest step, at most 1.2 | layout_trim_dac.md |
-| comparator | layout/comparator.tcl | signoff/comparator.toml | 22394 | no wrong decision at plus and minus 2 mV | layout_comparator.md |
+| Block | Script | Configuration | Width by height (um) | Area (um2) | Row on the block alone | Note |
+|---|---|---|---|---|---|---|
+| follower core | layout/follower.tcl | signoff/core.toml | 76.46 by 109.71 | 8388 | tracking, at most 3 mV | this note |
+| DAC | layout/dac.tcl | signoff/dac.toml | 77.00 by 193.20 | 14876 | ratio at code 16 into the follower's vin load, 0.496 to 0.504 | layout_dac.md |
+| trim DAC | layout/trim_dac.tcl | signoff/trim_dac.toml | 65.61 by 80.73 | 5297 | largest over smallest step, at most 1.2 | layout_trim_dac.md |
+| comparator | layout/comparator.tcl | signoff/comparator.toml | 75.89 by 137.71 | 10451 | no wrong decision at plus and minus 2 mV | layout_comparator.md |
+| bias | layout/bias.tcl | signoff/bias.toml | 79.0 by 252.2 | 19924 | degeneration voltage over kT/q, 2.35 to 2.55 | layout_bias.md |
+| one-output level shifter | layout/level_shift_single.tcl | signoff/level_shift_single.toml | 44.23 by 91.13 | 4031 | delay, at most 5 ns | layout_switches.md |
+| two-output level shifter | layout/level_shift.tcl | signoff/level_shift.toml | 46.38 by 91.13 | 4227 | delay, at most 5 ns | layout_switches.md |
+| line switch | layout/line_switch.tcl | signoff/line_switch.toml | 13.22 by 14.47 | 191 | on-resistance, at most 500 Ohm | layout_switches.md |
+| share switch with its shifter | layout/share_switch.tcl | signoff/share_switch.toml | 60.91 by 91.13 | 5551 | on-resistance, at most 2000 Ohm | layout_switches.md |
 
-The areas are the bounding boxes that lvs reports (CELL.area_um2), the same as `make plots` prints; `make plots` also draws the four blocks at one scale into doc/layout.png. The failures met while drawing each block are at the end of this note.
+The sizes are the bounding boxes that `make plots` prints (scripts/layout_plot.py on the GDS of `make layout` at the commit that added this table); lvs reports the same areas (CELL.area_um2). `make plots` also draws the blocks at one scale into doc/layout.png. The failures met while drawing each block are at the end of this note and in each block's note.
 
 | Block in the channel | Netlist that signoff/sabuf.toml simulates |
 |---|---|
-| follower, trim DAC, comparator | Magic's netlist with the parallel fingers of each device merged (build/extracted/BLOCK_merged.spice, scripts/merge_fingers.py), signoff's match against the schematic first |
-| DAC | signoff's own extraction of build/layout/dac.gds; its devices have one finger each, and the planted fault dac_c1_small, a patch of layout/dac.tcl, reaches the simulation only this way |
+| follower, trim DAC, comparator, bias, line switch | Magic's netlist with the parallel fingers of each device merged (build/extracted/BLOCK_merged.spice, scripts/merge_fingers.py), signoff's match against the schematic first |
+| DAC, both level shifters, share switch | signoff's own extraction of the block's GDS; their devices have one finger each, and the planted fault dac_c1_small, a patch of layout/dac.tcl, reaches the simulation only this way |
 
-The routes between the blocks are not drawn (the channel is not drawn), so the channel keeps its estimated wire loads on the lines between blocks: bias lines, level shifter outputs and the comparator output (circuits/sabuf_channel.spice).
+The routes between the blocks are not drawn (the column is not assembled), so the channel keeps its estimated wire loads on the lines between blocks: bias lines, level shifter outputs and the comparator output (circuits/sabuf_channel.spice).
 
 ## Follower
 

@@ -77,3 +77,7 @@ Trial runs on modified copies of the schematic with the 2 pF DAC (not kept in th
 | 8 pF more on vin | 82.3 | not run |
 
 Only a larger hold capacitance met the row at ff_hot. The fix keeps the fifth p2 on after the conversion, so C1 joins C2 on vin (hold_node.md), and raises both to 3 pF, a 6 pF hold, with C1 sized on the measured load. The bias filters are unchanged. The first noise runs, with the 2 pF DAC and both switches open, read 194.7, 162.5 and 237.6 uV.
+
+## With the bias drawn
+
+With every block drawn and extracted, the sign-off at commit 6e65b74 reads out_uv 103.5, 92.5 and 115.8 uV at tt, ss_cold and ff_hot (108.9 at ff_hot with the bias from its schematic at cca106d), and the model 106.6, 95.3 and 119.1 uV, of which the bias lines give 90.9, 80.9 and 102.0 uV (82.8, 73.6 and 93.1 before). The aim of 127 uV is still met. Which extracted part of the bias raised its share was not traced.

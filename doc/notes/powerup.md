@@ -11,7 +11,7 @@ Each controller output reaches the 3.3 V domain through one level shifter (circu
 
 ## Normal operation
 
-With in high, XNtrue pulls nodeb low, XPcomp lifts node, and out goes high after two inverters while outb goes low after three. With inb high, XNcomp pulls node low and the latch returns. Into the line switch (its gates and 10 fF of wire each side) the worst delay is 4.0 ns at ss_cold with 1.08 V inputs, and each output swings rail to rail.
+With in high, XNtrue pulls nodeb low, XPcomp lifts node, and out goes high after two inverters while outb goes low after three. With inb high, XNcomp pulls node low and the latch returns. Into the line switch (its gates and 10 fF of wire each side) the worst delay was 4.0 ns at ss_cold with 1.08 V inputs on the schematic with 2 um pull-downs (4.13 ns drawn and extracted with the 4 um pull-downs of layout_switches.md), and each output swings rail to rail.
 
 At rest a shifter whose output is high draws the current of its leak device, 74 to 95 nA. A shifter whose output is low draws nothing but leakage. Fourteen shifters, the share switch's included, therefore add at most 1.4 uA to the channel's quiescent current.
 
@@ -26,7 +26,7 @@ While neither input is high (dvdd not yet up, or the flop still undefined), the 
 | XCrise | cmim, 24 fF, nodeb to vdd | lifts nodeb on a fast ramp before the leak can |
 | XCoutb, XCout | cmim, 24 fF outb to vdd, 13 fF out to vss | hold the outputs near their off levels while vdd is below about 0.8 V and no buffer conducts |
 
-XPleak and XNhold make node low the only DC state with both inputs low, so the state holds for any ramp time and for any delay of dvdd. The plates cover the first few hundred nanoseconds of a fast ramp, where every node is set by its capacitances alone. The leak is 1000 times the off current of XNtrue at 85 C (58 pA at ff_hot).
+XPleak and XNhold make node low the only DC state with both inputs low, so the state holds for any ramp time and for any delay of dvdd. The plates cover the first few hundred nanoseconds of a fast ramp, where every node is set by its capacitances alone. The leak was 1000 times the off current of XNtrue at 85 C (58 pA at ff_hot) with 2 um pull-downs, and is about 650 times that of the 4 um ones.
 
 ## The fault
 

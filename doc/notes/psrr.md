@@ -75,3 +75,7 @@ No trial costs current, and the noise rises by 0.2 uV at most. Each slows the st
 ## Design failures
 
 **Aim missed.** vdd reaches the line at -27 dB near 1.2 MHz at every corner, against the aim of -40 dB. The causes are the trim DAC's balance_gate wiring to the group drains and the vdd ripple on the bias core's PMOS gate that reaches vbp and vbn unequally (both above). The fix proposed is trial C: shield balance_gate in the trim DAC's layout, draw the PMOS-side shift and filter resistors of the bias over an n-well at vdd, and route vbp beside vdd. It reaches -39.4 dB at worst, so the aim stays missed until the remaining paths (parked comparator, switch wells, the bias common mode) are cut as well.
+
+## With every block drawn
+
+With the bias, trim DAC and every other block drawn and extracted (commit 6e65b74), `signoff sim signoff/sabuf.toml psrr --corner CORNER` reads a worst of -27.2, -27.5 and -26.9 dB at 1.26, 1.15 and 1.32 MHz at tt, ss_cold and ff_hot, and -48.6, -49.4 and -48.3 dB at 1 kHz. The mend of the two paths above was not attempted on the drawn blocks; the aim of -40 dB stays missed.

@@ -78,4 +78,4 @@ No run failed. Each power-up run's log carries "Warning: redefinition of .subckt
 
 ## Not covered
 
-The switch is simulated from its schematic with estimated wire loads. It was not run at the crossings of `make crossings`.
+The switch is drawn (layout/share_switch.tcl, layout_switches.md) and simulated extracted; its drawn wires replace the two estimated wire capacitors of the table above, which are gone from circuits/share_switch.spice. It was not run at the crossings of `make crossings`.
