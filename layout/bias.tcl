@@ -244,22 +244,6 @@ proc lay_channel {channel base} {
     return [expr {$y - $track_pitch + 0.6}]
 }
 
-# Track extents, grown by each jumper
-proc reach {channel part net x} {
-    global reach_low reach_high
-    set key $channel,$part,$net
-    if {![info exists reach_low($key)] || $x < $reach_low($key)} {set reach_low($key) $x}
-    if {![info exists reach_high($key)] || $x > $reach_high($key)} {set reach_high($key) $x}
-}
-
-# Metal3 jumper from a Metal2 stub whose bottom is at stub_y down to a track
-proc drop_to_track {cx stub_y ty} {
-    global jumper_half
-    paint_box via2 [expr {$cx - 0.1}] [expr {$stub_y + 0.05}] [expr {$cx + 0.1}] [expr {$stub_y + 0.25}]
-    paint_box metal3 [expr {$cx - $jumper_half}] [expr {$ty + 0.15}] [expr {$cx + $jumper_half}] [expr {$stub_y + 0.3}]
-    paint_box via2 [expr {$cx - 0.1}] [expr {$ty + 0.2}] [expr {$cx + 0.1}] [expr {$ty + 0.4}]
-}
-
 # Column down to its track
 proc column_down {channel device k net} {
     global track_y jumper_half
@@ -268,7 +252,7 @@ proc column_down {channel device k net} {
     paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.79}] [expr {$cx + 0.1}] [expr {$y + 0.99}]
     paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.99}]
     drop_to_track $cx [expr {$y - 0.9}] $track_y($channel,column,$net)
-    reach $channel column $net $cx
+    extend_track $channel column $net $cx
 }
 
 # Ring down to its track
@@ -291,7 +275,7 @@ proc ring_down {channel device net side} {
     paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.4}] [expr {$cx + 0.1}] [expr {$y + 0.6}]
     paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.65}]
     drop_to_track $cx [expr {$y - 0.9}] $track_y($channel,column,$net)
-    reach $channel column $net $cx
+    extend_track $channel column $net $cx
 }
 
 # Gate up to its track in the channel above
@@ -304,7 +288,7 @@ proc gate_up {channel device net} {
     paint_box via2 [expr {$gx - 0.1}] [expr {$top + 0.77}] [expr {$gx + 0.1}] [expr {$top + 0.97}]
     paint_box metal3 [expr {$gx - $jumper_half}] [expr {$top + 0.72}] [expr {$gx + $jumper_half}] [expr {$ty + 0.45}]
     paint_box via2 [expr {$gx - 0.1}] [expr {$ty + 0.2}] [expr {$gx + 0.1}] [expr {$ty + 0.4}]
-    reach $channel gate $net $gx
+    extend_track $channel gate $net $gx
 }
 
 # Ring width, centre line to centre line
@@ -431,7 +415,7 @@ proc pin_down {x w net} {
     set y $row_y(9)
     paint_box metal2 [expr {$cx - 0.15}] [expr {$y - 0.9}] [expr {$cx + 0.15}] [expr {$y + 0.375}]
     drop_to_track $cx [expr {$y - 0.9}] $track_y(9,column,$net)
-    reach 9 column $net $cx
+    extend_track 9 column $net $cx
 }
 foreach resistor $resistors {
     lassign $resistor name w length segments first last

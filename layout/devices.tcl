@@ -167,6 +167,22 @@ proc gate_to_track {device track_y} {
     paint_box via2 [expr {$cx - 0.3}] [expr {$track_y + 0.2}] [expr {$cx + 0.3}] [expr {$track_y + $track_height - 0.2}]
 }
 
+# Track extents, grown by each jumper
+proc extend_track {channel part net x} {
+    global reach_low reach_high
+    set key $channel,$part,$net
+    if {![info exists reach_low($key)] || $x < $reach_low($key)} {set reach_low($key) $x}
+    if {![info exists reach_high($key)] || $x > $reach_high($key)} {set reach_high($key) $x}
+}
+
+# Metal3 jumper from a Metal2 stub whose bottom is at stub_y down to a track
+proc drop_to_track {cx stub_y ty} {
+    global jumper_half
+    paint_box via2 [expr {$cx - 0.1}] [expr {$stub_y + 0.05}] [expr {$cx + 0.1}] [expr {$stub_y + 0.25}]
+    paint_box metal3 [expr {$cx - $jumper_half}] [expr {$ty + 0.15}] [expr {$cx + $jumper_half}] [expr {$stub_y + 0.3}]
+    paint_box via2 [expr {$cx - 0.1}] [expr {$ty + 0.2}] [expr {$cx + 0.1}] [expr {$ty + 0.4}]
+}
+
 # Port labels on metal
 proc port_label {name layer x y} {
     box [um $x] [um $y] [um $x] [um $y]

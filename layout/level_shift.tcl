@@ -3,15 +3,7 @@
 source [file join [file dirname [info script]] rows.tcl]
 
 # Drawn one-output shifter, placed as it is
-# Read-only keeps the subcell's GDS exactly as level_shift_single.tcl wrote it.
-gds readonly true
-gds read $layout_dir/level_shift_single.gds
-gds readonly false
-source $layout_dir/level_shift_single.pins.tcl
-load level_shift -silent
-box 0um 0um 0um 0um
-getcell level_shift_single
-box values 0 0 0 0
+place_subcell level_shift_single level_shift
 
 # Floor plan
 # The one-output shifter's leak device makes it 90 um tall, with room above its rows and plates

@@ -14,6 +14,21 @@ set spine_wide 0.6
 set device_gap 2.0
 set pending_gates {}
 
+# Drawn subcell, placed as it is at the origin of a new parent cell
+# Read-only keeps the subcell's GDS exactly as its own script wrote it. Its pins file sets pin(NET),
+# cell_box and free_bottom at global level.
+proc place_subcell {child parent} {
+    global layout_dir
+    gds readonly true
+    gds read $layout_dir/$child.gds
+    gds readonly false
+    uplevel #0 [list source $layout_dir/$child.pins.tcl]
+    load $parent -silent
+    box 0um 0um 0um 0um
+    getcell $child
+    box values 0 0 0 0
+}
+
 # Channel layout
 # Returns the top of the channel's last track; sets track_y(CHANNEL,gate|column,NET). A "." is an
 # empty slot, which keeps two nets that switch against each other apart. A column net that is also
@@ -37,22 +52,6 @@ proc lay_channel {channel base} {
     return [expr {$y - $track_pitch + 0.6}]
 }
 
-# Track extents, grown by each jumper
-proc reach {channel part net x} {
-    global reach_low reach_high
-    set key $channel,$part,$net
-    if {![info exists reach_low($key)] || $x < $reach_low($key)} {set reach_low($key) $x}
-    if {![info exists reach_high($key)] || $x > $reach_high($key)} {set reach_high($key) $x}
-}
-
-# Metal3 jumper from a Metal2 stub whose bottom is at stub_y down to a track
-proc drop_to_track {cx stub_y ty} {
-    global jumper_half
-    paint_box via2 [expr {$cx - 0.1}] [expr {$stub_y + 0.05}] [expr {$cx + 0.1}] [expr {$stub_y + 0.25}]
-    paint_box metal3 [expr {$cx - $jumper_half}] [expr {$ty + 0.15}] [expr {$cx + $jumper_half}] [expr {$stub_y + 0.3}]
-    paint_box via2 [expr {$cx - 0.1}] [expr {$ty + 0.2}] [expr {$cx + 0.1}] [expr {$ty + 0.4}]
-}
-
 # Column down to its track
 proc column_down {device k net} {
     global row_channel track_y jumper_half
@@ -61,7 +60,7 @@ proc column_down {device k net} {
     paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.79}] [expr {$cx + 0.1}] [expr {$y + 0.99}]
     paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.99}]
     drop_to_track $cx [expr {$y - 0.9}] $track_y($row_channel,column,$net)
-    reach $row_channel column $net $cx
+    extend_track $row_channel column $net $cx
 }
 
 # Ring down to its track, through a Metal1 pad outside the ring's left or right side
@@ -83,7 +82,7 @@ proc ring_down {device net {side left}} {
     paint_box via1 [expr {$cx - 0.1}] [expr {$y + 0.4}] [expr {$cx + 0.1}] [expr {$y + 0.6}]
     paint_box metal2 [expr {$cx - $jumper_half}] [expr {$y - 0.9}] [expr {$cx + $jumper_half}] [expr {$y + 0.65}]
     drop_to_track $cx [expr {$y - 0.9}] $track_y($row_channel,column,$net)
-    reach $row_channel column $net $cx
+    extend_track $row_channel column $net $cx
 }
 
 # Gate up to its track, once the channel above is laid
@@ -103,7 +102,7 @@ proc draw_gates {channel} {
         paint_box via2 [expr {$gx - 0.1}] [expr {$top + 0.77}] [expr {$gx + 0.1}] [expr {$top + 0.97}]
         paint_box metal3 [expr {$gx - $jumper_half}] [expr {$top + 0.72}] [expr {$gx + $jumper_half}] [expr {$ty + 0.45}]
         paint_box via2 [expr {$gx - 0.1}] [expr {$ty + 0.2}] [expr {$gx + 0.1}] [expr {$ty + 0.4}]
-        reach $channel gate $net $gx
+        extend_track $channel gate $net $gx
     }
     set pending_gates {}
 }

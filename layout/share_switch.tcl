@@ -3,14 +3,7 @@
 source [file join [file dirname [info script]] rows.tcl]
 
 # Drawn level shifter, placed as it is
-gds readonly true
-gds read $layout_dir/level_shift.gds
-gds readonly false
-source $layout_dir/level_shift.pins.tcl
-load share_switch -silent
-box 0um 0um 0um 0um
-getcell level_shift
-box values 0 0 0 0
+place_subcell level_shift share_switch
 
 # Floor plan
 #   level_shift at the left, its spines at its right edge
