@@ -137,7 +137,7 @@ Minutes of each bench's runs in `signoff run signoff/sabuf.toml`, one thread a r
 | sabuf startup, powerup (two ramps each) | 3.6 | 4.5 | 8.9 |
 | sabuf noise, trim, level_shift, switch | 1.4 | 2.3 | 4.9 |
 
-The whole `.ci/run` (build, tests, `signoff run` on every configuration, the fault runs and the flow included) took, by `time`, 182.8 CPU-minutes of user and system time at commit a165c88 (27 min 47 s on 8 cores, the machine to itself), 155.4 at 81d66fa (24 min 52 s), 182.0 at cca106d (37 min 17 s, with other work beside it) and 253.0 at 6e65b74 (40 min 23 s, ten configurations). **The aims of 100 CPU-minutes, and of 110 with every block drawn, are not met on this machine.** This machine runs the same decks about twice as slowly as the one that measured 96.6 CPU-minutes at commit a1a725b: the comparator bench, whose decks did not change from commit bb55845 to cca106d, took 32.6 CPU-minutes at 81d66fa and 41.5 at a165c88 against 18.6 at bb55845. Scaled by that ratio of 1.75, the decks changed up to cca106d (the line precharge and first-conversion read in the channel and share benches, the drift runs in the model bench) add about 2 CPU-minutes; the static bench's truncation factor of 15, which every static sample needs to finish, costs about a fifth of that bench; and drawing the bias, the 14 level shifters and the switches made every channel run slower, the static bench by about 40% (129.9 against about 92 expected at 15 with four blocks drawn). Divided over 2 cores, 253 CPU-minutes are 127 minutes, over CI's 120; but one comparator deck took 18 s of CPU with two runs at once against 22 to 27 s with eight, so on 2 cores the sum falls by about a quarter, to about 95 minutes of wall time, inside 120 with little margin. The next place to cut is the extracted level shifters in the conversion benches, whose 14 copies carry their wiring capacitors.
+The whole `.ci/run` (build, tests, `signoff run` on every configuration, the fault runs and the flow included) took, by `time`, 182.8 CPU-minutes of user and system time at commit a165c88 (27 min 47 s on 8 cores, the machine to itself), 155.4 at 81d66fa (24 min 52 s), 182.0 at cca106d (37 min 17 s, with other work beside it) and 253.0 at 6e65b74 (40 min 23 s, ten configurations); the run at f5b04fb, whose layout scripts share two helpers and draw the same geometry, took 257.0 (41 min 35 s) and gave every figure of 6e65b74 to the last digit. **The aims of 100 CPU-minutes, and of 110 with every block drawn, are not met on this machine.** This machine runs the same decks about twice as slowly as the one that measured 96.6 CPU-minutes at commit a1a725b: the comparator bench, whose decks did not change from commit bb55845 to cca106d, took 32.6 CPU-minutes at 81d66fa and 41.5 at a165c88 against 18.6 at bb55845. Scaled by that ratio of 1.75, the decks changed up to cca106d (the line precharge and first-conversion read in the channel and share benches, the drift runs in the model bench) add about 2 CPU-minutes; the static bench's truncation factor of 15, which every static sample needs to finish, costs about a fifth of that bench; and drawing the bias, the 14 level shifters and the switches made every channel run slower, the static bench by about 40% (129.9 against about 92 expected at 15 with four blocks drawn). Divided over 2 cores, 253 CPU-minutes are 127 minutes, over CI's 120; but one comparator deck took 18 s of CPU with two runs at once against 22 to 27 s with eight, so on 2 cores the sum falls by about a quarter, to about 95 minutes of wall time, inside 120 with little margin. The next place to cut is the extracted level shifters in the conversion benches, whose 14 copies carry their wiring capacitors.
 
 ## Set-up and use
 
