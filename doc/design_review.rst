@@ -282,3 +282,18 @@ The plan for the whole drawn channel, the drift and standby was reviewed before 
      - blocks CI time
      - The drift row is the model's (model_drift), and the two-temperature transient is ``make drift``, outside CI, recorded once. The wake's half stays open with standby: it is shown in the channel bench at nominal.
      - model_drift; doc/notes/drift.md
+
+.. list-table:: Faults found in the documents
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A start at E24 at 8 MHz left the line 253 mV short; vh, vl through 10 kOhm moved vin 13 mV.
+     - misleads a user
+     - Timing and ports tables give the 2 us slot and 1 kOhm source.
+     - documents

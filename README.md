@@ -163,8 +163,8 @@ You need ngspice 45, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenRO
 |---|---|---|---|
 | vdd, vss | supply | 3.3 to 3.6 V | analog supply |
 | dvdd | supply | 1.2 V (1.08 to 1.32 V) | logic supply |
-| vh, vl | input | 1.3 to 1.9 V | gamma references |
-| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration |
+| vh, vl | input | 1.3 to 1.9 V | gamma references; drive each through at most 1 kOhm per channel, the source of every bench |
+| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration; leave at least 2 us from a conversion's E21 to the next start's E1 (Conversion timing) |
 | rst_n | input | dvdd | low resets; the release starts the calibration |
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first, sampled at E3, E7, E11, E15 and E19 |
@@ -186,7 +186,7 @@ din is sampled on rising clk edges counted from the edge E0 that samples start. 
 | E20 | share falls, out leaves the share bus |
 | E21 | fifth p2, settling is timed from here; it stays on until the next start |
 | E23 | drive rises, the line follows the new level |
-| E24 | earliest edge that samples the next start |
+| E24 | earliest edge that samples the next start at 2 MHz. The next start's E1 opens the line switch, so leave at least 2 us from E21 to it: at 8 MHz sample the next start at E36 or later, at 10 MHz at E40 or later. |
 
 share stays low under reset, during the calibration and while the supplies ramp, and share and drive are never high together.
 

@@ -22,8 +22,8 @@ sabuf is one column channel of a small-panel LCD source driver on IHP SG13G2. It
 |---|---|---|---|
 | vdd, vss | supply | 3.3 to 3.6 V | analog supply |
 | dvdd | supply | 1.2 V (1.08 to 1.32 V) | logic supply |
-| vh, vl | input | 1.3 to 1.9 V | gamma references |
-| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration |
+| vh, vl | input | 1.3 to 1.9 V | gamma references; drive each through at most 1 kOhm per channel, the source of every bench |
+| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration; leave at least 2 us from a conversion's E21 to the next start's E1 (Operation) |
 | rst_n | input | dvdd | low resets; the release starts the calibration |
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first |
@@ -47,9 +47,9 @@ Once cal_done is high, a start pulse begins a conversion. Drive din from the fal
 | E20 | the share switch opens |
 | E21 | fifth transfer phase; it stays on until the next start |
 | E23 | the line switch closes and the line follows the new level |
-| E24 | earliest edge that samples the next start |
+| E24 | earliest edge that samples the next start at 2 MHz. The next start's E1 opens the line switch, so leave at least 2 us from E21 to it: at 8 MHz sample the next start at E36 or later, at 10 MHz at E40 or later. |
 
-A conversion takes 24 cycles, 3 us at 8 MHz. A start sampled between E1 and E23 is ignored. The line settles from E21, the start of the last transfer phase. At the slowest clock, 2 MHz, the line switch closes 1 us after E21, and the line still settles within 2 us of E21 (Slowest clock, below).
+The DAC takes 24 cycles, and the line then needs up to 2 us from E21, so a conversion slot is at least 36 cycles (4.5 us) at 8 MHz. A start at E24 at 8 MHz leaves a full-scale rise far from its level. A start sampled between E1 and E23 is ignored. The line settles from E21, the start of the last transfer phase. At the slowest clock, 2 MHz, the line switch closes 1 us after E21, and the line still settles within 2 us of E21 (Slowest clock, below).
 
 ## Characteristics
 
