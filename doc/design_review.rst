@@ -293,7 +293,7 @@ The plan for the whole drawn channel, the drift and standby was reviewed before 
      - Fix
      - Covered by
    * - R21
-     - A start at E24 at 8 MHz left the line 253 mV short; vh, vl through 10 kOhm moved vin 13 mV.
+     - Timing tables allowed a start at E24 at 8 MHz, cutting the line's settling short; vh and vl had no source impedance.
      - misleads a user
      - Timing and ports tables give the 2 us slot and 1 kOhm source.
      - documents

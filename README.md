@@ -164,7 +164,7 @@ You need ngspice 45, Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenRO
 | vdd, vss | supply | 3.3 to 3.6 V | analog supply |
 | dvdd | supply | 1.2 V (1.08 to 1.32 V) | logic supply |
 | vh, vl | input | 1.3 to 1.9 V | gamma references; drive each through at most 1 kOhm per channel, the source of every bench |
-| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration; leave at least 2 us from a conversion's E21 to the next start's E1 (Conversion timing) |
+| clk | input | dvdd | 2 to 10 MHz, 2 MHz during calibration; the conversion slot is under Conversion timing |
 | rst_n | input | dvdd | low resets; the release starts the calibration |
 | start | input | dvdd | a one-cycle pulse starts a conversion |
 | din | input | dvdd | code bit, LSB first, sampled at E3, E7, E11, E15 and E19 |
